@@ -1,0 +1,67 @@
+# ---------------------------------------------------------------------------
+# Makefile    Tables, budget, benches, tests and sign-off of Burvane
+# ---------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+CONFIG  := signoff/burvane.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+SITE    := .ci/site
+BENCHES := bias gm loop settle follower offset supply function input_dc summing_op output_ac
+
+.PHONY: all tables budget benches tests check signoff ci lock $(BENCHES)
+
+all: tests signoff
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) scripts/gmid.py --out build/gmid --jobs 4
+
+budget:
+	$(PYTHON) scripts/budget.py
+
+# ---------------------------------------------------------------------------
+# Benches, one corner (make settle CORNER=ss_cold)
+# ---------------------------------------------------------------------------
+
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+benches: $(BENCHES)
+
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+tests:
+	PYTHONPATH=$(SITE) $(PYTHON) -m pytest -q -rx tests
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+signoff:
+	signoff run $(CONFIG)
+
+ci:
+	bash .ci/run
+
+# ---------------------------------------------------------------------------
+# The test command: pytest, then every configuration in signoff/, whole
+# ---------------------------------------------------------------------------
+
+check: tests
+	@mkdir -p build
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  code=$${PIPESTATUS[0]}; \
+	  [ $$code -eq 0 ] || status=$$code; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
+	exit $$status

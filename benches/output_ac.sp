@@ -1,0 +1,58 @@
+output_ac: output pole of the buffer into its load
+* ---------------------------------------------------------------------------
+* output_ac.sp    Open-loop response and output pole at three common modes
+* ---------------------------------------------------------------------------
+
+.include ip/burvane_amp.spice
+
+* region 0, 1, 2: common mode 0.2 V, 0.9 V, VDD - 0.2 V
+.param region = 1
+.param vcm = {region == 0 ? 0.2 : region == 1 ? 0.9 : vdd - 0.2}
+
+Vdd   vdd   0     {vdd}
+Vsrc  src   0     dc {vcm} ac 1
+Rs    src   inp   50
+
+* loop closed at DC through 1 GH, open at AC with inn held by 1 F
+xamp  vdd   0     inp inn out  burvane_amp
+Lfb   out   inn   1g
+Cac   inn   0     1
+
+Cl    out   0     5p
+Rl    out   mid   10k
+Vmid  mid   0     {vdd/2}
+
+.control
+* The output pole is read where the open-loop phase has fallen 45 degrees
+* past the dominant pole's 90.
+* 0.2 V
+alterparam region = 0
+reset
+ac dec 50 1 10g
+let gain = v(out)/(v(inp) - v(inn))
+let phase = unwrap(ph(gain))*180/pi
+meas ac pole_hz when phase=-135
+let pole_mhz = pole_hz*1e-6
+echo "output_pole_low_mhz = $&pole_mhz"
+
+* 0.9 V
+alterparam region = 1
+reset
+ac dec 50 1 10g
+let gain = v(out)/(v(inp) - v(inn))
+let phase = unwrap(ph(gain))*180/pi
+meas ac pole_hz when phase=-135
+let pole_mhz = pole_hz*1e-6
+echo "output_pole_mid_mhz = $&pole_mhz"
+
+* VDD - 0.2 V
+alterparam region = 2
+reset
+ac dec 50 1 10g
+let gain = v(out)/(v(inp) - v(inn))
+let phase = unwrap(ph(gain))*180/pi
+meas ac pole_hz when phase=-135
+let pole_mhz = pole_hz*1e-6
+echo "output_pole_high_mhz = $&pole_mhz"
+.endc
+.end

@@ -1,0 +1,22 @@
+* ---------------------------------------------------------------------------
+* burvane_amp.spice    Two-stage rail-to-rail amplifier of four blocks
+* ---------------------------------------------------------------------------
+
+.subckt burvane_amp vdd vss inp inn out
+
+xbias    vdd vss vbn vbp vbnc vbpc                                          bias
+xinput   vdd vss inp inn vbn vbp sink_l sink_r source_l source_r            input_stage
+xsumming vdd vss vbn vbp vbpc vbnc sink_l sink_r source_l source_r gate_p gate_n summing_stage
+xoutput  vdd vss vbn vbp gate_p gate_n out                                  output_stage
+
+* ---------------------------------------------------------------------------
+* Estimated wire load
+* ---------------------------------------------------------------------------
+
+CWBN  vbn  vss  20f
+CWBP  vbp  vss  20f
+CWNC  vbnc vss  20f
+CWPC  vbpc vss  20f
+CWIN  inn  vss  20f
+
+.ends burvane_amp

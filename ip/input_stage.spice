@@ -1,0 +1,96 @@
+* ----------------------------------------------------------------------------
+* input_stage.spice    Constant-gm rail-to-rail input stage
+* ----------------------------------------------------------------------------
+
+.subckt input_stage vdd vss inp inn vbn vbp sink_l sink_r source_l source_r
+
+* Junction areas are the single-finger values summed over the fingers.
+
+* ----------------------------------------------------------------------------
+* NMOS main pairs
+* ----------------------------------------------------------------------------
+
+XMNA1 sink_l   inn tail_na vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
++ ad=11.6   as=11.6   pd=82.32   ps=82.32     $ 60 um2 for offset, gm close to PMOS
+XMNA2 sink_r   inp tail_na vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
++ ad=11.6   as=11.6   pd=82.32   ps=82.32     $ matched to XMNA1
+XMNB1 sink_l   inn tail_nb vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
++ ad=11.6   as=11.6   pd=82.32   ps=82.32     $ copy of pair A
+XMNB2 sink_r   inp tail_nb vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
++ ad=11.6   as=11.6   pd=82.32   ps=82.32     $ copy of pair A
+
+* ----------------------------------------------------------------------------
+* PMOS main pairs
+* ----------------------------------------------------------------------------
+
+XMPA1 source_l inn tail_pa vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=20
++ ad=82.94  as=82.94  pd=583.6   ps=583.6     $ 100 um2 at minimum L for gm/ID near 18
+XMPA2 source_r inp tail_pa vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=20
++ ad=82.94  as=82.94  pd=583.6   ps=583.6     $ matched to XMPA1
+XMPB1 source_l inn tail_pb vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=20
++ ad=82.94  as=82.94  pd=583.6   ps=583.6     $ copy of pair A
+XMPB2 source_r inp tail_pb vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=20
++ ad=82.94  as=82.94  pd=583.6   ps=583.6     $ copy of pair A
+
+* ----------------------------------------------------------------------------
+* Control pairs
+* ----------------------------------------------------------------------------
+
+* NMOS control pair in deep n-well, p-well tied to tail_nc
+XMNC1 tail_pb  inn tail_nc tail_nc sky130_fd_pr__nfet_01v8_lvt W=56  L=1.5  nf=6
++ ad=16.24  as=16.24  pd=115.48  ps=115.48    $ 1.4 W of main, tuned on gm spread
+XMNC2 tail_pb  inp tail_nc tail_nc sky130_fd_pr__nfet_01v8_lvt W=56  L=1.5  nf=6
++ ad=16.24  as=16.24  pd=115.48  ps=115.48    $ matched to XMNC1
+
+* PMOS control pair in its own n-well, tied to tail_pc
+XMPC1 tail_nb  inn tail_pc tail_pc sky130_fd_pr__pfet_01v8_lvt W=572 L=0.35 nf=40
++ ad=165.88 as=165.88 pd=1167.2  ps=1167.2    $ 2 W of main, tuned on gm spread
+XMPC2 tail_nb  inp tail_pc tail_pc sky130_fd_pr__pfet_01v8_lvt W=572 L=0.35 nf=40
++ ad=165.88 as=165.88 pd=1167.2  ps=1167.2    $ matched to XMPC1
+
+* ----------------------------------------------------------------------------
+* Tails
+* ----------------------------------------------------------------------------
+
+XMTNA tail_na  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=30  L=1    nf=6
++ ad=8.7    as=8.7    pd=63.48   ps=63.48     $ 60 uA, six unit sources
+XMTNB tail_nb  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=30  L=1    nf=6
++ ad=8.7    as=8.7    pd=63.48   ps=63.48     $ 60 uA, stolen near ground
+XMTNC tail_nc  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=31.5 L=1   nf=6
++ ad=9.135  as=9.135  pd=66.48   ps=66.48     $ 1.05 of XMTPB so that pair B turns fully off
+XMTPA tail_pa  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=120 L=1    nf=6
++ ad=34.8   as=34.8   pd=243.48  ps=243.48    $ 60 uA, six unit sources
+XMTPB tail_pb  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=120 L=1    nf=6
++ ad=34.8   as=34.8   pd=243.48  ps=243.48    $ 60 uA, stolen near VDD
+XMTPC tail_pc  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=126 L=1    nf=6
++ ad=36.54  as=36.54  pd=255.48  ps=255.48    $ 1.05 of XMTNB so that pair B turns fully off
+
+* ----------------------------------------------------------------------------
+* Wells of the control pairs
+* ----------------------------------------------------------------------------
+
+* Well areas and perimeters are estimates (um2, um) until the stage is drawn.
+XDNWSUB vss  vdd     sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
+XDNWELL vss  tail_pc sky130_fd_pr__model__parasitic__diode_pd2nw area=750 perim=110
+
+* The kit's pw2dn diode puts its near-zero series resistance on the p-well
+* node, and ngspice then settles on operating points that break KCL at tail_nc
+* by several uA. Its estimated capacitance (300 um2, 70 um) stands in for it.
+CPWELL  tail_nc vdd 100f
+
+* ----------------------------------------------------------------------------
+* Estimated wire load
+* ----------------------------------------------------------------------------
+
+CWNA tail_na  vss 5f
+CWNB tail_nb  vss 5f
+CWNC tail_nc  vss 5f
+CWPA tail_pa  vss 5f
+CWPB tail_pb  vss 5f
+CWPC tail_pc  vss 5f
+CWSL sink_l   vss 10f
+CWSR sink_r   vss 10f
+CWOL source_l vss 10f
+CWOR source_r vss 10f
+
+.ends input_stage

@@ -1,0 +1,101 @@
+# ---------------------------------------------------------------------------
+# benches.py    Figures of each bench from its data files
+# ---------------------------------------------------------------------------
+
+import os
+
+from burvane.errors import MeasurementError
+from burvane.gm import gm_figures
+from burvane.loop import loop_figures
+from burvane.settling import find_steps, settling_time
+from burvane.worst import worst_max
+from burvane.wrdata import read_table
+
+
+def _waveform(folder, name):
+    table = read_table(os.path.join(folder, name), "time")
+    return table.real("time"), table.real("src"), table.real("out")
+
+
+# ---------------------------------------------------------------------------
+# settle
+# ---------------------------------------------------------------------------
+
+def _single_step(folder, name, rising):
+    time, src, out = _waveform(folder, name)
+    steps = find_steps(time, src)
+    if len(steps) != 1:
+        raise MeasurementError(f"{name}: {len(steps)} steps found, "
+                               f"expected exactly one")
+    step = steps[0]
+    if step.rising != rising:
+        edge = "rising" if rising else "falling"
+        raise MeasurementError(f"{name}: step {step.start_level:.4g} V to "
+                               f"{step.end_level:.4g} V is not {edge}")
+    return settling_time(time, out, step) * 1e9
+
+
+def settle(folder):
+    return [
+        ("rise_ns", _single_step(folder, "settle_rise.txt", rising=True)),
+        ("fall_ns", _single_step(folder, "settle_fall.txt", rising=False)),
+    ]
+
+
+# ---------------------------------------------------------------------------
+# function
+# ---------------------------------------------------------------------------
+
+def function(folder):
+    time, src, out = _waveform(folder, "function.txt")
+    steps = find_steps(time, src)
+    if not steps:
+        raise MeasurementError("function.txt: no step found in src")
+    figures = [(f"step{number}_ns", settling_time(time, out, step) * 1e9)
+               for number, step in enumerate(steps, start=1)]
+    worst, _ = worst_max(figures)
+    return [("settle_ns", worst)] + figures
+
+
+# ---------------------------------------------------------------------------
+# loop
+# ---------------------------------------------------------------------------
+
+def loop(folder):
+    figures = []
+    for region in ("low", "mid", "high"):
+        name = f"loop_{region}.txt"
+        table = read_table(os.path.join(folder, name), "frequency")
+        gain_db, ugf, margin = loop_figures(table.real("frequency"),
+                                            table.complex("t"), label=name)
+        figures += [
+            (f"gain_{region}_db", gain_db),
+            (f"ugf_{region}_mhz", ugf * 1e-6),
+            (f"pm_{region}_deg",  margin),
+        ]
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# gm
+# ---------------------------------------------------------------------------
+
+def gm(folder):
+    supply = os.environ.get("SIGNOFF_VDD")
+    if supply is None:
+        raise MeasurementError("gm: SIGNOFF_VDD is not set, the sweep range "
+                               "cannot be checked")
+    try:
+        vdd = float(supply)
+    except ValueError:
+        raise MeasurementError(f"gm: SIGNOFF_VDD = '{supply}' is not a number")
+    table = read_table(os.path.join(folder, "gm.txt"), "vcm")
+    return list(gm_figures(table.real("vcm"), table.real("gm"), vdd).items())
+
+
+BENCHES = {
+    "settle":   settle,
+    "function": function,
+    "loop":     loop,
+    "gm":       gm,
+}

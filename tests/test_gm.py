@@ -1,0 +1,76 @@
+# ---------------------------------------------------------------------------
+# test_gm.py    Transconductance spread on a known curve
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "py"))
+sys.path.insert(0, CASES)
+
+import make_cases                                # noqa: E402
+from burvane.errors import MeasurementError      # noqa: E402
+from burvane.gm import gm_figures                # noqa: E402
+
+SPREAD = (1.06 / 0.95 - 1) * 100
+
+
+def test_post_known_curve():
+    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, "gm"),
+                                     SIGNOFF_VDD="1.8"),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value
+               in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["spread_pct"] == pytest.approx(SPREAD, rel=1e-5)
+    assert figures["gm_min_us"] == pytest.approx(950.0, rel=1e-6)
+    assert figures["gm_max_us"] == pytest.approx(1060.0, rel=1e-6)
+    assert figures["vcm_at_min"] == pytest.approx(0.75)
+    assert figures["vcm_at_max"] == pytest.approx(1.25)
+
+
+def test_mirrored_curve():
+    vcm, gm = zip(*make_cases.gm_rows(mirrored=True))
+    figures = gm_figures(list(vcm), list(gm), 1.8)
+    assert figures["spread_pct"] == pytest.approx(SPREAD, rel=1e-5)
+    assert figures["vcm_at_min"] == pytest.approx(1.05)
+    assert figures["vcm_at_max"] == pytest.approx(0.55)
+
+
+def test_few_points_fail():
+    vcm = [0.2 * k for k in range(10)]
+    with pytest.raises(MeasurementError, match="at least 10"):
+        gm_figures(vcm[:9], [1e-3] * 9, 1.6)
+    assert gm_figures(vcm, [1e-3] * 10, 1.8)["spread_pct"] == 0.0
+
+
+def test_short_sweep_fails():
+    vcm, gm = zip(*make_cases.gm_rows())
+    with pytest.raises(MeasurementError, match="does not cover"):
+        gm_figures(list(vcm[:-2]), list(gm[:-2]), 1.8)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        gm_figures(list(vcm[2:]), list(gm[2:]), 1.8)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-4])
+def test_non_positive_gm_fails(value):
+    vcm, gm = map(list, zip(*make_cases.gm_rows()))
+    gm[30] = value
+    with pytest.raises(MeasurementError, match="must be positive"):
+        gm_figures(vcm, gm, 1.8)
+
+
+def test_sweep_scale_column_first(tmp_path):
+    rows = [(vcm, vcm, gm) for vcm, gm in make_cases.gm_rows()]
+    make_cases.write_table(str(tmp_path / "gm.txt"), ["v-sweep", "vcm", "gm"], rows)
+    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert f"spread_pct = {SPREAD:.6g}" in result.stdout

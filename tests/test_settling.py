@@ -1,0 +1,150 @@
+# ---------------------------------------------------------------------------
+# test_settling.py    Settling detector on known steps
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "py"))
+sys.path.insert(0, CASES)
+
+import make_cases                                          # noqa: E402
+from burvane.errors import MeasurementError                # noqa: E402
+from burvane.settling import find_steps, settling_time     # noqa: E402
+
+
+def post(bench, folder):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "py", "post.py"), bench],
+                            cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def columns(rows):
+    return [list(column) for column in zip(*rows)]
+
+
+# ---------------------------------------------------------------------------
+# Known first-order response
+# ---------------------------------------------------------------------------
+
+def test_first_order_rise_and_fall():
+    code, figures, _ = post("settle", os.path.join(CASES, "first_order"))
+    expected = (make_cases.TAU * math.log(1.0 / 1e-3) - 0.01 * make_cases.EDGE) * 1e9
+    assert code == 0
+    assert figures["rise_ns"] == pytest.approx(expected, rel=1e-4)
+    assert figures["fall_ns"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_first_order_step_start():
+    time, src, _ = columns(make_cases.single_step(
+        0.2, 1.2, lambda t, s, a, b: make_cases.first_order(t, s, a, b, make_cases.TAU)))
+    steps = find_steps(time, src)
+    assert len(steps) == 1
+    assert steps[0].t0 == pytest.approx(make_cases.STEP_AT + 0.01 * make_cases.EDGE, abs=1e-15)
+    assert steps[0].size == pytest.approx(1.0)
+
+
+def test_tolerance_is_a_parameter():
+    time, src, out = columns(make_cases.single_step(
+        0.2, 1.2, lambda t, s, a, b: make_cases.first_order(t, s, a, b, make_cases.TAU)))
+    step = find_steps(time, src)[0]
+    wide = settling_time(time, out, step, tolerance=10e-3)
+    expected = make_cases.TAU * math.log(100.0) - 0.01 * make_cases.EDGE
+    assert wide == pytest.approx(expected, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Mirrored and swapped steps
+# ---------------------------------------------------------------------------
+
+def test_mirrored_ringing_step():
+    code, figures, _ = post("settle", os.path.join(CASES, "mirrored"))
+    assert code == 0
+    assert figures["rise_ns"] > 40.0
+    assert figures["fall_ns"] == pytest.approx(figures["rise_ns"], rel=1e-9)
+
+
+def test_swapped_edges_fail(tmp_path):
+    source = os.path.join(CASES, "mirrored")
+    shutil.copy(os.path.join(source, "settle_fall.txt"), tmp_path / "settle_rise.txt")
+    shutil.copy(os.path.join(source, "settle_rise.txt"), tmp_path / "settle_fall.txt")
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "not rising" in error
+
+
+def test_two_steps_in_a_settle_file_fail(tmp_path):
+    rows = make_cases.function_record()
+    make_cases.write_table(str(tmp_path / "settle_rise.txt"), ["time", "src", "out"], rows)
+    shutil.copy(os.path.join(CASES, "first_order", "settle_fall.txt"), tmp_path)
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and figures == {}
+    assert "expected exactly one" in error
+
+
+# ---------------------------------------------------------------------------
+# Function record
+# ---------------------------------------------------------------------------
+
+def test_function_steps():
+    code, figures, _ = post("function", os.path.join(CASES, "function"))
+    expected = make_cases.expected_function()
+    assert code == 0
+    for number, value in enumerate(expected, start=1):
+        assert figures[f"step{number}_ns"] == pytest.approx(value, rel=1e-4)
+    assert figures["settle_ns"] == pytest.approx(max(expected), rel=1e-4)
+    assert f"step{len(expected) + 1}_ns" not in figures
+
+
+@pytest.mark.parametrize("steps", [
+    [(0.2, 8e-9), (1.2, 2e-9)],
+    [(0.2, 2e-9), (1.2, 8e-9)],
+])
+def test_function_worst_in_both_orders(tmp_path, steps):
+    make_cases.write_table(str(tmp_path / "function.txt"), ["time", "src", "out"],
+                           make_cases.function_record(steps))
+    code, figures, _ = post("function", tmp_path)
+    expected = make_cases.expected_function(steps)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(max(expected), rel=1e-4)
+    assert figures["settle_ns"] > 1.5 * min(expected)
+
+
+def test_small_change_is_not_a_step():
+    time = [k * 1e-9 for k in range(400)]
+    src = [0.5 if t < 100e-9 else 0.53 for t in time]
+    assert find_steps(time, src) == []
+
+
+def test_unsettled_output_fails():
+    time, src, out = columns(make_cases.single_step(
+        0.2, 1.2, lambda t, s, a, b: make_cases.first_order(t, s, a, b, make_cases.TAU)))
+    stop = time[-1]
+    ripple = [value + 2e-3 * math.sin(2 * math.pi * t / 20e-9) if t > stop - 50e-9 else value
+              for t, value in zip(time, out)]
+    step = find_steps(time, src)[0]
+    with pytest.raises(MeasurementError, match="not settled"):
+        settling_time(time, ripple, step)
+
+
+def test_short_hold_fails():
+    time, src, out = columns(make_cases.single_step(
+        0.2, 1.2, lambda t, s, a, b: make_cases.first_order(t, s, a, b, make_cases.TAU)))
+    keep = [k for k, t in enumerate(time) if t <= make_cases.STEP_AT + 90e-9]
+    time, src, out = ([values[k] for k in keep] for values in (time, src, out))
+    step = find_steps(time, src)[0]
+    with pytest.raises(MeasurementError, match="100 ns needed"):
+        settling_time(time, out, step)
