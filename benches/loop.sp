@@ -27,50 +27,26 @@ Vmid  mid   0     {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
+set names = ( low mid high )
+let region = 0
 
-* 0.2 V
-alterparam region = 0
-reset
-alter vinj acmag = 1
-alter iinj acmag = 0
-ac dec 20 1 10g
-let tv = -v(out)/v(inn)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 1 10g
-let ti = (1 + i(vinj))/(-i(vinj))
-let tv = ac1.tv
-let t = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_low.txt t
-
-* 0.9 V
-alterparam region = 1
-reset
-alter vinj acmag = 1
-alter iinj acmag = 0
-ac dec 20 1 10g
-let tv = -v(out)/v(inn)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 1 10g
-let ti = (1 + i(vinj))/(-i(vinj))
-let tv = ac3.tv
-let t = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_mid.txt t
-
-* VDD - 0.2 V
-alterparam region = 2
-reset
-alter vinj acmag = 1
-alter iinj acmag = 0
-ac dec 20 1 10g
-let tv = -v(out)/v(inn)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 1 10g
-let ti = (1 + i(vinj))/(-i(vinj))
-let tv = ac5.tv
-let t = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_high.txt t
+* voltage injection, then current injection, at each common mode
+foreach name $names
+  alterparam region = $&region
+  reset
+  alter vinj acmag = 1
+  alter iinj acmag = 0
+  ac dec 20 1 10g
+  let tv = -v(out)/v(inn)
+  set voltage_plot = $curplot
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 1 10g
+  let ti = (1 + i(vinj))/(-i(vinj))
+  let tv = {$voltage_plot}.tv
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  wrdata loop_{$name}.txt t
+  let region = region + 1
+end
 .endc
 .end

@@ -25,34 +25,18 @@ Vmid  mid   0     {vdd/2}
 .control
 * The output pole is read where the open-loop phase has fallen 45 degrees
 * past the dominant pole's 90.
-* 0.2 V
-alterparam region = 0
-reset
-ac dec 50 1 10g
-let gain = v(out)/(v(inp) - v(inn))
-let phase = unwrap(ph(gain))*180/pi
-meas ac pole_hz when phase=-135
-let pole_mhz = pole_hz*1e-6
-echo "output_pole_low_mhz = $&pole_mhz"
-
-* 0.9 V
-alterparam region = 1
-reset
-ac dec 50 1 10g
-let gain = v(out)/(v(inp) - v(inn))
-let phase = unwrap(ph(gain))*180/pi
-meas ac pole_hz when phase=-135
-let pole_mhz = pole_hz*1e-6
-echo "output_pole_mid_mhz = $&pole_mhz"
-
-* VDD - 0.2 V
-alterparam region = 2
-reset
-ac dec 50 1 10g
-let gain = v(out)/(v(inp) - v(inn))
-let phase = unwrap(ph(gain))*180/pi
-meas ac pole_hz when phase=-135
-let pole_mhz = pole_hz*1e-6
-echo "output_pole_high_mhz = $&pole_mhz"
+set names = ( low mid high )
+let region = 0
+foreach name $names
+  alterparam region = $&region
+  reset
+  ac dec 50 1 10g
+  let gain = v(out)/(v(inp) - v(inn))
+  let phase = unwrap(ph(gain))*180/pi
+  meas ac pole_hz when phase=-135
+  let pole_mhz = pole_hz*1e-6
+  echo "output_pole_{$name}_mhz = $&pole_mhz"
+  let region = region + 1
+end
 .endc
 .end

@@ -42,6 +42,20 @@ The table below gives every locked row at the three corners for the first cut. A
 
 The stretch rows (gm spread at most 6%, UGF at least 60 MHz) are printed by the sign-off run and gate nothing. The start-up time is counted from the moment the supply reaches its final value, so 0 us means that the reference had settled, with the start-up device released, before the ramp ended. The function bench powers the buffer up from a 2 us supply ramp with every node at zero, then runs the two binding steps and 1 V steps that end 0.15 V from either rail; the worst at tt is the step from VDD - 1.15 V to VDD - 0.15 V.
 
+Two block benches print figures that no locked row judges, so the sign-off run leaves them out. They are run with `make summing_op` and `make output_ac` at each corner, and the table below gives their main figures from those runs on the committed netlists.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| floating current I_F | 133 uA | 75 uA | 203 uA |
+| class-AB branch current | 133 uA | 75 uA | 197 uA |
+| output quiescent current I_Q | 354 uA | 207 uA | 568 uA |
+| floating source drain-source voltage | 0.59 V | 0.24 V | 0.91 V |
+| output pole, 0.2 V / 0.9 V / VDD - 0.2 V | 183 / 127 / 105 MHz | 160 / 100 / 91 MHz | 181 / 139 / 109 MHz |
+
+The output pole is read where the open-loop phase has fallen to -135 degrees, so it lumps every non-dominant pole.
+
+`bash .ci/run` on a clean clone of the first-cut commit took 63 s of wall time on 8 cores, of which the sign-off run took 49 s, and gave the figures of the first table.
+
 ## 2 Use
 
 Two commands do all the set-up that they need. The first runs the main job, the whole buffer's function bench at the typical corner. The second passes the tests and runs the sign-off on every configuration in `signoff/`.
