@@ -30,6 +30,9 @@ let region = 0
 foreach name $names
   alterparam region = $&region
   reset
+
+  * A failed meas keeps the last value it found, so the old plots go first.
+  destroy all
   ac dec 50 1 10g
   let gain = v(out)/(v(inp) - v(inn))
   let phase = unwrap(ph(gain))*180/pi

@@ -42,7 +42,7 @@ The table below gives every locked row at the three corners for the first cut. A
 
 The stretch rows (gm spread at most 6%, UGF at least 60 MHz) are printed by the sign-off run and gate nothing. The start-up time is counted from the moment the supply reaches its final value, so 0 us means that the reference had settled, with the start-up device released, before the ramp ended. The function bench powers the buffer up from a 2 us supply ramp with every node at zero, then runs the two binding steps and 1 V steps that end 0.15 V from either rail; the worst at tt is the step from VDD - 1.15 V to VDD - 0.15 V.
 
-Two block benches print figures that no locked row judges, so the sign-off run leaves them out. They are run with `make summing_op` and `make output_ac` at each corner, and the table below gives their main figures from those runs on the committed netlists.
+Two block benches print figures that no locked row judges, so the sign-off run leaves them out. They are run with `make summing_op` and `make output_ac` at each corner, and the table below gives their main figures from those runs on the committed netlists (schematic).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
