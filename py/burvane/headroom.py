@@ -1,0 +1,148 @@
+# ---------------------------------------------------------------------------
+# headroom.py    Saturation margins of the buffer's transistors
+# ---------------------------------------------------------------------------
+
+import re
+
+from burvane.errors import MeasurementError
+
+KIT = "sky130_fd_pr__"
+FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+
+# Devices below CONDUCTING of their largest current are off, not starved.
+# The input pairs and tails hand the signal from one type to the other, and
+# below HANDOVER of their largest current their gm is the gm row's concern.
+CONDUCTING = 0.01
+HANDOVER   = 0.90
+FLOOR      = 1e-9
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(text):
+    """{cell: (ports, [(instance, nodes, cell)])} in netlist order."""
+    cells = {}
+    current = None
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            cells[current] = (ports, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] == "x":
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            if not nodes:
+                raise MeasurementError(f"instance without a cell: {line}")
+            cells[current][1].append((keyword, nodes[:-1], nodes[-1]))
+    return cells
+
+
+def transistors(cells, top, path, nets, depth=0):
+    """(ngspice path, cell, [drain, gate, source, bulk]) of every kit
+    transistor below top, with nets named from the outermost level."""
+    if depth > 20:
+        raise MeasurementError(f"netlist nests deeper than 20 levels at {path}")
+    if top not in cells:
+        raise MeasurementError(f"subcircuit '{top}' is not in the netlist")
+    ports, instances = cells[top]
+    if len(nets) != len(ports):
+        raise MeasurementError(f"{path}: {len(nets)} nodes for the "
+                               f"{len(ports)} ports of '{top}'")
+    local = dict(zip(ports, nets))
+
+    def net(node):
+        return local.get(node, f"{path}.{node}")
+
+    found = []
+    for name, nodes, cell in instances:
+        here = f"{path}.{name}"
+        if FET.match(cell):
+            if len(nodes) != 4:
+                raise MeasurementError(f"{here}: {len(nodes)} nodes on a "
+                                       f"transistor")
+            found.append((f"{here}.m{cell}", cell, [net(n) for n in nodes]))
+        elif cell in cells:
+            found += transistors(cells, cell, here, [net(n) for n in nodes],
+                                 depth + 1)
+        elif cell.startswith(KIT):
+            continue
+        else:
+            raise MeasurementError(f"{here}: cell '{cell}' is neither a kit "
+                                   f"device nor a subcircuit")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Operating points
+# ---------------------------------------------------------------------------
+
+LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
+
+
+def read_points(log_lines):
+    """{point: {device: (id, vds, vdsat)}} from the deck's 'point' lines."""
+    points = {}
+    for line in log_lines:
+        if not line.startswith("point "):
+            continue
+        match = LINE.match(line.strip())
+        if not match:
+            raise MeasurementError(f"unparsed operating-point line: {line!r}")
+        point, device = match.group(1), match.group(2)
+        try:
+            values = tuple(float(field) for field in match.group(3, 4, 5))
+        except ValueError:
+            raise MeasurementError(f"unparsed operating-point line: {line!r}")
+        points.setdefault(point, {})[device] = values
+    return points
+
+
+def largest_currents(points):
+    """{device: largest |id| over every point}."""
+    largest = {}
+    for point in points.values():
+        for device, (current, _, _) in point.items():
+            largest[device] = max(largest.get(device, 0.0), abs(current))
+    return largest
+
+
+def least_margin(point, devices, largest, handover=()):
+    """(margin in V, device) of the judged devices at one point.
+
+    A device is judged when it carries more than CONDUCTING of its largest
+    current, and a device in handover only when it carries at least
+    HANDOVER of it."""
+    worst = None
+    for device in devices:
+        if device not in point:
+            raise MeasurementError(f"no operating point for {device}")
+        current, vds, vdsat = point[device]
+        peak = largest.get(device, 0.0)
+        if peak < FLOOR or abs(current) <= CONDUCTING * peak:
+            continue
+        if device in handover and abs(current) < HANDOVER * peak:
+            continue
+        margin = abs(vds) - abs(vdsat)
+        if worst is None or margin < worst[0]:
+            worst = (margin, device)
+    if worst is None:
+        raise MeasurementError("no judged device at this point")
+    return worst

@@ -1,0 +1,161 @@
+# ---------------------------------------------------------------------------
+# headroom.py    Headroom bench of the buffer over common mode
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from burvane.errors import MeasurementError                       # noqa: E402
+from burvane.headroom import (largest_currents, least_margin,     # noqa: E402
+                              read_points, read_subcircuits, transistors)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BLOCKS = ["xinput", "xsumming", "xoutput"]
+
+# Fold-node mirror devices, judged with the pairs at the rails
+MIRRORS = ["xsumming.xmpl", "xsumming.xmpr", "xsumming.xmnl", "xsumming.xmnr"]
+
+# Input common modes in volts, as expressions of vdd
+POINTS = [
+    ("zero", "0",         "edge"),
+    ("low",  "0.2",       "signal"),
+    ("mid",  "0.9",       "signal"),
+    ("high", "vdd - 0.2", "signal"),
+    ("rail", "vdd",       "edge"),
+]
+
+TESTBENCH = """\
+Vdd   vdd  0    {{vdd}}
+Vsrc  src  0    0
+Rs    src  in   50
+xbuf  vdd  0    in out  burvane
+Cl    out  0    5p
+Rl    out  mid  10k
+Vmid  mid  0    {{vdd/2}}
+"""
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def _instance_nets(cells, parent, instance, prefix):
+    """Nets of the amplifier that one block instance's ports reach."""
+    ports, instances = cells[parent]
+    for name, nodes, _ in instances:
+        if name == instance:
+            return [prefix + node if node not in ports else node
+                    for node in nodes]
+    raise MeasurementError(f"no instance {instance} in {parent}")
+
+
+def _deck(header, netlist, devices):
+    lines = ["headroom: operating points of the buffer over common mode",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'ip' / 'burvane_amp.spice'}",
+             f".include {ROOT / 'ip' / 'burvane.spice'}",
+             TESTBENCH.format(), ".control"]
+    for point, level, _ in POINTS:
+        lines += [f"let level = {level.replace('vdd', '$&vdd_value')}",
+                  "alter vsrc dc = $&level",
+                  "op",
+                  "if length(v(out)) < 1",
+                  f"  echo \"error: no operating point at {point}\"",
+                  "  quit 1",
+                  "end"]
+        for device in devices:
+            lines += [f"let id_value = @m.{device}[id]",
+                      f"let vds_value = @m.{device}[vds]",
+                      f"let vdsat_value = @m.{device}[vdsat]",
+                      f"echo \"point {point} {device} $&id_value "
+                      f"$&vds_value $&vdsat_value\""]
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run():
+    header = _environment("SIGNOFF_HEADER")
+    netlist = _environment("SIGNOFF_NETLIST")
+    folder = Path(_environment("SIGNOFF_DIR"))
+    vdd = float(_environment("SIGNOFF_VDD"))
+
+    text = Path(netlist).read_text()
+    for name in ("burvane_amp.spice", "burvane.spice"):
+        text += (ROOT / "ip" / name).read_text()
+    cells = read_subcircuits(text)
+    found = transistors(cells, "burvane", "xbuf", ["vdd", "0", "in", "out"])
+
+    amplifier = "xbuf.xamp."
+    blocks = {block: amplifier + block + "." for block in BLOCKS}
+    devices = {path: nodes for path, _, nodes in found
+               if path.startswith(tuple(blocks.values()))}
+    stage = [path for path in devices if path.startswith(blocks["xinput"])]
+    mirrors = [path for path in devices
+               if any(path.startswith(amplifier + name + ".")
+                      for name in MIRRORS)]
+    if len(mirrors) < len(MIRRORS):
+        raise MeasurementError(f"fold-node mirror devices missing: found "
+                               f"{len(mirrors)} for {MIRRORS}")
+
+    # The control pairs are switches that steer a tail into the other type's
+    # pair B, so they sit in triode whenever they conduct and are not judged.
+    # They are the stage's devices driven from the inputs whose drain is no
+    # port of the stage, which holds in the extracted netlist as well.
+    ports = set(_instance_nets(cells, "burvane_amp", "xinput", amplifier))
+    inputs = {"in", "out"}
+    switches = [path for path in stage
+                if devices[path][1] in inputs and devices[path][0] not in ports]
+    if not switches:
+        raise MeasurementError("no control-pair device found in the input stage")
+    stage = [path for path in stage if path not in switches]
+    signal = [path for path in devices if path not in switches]
+    edge = stage + mirrors
+
+    deck = folder / "headroom.sp"
+    deck.write_text(_deck(header, netlist, list(devices)).replace(
+        "$&vdd_value", repr(vdd)))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "headroom.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}, "
+                               f"see {folder / 'headroom.log'}")
+
+    points = read_points(result.stdout.splitlines())
+    largest = largest_currents(points)
+
+    figures = []
+    for point, _, group in POINTS:
+        if point not in points:
+            raise MeasurementError(f"no operating point at {point}")
+        margin, device = least_margin(points[point],
+                                      edge if group == "edge" else signal,
+                                      largest, handover=set(stage))
+        figures.append((point, margin * 1e3, device))
+    return figures
+
+
+def main():
+    try:
+        figures = run()
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"headroom: error: {error}", file=sys.stderr)
+        return 1
+    for point, margin, device in figures:
+        print(f"least margin at {point}: {margin:.1f} mV in {device}")
+    print(f"min_mv = {min(margin for _, margin, _ in figures):.6g}")
+    for point, margin, _ in figures:
+        print(f"{point}_mv = {margin:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
