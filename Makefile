@@ -7,9 +7,10 @@ CONFIG  := signoff/burvane.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 SITE    := .ci/site
-BENCHES := bias gm loop settle follower offset supply function input_dc summing_op output_ac
+BENCHES := bias gm loop settle follower offset supply function headroom input_dc summing_op output_ac
+OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables budget benches tests check signoff ci lock $(BENCHES)
+.PHONY: all tables budget benches crossings offset200 tests check signoff ci lock $(BENCHES)
 
 all: tests signoff
 
@@ -32,6 +33,19 @@ $(BENCHES):
 
 benches: $(BENCHES)
 
+# ---------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------
+
+# Rewrites doc/crossings.md from one run of each bench at every crossing
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+offset200:
+	@for corner in $(OFFSET_CORNERS); do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 200 \
+	    --out build/offset200-$$corner | grep '^row offset_sigma' || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
