@@ -71,7 +71,7 @@ def run(config, bench, corner, folder):
                 errors.append(body)
             continue
         match = ROW.match(line)
-        if match:
+        if match and not match.group(1).endswith("_stretch"):
             rows.append((match.group(1), match.group(2), match.group(3)))
     if result.returncode not in (0, 1) or (not figures and not rows):
         errors.append(f"signoff sim exited with {result.returncode}: "
@@ -97,7 +97,8 @@ def table(results):
 
     lines += ["", "## 2 Rows", "",
               "Each row of the sign-off configuration is judged at every "
-              "crossing against its limit.", "",
+              "crossing against its limit. The stretch rows gate nothing and "
+              "are left out.", "",
               "| Row | " + " | ".join(name for name, *_ in CROSSINGS) + " |",
               "|---|" + "---|" * len(CROSSINGS)]
     names = []
