@@ -36,7 +36,8 @@ Vheld   vddh 0 {vdd}
 Xheld   vddh 0 hvbn hvbp hvbnc hvbpc bias
 Xhload  vddh 0 hvbn hvbp hvbnc hvbpc hdn hdp bias_load
 .ic v(xheld.ng)=0 v(xheld.pg)={vdd} v(xheld.su)=0 v(hvbn)=0 v(hvbp)={vdd}
-+   v(hvbnc)=0 v(hvbpc)={vdd} v(xheld.ps)={vdd} v(xheld.ns)=0
++   v(hvbnc)=0 v(hvbpc)={vdd} v(xheld.triode_p)={vdd} v(xheld.triode_n)=0
++   v(xheld.mirror_p)={vdd} v(xheld.mirror_n)=0
 
 * ---------------------------------------------------------------------------
 * Start-up runs

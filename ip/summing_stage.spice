@@ -11,17 +11,17 @@
 * The supply devices carry I_F plus the NMOS pair current, 120 to 180 uA.
 * Their |Vgs| and that of the bottom mirror must leave the floating source
 * about 0.15 V at ss_cold, which keeps them near moderate inversion.
-XMPL  sink_l   top_l   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=240  L=0.8  nf=8   ad=34.8  as=43.5  pd=242.32 ps=302.9   $ 192 um2 for offset, |Vgs| 0.82 V at ss_cold
-XMPR  sink_r   top_l   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=240  L=0.8  nf=8   ad=34.8  as=43.5  pd=242.32 ps=302.9   $ matched to XMPL
-XCPL  top_l    vbpc    sink_l   vdd  sky130_fd_pr__pfet_01v8      W=240  L=0.5  nf=8   ad=34.8  as=43.5  pd=242.32 ps=302.9   $ convention density at I_F
-XCPR  gate_p   vbpc    sink_r   vdd  sky130_fd_pr__pfet_01v8      W=240  L=0.5  nf=8   ad=34.8  as=43.5  pd=242.32 ps=302.9   $ matched to XCPL
+XMPL sink_l top_l vdd vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=0.8 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9 $ 192 um2 for offset, |Vgs| 0.82 V at ss_cold
+XMPR sink_r top_l vdd vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=0.8 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9 $ matched to XMPL
+XCPL top_l vbpc sink_l vdd sky130_fd_pr__pfet_01v8 W=240 L=0.5 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9 $ low density for a low saturation voltage
+XCPR gate_p vbpc sink_r vdd sky130_fd_pr__pfet_01v8 W=240 L=0.5 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9 $ matched to XCPL
 
 * ---------------------------------------------------------------------------
 * Bottom mirror
 * ---------------------------------------------------------------------------
 
-XMNL  source_l bot_l   vss      vss  sky130_fd_pr__nfet_01v8_lvt  W=80   L=2    nf=4   ad=11.6  as=17.4  pd=81.16  ps=121.74  $ 160 um2 for offset, Vgs 0.67 V at ss_cold
-XMNR  source_r bot_l   vss      vss  sky130_fd_pr__nfet_01v8_lvt  W=80   L=2    nf=4   ad=11.6  as=17.4  pd=81.16  ps=121.74  $ matched to XMNL
+XMNL source_l bot_l vss vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ near weak inversion, saturated at 0.15 V
+XMNR source_r bot_l vss vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ matched to XMNL
 XCNL  bot_l    vbnc    source_l vss  sky130_fd_pr__nfet_01v8      W=60   L=0.5  nf=4   ad=8.7   as=13.05 pd=61.16  ps=91.74   $ convention density at I_F
 XCNR  gate_n   vbnc    source_r vss  sky130_fd_pr__nfet_01v8      W=60   L=0.5  nf=4   ad=8.7   as=13.05 pd=61.16  ps=91.74   $ matched to XCNL
 
@@ -30,7 +30,7 @@ XCNR  gate_n   vbnc    source_r vss  sky130_fd_pr__nfet_01v8      W=60   L=0.5  
 * ---------------------------------------------------------------------------
 
 XFN   top_l    float_n bot_l    vss  sky130_fd_pr__nfet_01v8_lvt  W=40   L=0.5  nf=2   ad=5.8   as=11.6  pd=40.58  ps=81.16   $ half of I_F, weak inversion for low Vdsat
-XFP   bot_l    float_p top_l    vdd  sky130_fd_pr__pfet_01v8_lvt  W=120  L=0.5  nf=6   ad=17.4  as=23.2  pd=121.74 ps=162.32  $ half of I_F, weak inversion for low Vdsat
+XFP bot_l float_p top_l top_l sky130_fd_pr__pfet_01v8_lvt W=120 L=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ half of I_F, own well against body effect
 
 * ---------------------------------------------------------------------------
 * Floating source bias stacks
@@ -41,12 +41,12 @@ XFP   bot_l    float_p top_l    vdd  sky130_fd_pr__pfet_01v8_lvt  W=120  L=0.5  
 * is 2.4 I_T rather than 2 I_T, because the tail nodes discharge into the
 * pairs at the start of a step and would cut off a right-branch cascode.
 XSNB  float_n  vbp     vdd      vdd  sky130_fd_pr__pfet_01v8      W=40   L=1    nf=2   ad=5.8   as=11.6  pd=40.58  ps=81.16   $ 20 uA, two unit sources
-XSN2  float_n  float_n stack_n  vss  sky130_fd_pr__nfet_01v8_lvt  W=8.8  L=0.5         ad=2.552 as=2.552 pd=18.18  ps=18.18   $ XFN at 20 of its 72 uA, trimmed in simulation
-XSN1  stack_n  stack_n vss      vss  sky130_fd_pr__nfet_01v8_lvt  W=10.7 L=2           ad=3.103 as=3.103 pd=21.98  ps=21.98   $ XMNL at 150 uA scaled to 20 uA
+XSN2 float_n float_n stack_n vss sky130_fd_pr__nfet_01v8_lvt W=7.5 L=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ XFN at 20 of its 72 uA, trimmed in simulation
+XSN1 stack_n stack_n vss vss sky130_fd_pr__nfet_01v8_lvt W=26.7 L=1 nf=2 ad=3.8715 as=7.743 pd=27.28 ps=54.56 $ XMNL at 150 uA scaled to 20 uA
 
 XSPB  float_p  vbn     vss      vss  sky130_fd_pr__nfet_01v8      W=10   L=1           ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 20 uA, two unit sources
-XSP2  float_p  float_p stack_p  vdd  sky130_fd_pr__pfet_01v8_lvt  W=30.5 L=0.5  nf=2   ad=4.423 as=8.845 pd=31.08  ps=62.16   $ XFP at 20 of its 72 uA, trimmed in simulation
-XSP1  stack_p  stack_p vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=32   L=0.8  nf=2   ad=4.64  as=9.28  pd=32.58  ps=65.16   $ XMPL at 150 uA scaled to 20 uA
+XSP2 float_p float_p stack_p stack_p sky130_fd_pr__pfet_01v8_lvt W=26 L=0.5 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ XFP at 20 of its 72 uA, own well as XFP
+XSP1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.8 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ XMPL at 150 uA scaled to 20 uA
 
 * ---------------------------------------------------------------------------
 * Estimated wire load
