@@ -10,7 +10,7 @@
 
 * I_Q of about 450 uA puts gm_n + gm_p near 9 mS, so the output pole stays
 * above 2.2 UGF with 5 pF and the gate capacitance.
-XOP out gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=560 L=0.5 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7 $ gate below the top mirror gate
+XOP out gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=280 L=0.5 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64 $ gate below the top mirror gate
 XON   out      gate_n  vss      vss  sky130_fd_pr__nfet_01v8_lvt  W=160  L=0.5  nf=16  ad=23.2  as=26.1  pd=164.64 ps=185.22  $ Vdsat under 0.15 V at 100 C, L for gain
 
 * ---------------------------------------------------------------------------
@@ -32,7 +32,7 @@ XSN1  stack_n  stack_n vss      vss  sky130_fd_pr__nfet_01v8_lvt  W=10.6 L=0.5  
 
 XSPB  ab_p     vbn     vss      vss  sky130_fd_pr__nfet_01v8      W=10   L=1           ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 20 uA, two unit sources
 XSP2 ab_p ab_p stack_p stack_p sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ XABP at one third of its current, own well
-XSP1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=38 L=0.5 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16 $ XOP scaled to 20 uA, trimmed for I_Q
+XSP1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=19 L=0.5 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16 $ XOP scaled to 20 uA, trimmed for I_Q
 
 * ---------------------------------------------------------------------------
 * Miller compensation
