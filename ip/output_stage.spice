@@ -40,10 +40,12 @@ XSP1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=19 L=0.5 nf=2 ad=2.75
 
 * The nulling resistors sit above 1/gm of the output pair, so the zero is in
 * the left half plane.
-XCCP  out      comp_p                sky130_fd_pr__cap_mim_m3_1   W=26   L=26                                                 $ 1.35 pF, UGF = GM / (2 pi 2.7 pF)
-XRZP  comp_p   gate_p  vss           sky130_fd_pr__res_high_po_0p69 L=1                                                        $ nulling resistor
-XCCN  out      comp_n                sky130_fd_pr__cap_mim_m3_1   W=26   L=26                                                 $ 1.35 pF, UGF = GM / (2 pi 2.7 pF)
-XRZN  comp_n   gate_n  vss           sky130_fd_pr__res_high_po_0p69 L=1                                                        $ nulling resistor
+XCCP  out      comp_p                sky130_fd_pr__cap_mim_m3_1   W=25.4 L=25.4                                                 $ 1.35 pF, UGF = GM / (2 pi 2.7 pF)
+XRZP comp_p ab_p gate_p gate_p sky130_fd_pr__pfet_01v8_lvt W=46 L=0.5 nf=2 ad=6.67 as=13.34 pd=46.58 ps=93.16 $ triode, gate drive of XABP
+XRBP comp_p gate_p vss sky130_fd_pr__res_high_po_0p69 L=10 $ holds the zero when XRZP is off at the rails
+XCCN  out      comp_n                sky130_fd_pr__cap_mim_m3_1   W=25.4 L=25.4                                                 $ 1.35 pF, UGF = GM / (2 pi 2.7 pF)
+XRZN comp_n ab_n gate_n vss sky130_fd_pr__nfet_01v8_lvt W=11.5 L=0.5 nf=2 ad=1.6675 as=3.335 pd=12.08 ps=24.16 $ triode, gate drive of XABN
+XRBN comp_n gate_n vss sky130_fd_pr__res_high_po_0p69 L=10 $ holds the zero when XRZN is off at the rails
 
 * ---------------------------------------------------------------------------
 * Estimated wire load
