@@ -34,6 +34,8 @@ let gate_p = v(xbuf.xamp.gate_p)
 let gate_n = v(xbuf.xamp.gate_n)
 let err_mv = (v(out) - v(in))*1e3
 let idd_ma = -i(vdd)*1e3
+let tail_ua = @m.xbuf.xamp.xinput.xmtna.msky130_fd_pr__nfet_01v8[id]*1e6
+let if_over_it = if_ua/tail_ua
 let float_n_ua = i_float_n*1e6
 let float_p_ua = i_float_p*1e6
 let cascode_p_ua = @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8[id]*1e6
@@ -56,5 +58,7 @@ echo "gate_n_v = $&gate_n"
 echo "fold_top_v = $&fold_top_v"
 echo "fold_bottom_v = $&fold_bottom_v"
 echo "idd_ma = $&idd_ma"
+echo "tail_ua = $&tail_ua"
+echo "if_over_it = $&if_over_it"
 .endc
 .end

@@ -30,7 +30,7 @@ XCNR  gate_n   vbnc    source_r vss  sky130_fd_pr__nfet_01v8      W=60   L=0.5  
 * ---------------------------------------------------------------------------
 
 XFN   top_l    float_n bot_l    vss  sky130_fd_pr__nfet_01v8_lvt  W=40   L=0.5  nf=2   ad=5.8   as=11.6  pd=40.58  ps=81.16   $ half of I_F, weak inversion for low Vdsat
-XFP bot_l float_p top_l top_l sky130_fd_pr__pfet_01v8_lvt W=120 L=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ half of I_F, own well against body effect
+XFP bot_l float_p top_l top_l sky130_fd_pr__pfet_01v8_lvt W=240 L=0.5 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 $ half of I_F, own well against body effect
 
 * ---------------------------------------------------------------------------
 * Floating source bias stacks
@@ -45,7 +45,7 @@ XSN2 float_n float_n stack_n vss sky130_fd_pr__nfet_01v8_lvt W=7.5 L=0.5 ad=2.17
 XSN1 stack_n stack_n vss vss sky130_fd_pr__nfet_01v8_lvt W=26.7 L=1 nf=2 ad=3.8715 as=7.743 pd=27.28 ps=54.56 $ XMNL at 150 uA scaled to 20 uA
 
 XSPB  float_p  vbn     vss      vss  sky130_fd_pr__nfet_01v8      W=10   L=1           ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 20 uA, two unit sources
-XSP2 float_p float_p stack_p stack_p sky130_fd_pr__pfet_01v8_lvt W=26 L=0.5 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ XFP at 20 of its 72 uA, own well as XFP
+XSP2 float_p float_p stack_p stack_p sky130_fd_pr__pfet_01v8_lvt W=52 L=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 $ XFP at 20 of its 72 uA, own well as XFP
 XSP1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.8 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ XMPL at 150 uA scaled to 20 uA
 
 * ---------------------------------------------------------------------------
