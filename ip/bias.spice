@@ -41,22 +41,24 @@ XC2   vdd   vbp               sky130_fd_pr__cap_mim_m3_1  W=30 L=30             
 * Cascode outputs
 * ---------------------------------------------------------------------------
 
-* Each bias is two branches. A diode copy of the mirror device sets the gate of
-* a second copy that carries 0.85 of its current, so that copy sits in triode
-* at a drain voltage that follows the mirror's saturation voltage over corners.
-* The cascode copy above it runs at twice the density of the real cascode,
-* which places the fold node a little higher than the triode copy's drain.
+* Each cascode bias takes its drop from copies of the mirror device it guards.
+* A diode copy at the mirror's density drives the gate of a second copy run at
+* about 0.85 of that density, which settles in triode at a drain voltage that
+* follows the mirror's saturation voltage over corners. The cascode copy above
+* it is denser than the real cascode, so the fold node sits that much further
+* from the rail than the triode copy's drain. Keep the copies' densities tied
+* to XMNL, XCNL, XMPL and XCPL when those are resized.
 
-XMP5  vbnc  pg    vdd   vdd   sky130_fd_pr__pfet_01v8     W=20    L=2    nf=2   ad=5.8     as=5.8     pd=41.16    ps=41.16    $ 5 uA copy of MP1
-XMN5 vbnc vbnc triode_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ XCNL at twice its density
-XMN7  triode_n    mirror_n    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6.5   L=1           ad=1.885   as=1.885   pd=13.58    ps=13.58    $ XMNL copy at 0.85 of its density, triode
-XMP7  mirror_n    pg    vdd   vdd   sky130_fd_pr__pfet_01v8     W=20    L=2    nf=2   ad=5.8     as=5.8     pd=41.16    ps=41.16    $ 5 uA copy of MP1
-XMN8  mirror_n    mirror_n    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=5.5   L=1           ad=1.595   as=1.595   pd=11.58    ps=11.58    $ XMNL copy at its density
+XMP5   vbnc      pg        vdd       vdd       sky130_fd_pr__pfet_01v8       W=20    L=2     nf=2   ad=5.8     as=5.8     pd=41.16   ps=41.16  $ 5 uA copy of MP1
+XMN5   vbnc      vbnc      triode_n  vss       sky130_fd_pr__nfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58   $ XCNL at twice its density
+XMN7   triode_n  mirror_n  vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=6.5   L=1            ad=1.885   as=1.885   pd=13.58   ps=13.58  $ XMNL copy at 0.85 of its density, triode
+XMP7   mirror_n  pg        vdd       vdd       sky130_fd_pr__pfet_01v8       W=20    L=2     nf=2   ad=5.8     as=5.8     pd=41.16   ps=41.16  $ 5 uA copy of MP1
+XMN8   mirror_n  mirror_n  vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=5.5   L=1            ad=1.595   as=1.595   pd=11.58   ps=11.58  $ XMNL copy at its density
 
-XMN6  vbpc  ng    vss   vss   sky130_fd_pr__nfet_01v8     W=10    L=2           ad=2.9     as=2.9     pd=20.58    ps=20.58    $ 5 uA copy of MN1
-XMP6 vbpc vbpc triode_p vdd sky130_fd_pr__pfet_01v8 W=1.25 L=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ XCPL at twice its density
-XMP8 triode_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.5 L=0.8 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ XMPL copy at 0.85 of its density, triode
-XMN9  mirror_p    ng    vss   vss   sky130_fd_pr__nfet_01v8     W=10    L=2           ad=2.9     as=2.9     pd=20.58    ps=20.58    $ 5 uA copy of MN1
-XMP9 mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.4 L=0.8 ad=2.146 as=2.146 pd=15.38 ps=15.38 $ XMPL copy at its density
+XMN6   vbpc      ng        vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=2            ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 5 uA copy of MN1
+XMP6   vbpc      vbpc      triode_p  vdd       sky130_fd_pr__pfet_01v8       W=1.25  L=0.5          ad=0.3625  as=0.3625  pd=3.08    ps=3.08   $ XCPL at six times its density
+XMP8   triode_p  mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=8.5   L=0.8          ad=2.465   as=2.465   pd=17.58   ps=17.58  $ XMPL copy at 0.87 of its density, triode
+XMN9   mirror_p  ng        vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=2            ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 5 uA copy of MN1
+XMP9   mirror_p  mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=7.4   L=0.8          ad=2.146   as=2.146   pd=15.38   ps=15.38  $ XMPL copy at its density
 
 .ends
