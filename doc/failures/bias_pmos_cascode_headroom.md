@@ -17,3 +17,7 @@ The replica diodes were made short and narrow (W=0.42, L=0.18 for the NMOS, L=0.
 ## 3 Open point
 
 The PMOS replica could not be made flat in the same way. Every replica width and length swept (W from 0.42 to 10, L from 0.15 to 2) kept the ratio of ff_hot to ss_cold headroom between 1.55 and 1.7. The resistor is therefore set so that ss_cold keeps 0.2 V, because a cascoded source that leaves saturation loses its output impedance, while extra headroom only costs swing. The PMOS headroom is 0.209 V at ss_cold, 0.269 V at tt and 0.336 V at ff_hot, which misses the 0.3 V upper bound by 36 mV at ff_hot, where the supply is 1.98 V. A flat PMOS cascode bias needs a current with a falling temperature coefficient in the PMOS replica leg, which this block does not yet have.
+
+## 4 Replacement
+
+The resistor method was dropped for rule 7.1 of the plan. Both cascode biases now take their drop from copies of the mirror device they guard, a diode copy at the mirror's density driving a copy at about 0.85 of that density in triode, with a denser cascode copy above it. The fold nodes follow the mirror devices' saturation voltage rather than a fixed drop. The headroom bench gives a least margin of 47 mV at tt and 58 mV at ss_cold (signoff sim signoff/burvane.toml headroom, commit e72fb4d). At ff_hot the top mirror sits at its edge and the right-branch PMOS cascode fails, for the reason given in the note on the right-branch headroom.

@@ -19,6 +19,19 @@ Four changes were simulated on the loop bench at the three corners, with the inp
 | top mirror and cascodes W=400 | 46/49/40 dB | phase margin falls 4 deg |
 | both of the first and third | 51/56/48 dB | phase margin at VDD - 0.2 V falls to 57 deg at tt |
 
-## 4 Fix needed
+## 4 Second round
 
-No change of device size alone closes the row. The stack from VDD to gate_p needs the top mirror's drain-source voltage, the cascode's saturation voltage and the output PMOS gate drive to add up at ff_hot, so the next step is a PMOS cascode bias whose headroom is flat over temperature (0.336 V at ff_hot now, see the bias note) together with a wider top mirror, or an output PMOS whose gate drive does not fall below 0.4 V at ff_hot. The rows gain_cm_low, gain_cm_mid, gain_cm_high and follower_error stay pending.
+The cascode biases now follow the mirror devices (see the note on the PMOS pairs), so the top mirror sits 40 mV to 90 mV above its saturation voltage at tt and ss_cold and at its edge at ff_hot. Rule 7.2 of the plan asks for each output gate at or beyond the gate of the mirror device of its type. For the NMOS side this holds at every corner run (gate_n 19 mV above bot_l at tt). For the PMOS side it does not hold together with the headroom row, because the output PMOS must also stay saturated at an output of VDD - 0.2 V. The four attempts below were run with the loop and headroom benches (signoff sim signoff/burvane.toml loop and headroom, tt and ff_hot).
+
+| change | DC gain at ff_hot, low/mid/high | least margin at ff_hot | phase margin at VDD - 0.2 V, tt |
+|---|---|---|---|
+| output PMOS W=96 (gate_p at or below top_l at tt and ss_cold) | 64.4/71.5/56.1 dB | -153 mV, output PMOS at VDD - 0.2 V | 49.2 deg |
+| top mirror W=960, cascodes W=720, output PMOS W=400 | 50.8/57.9/54.4 dB | -12 mV, XCPR at 0.2 V | 45.9 deg |
+| output PMOS L=0.8, W=560 | 51.2/57.9/51.5 dB | -35 mV, XCPR at 0.2 V | 49.5 deg |
+| output PMOS W=280 (committed) | 44.8/48.5/40.0 dB | -110 mV, XCPR at 0.2 V | 60.9 deg |
+
+The budget at 1.98 V and 100 C shows why. At the output PMOS's current the pfet_01v8_lvt gives only 0.12 V to 0.16 V of source-gate voltage above its saturation voltage. With the output at VDD - 0.2 V its saturation voltage must stay under 0.2 V, so its source-gate voltage stays under about 0.34 V, and with the output at 0.2 V its drain-induced barrier lowering takes another 0.05 V to 0.07 V. The top mirror device and the PMOS cascode above gate_p need at least 0.1 V and 0.08 V of saturation voltage even at a few tenths of a microampere per square, and each needs about 50 mV of margin before its output resistance counts. Near the edge the cascode's gm over gds is only 7 (gds 470 uS at 10 mV of margin). The right branch is therefore short by 0.05 V to 0.1 V at ff_hot, however the densities are split. Even with both PMOS devices well saturated, the first stage would give about 41 dB at ff_hot mid (R_n about 190 kohm, GM 1.25 mS) and the output stage about 30 dB into 10 kohm, so the 70 dB rows at ff_hot have no margin in this architecture.
+
+## 5 Open point
+
+The rows gain_cm_low, gain_cm_mid, gain_cm_high, follower_error and headroom stay pending at ff_hot. The committed sizes keep every row at tt and ss_cold. Closing ff_hot needs a decision on the architecture, for example a floating current and I_Q that do not rise with temperature (both are 1.5 times their tt value at ff_hot), an output PMOS longer than the output-pole budget of the plan now allows with the compensation budgeted again, or a different right branch.
