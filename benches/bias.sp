@@ -44,16 +44,21 @@ Xhload  vddh 0 hvbn hvbp hvbnc hvbpc hdn hdp bias_load
 
 * The reference current is read from the device probe of the core diode MN1,
 * because a sense source cannot be placed inside the block. Start-up time is
-* counted from the end of the ramp, when the supply reaches its final value,
-* to the last instant at which the reference is off its final value by more
-* than 2% or the injector MS3 carries more than 1% of it. A reference that
-* has settled before the ramp ends gives zero, and the instant it settled is
-* printed beside it.
+* counted from the instant the supply reaches its final value (the end of a
+* ramp, or t = 0 for the copy held off) to the last instant at which the
+* reference is off its final value by more than 2% or the injector MS3
+* carries more than 1% of it. startup_us is the worst of the three starts.
+
+* The start-up margin is the current the sense device MS2 could sink at the
+* settled core gate voltage over the current of the pull-up MS1. MS2 has the
+* length and finger width of MN1, so its capability is the reference scaled
+* by the two devices' W/L, read from the instances.
 
 .control
 set probes = ( @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] )
+set pullup = ( @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id] )
 set held = ( @m.xheld.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xheld.xms3.msky130_fd_pr__nfet_01v8[id] )
-save v(vdd) v(vbn) v(vbp) v(vbnc) v(vbpc) v(dn) v(dp) $probes $held
+save v(vdd) v(vbn) v(vbp) v(vbnc) v(vbpc) v(dn) v(dp) v(xbias.su) $probes $pullup $held
 
 * fast ramp
 tran 10n 40u 0 10n uic
@@ -97,6 +102,23 @@ end
 echo "vdd_at_settle_fast = $&vdd_at_settle"
 let iref_ua = ifast * 1e6
 let inj_na  = inj_end * 1e9
+let inj_pct = 100 * inj_end / ifast
+
+* start-up margin
+meas tran ipull find @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id] at=40u
+meas tran su_v  find v(xbias.su) at=40u
+let ratio_sense = (@m.xbias.xms2.msky130_fd_pr__nfet_01v8[w] / @m.xbias.xms2.msky130_fd_pr__nfet_01v8[l])
+let ratio_ref   = (@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[w] / @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[l])
+let isense = ifast * ratio_sense / ratio_ref
+let startup_margin = isense / abs(ipull)
+let pullup_na = abs(ipull) * 1e9
+let sense_na  = isense * 1e9
+let su_mv     = su_v * 1e3
+echo "pullup_na = $&pullup_na"
+echo "sense_na = $&sense_na"
+echo "su_mv = $&su_mv"
+echo "startup_margin = $&startup_margin"
+echo "injector_pct = $&inj_pct"
 echo "startup_fast_us = $&startup_fast_us"
 echo "iref_ua = $&iref_ua"
 echo "injector_na = $&inj_na"
@@ -107,6 +129,7 @@ echo "vbpc = $&vbpc_v"
 echo "headroom_n = $&hn_v"
 echo "headroom_p = $&hp_v"
 set fast_us = $&startup_fast_us
+set held_us = $&startup_held_us
 
 * slow ramp
 alterparam tramp=1m
@@ -124,11 +147,14 @@ if startup_slow_us < 0
   let startup_slow_us = 0
 end
 
-* worse ramp
+* worst start
 let iref_slow_ua = islow * 1e6
 let startup_us = $fast_us
 if startup_slow_us > startup_us
   let startup_us = startup_slow_us
+end
+if $held_us > startup_us
+  let startup_us = $held_us
 end
 let settle_slow_us = tslow * 1e6
 echo "startup_slow_us = $&startup_slow_us"
