@@ -107,6 +107,8 @@ let inj_pct = 100 * inj_end / ifast
 * start-up margin
 meas tran ipull find @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id] at=40u
 meas tran su_v  find v(xbias.su) at=40u
+meas tran su_pp pp v(xbias.su) from=35u to=40u
+meas tran vbn_pp pp v(vbn) from=35u to=40u
 let ratio_sense = (@m.xbias.xms2.msky130_fd_pr__nfet_01v8[w] / @m.xbias.xms2.msky130_fd_pr__nfet_01v8[l])
 let ratio_ref   = (@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[w] / @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[l])
 let isense = ifast * ratio_sense / ratio_ref
@@ -114,9 +116,13 @@ let startup_margin = isense / abs(ipull)
 let pullup_na = abs(ipull) * 1e9
 let sense_na  = isense * 1e9
 let su_mv     = su_v * 1e3
+let su_swing_mv   = su_pp * 1e3
+let vbn_ripple_uv = vbn_pp * 1e6
 echo "pullup_na = $&pullup_na"
 echo "sense_na = $&sense_na"
 echo "su_mv = $&su_mv"
+echo "su_swing_mv = $&su_swing_mv"
+echo "vbn_ripple_uv = $&vbn_ripple_uv"
 echo "startup_margin = $&startup_margin"
 echo "injector_pct = $&inj_pct"
 echo "startup_fast_us = $&startup_fast_us"
