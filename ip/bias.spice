@@ -24,7 +24,7 @@ XR1   rs    vss   vss         sky130_fd_pr__res_high_po_0p35  L=7.2             
 * outgrows a smaller sense device at 1.98 V and -40 C and never lets go.
 XMS1  pu    vss   vdd   vdd   sky130_fd_pr__pfet_01v8  W=0.42 L=20          ad=0.1218 as=0.1218 pd=1.42    ps=1.42     $ weak pull-up, 0.27 uA at tt with MS4
 XMS4  su    vss   pu    vdd   sky130_fd_pr__pfet_01v8  W=0.42 L=20          ad=0.1218 as=0.1218 pd=1.42    ps=1.42     $ halves MS1 current, L=20 is the bin limit
-XMS2  su    ng    vss   vss   sky130_fd_pr__nfet_01v8  W=20   L=2    nf=2   ad=5.8    as=5.8    pd=41.16   ps=41.16    $ copy of MN1, sinks the reference
+XMS2  su    ng    vss   vss   sky130_fd_pr__nfet_01v8  W=20   L=2    nf=2   ad=5.8    as=5.8    pd=41.16   ps=41.16    $ full copy of MN1, 15x the pull-up at worst
 XMS3  pg    su    vss   vss   sky130_fd_pr__nfet_01v8  W=1    L=1           ad=0.29   as=0.29   pd=2.58    ps=2.58     $ injector, tens of uA when on
 
 * ---------------------------------------------------------------------------
