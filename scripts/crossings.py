@@ -7,6 +7,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -36,8 +37,24 @@ SHOWN = {
     "output_ac":  r"output_pole\w*",
 }
 
+CONFIG = ROOT / "signoff" / "burvane.toml"
+
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), (met|missed)\S*(.*)$")
+
+
+def rows(path):
+    data = tomllib.loads(path.read_text())
+    specs = list(data.get("spec", []))
+    if "include" in data:
+        specs += rows(ROOT / data["include"])
+    return specs
+
+
+def judged_rows(path):
+    """Rows that a crossing can judge: no stretch and no corner list."""
+    return {spec["name"] for spec in rows(path)
+            if not spec.get("stretch") and "corners" not in spec}
 
 
 def configuration(path):
@@ -54,7 +71,7 @@ def configuration(path):
     path.write_text("\n".join(lines))
 
 
-def run(config, bench, corner, folder):
+def run(config, bench, corner, folder, judged):
     command = ["signoff", "sim", str(config), bench, "--corner", corner,
                "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -71,9 +88,10 @@ def run(config, bench, corner, folder):
                 errors.append(body)
             continue
         match = ROW.match(line)
-        if match and not match.group(1).endswith("_stretch"):
+        if match and match.group(1) in judged:
             rows.append((match.group(1), match.group(2), match.group(3)))
-    if result.returncode not in (0, 1) or (not figures and not rows):
+    if not errors and (result.returncode not in (0, 1)
+                       or (not figures and not rows)):
         errors.append(f"signoff sim exited with {result.returncode}: "
                       + (result.stdout + result.stderr).strip()[-300:])
     return figures, rows, errors
@@ -97,8 +115,9 @@ def table(results):
 
     lines += ["", "## 2 Rows", "",
               "Each row of the sign-off configuration is judged at every "
-              "crossing against its limit. The stretch rows gate nothing and "
-              "are left out.", "",
+              "crossing against its limit. The stretch rows, which gate "
+              "nothing, and the rows bound to corners of their own are left "
+              "out.", "",
               "| Row | " + " | ".join(name for name, *_ in CROSSINGS) + " |",
               "|---|" + "---|" * len(CROSSINGS)]
     names = []
@@ -167,13 +186,14 @@ def main():
     config = folder / "crossings.toml"
     configuration(config)
 
+    judged = judged_rows(CONFIG)
     results = {}
     failed = False
     for corner, *_ in CROSSINGS:
         results[corner] = {}
         for bench in arguments.benches:
             found = run(config.relative_to(ROOT), bench, corner,
-                        folder / f"{bench}-{corner}")
+                        folder / f"{bench}-{corner}", judged)
             results[corner][bench] = found
             figures, rows, errors = found
             failed |= bool(errors)
