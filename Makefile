@@ -9,7 +9,7 @@ PYTHON  ?= python3
 SITE    := .ci/site
 BENCHES := bias gm loop settle follower offset supply function input_dc summing_op output_ac
 
-.PHONY: all tables budget benches tests check signoff ci lock $(BENCHES)
+.PHONY: all tables budget layout benches tests check signoff ci lock $(BENCHES)
 
 all: tests signoff
 
@@ -22,6 +22,13 @@ tables:
 
 budget:
 	$(PYTHON) scripts/budget.py
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout:
+	PYTHONPATH=$(SITE) $(PYTHON) layout/input_stage.py build/gds/input_stage.gds
 
 # ---------------------------------------------------------------------------
 # Benches, one corner (make settle CORNER=ss_cold)

@@ -65,32 +65,4 @@ XMTPB tail_pb  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=120 L=1    nf=6
 XMTPC tail_pc  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=126 L=1    nf=6
 + ad=36.54  as=36.54  pd=255.48  ps=255.48    $ 1.05 of XMTNB so that pair B turns fully off
 
-* ----------------------------------------------------------------------------
-* Wells of the control pairs
-* ----------------------------------------------------------------------------
-
-* Well areas and perimeters are estimates (um2, um) until the stage is drawn.
-XDNWSUB vss  vdd     sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
-XDNWELL vss  tail_pc sky130_fd_pr__model__parasitic__diode_pd2nw area=750 perim=110
-
-* The kit's pw2dn diode puts its near-zero series resistance on the p-well
-* node, and ngspice then settles on operating points that break KCL at tail_nc
-* by several uA. Its estimated capacitance (300 um2, 70 um) stands in for it.
-CPWELL  tail_nc vdd 100f
-
-* ----------------------------------------------------------------------------
-* Estimated wire load
-* ----------------------------------------------------------------------------
-
-CWNA tail_na  vss 5f
-CWNB tail_nb  vss 5f
-CWNC tail_nc  vss 5f
-CWPA tail_pa  vss 5f
-CWPB tail_pb  vss 5f
-CWPC tail_pc  vss 5f
-CWSL sink_l   vss 10f
-CWSR sink_r   vss 10f
-CWOL source_l vss 10f
-CWOR source_r vss 10f
-
 .ends input_stage
