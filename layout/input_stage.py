@@ -63,6 +63,10 @@ TRUNK      = 600
 TRUNK_PITCH = 1200
 ROW_GAP    = 500     # tap strip to the nearest gate head
 END_GAP    = 630     # tap strip to a diffusion edge without heads
+WELL_GAP   = 1500
+FIELD_GAP  = 600     # n-well edge to a substrate tap
+WELL_RING  = 2000    # n-well ring of the deep n-well
+DNW_INSIDE = 1500    # ring width inside the deep n-well edge, 1.03 um at least
 
 # ---------------------------------------------------------------------------
 # Drawing
@@ -391,7 +395,7 @@ def build():
     y = rows["pc"]["bottom"] - ROW_GAP
     y = strip_at("tail_pc", -span, span, y, "n")
     box("nwell", -span - WELL_OVER, y - WELL_OVER, span + WELL_OVER, well_top)
-    y -= WELL_OVER + 1500
+    y -= WELL_OVER + WELL_GAP
 
     # PMOS main pairs and tails in the vdd n-well
     well_top = y
@@ -412,7 +416,7 @@ def build():
         for centre in row["centres"]:
             box("li", centre - CUT // 2, rows["pm"]["y0"] - HEAD - ROW_GAP - TAP // 2,
                 centre + CUT // 2, rows["pm"]["y0"] + 300)
-    y -= WELL_OVER + 600
+    y -= WELL_OVER + FIELD_GAP
 
     # NMOS tails and main pairs on the substrate
     ring = reach + 1000
@@ -428,13 +432,13 @@ def build():
     for row in rows["nm"]["dummies"]:
         for centre in row["centres"]:
             box("li", centre - CUT // 2, y - TAP // 2, centre + CUT // 2, rows["nm"]["y0"] + 300)
-    y = strip_at("vss", -ring, ring, y, "p") - 600
+    y = strip_at("vss", -ring, ring, y, "p") - FIELD_GAP
 
     # NMOS control pair in deep n-well, p-well tied to tail_nc
     span = spans["nc"]
     hole_x = span + 1000
     outer_top = y
-    hole_top = outer_top - 2000
+    hole_top = outer_top - WELL_RING
     y = hole_top - 300
     y = strip_at("tail_nc", -span, span, y, "p") - ROW_GAP
     rows["nc"] = pair_row(y, "nmos_control", NMOS_CONTROL, order(CONTROL_GROUP, "nmos_control"),
@@ -442,41 +446,44 @@ def build():
     y = rows["nc"]["bottom"] - ROW_GAP
     y = strip_at("tail_nc", -span, span, y, "p")
     hole_bottom = y - 300
-    outer_bottom = hole_bottom - 2000
-    outer_x = hole_x + 2000
-    box("dnwell", -outer_x + 500, outer_bottom + 500, outer_x - 500, outer_top - 500)
+    outer_bottom = hole_bottom - WELL_RING
+    outer_x = hole_x + WELL_RING
+    edge = WELL_RING - DNW_INSIDE
+    box("dnwell", -outer_x + edge, outer_bottom + edge, outer_x - edge, outer_top - edge)
     for x0, y0, x1, y1 in ((-outer_x, hole_top, outer_x, outer_top),
                            (-outer_x, outer_bottom, outer_x, hole_bottom),
                            (-outer_x, hole_bottom, -hole_x, hole_top),
                            (hole_x, hole_bottom, outer_x, hole_top)):
         box("nwell", x0, y0, x1, y1)
-    tap_strip(-outer_x + 795, outer_top - 1205, outer_x - 795, outer_top - 795, "n", metal=False)
-    tap_strip(-outer_x + 795, outer_bottom + 795, outer_x - 795, outer_bottom + 1205, "n", metal=False)
-    tap_strip(-outer_x + 795, outer_bottom + 1205, -outer_x + 1205, outer_top - 1205, "n", metal=False)
-    tap_strip(outer_x - 1205, outer_bottom + 1205, outer_x - 795, outer_top - 1205, "n", metal=False)
-    connect("vdd", outer_top - 1000, "li")
-    y = outer_bottom - 600
+    # Only li runs round the ring, so the input buses can leave the well in met1.
+    near, far = (WELL_RING - TAP) // 2, (WELL_RING + TAP) // 2
+    tap_strip(-outer_x + near, outer_top - far, outer_x - near, outer_top - near, "n", metal=False)
+    tap_strip(-outer_x + near, outer_bottom + near, outer_x - near, outer_bottom + far, "n", metal=False)
+    tap_strip(-outer_x + near, outer_bottom + far, -outer_x + far, outer_top - far, "n", metal=False)
+    tap_strip(outer_x - far, outer_bottom + far, outer_x - near, outer_top - far, "n", metal=False)
+    connect("vdd", outer_top - WELL_RING // 2, "li")
+    y = outer_bottom - FIELD_GAP
 
     # substrate ring at vss
-    bottom = y - TAP
-    tap_strip(-ring - TAP, bottom, ring + TAP, y, "p")
-    tap_strip(-ring - TAP, 600, ring + TAP, 600 + TAP, "p")
-    tap_strip(-ring - TAP, y, -ring, 600, "p")
-    tap_strip(ring, y, ring + TAP, 600, "p")
-    label("met1", "vss", -ring - TAP // 2, (y + 600) // 2)
+    top = FIELD_GAP
+    tap_strip(-ring - TAP, y - TAP, ring + TAP, y, "p")
+    tap_strip(-ring - TAP, top, ring + TAP, top + TAP, "p")
+    tap_strip(-ring - TAP, y, -ring, top, "p")
+    tap_strip(ring, y, ring + TAP, top, "p")
+    label("met1", "vss", -ring - TAP // 2, (y + top) // 2)
 
     # input buses and trunks
     inputs = {"inn": [], "inp": []}
     for key in ("pc", "pm", "nm", "nc"):
         for net, level in input_buses(rows[key], reach).items():
             inputs[net].append(level)
+    low = min(inputs["inn"] + inputs["inp"])
+    high = max(inputs["inn"] + inputs["inp"])
     for net, x in (("inn", -reach), ("inp", reach)):
-        low, high = min(inputs[net]), max(inputs[net])
-        span_low, span_high = min(inputs["inn"] + inputs["inp"]), max(inputs["inn"] + inputs["inp"])
-        box("met3", x - TRUNK // 2, span_low - PAD, x + TRUNK // 2, span_high + PAD)
+        box("met3", x - TRUNK // 2, low - PAD, x + TRUNK // 2, high + PAD)
         for level in inputs[net]:
             stack(x, level, "met1")
-        label("met3", net, x, (span_low + span_high) // 2)
+        label("met3", net, x, (low + high) // 2)
 
     # tail and supply trunks, mirrored pairs about the centre line
     for key, row in rows.items():
