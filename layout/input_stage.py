@@ -118,7 +118,6 @@ def diffusion_contacts(x, y0, y1, metal=True):
 
 
 def gate_head(x, edge, side, metal=True):
-    """Poly contact on a gate that ends `edge` (top or bottom of the diffusion)."""
     low = edge + HEAD_GAP if side > 0 else edge - HEAD_GAP - CUT
     box("licon", x - CUT // 2, low, x + CUT // 2, low + CUT)
     box("li", x - 165, low - 10, x + 165, low + CUT + 10)
@@ -138,8 +137,8 @@ def npc_band(x0, x1, edge, side):
     box("npc", x0, low, x1, low + CUT + 200)
 
 
+# vias from li or met1 up to met3
 def stack(x, y, bottom):
-    """Vias from li or met1 up to met3 at one point."""
     if bottom == "li":
         box("mcon", x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
         box("met1", x - 175, y - 175, x + 175, y + 175)
@@ -185,8 +184,8 @@ def place(along, layer, position, middle, size):
 # Finger rows
 # ---------------------------------------------------------------------------
 
+# fingers on one diffusion, gate i between regions i and i + 1
 def strip(x0, y0, width, length, gates, regions, heads, metal=True):
-    """Fingers on one diffusion, regions[i] and regions[i+1] on either side of gate i."""
     y1 = y0 + width
     centres, gate_centres = [], []
     x = x0
@@ -214,8 +213,8 @@ def strip_width(length, fingers):
     return 2 * OUTER + (fingers - 1) * INNER + fingers * length
 
 
+# met2 bus for each net, a via on each strap of that net
 def buses(rows, nets, y0, y1, x0, x1):
-    """Met2 buses across the straps, one for each net, with a via on each strap of that net."""
     pitch = (y1 - y0) // len(nets)
     assert pitch >= BUS + 200, "fingers too narrow for their buses"
     levels = {}
@@ -231,7 +230,6 @@ def buses(rows, nets, y0, y1, x0, x1):
 
 
 def walk(devices, order, start):
-    """Regions that a finger order passes through, and the gate of each finger."""
     regions, gates = [start], []
     for name in order:
         drain, gate, source = devices[name]
@@ -242,7 +240,6 @@ def walk(devices, order, start):
 
 
 def pair_row(top, size, devices, order, start, kind, dummy, outputs):
-    """One pair row, heads at both ends, dummy fingers of net `dummy` at each end."""
     width, length, fingers = finger_width(size)
     regions, gates = walk(devices, order, start)
     heads = [1 if gate == "inn" else -1 for gate in gates]
@@ -275,8 +272,8 @@ def pair_row(top, size, devices, order, start, kind, dummy, outputs):
             "levels": levels, "dummies": rows, "main": row}
 
 
+# two-finger islands aligned at their bottom edge
 def tail_row(top, names, order, supply, gate, kind):
-    """Two-finger islands of the tail devices, aligned at their bottom edge, heads on top."""
     shapes = {name: finger_width(name) for name in names}
     tallest = max(width for width, _, _ in shapes.values())
     shortest = min(width for width, _, _ in shapes.values())
@@ -307,16 +304,16 @@ def tail_row(top, names, order, supply, gate, kind):
             "bottom": y0 - ENDCAP}
 
 
+# tail sources strapped down to the tap strip below
 def supply_straps(row_set, supply, down_to):
-    """Tail sources strapped down in met1 to the tap strip below."""
     for row in row_set["rows"]:
         for centre, net in zip(row["centres"], row["regions"]):
             if net == supply:
                 box("met1", centre - STRAP // 2, down_to, centre + STRAP // 2, row["y0"])
 
 
+# inn above the row, inp below it, mirrored
 def input_buses(row, reach):
-    """inn on top of the row and inp below it, mirrored about the centre line."""
     high = head_bus(-reach - PAD // 2, row["main"]["x1"], row["y1"], 1)
     low = head_bus(row["main"]["x0"], reach + PAD // 2, row["y0"], -1)
     return {"inn": high, "inp": low}
