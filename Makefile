@@ -10,7 +10,7 @@ SITE    := .ci/site
 BENCHES := bias gm loop settle follower offset supply function headroom input_dc summing_op output_ac
 OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables budget benches crossings offset200 tests check signoff ci lock $(BENCHES)
+.PHONY: all tables budget layout benches crossings offset200 tests check signoff ci lock $(BENCHES)
 
 all: tests signoff
 
@@ -23,6 +23,13 @@ tables:
 
 budget:
 	$(PYTHON) scripts/budget.py
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout:
+	PYTHONPATH=$(SITE) $(PYTHON) layout/input_stage.py build/gds/input_stage.gds
 
 # ---------------------------------------------------------------------------
 # Benches, one corner (make settle CORNER=ss_cold)
