@@ -10,7 +10,7 @@ SITE    := .ci/site
 BENCHES := bias gm loop settle follower offset supply function headroom input_dc summing_op output_ac
 OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables budget layout benches crossings offset200 tests check signoff ci lock $(BENCHES)
+.PHONY: all tables budget layout benches crossings offset200 results tests check signoff ci lock $(BENCHES)
 
 all: tests signoff
 
@@ -47,6 +47,10 @@ benches: $(BENCHES)
 # Rewrites doc/crossings.md from one run of each bench at every crossing
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# Rewrites the README's results table from runs at the three corners
+results:
+	$(PYTHON) scripts/results.py
 
 offset200:
 	@for corner in $(OFFSET_CORNERS); do \
