@@ -14,6 +14,12 @@ Cl    out  0    5p
 Rl    out  mid  10k
 Vmid  mid  0    {vdd/2}
 
+* Tail replica on vbn, because the drawn stage's devices lose their names
+* in extraction
+Etail   gtail  0  xbuf.xamp.vbn 0  1
+Vtail   dtail  0  0.3
+XMTAIL  dtail  gtail 0 0  sky130_fd_pr__nfet_01v8  W=30 L=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+
 .control
 op
 let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -34,7 +40,7 @@ let gate_p = v(xbuf.xamp.gate_p)
 let gate_n = v(xbuf.xamp.gate_n)
 let err_mv = (v(out) - v(in))*1e3
 let idd_ma = -i(vdd)*1e3
-let tail_ua = @m.xbuf.xamp.xinput.xmtna.msky130_fd_pr__nfet_01v8[id]*1e6
+let tail_ua = -i(vtail)*1e6
 let if_over_it = if_ua/tail_ua
 let float_n_ua = i_float_n*1e6
 let float_p_ua = i_float_p*1e6
