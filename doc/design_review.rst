@@ -61,3 +61,79 @@ The table below lists every finding with its present state.
      - serious
      - The function bench steps through both binding steps, then 0.15 V to 1.15 V and back, and VDD - 1.15 V to VDD - 0.15 V and back, and reports the worst.
      - Bench ``function`` at every corner (row function).
+
+3 Corners, crossings and the drawn stage
+========================================
+
+The first cut met every row at tt but failed at the other corners and at the crossings. The cases below were found by reading the netlists and by running the committed benches at the three corners and at nine crossings (ss at 1.62 V and 100 C, ff at 1.62 V and 100 C, ff at 1.98 V and -40 C, sf and fs at 1.62 V with -40 C and at 1.98 V with 100 C, ss at 1.62 V and -40 C with resistors and capacitors low, ff at 1.98 V and 100 C with them high). R17 to R21 come from the review of the plan's sections on headroom, layout, power-down and the model. The table below gives each case with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R9
+     - ff, 1.98 V, -40 C: the start-up never releases. The injector MS3 carries 0.48 uA (4% of the reference) for good, su swings 105 mV at about 18 MHz and the output carries 0.6 mV peak to peak, so the function bench finds no settled step.
+     - serious
+     - The sense device MS2 is a full copy of MN1, and the pull-up is two W=0.42 L=20 devices in series. Over 32 crossings of the bias bench the least factor between sense and pull-up is 14.7, and the injector carries at most 5 pA.
+     - Rows of the project startup_margin (at least 5, every corner), bias_startup_ff_cold and function_ff_cold (ff_hot at -40 C). Met.
+   * - R10
+     - fs, 1.98 V, 100 C, input at 0 V: the bottom fold nodes sit at 0.37 V and the PMOS pairs' tail at 0.40 V, so the pairs have 20 mV across them and the gm at 0 V falls to 0.18 mS (spread 564%). The cascode bias replica, a W=0.42 L=0.18 diode on a resistor, follows neither the cascode nor the pairs.
+     - serious
+     - Rule 7.1. Each cascode bias takes its drop from copies of the mirror device it protects, a diode copy driving a second copy in triode with a cascode copy above it. The bottom mirror works near weak inversion (W=200 L=1). The bottom fold nodes sit at 0.15 V to 0.19 V at every corner run.
+     - Benches ``headroom`` and ``gm`` at every corner. With the input at 0 V the PMOS pairs keep 0.26 V, 0.45 V and 0.07 V of margin at tt, ss_cold and ff_hot. The spread at fs, 1.98 V, 100 C fell from 564% to 33% (doc/crossings.md).
+@@R11@@
+   * - R12
+     - ss_cold: I_F is 75 uA (144 uA planned), because the PMOS floating-source stack leaves its sink 0.12 V.
+     - serious
+     - Rule 7.3. The PMOS floating device and its stack copy sit in wells of their own, and the floating PMOS runs at half its former density.
+     - Bench ``summing_op`` prints if_over_it (I_F over I_T), at least 2.14 at every corner run (2.22 at ss_cold, 2.14 at sf, 1.62 V, -40 C), and the headroom row judges the stack sinks.
+   * - R13
+     - ss, 1.62 V, -40 C, resistors low: the phase margin at VDD - 0.2 V is 50.0 deg, and 52.8 deg at ff, 1.98 V, -40 C.
+     - serious
+     - Rule 7.5. Each nulling resistor is an LVT device in triode gated from the class-AB bias node, with a 5.2 kohm poly resistor in parallel that holds the zero when the device turns off at a rail, so the zero follows 1/gm of the output devices.
+     - Bench ``loop`` at the crossings: least phase margin 56.2 deg at ss, 1.62 V, -40 C with resistors low and 60.1 deg at ff, 1.98 V, -40 C. Kept as rows by the corner ss_cold_rc_low of the project.
+   * - R14
+     - fs, 1.62 V, -40 C: the UGF is 32.8 MHz at VDD - 0.2 V and 38.2 MHz at 0.9 V, and 39.8 MHz at ff_hot with resistors high.
+     - serious
+     - The moving pole was not isolated. It left the band with the replica cascode biases and the bottom mirror near weak inversion (49 MHz at fs, 1.62 V, -40 C after that change alone), and the tracking zero of R13 lifts the resistors-high case.
+     - Bench ``loop`` at the crossings: 56.0 MHz at fs, 1.62 V, -40 C and 42.6 MHz at ff, 1.98 V, 100 C with resistors high (doc/crossings.md).
+   * - R15
+     - Every corner: bias.startup_us reads 0 us, because both ramps end after the reference has settled.
+     - minor
+     - bias.startup_us is the worst of the 10 us ramp, the 1 ms ramp and a copy started at full supply with its core off.
+     - Row bias_startup: 0.351 us at tt, 0.498 us at ss_cold, 0.272 us at ff_hot on the schematic. Met.
+   * - R16
+     - sf, 1.62 V, -40 C: the rise step settles in 54.4 ns, 10% inside the limit.
+     - minor
+     - Kept in view while the compensation moved. The rise step there now takes 48.6 ns, and ss_cold binds at 52 ns to 53 ns.
+     - Benches ``settle`` and ``function`` at every corner and at the crossings.
+   * - R17
+     - An output device as long as the mirror device puts 5.9 pF on the output gates and the output pole near the UGF.
+     - serious
+     - Rule 7.2 asks for the quiescent gate voltage, not the length. The output length stays set by the output-pole budget.
+     - Benches ``output_ac`` (output pole at three common modes) and ``loop`` at every corner.
+   * - R18
+     - Input at 0 V or VDD in closed loop: the output device sinks or sources the line current at almost no drain voltage, and the pair that is off has no margin, so a saturation row over every device fails by construction.
+     - serious
+     - The headroom bench judges every conducting device of the signal path at 0.2 V, 0.9 V and VDD - 0.2 V, and only the conducting input pairs, their tails and the fold-node mirror devices at 0 V and VDD. A device under 1% of its largest current is off. The control pairs, which steer a tail as switches and sit in triode whenever they conduct, are not judged, and an input-stage device below 90% of its largest current is in the hand-over that the gm row judges.
+     - Row of the project headroom (at least 0 mV, every corner), judged with the input stage extracted.
+   * - R19
+     - LVS of the drawn stage sees the kit's well diodes and the ideal well and wire capacitors as devices that Magic never extracts.
+     - serious
+     - The diodes and capacitors left ip/input_stage.spice. Extraction now gives the well and wire capacitance. The dummies are fully tied to one supply.
+     - signoff/input_stage.toml: DRC (Magic and KLayout), LVS and extraction pass at tt, ss_cold and ff_hot.
+   * - R20
+     - A model that holds the load, run in a bench that adds 5 pF and 10 kohm again, moves the output pole from 134 to 73 MHz and the settling error past 20%.
+     - serious
+     - The model never holds the load, and the bench applies it to both netlists.
+     - Not built yet (pending item model).
+   * - R21
+     - ss_cold wake-up: vbn arrives before vbp and vbpc, the class-AB PMOS dumps gate_p into gate_n and the output NMOS pulls the line towards vss, while the 2 us row still passes.
+     - minor
+     - Output gates parked until the bias lines are up, or lines sized to arrive in order. The wake bench prints the output's extremes and the peak supply current.
+     - Not built yet (pending item power_down).
