@@ -86,7 +86,11 @@ The first cut met every row at tt but failed at the other corners and at the cro
      - serious
      - Rule 7.1. Each cascode bias takes its drop from copies of the mirror device it protects, a diode copy driving a second copy in triode with a cascode copy above it. The bottom mirror works near weak inversion (W=200 L=1). The bottom fold nodes sit at 0.15 V to 0.19 V at every corner run.
      - Benches ``headroom`` and ``gm`` at every corner. With the input at 0 V the PMOS pairs keep 0.26 V, 0.45 V and 0.07 V of margin at tt, ss_cold and ff_hot. The spread at fs, 1.98 V, 100 C fell from 564% to 33% (doc/crossings.md).
-@@R11@@
+   * - R11
+     - ff_hot, fs at 1.98 V and 100 C, and ss and sf at 100 C: the first stage loses its gain (39 dB to 48 dB at ff_hot, 32 dB to 42 dB at fs, 1.98 V, 100 C) and the follower error follows it (8.7 mV at ff_hot). The right-branch PMOS cascode is in triode, because gate_p sits only 0.30 V below VDD.
+     - serious
+     - Rule 7.2 with rule 7.1. The cascode biases follow the mirror devices and the output PMOS runs at half its first-cut width, so its gate sits lower. Eight sizings of the output PMOS, the top mirror and the cascodes were simulated, and none holds the cascode in saturation at ff_hot while the output PMOS stays saturated at VDD - 0.2 V (doc/failures/right_branch_headroom_ff_hot.md).
+     - Benches ``loop``, ``follower`` and ``headroom`` at every corner. Met at tt and ss_cold. At ff_hot the gain is 44.8 dB, 48.5 dB and 40.1 dB, the follower error 7.1 mV and the least headroom -110 mV (XCPR at 0.2 V), all listed in signoff/pending.
    * - R12
      - ss_cold: I_F is 75 uA (144 uA planned), because the PMOS floating-source stack leaves its sink 0.12 V.
      - serious
