@@ -10,7 +10,7 @@ SITE    := .ci/site
 BENCHES := bias gm loop settle follower offset supply function headroom input_dc summing_op output_ac
 OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables budget layout benches crossings offset200 results tests check signoff ci lock $(BENCHES)
+.PHONY: all tables budget layout benches crossings offset200 results plots tests check signoff ci lock $(BENCHES)
 
 all: tests signoff
 
@@ -51,6 +51,10 @@ crossings:
 # Rewrites the README's results table from runs at the three corners
 results:
 	$(PYTHON) scripts/results.py
+
+# Redraws the datasheet curves from the runs that results leaves
+plots:
+	PYTHONPATH=$(SITE) $(PYTHON) scripts/plots.py
 
 offset200:
 	@for corner in $(OFFSET_CORNERS); do \
