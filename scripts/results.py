@@ -102,7 +102,14 @@ def main():
         print(f"results: {arguments.readme} has no results block",
               file=sys.stderr)
         return 1
-    block = f"{BEGIN}\n{table(values)}\n{END}"
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"],
+                            cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    note = (f"Run by `make results` on commit {commit}, each cell from "
+            "`signoff sim signoff/burvane.toml BENCH --corner CORNER` "
+            "(with `--schematic` for the schematic columns), whose folders "
+            "are build/results/VIEW-CORNER-BENCH.")
+    block = f"{BEGIN}\n{table(values)}\n\n{note}\n{END}"
     readme.write_text(pattern.sub(lambda _: block, text))
     print(f"results: rewrote the table in {arguments.readme}")
     return 0
