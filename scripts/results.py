@@ -71,6 +71,9 @@ def table(values):
         cells = []
         for corner in CORNERS:
             for view in VIEWS:
+                if corner not in spec.get("corners", CORNERS):
+                    cells.append("")
+                    continue
                 found = [value for (row, where), value in values[view].items()
                          if row == spec["name"] and where.split()[0] == corner]
                 cells.append(number(found[0]) if found else "")
