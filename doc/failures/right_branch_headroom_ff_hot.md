@@ -32,6 +32,41 @@ The cascode biases now follow the mirror devices (see the note on the PMOS pairs
 
 The budget at 1.98 V and 100 C shows why. At the output PMOS's current the pfet_01v8_lvt gives only 0.12 V to 0.16 V of source-gate voltage above its saturation voltage. With the output at VDD - 0.2 V its saturation voltage must stay under 0.2 V, so its source-gate voltage stays under about 0.34 V, and with the output at 0.2 V its drain-induced barrier lowering takes another 0.05 V to 0.07 V. The top mirror device and the PMOS cascode above gate_p need at least 0.1 V and 0.08 V of saturation voltage even at a few tenths of a microampere per square, and each needs about 50 mV of margin before its output resistance counts. Near the edge the cascode's gm over gds is only 7 (gds 470 uS at 10 mV of margin). The right branch is therefore short by 0.05 V to 0.1 V at ff_hot, however the densities are split. Even with both PMOS devices well saturated, the first stage would give about 41 dB at ff_hot mid (R_n about 190 kohm, GM 1.25 mS) and the output stage about 30 dB into 10 kohm, so the 70 dB rows at ff_hot have no margin in this architecture.
 
-## 5 Open point
+## 5 Third round
+
+The third round made the output PMOS XOP and its stack copy XSP1 regular-Vt devices (pfet_01v8), so that a larger threshold moves gate_p away from the supply at ff_hot and gives the top mirror XMPR and the cascode XCPR their saturation voltage back. XABP and XSP2 stay a matched pair, and so do XABN and XSN2. Every figure in the tables below comes from `signoff sim signoff/burvane.toml BENCH --corner CORNER` with the input stage extracted from its drawing. The committed sizes were run the same way for comparison.
+
+### 5.1 Sizes
+
+The table below gives the devices each attempt changed from the committed output stage. The summing stage was not changed.
+
+| attempt | devices changed |
+|---|---|
+| 1 | XOP pfet_01v8 W=560 L=0.5 nf=28, XSP1 pfet_01v8 W=12 L=0.5 |
+| 2 | XOP pfet_01v8 W=1120 L=0.18 nf=56, XSP1 pfet_01v8 W=72 L=0.18 nf=6, XABP W=240 L=0.35 nf=16, XSP2 W=80 L=0.35 nf=4, XRZP W=180 L=0.35 nf=12 |
+
+### 5.2 Results at ff_hot and tt
+
+The table below gives the loop bench at ff_hot, the headroom bench at ff_hot and the loop bench's phase margin at VDD - 0.2 V at tt. The runs sit in build/r11-base-*, build/r11-a1-* (attempt 1), build/r11-a2-* and build/r11-a3-* (attempt 2), build/r11-a4-* (attempt 3 with XSP1 at W=80), build/r11-x-v2-* and build/r11-v2-* (attempt 3), build/r11-a5-* (attempt 4) and build/r11-s5e-* and build/r11-x-s5e-* (attempt 5), named by bench and corner.
+
+| change | DC gain at ff_hot, low/mid/high | least margin at ff_hot | phase margin at VDD - 0.2 V, tt |
+|---|---|---|---|
+| committed sizes | 44.8/48.5/40.1 dB | -110 mV, XCPR at 0.2 V | 60.4 deg |
+| 1, pfet_01v8 at L=0.5 | 70.1/81.4/76.4 dB | 4.4 mV, XCPL at 0.2 V | 53.8 deg |
+| 2, pfet_01v8 at L=0.18, class-AB pair and XRZP at L=0.35 | 59.2/70.6/68.8 dB | 3.3 mV, XON at 0.2 V | 56.3 deg |
+
+Attempt 1 meets every loop and headroom row at ff_hot, so the lever works there. The least margin moves from the right-branch cascode XCPR to the left-branch cascode XCPL.
+
+### 5.3 Results at the other corners
+
+The table below gives the rows each attempt missed at tt, ss_cold and the project's corner ss_cold_rc_low, with the bench and corner of each figure.
+
+| attempt | rows missed away from ff_hot |
+|---|---|
+| 1 | At ss_cold the class-AB loop loses its bias. XSPB sits 87 mV into triode, XOP carries 30 uA (headroom, ss_cold), and the loop bench gives UGFs of 21.4/26.9/34.4 MHz and phase margins of 39.0/20.0/24.8 deg (loop, ss_cold). The phase margin at VDD - 0.2 V is 53.8 deg at tt (loop, tt). |
+| 2 | None at tt and ss_cold on the loop bench (ss_cold UGF 40.7 MHz at 0.9 V, loop, ss_cold). The other benches were not run for this attempt. I_Q is 813 uA at ff_hot (headroom, ff_hot). The first run of this attempt kept XRZP as committed and gave 38.3 deg at tt (loop, tt), because XRZP's gate drive is XABP's source-gate voltage, which fell with the shorter and wider XABP. |
+
+
+## 6 Open point
 
 The rows gain_cm_low, gain_cm_mid, gain_cm_high, follower_error and headroom stay pending at ff_hot. The committed sizes keep every row at tt and ss_cold. Closing ff_hot needs a decision on the architecture, for example a floating current and I_Q that do not rise with temperature (both are 1.5 times their tt value at ff_hot), an output PMOS longer than the output-pole budget of the plan now allows with the compensation budgeted again, or a different right branch.
