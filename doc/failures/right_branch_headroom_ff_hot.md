@@ -44,6 +44,7 @@ The table below gives the devices each attempt changed from the committed output
 |---|---|
 | 1 | XOP pfet_01v8 W=560 L=0.5 nf=28, XSP1 pfet_01v8 W=12 L=0.5 |
 | 2 | XOP pfet_01v8 W=1120 L=0.18 nf=56, XSP1 pfet_01v8 W=72 L=0.18 nf=6, XABP W=240 L=0.35 nf=16, XSP2 W=80 L=0.35 nf=4, XRZP W=180 L=0.35 nf=12 |
+| 3 | as attempt 2 with XON W=320 nf=32, XSN1 W=21.2 nf=2 and XSP1 W=60 nf=3 |
 
 ### 5.2 Results at ff_hot and tt
 
@@ -54,6 +55,7 @@ The table below gives the loop bench at ff_hot, the headroom bench at ff_hot and
 | committed sizes | 44.8/48.5/40.1 dB | -110 mV, XCPR at 0.2 V | 60.4 deg |
 | 1, pfet_01v8 at L=0.5 | 70.1/81.4/76.4 dB | 4.4 mV, XCPL at 0.2 V | 53.8 deg |
 | 2, pfet_01v8 at L=0.18, class-AB pair and XRZP at L=0.35 | 59.2/70.6/68.8 dB | 3.3 mV, XON at 0.2 V | 56.3 deg |
+| 3, as 2 with XON doubled | 62.4/70.9/68.4 dB | 4.5 mV, XCPL at 0.2 V | 58.1 deg |
 
 Attempt 1 meets every loop and headroom row at ff_hot, so the lever works there. The least margin moves from the right-branch cascode XCPR to the left-branch cascode XCPL.
 
@@ -65,7 +67,9 @@ The table below gives the rows each attempt missed at tt, ss_cold and the projec
 |---|---|
 | 1 | At ss_cold the class-AB loop loses its bias. XSPB sits 87 mV into triode, XOP carries 30 uA (headroom, ss_cold), and the loop bench gives UGFs of 21.4/26.9/34.4 MHz and phase margins of 39.0/20.0/24.8 deg (loop, ss_cold). The phase margin at VDD - 0.2 V is 53.8 deg at tt (loop, tt). |
 | 2 | None at tt and ss_cold on the loop bench (ss_cold UGF 40.7 MHz at 0.9 V, loop, ss_cold). The other benches were not run for this attempt. I_Q is 813 uA at ff_hot (headroom, ff_hot). The first run of this attempt kept XRZP as committed and gave 38.3 deg at tt (loop, tt), because XRZP's gate drive is XABP's source-gate voltage, which fell with the shorter and wider XABP. |
+| 3 | None at tt and ss_cold on the loop, headroom, follower, settle, supply, gm and function benches. The offset bench was not run. At ss_cold_rc_low the phase margin is 54.8/44.3/43.8 deg (loop, ss_cold_rc_low), against 68.8/57.7/56.0 deg for the committed sizes, and the output pole at 0.9 V is 72 MHz against 121 MHz (output_ac, ss_cold_rc_low). With XSP1 at W=80 the function bench took 61.0 ns at ss_cold (function, ss_cold). |
 
+Attempt 3 is the closest. At ff_hot it meets the headroom (4.5 mV), follower (0.88 mV), gm spread (12.3%), settle (32.3 ns and 31.1 ns) and function (34.6 ns) rows and misses only the DC gain at 0.2 V and VDD - 0.2 V (62.4 dB and 68.4 dB). It was not committed, because it breaks three phase-margin rows at ss_cold_rc_low that the committed sizes meet.
 
 ## 6 Open point
 
