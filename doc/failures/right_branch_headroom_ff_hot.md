@@ -45,6 +45,8 @@ The table below gives the devices each attempt changed from the committed output
 | 1 | XOP pfet_01v8 W=560 L=0.5 nf=28, XSP1 pfet_01v8 W=12 L=0.5 |
 | 2 | XOP pfet_01v8 W=1120 L=0.18 nf=56, XSP1 pfet_01v8 W=72 L=0.18 nf=6, XABP W=240 L=0.35 nf=16, XSP2 W=80 L=0.35 nf=4, XRZP W=180 L=0.35 nf=12 |
 | 3 | as attempt 2 with XON W=320 nf=32, XSN1 W=21.2 nf=2 and XSP1 W=60 nf=3 |
+| 4 | XOP pfet_01v8 W=1680 L=0.25 nf=84, XSP1 pfet_01v8 W=80 L=0.25 nf=4, XABP W=480 L=0.35 nf=32, XSP2 W=160 L=0.35 nf=8, XRZP W=360 L=0.35 nf=24, XABN W=60 nf=6, XSN2 W=19.8 nf=2, XON W=320 nf=32, XSN1 W=21.2 nf=2 |
+| 5 | as attempt 2 with XSP1 W=160 nf=8, XSN1 W=7, XABN W=120 nf=12, XSN2 W=39.6 nf=4, XRZP W=360 nf=24, XRZN W=29 |
 
 ### 5.2 Results at ff_hot and tt
 
@@ -56,6 +58,8 @@ The table below gives the loop bench at ff_hot, the headroom bench at ff_hot and
 | 1, pfet_01v8 at L=0.5 | 70.1/81.4/76.4 dB | 4.4 mV, XCPL at 0.2 V | 53.8 deg |
 | 2, pfet_01v8 at L=0.18, class-AB pair and XRZP at L=0.35 | 59.2/70.6/68.8 dB | 3.3 mV, XON at 0.2 V | 56.3 deg |
 | 3, as 2 with XON doubled | 62.4/70.9/68.4 dB | 4.5 mV, XCPL at 0.2 V | 58.1 deg |
+| 4, pfet_01v8 at L=0.25 | 66.7/76.0/72.9 dB | 0.4 mV, XSP2 at 0.2 V to VDD - 0.2 V | 47.5 deg |
+| 5, as 2 with I_Q set mostly by the NMOS loop | 62.2/70.4/70.6 dB | 4.5 mV, XCPL at 0.2 V | 53.2 deg |
 
 Attempt 1 meets every loop and headroom row at ff_hot, so the lever works there. The least margin moves from the right-branch cascode XCPR to the left-branch cascode XCPL.
 
@@ -68,8 +72,18 @@ The table below gives the rows each attempt missed at tt, ss_cold and the projec
 | 1 | At ss_cold the class-AB loop loses its bias. XSPB sits 87 mV into triode, XOP carries 30 uA (headroom, ss_cold), and the loop bench gives UGFs of 21.4/26.9/34.4 MHz and phase margins of 39.0/20.0/24.8 deg (loop, ss_cold). The phase margin at VDD - 0.2 V is 53.8 deg at tt (loop, tt). |
 | 2 | None at tt and ss_cold on the loop bench (ss_cold UGF 40.7 MHz at 0.9 V, loop, ss_cold). The other benches were not run for this attempt. I_Q is 813 uA at ff_hot (headroom, ff_hot). The first run of this attempt kept XRZP as committed and gave 38.3 deg at tt (loop, tt), because XRZP's gate drive is XABP's source-gate voltage, which fell with the shorter and wider XABP. |
 | 3 | None at tt and ss_cold on the loop, headroom, follower, settle, supply, gm and function benches. The offset bench was not run. At ss_cold_rc_low the phase margin is 54.8/44.3/43.8 deg (loop, ss_cold_rc_low), against 68.8/57.7/56.0 deg for the committed sizes, and the output pole at 0.9 V is 72 MHz against 121 MHz (output_ac, ss_cold_rc_low). With XSP1 at W=80 the function bench took 61.0 ns at ss_cold (function, ss_cold). |
+| 4 | Phase margin at VDD - 0.2 V 47.5 deg at tt (loop, tt). At ss_cold the UGF at 0.9 V is 38.7 MHz and the phase margins at 0.9 V and VDD - 0.2 V are 54.0 deg and 50.4 deg (loop, ss_cold). |
+| 5 | Phase margin at VDD - 0.2 V 53.2 deg at tt (loop, tt). At ss_cold the UGF at 0.2 V is 37.0 MHz (loop, ss_cold) and the function bench takes 67.8 ns (function, ss_cold). At ss_cold_rc_low the phase margin at VDD - 0.2 V is 46.0 deg (loop, ss_cold_rc_low). |
 
 Attempt 3 is the closest. At ff_hot it meets the headroom (4.5 mV), follower (0.88 mV), gm spread (12.3%), settle (32.3 ns and 31.1 ns) and function (34.6 ns) rows and misses only the DC gain at 0.2 V and VDD - 0.2 V (62.4 dB and 68.4 dB). It was not committed, because it breaks three phase-margin rows at ss_cold_rc_low that the committed sizes meet.
+
+### 5.4 Why the regular device does not fit
+
+At ss_cold the class-AB control needs the source-gate voltages of XOP and XABP and the drain-source voltage of the sink XSPB to fit in 1.62 V. A single-device sweep and an operating-point listing of the buffer at the ss_cold models, both run outside the benches, give the pfet_01v8 at L=0.5 about 1.14 V to 1.17 V of source-gate voltage at the quiescent current, against 0.69 V for the LVT device, and XABP about 0.72 V. That leaves ab_p at ground at any width, as attempt 1 shows. Only lengths near 0.18 um bring the regular device down to about 0.9 V at ss_cold, and XABP must then move to L=0.35 and a low density to fit. At L=0.15 the same sweep gives the regular device only 30 mV to 90 mV more source-gate voltage than the LVT device at ff_hot, which does not free the right branch.
+
+At L=0.18 the drain-induced barrier lowering splits XOP from its diode copy XSP1. XSP1 works at a drain-source voltage equal to its source-gate voltage (0.59 V at ff_hot, 0.94 V at ss_cold in attempt 3) and XOP at VDD less the output (1.08 V and 0.72 V), so the copy ratio moves with the corner. I_Q becomes 135/353/983 uA at ss_cold/tt/ff_hot in attempt 3 (headroom, operating point at 0.9 V), against 182/292/446 uA for the committed sizes. The high I_Q at ff_hot takes the output NMOS to the edge of saturation at 0.2 V (attempt 2). The low I_Q at ss_cold and the larger gate capacitance of the wide output devices bring the output pole at 0.9 V from 121 MHz to 72 MHz at ss_cold_rc_low (attempt 3). Making the NMOS loop set most of I_Q (attempt 5) narrows the spread to 625 uA at ff_hot, but XABP then carries a small share of the class-AB current, and the nulling device XRZP, gated at XABP's source-gate voltage, no longer follows the output PMOS.
+
+The short output PMOS also costs gain. At ff_hot the DC gain at 0.2 V stays between 59 dB and 67 dB in attempts 2 to 5, while attempt 1 at L=0.5 reaches 70.1 dB.
 
 ## 6 Open point
 
