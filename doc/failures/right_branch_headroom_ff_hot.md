@@ -87,4 +87,4 @@ The short output PMOS also costs gain. At ff_hot the DC gain at 0.2 V stays betw
 
 ## 6 Open point
 
-The rows gain_cm_low, gain_cm_mid, gain_cm_high, follower_error and headroom stay pending at ff_hot. The committed sizes keep every row at tt and ss_cold. Closing ff_hot needs a decision on the architecture, for example a floating current and I_Q that do not rise with temperature (both are 1.5 times their tt value at ff_hot), an output PMOS longer than the output-pole budget of the plan now allows with the compensation budgeted again, or a different right branch.
+The rows gain_cm_low, gain_cm_mid, gain_cm_high, follower_error and headroom stay pending at ff_hot with the committed sizes, which this round left unchanged. The third round shows that a regular-Vt output PMOS closes the right branch at ff_hot, but that it cannot be biased at ss_cold at L=0.5 and spreads I_Q over the corners at L=0.18. As far as these runs show, closing ff_hot this way would need a class-AB copy whose drain sits at the output's quiescent voltage, so that XSP1 and XOP see the same drain-induced barrier lowering, and a compensation budgeted again for the larger gate capacitance at ss with capacitors low. The other routes of the second round (a floating current and I_Q that do not rise with temperature, or a different right branch) remain open as well.
