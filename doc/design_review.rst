@@ -89,8 +89,8 @@ The first cut met every row at tt but failed at the other corners and at the cro
    * - R11
      - ff_hot, fs at 1.98 V and 100 C, and ss and sf at 100 C: the first stage loses its gain (39 dB to 48 dB at ff_hot, 32 dB to 42 dB at fs, 1.98 V, 100 C) and the follower error follows it (8.7 mV at ff_hot). The right-branch PMOS cascode is in triode, because gate_p sits only 0.30 V below VDD.
      - serious
-     - Rule 7.2 with rule 7.1. The cascode biases follow the mirror devices and the output PMOS runs at half its first-cut width, so its gate sits lower. Eight sizings of the output PMOS, the top mirror and the cascodes were simulated, and none holds the cascode in saturation at ff_hot while the output PMOS stays saturated at VDD - 0.2 V (doc/failures/right_branch_headroom_ff_hot.md).
-     - Benches ``loop``, ``follower`` and ``headroom`` at every corner. Met at tt and ss_cold. At ff_hot the gain is 44.8 dB, 48.5 dB and 40.1 dB, the follower error 7.1 mV and the least headroom -110 mV (XCPR at 0.2 V), all listed in signoff/pending.
+     - Rule 7.2 with rule 7.1. The cascode biases follow the mirror devices and the output PMOS runs at half its first-cut width, so its gate sits lower. Eight sizings of the output PMOS, the top mirror and the cascodes were simulated, and none holds the cascode in saturation at ff_hot while the output PMOS stays saturated at VDD - 0.2 V. Five more with a regular-Vt output PMOS close ff_hot or come near it, but each breaks the class-AB bias or the phase margin at ss_cold or ss_cold_rc_low (doc/failures/right_branch_headroom_ff_hot.md).
+     - Benches ``loop``, ``follower`` and ``headroom`` at every corner. Met at tt and ss_cold. At ff_hot the gain is 44.8 dB, 48.5 dB and 40.1 dB, the follower error 7.1 mV and the least headroom -110 mV (XCPR at 0.2 V), all listed in signoff/pending, as are the hot crossings of doc/crossings.md (least gain 32.9 dB at fs, 1.98 V, 100 C).
    * - R12
      - ss_cold: I_F is 75 uA (144 uA planned), because the PMOS floating-source stack leaves its sink 0.12 V.
      - serious
@@ -100,12 +100,12 @@ The first cut met every row at tt but failed at the other corners and at the cro
      - ss, 1.62 V, -40 C, resistors low: the phase margin at VDD - 0.2 V is 50.0 deg, and 52.8 deg at ff, 1.98 V, -40 C.
      - serious
      - Rule 7.5. Each nulling resistor is an LVT device in triode gated from the class-AB bias node, with a 5.2 kohm poly resistor in parallel that holds the zero when the device turns off at a rail, so the zero follows 1/gm of the output devices.
-     - Bench ``loop`` at the crossings: least phase margin 56.2 deg at ss, 1.62 V, -40 C with resistors low and 60.1 deg at ff, 1.98 V, -40 C. Kept as rows by the corner ss_cold_rc_low of the project.
+     - Bench ``loop`` at the crossings: least phase margin 56.0 deg at ss, 1.62 V, -40 C with resistors low and 63.6 deg at ff, 1.98 V, -40 C (doc/crossings.md). Kept as rows by the corner ss_cold_rc_low of the project.
    * - R14
      - fs, 1.62 V, -40 C: the UGF is 32.8 MHz at VDD - 0.2 V and 38.2 MHz at 0.9 V, and 39.8 MHz at ff_hot with resistors high.
      - serious
      - The moving pole was not isolated. It left the band with the replica cascode biases and the bottom mirror near weak inversion (49 MHz at fs, 1.62 V, -40 C after that change alone), and the tracking zero of R13 lifts the resistors-high case.
-     - Bench ``loop`` at the crossings: 56.0 MHz at fs, 1.62 V, -40 C and 42.6 MHz at ff, 1.98 V, 100 C with resistors high (doc/crossings.md).
+     - Bench ``loop`` at the crossings: least UGF 54.3 MHz at fs, 1.62 V, -40 C and 42.7 MHz at ff, 1.98 V, 100 C with resistors high (doc/crossings.md).
    * - R15
      - Every corner: bias.startup_us reads 0 us, because both ramps end after the reference has settled.
      - minor
