@@ -114,7 +114,7 @@ The first cut met every row at tt but failed at the other corners and at the cro
    * - R16
      - sf, 1.62 V, -40 C: the rise step settles in 54.4 ns, 10% inside the limit.
      - minor
-     - Kept in view while the compensation moved. The rise step there now takes 48.6 ns, and ss_cold binds at 52 ns to 53 ns.
+     - Kept in view while the compensation moved. The rise step there now takes 40.9 ns (doc/crossings.md), and ss_cold binds at 52.2 ns.
      - Benches ``settle`` and ``function`` at every corner and at the crossings.
    * - R17
      - An output device as long as the mirror device puts 5.9 pF on the output gates and the output pole near the UGF.
