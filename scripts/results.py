@@ -37,15 +37,18 @@ def limit(spec):
     return f"at most {spec['max']}{unit}"
 
 
-def run(view, bench, corner):
+def run(view, bench, corner, reuse):
     folder = Path("build") / "results" / f"{view}-{corner}-{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
-               "--out", str(folder)] + VIEWS[view]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     values = ROOT / folder / "spec" / "values.csv"
+    code = "not run"
+    if not reuse:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
+                   "--out", str(folder)] + VIEWS[view]
+        code = subprocess.run(command, cwd=ROOT, capture_output=True,
+                              text=True).returncode
     if not values.exists():
         print(f"results: {view} {bench} {corner} gave no values "
-              f"(exit {result.returncode})", file=sys.stderr)
+              f"(exit {code})", file=sys.stderr)
         return folder, {}
     with values.open() as stream:
         found = {(row["row"], row["where"]): row["value"]
@@ -75,7 +78,8 @@ def table(values):
                     cells.append("")
                     continue
                 found = [value for (row, where), value in values[view].items()
-                         if row == spec["name"] and where.split()[0] == corner]
+                         if row == spec["name"]
+                         and re.split(r"[ ,]", where)[0] == corner]
                 cells.append(number(found[0]) if found else "")
         if not any(cells):
             cells = ["not built"] + [""] * (len(cells) - 1)
@@ -87,13 +91,29 @@ def table(values):
 def main():
     parser = argparse.ArgumentParser(description="README results table")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--reuse", action="store_true",
+                        help="rebuild the table from the last runs")
     arguments = parser.parse_args()
+
+    stamp = ROOT / "build" / "results" / "commit"
+    if arguments.reuse:
+        if not stamp.exists():
+            print("results: no earlier runs to reuse", file=sys.stderr)
+            return 1
+        commit = stamp.read_text().strip()
+    else:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"],
+                                cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        stamp.parent.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(commit + "\n")
 
     values = {view: {} for view in VIEWS}
     for view in VIEWS:
         for corner in CORNERS:
             for bench in BENCHES:
-                folder, found = run(view, bench, corner)
+                folder, found = run(view, bench, corner,
+                                    arguments.reuse)
                 values[view].update(found)
                 print(f"{view} {corner} {bench}: {len(found)} rows in "
                       f"{folder}", flush=True)
@@ -105,9 +125,6 @@ def main():
         print(f"results: {arguments.readme} has no results block",
               file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"],
-                            cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
     note = (f"Run by `make results` on commit {commit}, each cell from "
             "`signoff sim signoff/burvane.toml BENCH --corner CORNER` "
             "(with `--schematic` for the schematic columns), whose folders "
