@@ -115,7 +115,7 @@ The curves below come from the extracted runs of the results table (`make plots`
 
 ### 2.5 Continuous integration
 
-`bash .ci/run` has not yet been run on a clean clone of this commit.
+`bash .ci/run`, run with an empty HOME on a clean clone of commit d062f08, took 462 s of wall time and exited 0. Both configurations ended in SIGNOFF OPEN, which is not a sign-off. For the buffer 16 of 24 row items passed, the eight others being the pending rows, and the planted circuit fault was caught. For the input stage, DRC, LVS and extraction passed, the planted layout fault was caught, and stage_gm_spread is open at ff_hot.
 
 ## 3 Input stage layout
 
