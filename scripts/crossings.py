@@ -7,11 +7,14 @@ import argparse
 import re
 import subprocess
 import sys
-import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "py"))
+
+from burvane.config import spec_rows     # noqa: E402
+
 
 # name, process, vdd, temp, resistors and capacitors
 CROSSINGS = [
@@ -44,11 +47,7 @@ ROW = re.compile(r"^row (\w+), (met|missed)\S*(.*)$")
 
 
 def rows(path):
-    data = tomllib.loads(path.read_text())
-    specs = list(data.get("spec", []))
-    if "include" in data:
-        specs += rows(ROOT / data["include"])
-    return specs
+    return spec_rows(path, ROOT)
 
 
 def judged_rows(path):

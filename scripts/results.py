@@ -8,10 +8,13 @@ import csv
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "py"))
+
+from burvane.config import spec_rows     # noqa: E402
+
 CONFIG = "signoff/burvane.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BENCHES = ["gm", "loop", "settle", "follower", "offset", "supply", "bias",
@@ -23,11 +26,7 @@ END = "<!-- end of results -->"
 
 
 def rows(path):
-    data = tomllib.loads(path.read_text())
-    specs = list(data.get("spec", []))
-    if "include" in data:
-        specs += rows(ROOT / data["include"])
-    return specs
+    return spec_rows(path, ROOT)
 
 
 def limit(spec):
