@@ -7,6 +7,7 @@
 # from the runs that `make results` leaves in build/results. Remake them
 # after every results run, so the curves and the table come from one run.
 
+import cmath
 import math
 import sys
 from pathlib import Path
@@ -17,25 +18,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot                      # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "py"))
+
+from burvane.errors import MeasurementError      # noqa: E402
+from burvane.loop import unwrap                  # noqa: E402
+from burvane.wrdata import read_table            # noqa: E402
+
 RUNS = ROOT / "build" / "results"
 CORNERS = {"tt": "#1f5fa8", "ss_cold": "#2a8a3a", "ff_hot": "#c03a2a"}
 SIZE = (5.2, 3.2)
 
 
-def columns(path):
-    lines = path.read_text().split("\n")[1:]
-    rows = [[float(value) for value in line.split()]
-            for line in lines if line.strip()]
-    if not rows:
-        raise ValueError(f"{path} holds no data")
-    return list(zip(*rows))
-
-
-def data(corner, bench, name):
+def data(corner, bench, name, scale):
     path = RUNS / f"extracted-{corner}-{bench}" / "spec" / bench / corner / name
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing; run make results first")
-    return columns(path)
+    return read_table(path, scale)
 
 
 def finish(figure, axes, name):
@@ -51,8 +47,9 @@ def finish(figure, axes, name):
 def gm_plot():
     figure, axis = pyplot.subplots(figsize=SIZE)
     for corner, colour in CORNERS.items():
-        vcm, gm = data(corner, "gm", "gm.txt")
-        axis.plot(vcm, [value * 1e3 for value in gm], color=colour,
+        table = data(corner, "gm", "gm.txt", "vcm")
+        axis.plot(table.real("vcm"),
+                  [value * 1e3 for value in table.real("gm")], color=colour,
                   linewidth=1, label=corner)
     axis.set_xlabel("common mode (V)")
     axis.set_ylabel("gm (mS)")
@@ -65,18 +62,15 @@ def loop_plot():
     figure, (gain, phase) = pyplot.subplots(2, 1, figsize=(5.2, 4.2),
                                             sharex=True)
     for corner, colour in CORNERS.items():
-        frequency, real, imaginary = data(corner, "loop", "loop_mid.txt")
-        magnitude = [20 * math.log10(math.hypot(x, y))
-                     for x, y in zip(real, imaginary)]
-        angle = [math.degrees(math.atan2(y, x))
-                 for x, y in zip(real, imaginary)]
-        unwrapped = [angle[0]]
-        for value in angle[1:]:
-            step = value - unwrapped[-1]
-            unwrapped.append(value - 360 * round(step / 360))
+        table = data(corner, "loop", "loop_mid.txt", "frequency")
+        frequency = table.real("frequency")
+        ratio = table.complex("t")
+        magnitude = [20 * math.log10(abs(value)) for value in ratio]
+        angle = [math.degrees(value)
+                 for value in unwrap([cmath.phase(value) for value in ratio])]
         gain.semilogx(frequency, magnitude, color=colour, linewidth=1,
                       label=corner)
-        phase.semilogx(frequency, unwrapped, color=colour, linewidth=1)
+        phase.semilogx(frequency, angle, color=colour, linewidth=1)
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
@@ -87,7 +81,9 @@ def loop_plot():
 def settle_plot():
     figure, axis = pyplot.subplots(figsize=SIZE)
     for corner, colour in CORNERS.items():
-        time, source, output = data(corner, "settle", "settle_rise.txt")
+        table = data(corner, "settle", "settle_rise.txt", "time")
+        time, source, output = (table.real(name)
+                                for name in ("time", "src", "out"))
         final = output[-1]
         start = next(index for index, value in enumerate(source)
                      if value > source[0] + 1e-3)
@@ -107,8 +103,9 @@ def main():
         gm_plot()
         loop_plot()
         settle_plot()
-    except (FileNotFoundError, ValueError) as error:
-        print(f"plots: {error}", file=sys.stderr)
+    except MeasurementError as error:
+        print(f"plots: {error}; make results writes the runs",
+              file=sys.stderr)
         return 1
     print("plots: wrote doc/gm.png, doc/loop.png and doc/settle.png")
     return 0
