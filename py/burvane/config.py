@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# config.py    Rows of a sign-off configuration and its includes
+# config.py    Configuration rows and the commit of a run
 # ---------------------------------------------------------------------------
 
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -13,3 +14,10 @@ def spec_rows(path, root):
     if "include" in data:
         specs += spec_rows(Path(root) / data["include"], root)
     return specs
+
+
+def commit_name(root):
+    """The checked-out commit, marked dirty when the tree has changes."""
+    result = subprocess.run(["git", "describe", "--always", "--dirty"],
+                            cwd=root, capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
