@@ -79,23 +79,23 @@ The first cut met every row at tt but failed at the other corners and at the cro
    * - R9
      - ff, 1.98 V, -40 C: the start-up never releases. The injector MS3 carries 0.48 uA (4% of the reference) for good, su swings 105 mV at about 18 MHz and the output carries 0.6 mV peak to peak, so the function bench finds no settled step.
      - serious
-     - The sense device MS2 is a full copy of MN1, and the pull-up is two W=0.42 L=20 devices in series. Over 32 crossings of the bias bench the least factor between sense and pull-up is 14.7, and the injector carries at most 5 pA.
+     - The sense device MS2 is a full copy of MN1, and the pull-up is two W=0.42 L=20 devices in series. At the nine crossings of doc/crossings.md the least factor between sense and pull-up is 17.0 (ff, 1.98 V, -40 C), and the injector carries at most 4.9 pA.
      - Rows of the project startup_margin (at least 5, every corner), bias_startup_ff_cold and function_ff_cold (ff_hot at -40 C). Met.
    * - R10
      - fs, 1.98 V, 100 C, input at 0 V: the bottom fold nodes sit at 0.37 V and the PMOS pairs' tail at 0.40 V, so the pairs have 20 mV across them and the gm at 0 V falls to 0.18 mS (spread 564%). The cascode bias replica, a W=0.42 L=0.18 diode on a resistor, follows neither the cascode nor the pairs.
      - serious
      - Rule 7.1. Each cascode bias takes its drop from copies of the mirror device it protects, a diode copy driving a second copy in triode with a cascode copy above it. The bottom mirror works near weak inversion (W=200 L=1). The bottom fold nodes sit at 0.15 V to 0.19 V at every corner run.
-     - Benches ``headroom`` and ``gm`` at every corner. With the input at 0 V the PMOS pairs keep 0.26 V, 0.45 V and 0.07 V of margin at tt, ss_cold and ff_hot. The spread at fs, 1.98 V, 100 C fell from 564% to 33% (doc/crossings.md).
+     - Benches ``headroom`` and ``gm`` at every corner. With the input at 0 V the least margin of any judged device is 57.8 mV at tt and 84.5 mV at ss_cold, both in the summing stage's NMOS mirror and not in a pair, and -2.8 mV at ff_hot in the top mirror XMPR (R11) (``make results``, input stage extracted, build/results/extracted-CORNER-headroom). The spread at fs, 1.98 V, 100 C fell from 564% to 33.6% (doc/crossings.md).
    * - R11
      - ff_hot, fs at 1.98 V and 100 C, and ss and sf at 100 C: the first stage loses its gain (39 dB to 48 dB at ff_hot, 32 dB to 42 dB at fs, 1.98 V, 100 C) and the follower error follows it (8.7 mV at ff_hot). The right-branch PMOS cascode is in triode, because gate_p sits only 0.30 V below VDD.
      - serious
      - Rule 7.2 with rule 7.1. The cascode biases follow the mirror devices and the output PMOS runs at half its first-cut width, so its gate sits lower. Eight sizings of the output PMOS, the top mirror and the cascodes were simulated, and none holds the cascode in saturation at ff_hot while the output PMOS stays saturated at VDD - 0.2 V. Five more with a regular-Vt output PMOS close ff_hot or come near it, but each breaks the class-AB bias or the phase margin at ss_cold or ss_cold_rc_low (doc/failures/right_branch_headroom_ff_hot.md).
-     - Benches ``loop``, ``follower`` and ``headroom`` at every corner. Met at tt and ss_cold. At ff_hot the gain is 44.8 dB, 48.5 dB and 40.1 dB, the follower error 7.1 mV and the least headroom -110 mV (XCPR at 0.2 V), all listed in signoff/pending, as are the hot crossings of doc/crossings.md (least gain 32.9 dB at fs, 1.98 V, 100 C).
+     - Benches ``loop``, ``follower`` and ``headroom`` at every corner. Met at tt and ss_cold. At ff_hot the gain is 44.8 dB, 48.5 dB and 40.1 dB, the follower error 7.1 mV and the least headroom -110 mV (XCPR at 0.2 V) (``make results``, input stage extracted), all listed in signoff/pending, as are the hot crossings of doc/crossings.md (least gain 32.9 dB at fs, 1.98 V, 100 C).
    * - R12
      - ss_cold: I_F is 75 uA (144 uA planned), because the PMOS floating-source stack leaves its sink 0.12 V.
      - serious
      - Rule 7.3. The PMOS floating device and its stack copy sit in wells of their own, and the floating PMOS runs at half its former density.
-     - Bench ``summing_op`` prints if_over_it (I_F over I_T), at least 2.14 at every corner run (2.22 at ss_cold, 2.14 at sf, 1.62 V, -40 C), and the headroom row judges the stack sinks.
+     - Bench ``summing_op`` prints if_over_it (I_F over I_T), 2.72 at tt, 2.18 at ss_cold and 3.07 at ff_hot (``signoff sim signoff/burvane.toml summing_op --corner CORNER``, input stage extracted), and at least 2.12 over the nine crossings, at sf, 1.62 V, -40 C (run folders of ``make crossings``). The headroom row judges the stack sinks.
    * - R13
      - ss, 1.62 V, -40 C, resistors low: the phase margin at VDD - 0.2 V is 50.0 deg, and 52.8 deg at ff, 1.98 V, -40 C.
      - serious
@@ -110,7 +110,7 @@ The first cut met every row at tt but failed at the other corners and at the cro
      - Every corner: bias.startup_us reads 0 us, because both ramps end after the reference has settled.
      - minor
      - bias.startup_us is the worst of the 10 us ramp, the 1 ms ramp and a copy started at full supply with its core off.
-     - Row bias_startup: 0.351 us at tt, 0.498 us at ss_cold, 0.272 us at ff_hot on the schematic. Met.
+     - Row bias_startup: 0.366 us at tt, 0.519 us at ss_cold, 0.280 us at ff_hot (``make results``, input stage extracted). Met.
    * - R16
      - sf, 1.62 V, -40 C: the rise step settles in 54.4 ns, 10% inside the limit.
      - minor

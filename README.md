@@ -82,7 +82,7 @@ Every sigma is within the specification's 3 mV. The runs were made with the inpu
 
 ### 2.3 Crossings
 
-`make crossings` runs each block's shortest bench and the function bench at nine crossings of process, supply, temperature and passives, and writes `doc/crossings.md`. The worst figures there are given below.
+`make crossings` runs each block's shortest bench and the function bench at nine crossings of process, supply, temperature and passives, with the input stage extracted, and writes `doc/crossings.md`. The worst figures there are given below.
 
 | row | worst crossing | figure | limit | state |
 |---|---|---|---|---|

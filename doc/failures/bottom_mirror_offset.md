@@ -10,4 +10,4 @@ Rule 7.1 of the plan puts the bottom mirror devices near weak inversion, so that
 
 ## 3 Open point
 
-The row is met with 11% margin on the schematic. Source degeneration would cost the fold-node headroom that the change was made for, and a bottom mirror of W=300 L=1.5 cost about 5 deg of phase margin at VDD - 0.2 V at tt. The plan's offset budget (1.5 mV at 0.9 V) no longer holds, and the 200-sample runs at the three corners should be checked against it before the input stage is extracted.
+With the input stage extracted the 50-sample row reads 2.58 mV at tt (`make results`, build/results/extracted-tt-offset), and `make offset200` gave 2.50 mV, 2.49 mV and 2.54 mV over 200 samples at tt, ss_cold and ff_hot (build/offset200-CORNER). The row is met with 14% to 17% margin. Source degeneration would cost the fold-node headroom that the change was made for, and a bottom mirror of W=300 L=1.5 cost about 5 deg of phase margin at VDD - 0.2 V at tt. The plan's offset budget (1.5 mV at 0.9 V) does not hold, and the bottom mirror takes the largest share of it.
