@@ -7,7 +7,9 @@ Burvane bias block start-up from a supply ramp
 .param tramp=10u
 
 Vsupply vdd 0 pwl(0 0 {tramp} {vdd})
-Xbias   vdd 0 vbn vbp vbnc vbpc bias
+Xbias   vdd 0 pd vbn vbp vbnc vbpc pdb bias
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 
 * ---------------------------------------------------------------------------
 * Next-stage loads
@@ -33,11 +35,11 @@ Xload   vdd 0 vbn vbp vbnc vbpc dn dp bias_load
 * A second copy starts at full supply with its core off and its start-up node
 * low, which is the state a zero-current stable point would hold.
 Vheld   vddh 0 {vdd}
-Xheld   vddh 0 hvbn hvbp hvbnc hvbpc bias
+Xheld   vddh 0 pd hvbn hvbp hvbnc hvbpc hpdb bias
 Xhload  vddh 0 hvbn hvbp hvbnc hvbpc hdn hdp bias_load
 .ic v(xheld.ng)=0 v(xheld.pg)={vdd} v(xheld.su)=0 v(hvbn)=0 v(hvbp)={vdd}
 +   v(hvbnc)=0 v(hvbpc)={vdd} v(xheld.triode_p)={vdd} v(xheld.triode_n)=0
-+   v(xheld.mirror_p)={vdd} v(xheld.mirror_n)=0
++   v(xheld.mirror_p)={vdd} v(xheld.mirror_n)=0 v(hpdb)={vdd}
 
 * ---------------------------------------------------------------------------
 * Start-up runs

@@ -9,7 +9,9 @@ follower: static error of the buffer across its input range
 Vdd   vdd  0    {vdd}
 Vsrc  src  0    0.9
 Rs    src  in   50
-xbuf  vdd  0    in out  burvane
+xbuf  vdd  0    in out pd  burvane
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 Cl    out  0    5p
 Rl    out  mid  10k
 Vmid  mid  0    {vdd/2}

@@ -35,7 +35,9 @@ Rs    src  in   50
 * Buffer and threshold line
 * ---------------------------------------------------------------------------
 
-xbuf  vdd  0    in out  burvane
+xbuf  vdd  0    in out pd  burvane
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 Cl    out  0    5p
 * 10 kohm to VDD/2 as its Thevenin pair, so the line follows the ramp
 Rl    out  vdd  20k

@@ -14,7 +14,9 @@ Vivdd vdd       vdd_stage 0
 * Bias
 * ----------------------------------------------------------------------------
 
-Xbias vdd 0 vbn vbp vbnc vbpc bias
+Xbias vdd 0 pd vbn vbp vbnc vbpc pdb bias
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 
 * ----------------------------------------------------------------------------
 * Input drive

@@ -16,7 +16,9 @@ Rs    src   in    50
 * The feedback wire is cut between out (driver) and inn (receiver) by a
 * voltage and a current injector, so inn keeps its own load. The return
 * ratio follows Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2).
-xamp  vdd   0     in inn out  burvane_amp
+xamp  vdd   0     in inn out pd  burvane_amp
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 Vinj  inn   out   dc 0 ac 1
 Iinj  0     out   dc 0 ac 0
 

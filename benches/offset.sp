@@ -9,7 +9,9 @@ offset: input offset of the buffer at 0.9 V with device mismatch
 Vdd   vdd  0    {vdd}
 Vsrc  src  0    0.9
 Rs    src  in   50
-xbuf  vdd  0    in out  burvane
+xbuf  vdd  0    in out pd  burvane
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 Cl    out  0    5p
 Rl    out  vdd  20k
 Rg    out  0    20k

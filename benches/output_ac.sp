@@ -14,7 +14,9 @@ Vsrc  src   0     dc {vcm} ac 1
 Rs    src   inp   50
 
 * loop closed at DC through 1 GH, open at AC with inn held by 1 F
-xamp  vdd   0     inp inn out  burvane_amp
+xamp  vdd   0     inp inn out pd  burvane_amp
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 Lfb   out   inn   1g
 Cac   inn   0     1
 

@@ -12,7 +12,9 @@ settle: the two binding threshold steps from a settled start
 Vdd   vdd  0    {vdd}
 Vsrc  src  0    pwl(0 {v_start} 20n {v_start} 20.5n {v_end})
 Rs    src  in   50
-xbuf  vdd  0    in out  burvane
+xbuf  vdd  0    in out pd  burvane
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 Cl    out  0    5p
 Rl    out  mid  10k
 Vmid  mid  0    {vdd/2}

@@ -20,16 +20,19 @@ Vdd   vdd   0     {vdd}
 Vcm   src   0     dc 0 ac 1
 Rs    src   inp   50
 
-xbias    vdd 0 vbn vbp vbnc vbpc                                                    bias
+xbias    vdd 0 pd vbn vbp vbnc vbpc pdb                                             bias
 xinput   vdd 0 inp inn vbn vbp sink_l_i sink_r_i source_l_i source_r_i              input_stage
 xsumming vdd 0 vbn vbp vbpc vbnc sink_l sink_r source_l source_r gate_p gate_n    summing_stage
-xoutput  vdd 0 vbn vbp gate_p gate_n out                                            output_stage
+xoutput  vdd 0 pd pdb vbn vbp gate_p gate_n out                                     output_stage
 
 * fold current sense
 Vsl   sink_l      sink_l_i    0
 Vsr   sink_r      sink_r_i    0
 Vol   source_l_i  source_l    0
 Vor   source_r_i  source_r    0
+
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 
 Lfb   out   inn   1g
 Cac   inn   0     1
@@ -39,6 +42,7 @@ CWBN  vbn   0     20f
 CWBP  vbp   0     20f
 CWNC  vbnc  0     20f
 CWPC  vbpc  0     20f
+CWPB  pdb   0     20f
 
 Cl    out   0     5p
 Rl    out   mid   10k

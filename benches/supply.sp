@@ -11,7 +11,9 @@ supply: quiescent current of the buffer with its input at VDD/2
 Vdd   vdd  0    pwl(0 0 2u {vdd})
 Vsrc  src  0    pwl(0 0 2u {vdd/2})
 Rs    src  in   50
-xbuf  vdd  0    in out  burvane
+xbuf  vdd  0    in out pd  burvane
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 Cl    out  0    5p
 Rl    out  mid  10k
 Vmid  mid  0    pwl(0 0 2u {vdd/2})

@@ -2,7 +2,7 @@
 * bias.spice    Beta-multiplier bias with cascode outputs
 * ---------------------------------------------------------------------------
 
-.subckt bias vdd vss vbn vbp vbnc vbpc
+.subckt bias vdd vss pd vbn vbp vbnc vbpc pdb
 
 * ---------------------------------------------------------------------------
 * Core
@@ -22,7 +22,9 @@ XR1   rs    vss   vss         sky130_fd_pr__res_high_po_0p35  L=7.2             
 * MS2 holds su near vss, so MS3 has zero gate drive. MS2 is a full copy of MN1
 * and the pull-up is two long devices in series, because a single pull-up
 * outgrows a smaller sense device at 1.98 V and -40 C and never lets go.
-XMS1  pu    vss   vdd   vdd   sky130_fd_pr__pfet_01v8  W=0.42 L=20          ad=0.1218 as=0.1218 pd=1.42    ps=1.42     $ weak pull-up, 0.27 uA at tt with MS4
+* MS1 takes its gate from pd, so the pull-up carries no current in
+* power-down.
+XMS1  pu    pd    vdd   vdd   sky130_fd_pr__pfet_01v8  W=0.42 L=20          ad=0.1218 as=0.1218 pd=1.42    ps=1.42     $ weak pull-up, 0.27 uA at tt with MS4
 XMS4  su    vss   pu    vdd   sky130_fd_pr__pfet_01v8  W=0.42 L=20          ad=0.1218 as=0.1218 pd=1.42    ps=1.42     $ halves MS1 current, L=20 is the bin limit
 XMS2  su    ng    vss   vss   sky130_fd_pr__nfet_01v8  W=20   L=2    nf=2   ad=5.8    as=5.8    pd=41.16   ps=41.16    $ full copy of MN1, 15x the pull-up at worst
 XMS3  pg    su    vss   vss   sky130_fd_pr__nfet_01v8  W=1    L=1           ad=0.29   as=0.29   pd=2.58    ps=2.58     $ injector, tens of uA when on
@@ -63,5 +65,20 @@ XMP6   vbpc      vbpc      triode_p  vdd       sky130_fd_pr__pfet_01v8       W=1
 XMP8   triode_p  mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=8.5   L=0.8          ad=2.465   as=2.465   pd=17.58   ps=17.58  $ XMPL copy at 0.87 of its density, triode
 XMN9   mirror_p  ng        vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=2            ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 5 uA copy of MN1
 XMP9   mirror_p  mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=7.4   L=0.8          ad=2.146   as=2.146   pd=15.38   ps=15.38  $ XMPL copy at its density
+
+* ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+
+XPDP   pdb       pd        vdd       vdd       sky130_fd_pr__pfet_01v8       W=1     L=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58   $ inverter, twice minimum for four PMOS gates
+XPDN   pdb       pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ inverter, minimum device
+
+XOFPG  pg        pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ core PMOS gates off, minimum for leakage
+XOFNG  ng        pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ core NMOS gates off, minimum for leakage
+XOFSU  su        pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ injector off, sees only the start-up node
+XOFBN  vbn       pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ discharges C1 in about 10 ns
+XOFNC  vbnc      pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage on a 5 uA branch
+XOFBP  vbp       pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ charges C2 in about 30 ns
+XOFPC  vbpc      pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage on a 5 uA branch
 
 .ends

@@ -2,8 +2,8 @@
 * burvane.spice    Unity-gain threshold buffer
 * ---------------------------------------------------------------------------
 
-.subckt burvane vdd vss in out
+.subckt burvane vdd vss in out pd
 
-xamp  vdd vss in out out  burvane_amp
+xamp  vdd vss in out out pd  burvane_amp
 
 .ends burvane

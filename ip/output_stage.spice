@@ -2,7 +2,7 @@
 * output_stage.spice    Class-AB common-source output with Miller compensation
 * ---------------------------------------------------------------------------
 
-.subckt output_stage vdd vss vbn vbp gate_p gate_n out
+.subckt output_stage vdd vss pd pdb vbn vbp gate_p gate_n out
 
 * ---------------------------------------------------------------------------
 * Output pair
@@ -49,6 +49,13 @@ XRBP   comp_p    gate_p    vss                 sky130_fd_pr__res_high_po_0p69 L=
 XCCN   out       comp_n                        sky130_fd_pr__cap_mim_m3_1    W=25.4 L=25.4                                      $ 1.29 pF, UGF = GM / (2 pi 2.6 pF)
 XRZN   comp_n    ab_n      gate_n    vss       sky130_fd_pr__nfet_01v8_lvt   W=11.5  L=0.5   nf=2   ad=1.6675  as=3.335   pd=12.08   ps=24.16  $ 2 kohm at tt with the XABN gate drive
 XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=10                                               $ 5.2 kohm
+
+* ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+
+XOFGP  gate_p    pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ output PMOS off, minimum for leakage
+XOFGN  gate_n    pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ output NMOS off, minimum for leakage
 
 * ---------------------------------------------------------------------------
 * Estimated wire load

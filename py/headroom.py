@@ -33,7 +33,9 @@ TESTBENCH = """\
 Vdd   vdd  0    {{vdd}}
 Vsrc  src  0    0
 Rs    src  in   50
-xbuf  vdd  0    in out  burvane
+xbuf  vdd  0    in out pd  burvane
+Vpd   pdsrc  0    0
+Rpd   pdsrc  pd   50
 Cl    out  0    5p
 Rl    out  mid  10k
 Vmid  mid  0    {{vdd/2}}
@@ -91,12 +93,16 @@ def run():
     for name in ("burvane_amp.spice", "burvane.spice"):
         text += (ROOT / "ip" / name).read_text()
     cells = read_subcircuits(text)
-    found = transistors(cells, "burvane", "xbuf", ["vdd", "0", "in", "out"])
+    found = transistors(cells, "burvane", "xbuf",
+                        ["vdd", "0", "in", "out", "pd"])
 
     amplifier = "xbuf.xamp."
     blocks = {block: amplifier + block + "." for block in BLOCKS}
+    # The power-down switches carry only leakage in normal operation.
+    parking = {"pd", amplifier + "pdb"}
     devices = {path: nodes for path, _, nodes in found
-               if path.startswith(tuple(blocks.values()))}
+               if path.startswith(tuple(blocks.values()))
+               and nodes[1] not in parking}
     stage = [path for path in devices if path.startswith(blocks["xinput"])]
     mirrors = [path for path in devices
                if any(path.startswith(amplifier + name + ".")
