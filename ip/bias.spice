@@ -39,7 +39,10 @@ XMN3  vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8  W=5    L=1           ad=1
 XMN4  vbp   ng    vss   vss   sky130_fd_pr__nfet_01v8  W=20   L=2    nf=2   ad=5.8    as=5.8    pd=41.16   ps=41.16    $ 10 uA copy of MN1
 XMP4  vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  W=20   L=1           ad=5.8    as=5.8    pd=40.58   ps=40.58    $ unit PMOS source device
 
-XC1   vbn   vss               sky130_fd_pr__cap_mim_m3_1  W=30 L=30                                                      $ 1.8 pF, holds vbn while loads slew
+* C1 is sized for the order of the bias lines at wake-up. If vbn arrives
+* before vbp and vbpc, the class-AB PMOS dumps gate_p into gate_n and the
+* output NMOS pulls the line towards vss, so vbn must come up last.
+XC1   vbn   vss               sky130_fd_pr__cap_mim_m3_1  W=70 L=70                                                      $ about 10 pF, sets the wake-up order
 XC2   vdd   vbp               sky130_fd_pr__cap_mim_m3_1  W=30 L=30                                                      $ 1.8 pF, holds vbp while loads slew
 
 * ---------------------------------------------------------------------------
@@ -76,9 +79,9 @@ XPDN   pdb       pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0
 XOFPG  pg        pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ core PMOS gates off, minimum for leakage
 XOFNG  ng        pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ core NMOS gates off, minimum for leakage
 XOFSU  su        pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ injector off, sees only the start-up node
-XOFBN  vbn       pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ discharges C1 in about 10 ns
+XOFBN  vbn       pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage
 XOFNC  vbnc      pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage on a 5 uA branch
-XOFBP  vbp       pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ charges C2 in about 30 ns
+XOFBP  vbp       pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage
 XOFPC  vbpc      pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage on a 5 uA branch
 
 .ends

@@ -8,6 +8,7 @@ from burvane.errors import MeasurementError
 from burvane.gm import gm_figures
 from burvane.loop import loop_figures
 from burvane.settling import find_steps, settling_time
+from burvane.wake import check_second_cycle, wake_up
 from burvane.worst import worst_max
 from burvane.wrdata import read_table
 
@@ -93,9 +94,57 @@ def gm(folder):
     return list(gm_figures(table.real("vcm"), table.real("gm"), vdd).items())
 
 
+# ---------------------------------------------------------------------------
+# wake
+# ---------------------------------------------------------------------------
+
+WAKE_RECORDS = [
+    ("low",    "wake.txt",       1),
+    ("high",   "wake_high.txt",  1),
+    ("second", "wake_cycle.txt", 2),
+    ("ramp",   "wake_ramp.txt",  1),
+]
+
+
+def _wake_record(folder, name):
+    table = read_table(os.path.join(folder, name), "time")
+    return (table.real("time"), table.real("pd"), table.real("out"),
+            table.real("isupply"))
+
+
+def wake(folder):
+    results = {}
+    for case, name, number in WAKE_RECORDS:
+        results[case] = wake_up(*_wake_record(folder, name), number=number,
+                                label=name)
+
+    # The second power-down must follow the first wake-up of its own record.
+    time, pd, out, isupply = _wake_record(folder, "wake_cycle.txt")
+    first = wake_up(time, pd, out, isupply, number=1, label="wake_cycle.txt")
+    gap = check_second_cycle(time, pd, first["settle"])
+
+    worst, _ = worst_max([(case, results[case]["settle"])
+                          for case in ("low", "high")])
+    peak, _ = worst_max([(case, result["peak"])
+                         for case, result in results.items()])
+    figures = [("settle_us", worst * 1e6),
+               ("out_min_v", results["low"]["least"]),
+               ("out_max_v", results["low"]["greatest"]),
+               ("isupply_peak_ma", peak * 1e3)]
+    for case, result in results.items():
+        figures += [(f"settle_{case}_us",       result["settle"] * 1e6),
+                    (f"out_min_{case}_v",       result["least"]),
+                    (f"out_max_{case}_v",       result["greatest"]),
+                    (f"excursion_{case}_mv",    result["excursion"] * 1e3),
+                    (f"isupply_peak_{case}_ma", result["peak"] * 1e3)]
+    figures.append(("second_gap_us", gap * 1e6))
+    return figures
+
+
 BENCHES = {
     "settle":   settle,
     "function": function,
     "loop":     loop,
     "gm":       gm,
+    "wake":     wake,
 }

@@ -112,6 +112,12 @@ def _mean(time, values, start, stop):
     return area / (stop - start)
 
 
+def final_value(time, out, end):
+    """Mean of out over the last AVERAGE_TIME up to sample end."""
+    stop = time[end]
+    return _mean(time, out, stop - AVERAGE_TIME, stop)
+
+
 def settling_time(time, out, step, tolerance=TOLERANCE):
     """Settling time in seconds from t0 to the last exit from the band."""
     stop = time[step.end]
@@ -120,7 +126,7 @@ def settling_time(time, out, step, tolerance=TOLERANCE):
         raise MeasurementError(f"step at {step.t0 * 1e9:.3f} ns: only "
                                f"{window * 1e9:.1f} ns of record follow it, "
                                f"{MINIMUM_HOLD * 1e9:.0f} ns needed")
-    final = _mean(time, out, stop - AVERAGE_TIME, stop)
+    final = final_value(time, out, step.end)
 
     # quiet tail
     quiet_start = stop - QUIET_FRACTION * window
