@@ -18,6 +18,7 @@ FILES = {
     "function": ("function", ["function.txt"]),
     "loop":     ("loop", ["loop_low.txt", "loop_mid.txt", "loop_high.txt"]),
     "gm":       ("gm", ["gm.txt"]),
+    "wake":     ("wake", ["wake.txt", "wake_high.txt", "wake_cycle.txt", "wake_ramp.txt"]),
 }
 FIGURE = re.compile(r"^\s*\S+\s*=\s*\S+", re.MULTILINE)
 
@@ -122,6 +123,7 @@ CUT_ON_HOLD = pytest.mark.xfail(reason="cut on a hold is not detectable from "
     pytest.param("function", 4000, "100 ns needed", marks=CUT_ON_HOLD),
     ("loop", 120, "never falls"),
     ("gm", 60, "does not cover"),
+    ("wake", 500, "not settled"),
 ])
 def test_record_stops_early(tmp_path, bench, keep, message):
     names = copy_case(bench, tmp_path)
@@ -179,6 +181,7 @@ def test_repeated_scale(tmp_path, bench):
     ("function", "src", "v(src)"),
     ("loop", "t ", "x "),
     ("gm", "gm", "id"),
+    ("wake", "pd", "v(pd)"),
 ])
 def test_renamed_column(tmp_path, bench, old, new):
     names = copy_case(bench, tmp_path)

@@ -7,6 +7,7 @@ from burvane.settling import Step, final_value, settling_time
 
 MINIMUM_SWING = 0.5     # V, least pd swing read as a toggling pin
 EDGE_LEVEL    = 0.5     # of the pd swing, crossing that marks an edge
+EDGE_START    = 0.01    # of the pd swing, departure that starts an edge
 SECOND_WITHIN = 1e-6    # s, latest second power-down after the first wake-up
 
 
@@ -60,8 +61,13 @@ def wake_up(time, pd, out, isupply, number=1, label="wake-up"):
     later = [edge for edge in rising_edges(time, pd) if edge > start]
     stop = later[0] if later else time[-1]
 
+    # The window closes where pd starts to rise, before the output moves.
     first = next(index for index, value in enumerate(time) if value >= start)
     end = max(index for index, value in enumerate(time) if value <= stop)
+    if later:
+        quiet = min(pd) + EDGE_START * (max(pd) - min(pd))
+        while end > first and pd[end] > quiet:
+            end -= 1
     if end <= first:
         raise MeasurementError(f"{label}: no record after the edge of pd")
     settle = settling_time(time, out, Step(start, out[first], out[end], end))

@@ -35,6 +35,26 @@ LOOP_CASES = {
 }
 LOOP_POINTS_PER_DECADE = 20
 
+# wake-up records: pd edges, output rest and response, supply current
+WAKE_VDD     = 1.8
+WAKE_FALL    = 0.5e-6    # s, first falling edge of pd
+WAKE_EDGE    = 1e-9      # s, pd edge
+WAKE_DELAY   = 0.3e-6    # s, from the edge start to the output's slew
+WAKE_BUMP    = 0.03      # V, output excursion away from its target
+WAKE_LEAD    = 50e-9     # s, rise time of the excursion
+WAKE_WINDOW  = 3e-6      # s, record after each falling edge
+WAKE_GAP     = 0.5e-6    # s, from the first settling to pd rising again
+WAKE_OFF     = 0.5e-6    # s, second power-down
+WAKE_LINE    = 50e-9     # s, line time constant in power-down
+WAKE_PEAK    = 1.2e-3    # A, supply current peak during wake-up
+WAKE_IDLE    = 0.9e-3    # A, supply current once awake
+WAKE_RAMP    = 2e-6      # s, supply ramp of the ramp record
+WAKE_RELEASE = 4e-6      # s, pd edge of the ramp record
+WAKE_CASES = {
+    "low":  (0.9, 0.2, 40e-9),
+    "high": (0.9, 1.6, 60e-9),
+}
+
 # gm curve: flat with a dip and a peak placed on sample points
 GM_VDD    = 1.8
 GM_STEP   = 0.025
@@ -174,6 +194,99 @@ def gm_rows(mirrored=False):
 
 
 # ---------------------------------------------------------------------------
+# Wake-up cases
+# ---------------------------------------------------------------------------
+
+def wake_response(t, start, rest, target, tau):
+    """Output after a falling edge of pd that starts at start."""
+    slew = start + WAKE_DELAY
+    away = -WAKE_BUMP if target > rest else WAKE_BUMP
+    if t <= slew - WAKE_LEAD:
+        return rest
+    if t <= slew:
+        return ramp(t, slew - WAKE_LEAD, slew, rest, rest + away)
+    return first_order(t, slew, rest + away, target, tau)
+
+
+def wake_current(t, start):
+    slew = start + WAKE_DELAY
+    if t <= start:
+        return 1e-8
+    if t <= slew:
+        return ramp(t, start, slew, 1e-8, WAKE_IDLE)
+    if t <= slew + 10e-9:
+        return ramp(t, slew, slew + 10e-9, WAKE_IDLE, WAKE_PEAK)
+    return ramp(t, slew + 10e-9, slew + 30e-9, WAKE_PEAK, WAKE_IDLE)
+
+
+def expected_wake(rest, target, tau, tolerance=1e-3):
+    """Settling time in s from the pd edge's mid-point."""
+    return (WAKE_DELAY - 0.5 * WAKE_EDGE
+            + tau * math.log((abs(target - rest) + WAKE_BUMP) / tolerance))
+
+
+def wake_times(edges, stop):
+    segments = [(0.0, stop, 2e-9)]
+    for edge in edges:
+        segments.append((edge - 5e-9, edge + 5e-9, 0.1e-9))
+    return grid(*segments)
+
+
+def wake_record(rest, target, tau):
+    times = wake_times([WAKE_FALL], WAKE_FALL + WAKE_WINDOW)
+    return [(t, ramp(t, WAKE_FALL, WAKE_FALL + WAKE_EDGE, WAKE_VDD, 0.0),
+             wake_response(t, WAKE_FALL, rest, target, tau),
+             wake_current(t, WAKE_FALL)) for t in times]
+
+
+def cycle_record(rest, target, tau, gap=WAKE_GAP):
+    """Wake-up, power-down again gap after it settles, second wake-up."""
+    rise = WAKE_FALL + expected_wake(rest, target, tau) + gap
+    again = rise + WAKE_OFF
+    times = wake_times([WAKE_FALL, rise, again], again + WAKE_WINDOW)
+    rows = []
+    for t in times:
+        if t <= rise:
+            pd = ramp(t, WAKE_FALL, WAKE_FALL + WAKE_EDGE, WAKE_VDD, 0.0)
+            out = wake_response(t, WAKE_FALL, rest, target, tau)
+            current = wake_current(t, WAKE_FALL)
+        elif t <= again:
+            pd = ramp(t, rise, rise + WAKE_EDGE, 0.0, WAKE_VDD)
+            out = first_order(t, rise, target, rest, WAKE_LINE)
+            current = 1e-8
+        else:
+            pd = ramp(t, again, again + WAKE_EDGE, WAKE_VDD, 0.0)
+            start = first_order(again, rise, target, rest, WAKE_LINE)
+            out = wake_response(t, again, start, target, tau)
+            current = wake_current(t, again)
+        rows.append((t, pd, out, current))
+    return rows
+
+
+def ramp_record(rest, target, tau):
+    """pd follows the supply ramp, stays high and falls at WAKE_RELEASE."""
+    times = wake_times([WAKE_RELEASE], WAKE_RELEASE + WAKE_WINDOW)
+    rows = []
+    for t in times:
+        supply = ramp(t, 0.0, WAKE_RAMP, 0.0, WAKE_VDD)
+        pd = supply if t <= WAKE_RELEASE else \
+            ramp(t, WAKE_RELEASE, WAKE_RELEASE + WAKE_EDGE, WAKE_VDD, 0.0)
+        out = rest * supply / WAKE_VDD if t <= WAKE_RELEASE else \
+            wake_response(t, WAKE_RELEASE, rest, target, tau)
+        rows.append((t, pd, out, wake_current(t, WAKE_RELEASE)))
+    return rows
+
+
+def write_wake(folder):
+    names = ["time", "pd", "out", "isupply"]
+    low, high = WAKE_CASES["low"], WAKE_CASES["high"]
+    write_table(os.path.join(folder, "wake.txt"), names, wake_record(*low))
+    write_table(os.path.join(folder, "wake_high.txt"), names, wake_record(*high))
+    write_table(os.path.join(folder, "wake_cycle.txt"), names, cycle_record(*low))
+    write_table(os.path.join(folder, "wake_ramp.txt"), names, ramp_record(*low))
+
+
+# ---------------------------------------------------------------------------
 # Case folders
 # ---------------------------------------------------------------------------
 
@@ -195,6 +308,8 @@ def write_cases(root=HERE):
                     ["frequency", "t", "t"], loop_rows(gain, pole_1, pole_2))
 
     write_table(os.path.join(root, "gm", "gm.txt"), ["vcm", "gm"], gm_rows())
+
+    write_wake(os.path.join(root, "wake"))
 
 
 if __name__ == "__main__":

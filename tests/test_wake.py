@@ -1,0 +1,138 @@
+# ---------------------------------------------------------------------------
+# test_wake.py    Wake-up figures on known records
+# ---------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "py"))
+sys.path.insert(0, CASES)
+
+import make_cases                                               # noqa: E402
+from burvane.errors import MeasurementError                     # noqa: E402
+from burvane.wake import check_second_cycle, falling_edges, wake_up  # noqa: E402
+
+LOW = make_cases.WAKE_CASES["low"]
+HIGH = make_cases.WAKE_CASES["high"]
+
+
+def post(folder):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "py", "post.py"), "wake"],
+                            cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def columns(rows):
+    return [list(column) for column in zip(*rows)]
+
+
+# ---------------------------------------------------------------------------
+# Known wake-ups
+# ---------------------------------------------------------------------------
+
+def test_known_records():
+    code, figures, error = post(os.path.join(CASES, "wake"))
+    assert code == 0, error
+    low = make_cases.expected_wake(*LOW) * 1e6
+    high = make_cases.expected_wake(*HIGH) * 1e6
+    assert figures["settle_low_us"] == pytest.approx(low, rel=1e-3)
+    assert figures["settle_high_us"] == pytest.approx(high, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(high, rel=1e-3)
+    assert figures["settle_second_us"] == pytest.approx(low, rel=1e-3)
+    assert figures["settle_ramp_us"] == pytest.approx(low, rel=1e-3)
+    assert figures["second_gap_us"] == pytest.approx(make_cases.WAKE_GAP * 1e6, rel=1e-3)
+
+
+def test_extremes_and_peak():
+    _, figures, _ = post(os.path.join(CASES, "wake"))
+    assert figures["out_max_v"] == pytest.approx(LOW[0] + make_cases.WAKE_BUMP, abs=1e-6)
+    assert figures["out_min_v"] == pytest.approx(LOW[1], abs=1e-5)
+    assert figures["out_min_high_v"] == pytest.approx(HIGH[0] - make_cases.WAKE_BUMP, abs=1e-6)
+    assert figures["excursion_low_mv"] == pytest.approx(make_cases.WAKE_BUMP * 1e3, abs=1e-3)
+    assert figures["excursion_high_mv"] == pytest.approx(make_cases.WAKE_BUMP * 1e3, abs=1e-3)
+    assert figures["isupply_peak_ma"] == pytest.approx(make_cases.WAKE_PEAK * 1e3, rel=1e-6)
+
+
+def test_edge_is_the_falling_mid_point():
+    time, pd, out, current = columns(make_cases.wake_record(*LOW))
+    result = wake_up(time, pd, out, current)
+    assert result["edge"] == pytest.approx(make_cases.WAKE_FALL + 0.5 * make_cases.WAKE_EDGE,
+                                           abs=1e-13)
+    assert falling_edges(time, pd) == [pytest.approx(result["edge"])]
+
+
+def test_second_edge_is_measured_from_its_own_fall():
+    time, pd, out, current = columns(make_cases.cycle_record(*LOW))
+    first = wake_up(time, pd, out, current, number=1)
+    second = wake_up(time, pd, out, current, number=2)
+    assert second["edge"] > first["edge"] + make_cases.WAKE_GAP
+    assert second["settle"] == pytest.approx(first["settle"], rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Worst case in both orders
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_of_low_and_high(tmp_path, swap):
+    for name in os.listdir(os.path.join(CASES, "wake")):
+        shutil.copy(os.path.join(CASES, "wake", name), tmp_path)
+    if swap:
+        os.replace(tmp_path / "wake.txt", tmp_path / "spare.txt")
+        os.replace(tmp_path / "wake_high.txt", tmp_path / "wake.txt")
+        os.replace(tmp_path / "spare.txt", tmp_path / "wake_high.txt")
+    code, figures, error = post(tmp_path)
+    assert code == 0, error
+    slow = make_cases.expected_wake(*HIGH) * 1e6
+    assert figures["settle_us"] == pytest.approx(slow, rel=1e-3)
+    slower = "settle_low_us" if swap else "settle_high_us"
+    assert figures[slower] == pytest.approx(slow, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Records that must fail
+# ---------------------------------------------------------------------------
+
+def test_pd_that_never_falls():
+    time, pd, out, current = columns(make_cases.wake_record(*LOW))
+    with pytest.raises(MeasurementError, match="swings only"):
+        wake_up(time, [make_cases.WAKE_VDD] * len(time), out, current)
+
+
+def test_rising_pd_is_no_wake_up():
+    time, pd, out, current = columns(make_cases.wake_record(*LOW))
+    inverted = [make_cases.WAKE_VDD - value for value in pd]
+    with pytest.raises(MeasurementError, match="falling edges"):
+        wake_up(time, inverted, out, current)
+
+
+def test_missing_second_edge():
+    time, pd, out, current = columns(make_cases.wake_record(*LOW))
+    with pytest.raises(MeasurementError, match="edge 2 needed"):
+        wake_up(time, pd, out, current, number=2)
+
+
+def test_second_power_down_too_late():
+    time, pd, out, current = columns(make_cases.cycle_record(*LOW, gap=1.5e-6))
+    first = wake_up(time, pd, out, current, number=1)
+    with pytest.raises(MeasurementError, match="not within"):
+        check_second_cycle(time, pd, first["settle"])
+
+
+def test_output_still_moving():
+    time, pd, out, current = columns(make_cases.wake_record(*LOW))
+    keep = next(index for index, value in enumerate(time)
+                if value > make_cases.WAKE_FALL + make_cases.WAKE_DELAY + 100e-9)
+    with pytest.raises(MeasurementError, match="not settled"):
+        wake_up(time[:keep], pd[:keep], out[:keep], current[:keep])
