@@ -10,7 +10,7 @@ SITE    := .ci/site
 BENCHES := bias gm loop settle follower offset supply function headroom input_dc summing_op output_ac
 OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables budget layout benches crossings offset200 results plots tests check signoff ci lock $(BENCHES)
+.PHONY: all tables budget layout benches crossings offset200 results datasheet tests check signoff ci lock $(BENCHES)
 
 all: tests signoff
 
@@ -52,9 +52,10 @@ crossings:
 results:
 	$(PYTHON) scripts/results.py
 
-# Redraws the datasheet curves from the runs that results leaves
-plots:
-	PYTHONPATH=$(SITE) $(PYTHON) scripts/plots.py
+# Redraws the datasheet curves from fresh runs in build/datasheet
+# (make datasheet DATASHEET="--only gm,loop --reuse")
+datasheet: layout
+	PYTHONPATH=$(SITE) $(PYTHON) scripts/datasheet.py $(DATASHEET)
 
 offset200:
 	@for corner in $(OFFSET_CORNERS); do \

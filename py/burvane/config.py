@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# config.py    Configuration rows and the commit of a run
+# config.py    Configuration rows, benches and the commit of a run
 # ---------------------------------------------------------------------------
 
 import subprocess
@@ -14,6 +14,15 @@ def spec_rows(path, root):
     if "include" in data:
         specs += spec_rows(Path(root) / data["include"], root)
     return specs
+
+
+def bench_names(path, root):
+    """Names of every [[bench]] of a configuration and its includes."""
+    data = tomllib.loads(Path(path).read_text())
+    names = [bench["name"] for bench in data.get("bench", [])]
+    if "include" in data:
+        names += bench_names(Path(root) / data["include"], root)
+    return names
 
 
 def commit_name(root):
