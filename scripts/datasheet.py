@@ -105,7 +105,8 @@ def describe(runs):
 def finish(figure, axes, name, runs):
     for axis in axes:
         axis.grid(True, color="#dddddd", linewidth=0.6)
-    axes[0].legend(fontsize=7, frameon=False)
+    if axes[0].get_legend_handles_labels()[0]:
+        axes[0].legend(fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / name, dpi=DPI,
                    metadata={"Description": describe(runs)})
@@ -143,7 +144,8 @@ def loop_plot(runs):
                        color=colour, linewidth=1)
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
-    phase.set_xlabel(f"frequency (Hz), {run.corner}")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title(f"unity feedback, {run.corner}", fontsize=8)
     return finish(figure, [gain, phase], "loop.png", runs)
 
 
@@ -253,9 +255,9 @@ def offset_plot(runs):
     (run,) = runs
     values, sigma = offset_values(run)
     figure, axis = pyplot.subplots(figsize=SIZE)
-    axis.hist(values, bins=24, color="#1f5fa8", alpha=0.8,
-              label=f"{len(values)} samples, {run.corner}, "
-                    f"mean {statistics.mean(values):.2f} mV, sigma {sigma:.2f} mV")
+    axis.hist(values, bins=24, color="#1f5fa8", alpha=0.8)
+    axis.set_title(f"{len(values)} samples at {run.corner}, mean "
+                   f"{statistics.mean(values):.2f} mV, sigma {sigma:.2f} mV", fontsize=8)
     axis.set_xlabel("input offset (mV)")
     axis.set_ylabel("samples")
     return finish(figure, [axis], "offset.png", runs)
