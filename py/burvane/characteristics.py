@@ -37,16 +37,16 @@ def read_values(folder):
     if not rows:
         raise MeasurementError(f"{values}: no rows")
 
-    # table.md lists the rows in the order of values.csv, each with its status
-    # as its last cell, and names none of them, so only the count is checked.
-    verdicts = [line.rstrip(" |").rsplit("|", 1)[-1].split()
-                for line in table.read_text().splitlines()[2:] if line.startswith("|")]
-    if len(verdicts) != len(rows):
-        raise MeasurementError(f"{table}: {len(verdicts)} rows against "
+    # table.md holds the status of each row in the order of values.csv, under
+    # its about text and not its name, so rows are paired by order and their
+    # where and unit cells must agree.
+    lines = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
+    if len(lines) != len(rows):
+        raise MeasurementError(f"{table}: {len(lines)} rows against "
                                f"{len(rows)} in {values.name}")
 
     records = []
-    for number, (row, verdict) in enumerate(zip(rows, verdicts), start=2):
+    for number, (row, line) in enumerate(zip(rows, lines), start=2):
         if None in row.values() or not row["row"] or row["where"] is None:
             raise MeasurementError(f"{values}:{number}: row cut short")
         try:
@@ -55,7 +55,13 @@ def read_values(folder):
             raise MeasurementError(f"{values}:{number}: '{row['value']}' is not a number")
         if not math.isfinite(value):
             raise MeasurementError(f"{values}:{number}: '{row['value']}' is not finite")
-        if not verdict or verdict[0] not in ("met", "missed"):
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if (len(cells) != 8 or cells[4] != row["where"]
+                or cells[3] != (row.get("unit") or "")):
+            raise MeasurementError(f"{table}: row {number - 1} does not match "
+                                   f"{values.name} row {row['row']}")
+        verdict = cells[7].split()[:1]
+        if verdict not in (["met"], ["missed"]):
             raise MeasurementError(f"{table}: row {number - 1} has no met or missed status")
         records.append((row["row"], row["where"], value, verdict[0]))
     return records
