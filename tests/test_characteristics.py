@@ -17,7 +17,8 @@ from burvane.errors import MeasurementError      # noqa: E402
 
 import results                                   # noqa: E402
 
-SPREAD = {"name": "gm_spread", "figure": "gm.spread_pct", "max": 15, "unit": "%"}
+SPREAD = {"name": "gm_spread", "figure": "gm.spread_pct", "max": 15, "unit": "%",
+          "about": "input gm, max/min - 1, common mode 0 to VDD"}
 GAIN = {"name": "gain_cm_mid", "figure": "loop.gain_mid_db", "min": 70, "unit": "dB"}
 COLD = {"name": "bias_startup_ff_cold", "figure": "bias.startup_us", "max": 5,
         "unit": "us", "corners": ["ff_hot"], "at": {"temp": [-40]}}
@@ -46,7 +47,8 @@ def test_known_line():
     found = records("gm_spread", {"tt": 8.54663, "ss_cold": 13.2018, "ff_hot": 21.4864},
                     {"ff_hot": "missed"})
     assert line(SPREAD, found, ["burvane:spec:gm_spread"]) == [
-        "gm_spread", "tt, ss_cold, ff_hot", "at most 15", "8.55", "8.55", "21.5",
+        "gm_spread", "input gm, max/min - 1, common mode 0 to VDD",
+        "tt, ss_cold, ff_hot", "at most 15", "8.55", "8.55", "21.5",
         "%", SOURCE, "unmet"]
 
 
@@ -77,7 +79,7 @@ def test_stretch_status_from_the_runs():
 def test_row_bound_to_one_corner_with_a_temperature():
     found = records("bias_startup_ff_cold", {"tt": 0.35, "ss_cold": 0.52, "ff_hot": 0.269},
                     where="{} temp=-40")
-    assert line(COLD, found) == ["bias_startup_ff_cold", "ff_hot at -40 C", "at most 5",
+    assert line(COLD, found) == ["bias_startup_ff_cold", "", "ff_hot at -40 C", "at most 5",
                                  "0.269", "", "0.269", "us", SOURCE, "met"]
 
 
@@ -85,7 +87,7 @@ def test_samples_condition():
     spec = {"name": "offset_sigma", "figure": "offset.vos_mv", "max": 3, "unit": "mV",
             "corners": ["tt"], "samples": 50}
     found = records("offset_sigma", {"tt": 2.583}, where="{}, sigma of 50 samples")
-    assert line(spec, found)[1:6] == ["tt, sigma of 50 samples", "at most 3",
+    assert line(spec, found)[2:7] == ["tt, sigma of 50 samples", "at most 3",
                                       "2.58", "2.58", "2.58"]
 
 
@@ -101,16 +103,16 @@ def test_least_and_greatest_both_orders(order, values):
     found = {corner: records("gain_cm_mid", {corner: assigned[corner]})[corner]
              for corner in order}
     cells = line(GAIN, found)
-    assert cells[3] == "40.5"
-    assert cells[5] == "70.1"
-    assert cells[4] == characteristics.number(assigned["tt"])
+    assert cells[4] == "40.5"
+    assert cells[6] == "70.1"
+    assert cells[5] == characteristics.number(assigned["tt"])
 
 
 def test_least_and_greatest_among_other_rows():
     found = records("gain_cm_mid", {"tt": 79.3, "ss_cold": 85.7, "ff_hot": 48.5})
     for corner, value in (("tt", 12.0), ("ss_cold", 99.0), ("ff_hot", 1.0)):
         found[corner].insert(0, ("gain_cm_low", corner, value, "met", SOURCE))
-    assert line(GAIN, found)[3:6] == ["48.5", "79.3", "85.7"]
+    assert line(GAIN, found)[4:7] == ["48.5", "79.3", "85.7"]
 
 
 # ---------------------------------------------------------------------------
@@ -222,9 +224,15 @@ def test_benches_in_order():
 
 
 def test_list_table():
-    text = characteristics.list_table([["a", "b", "", "d", "e", "f", "g", "h", "i"]])
+    text = characteristics.list_table([["a", "b", "", "d", "e", "f", "g", "h", "i", "j"]])
     assert text.splitlines()[:4] == [".. list-table:: Electrical characteristics",
                                      "   :header-rows: 1", "", "   * - Parameter"]
-    assert text.splitlines()[-9:] == ["   * - a", "     - b", "     -", "     - d",
-                                      "     - e", "     - f", "     - g", "     - h",
-                                      "     - i"]
+    assert text.splitlines()[-10:] == ["   * - a", "     - b", "     -", "     - d",
+                                       "     - e", "     - f", "     - g", "     - h",
+                                       "     - i", "     - j"]
+
+
+def test_cells_escaped_for_rst():
+    assert characteristics.escape("largest |out - in|") == "largest \\|out - in\\|"
+    assert characteristics.escape("gm_spread") == "gm_spread"
+    assert characteristics.escape("name_ and *x*") == "name\\_ and \\*x\\*"

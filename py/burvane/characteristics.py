@@ -12,7 +12,7 @@ from burvane.errors import MeasurementError
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 MODEL_BENCHES = {"model"}
-HEADER = ["Parameter", "Conditions", "Limit", "Least", "Typical (tt)",
+HEADER = ["Parameter", "Description", "Conditions", "Limit", "Least", "Typical (tt)",
           "Greatest", "Unit", "Netlist", "Status"]
 UNITS = {"temp": "C", "vdd": "V"}
 
@@ -160,6 +160,7 @@ def characteristic(spec, found, pending):
     sources = sorted({source for _, _, _, source in found.values()})
     return [
         spec["name"],
+        spec.get("about", ""),
         ", ".join(condition(where, corner) for corner, (_, where, _, _) in found.items()),
         bound(spec),
         number(min(values)),
@@ -171,9 +172,14 @@ def characteristic(spec, found, pending):
     ]
 
 
+def escape(cell):
+    text = re.sub(r"([\\|*`])", r"\\\1", str(cell))
+    return re.sub(r"_(?=\W|$)", r"\\_", text)
+
+
 def list_table(lines, title="Electrical characteristics"):
     text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for cells in [HEADER] + lines:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}".rstrip() for cell in cells[1:]]
+        text.append(f"   * - {escape(cells[0])}")
+        text += [f"     - {escape(cell)}".rstrip() for cell in cells[1:]]
     return "\n".join(text)
