@@ -65,14 +65,15 @@ class Run:
     def text(self):
         return " ".join(self.command())
 
-    def file(self, name, where=None):
-        return ROOT / self.folder / "spec" / self.bench / (where or self.corner) / name
+    def file(self, name):
+        return ROOT / self.folder / "spec" / self.bench / self.corner / name
 
     def stamp(self):
         return ROOT / self.folder / "datasheet.commit"
 
     def make(self):
         print(f"datasheet: {self.text()}", flush=True)
+        self.stamp().unlink(missing_ok=True)
         result = subprocess.run(self.command(), cwd=ROOT, capture_output=True,
                                 text=True)
         (ROOT / self.folder).mkdir(parents=True, exist_ok=True)
