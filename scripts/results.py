@@ -167,7 +167,7 @@ def main():
     # written until every run gave its figures.
     if missing:
         print(f"results: {missing} runs gave no values, {arguments.readme} "
-              "left as it was", file=sys.stderr)
+              f"and {arguments.datasheet} left as they were", file=sys.stderr)
         return 1
 
     note = (f"Run by `make results` on commit {commit}, each cell from "

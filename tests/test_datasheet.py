@@ -75,13 +75,13 @@ def test_offset_sigma_disagreeing_fails(tmp_path, monkeypatch):
 
 def test_bench_not_in_configuration_fails():
     with pytest.raises(datasheet.DatasheetError, match="has no bench wake"):
-        datasheet.draw("wake", True, ["gm", "loop"])
+        datasheet.draw("wake", True, ["gm", "loop"], "abc1234")
 
 
 def test_reuse_without_a_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="holds no run"):
-        datasheet.draw("gm", True, ["gm"])
+        datasheet.draw("gm", True, ["gm"], "abc1234")
 
 
 def test_step_without_a_step_fails(tmp_path):
