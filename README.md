@@ -113,7 +113,7 @@ Every hot crossing with fast devices of either type misses the gain rows for the
 | `doc/wake.png` | wake at tt, ss_cold, ff_hot | output, pd and supply current through the first wake-up |
 | `doc/model_spectrum.png` | model at tt | spectrum of the 1 MHz sine on the model |
 
-The wake and model benches are not in `signoff/burvane.toml` yet, so `make datasheet` fails on those two curves and they have not been drawn. The five others come from the run of `make datasheet` on commit bb59b28.
+The wake and model benches are not in `signoff/burvane.toml` yet, so `make datasheet` fails on those two curves and they have not been drawn. The five others come from the run of `make datasheet` on commit d4163cb.
 
 ![gm over common mode](doc/gm.png)
 ![loop gain](doc/loop.png)
