@@ -31,7 +31,7 @@ CROSSINGS = [
 
 # The shortest bench of each block, then the buffer's own
 BENCHES = ["bias", "gm", "summing_op", "output_ac", "headroom", "loop",
-           "settle", "follower", "function"]
+           "settle", "follower", "function", "leak", "wake"]
 
 # Figures of the printed-only benches that the table shows
 SHOWN = {
