@@ -73,7 +73,7 @@ XMP9   mirror_p  mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=7
 * Power-down
 * ---------------------------------------------------------------------------
 
-XPDP   pdb       pd        vdd       vdd       sky130_fd_pr__pfet_01v8       W=1     L=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58   $ inverter, twice minimum for four PMOS gates
+XPDP   pdb       pd        vdd       vdd       sky130_fd_pr__pfet_01v8       W=1     L=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58   $ inverter, W=1 for a fast edge on five PMOS gates
 XPDN   pdb       pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ inverter, minimum device
 
 XOFPG  pg        pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ core PMOS gates off, minimum for leakage

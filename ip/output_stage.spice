@@ -57,7 +57,7 @@ XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=
 XOFGP  gate_p    pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ output PMOS off, minimum for leakage
 XOFGN  gate_n    pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ output NMOS off, minimum for leakage
 
-* The class-AB bias nodes are parked too. Left floating, ab_n keeps its charge
+* The class-AB bias nodes are parked too. Left floating, ab_n can keep its charge
 * through a short power-down, and XABN then pulls gate_p down as soon as the
 * gate switches let go, driving the line towards vdd.
 XOFAN  ab_n      pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XABN and XRZN off, minimum for leakage
