@@ -45,7 +45,7 @@ The table below lists every finding with its present state.
      - ff_hot: a start-up injector that never releases, or a start-up that relies on the ramp, passes a single fast-ramp test.
      - minor now, serious with power-down
      - Start-up time is the worse of a 10 us and a 1 ms ramp, counted once the injector is released.
-     - Bench ``bias`` at every corner with both ramps and a copy started at full supply with its core off. Wake-up from power-down is not built yet (pending item power_down).
+     - Bench ``bias`` at every corner with both ramps and a copy started at full supply with its core off. Bench ``wake`` restarts the core from power-down at every corner, once after a long power-down, once within 1 us of the first wake-up, and once with pd held high through a supply ramp (rows wake_up, wake_up_second, wake_up_ramp).
    * - R6
      - ff_hot, 0.2 V and VDD - 0.2 V: the short output L gives 10 dB to 25 dB in the second stage, so the 70 dB rows rest on the first stage.
      - minor
@@ -55,7 +55,7 @@ The table below lists every finding with its present state.
      - The CI run count was understated, and a fault aimed at the mismatch row would rerun its 50 samples.
      - minor
      - Faults are aimed at short benches only.
-     - CI wall time is recorded in the README with the run that made it. No fault is planted yet (pending items fault_*).
+     - CI wall time is recorded in the README with the run that made it. The circuit faults are aimed at the bias bench and the model bench, the layout fault at LVS.
    * - R8
      - ff_hot: a 1 V step from 0.83 V to 1.83 V, or from 1.15 V to 0.15 V, ends with the output device near triode, and no defined step went above 1.4 V.
      - serious
@@ -140,4 +140,4 @@ The first cut met every row at tt but failed at the other corners and at the cro
      - ss_cold wake-up: vbn arrives before vbp and vbpc, the class-AB PMOS dumps gate_p into gate_n and the output NMOS pulls the line towards vss, while the 2 us row still passes.
      - minor
      - Output gates parked until the bias lines are up, or lines sized to arrive in order. The wake bench prints the output's extremes and the peak supply current.
-     - Not built yet (pending item power_down).
+     - Bench ``wake`` at every corner. With C1 at 1.8 pF, vbn reached its operating point 250 ns to 300 ns before vbp and vbpc at ss_cold, and the output fell from its 0.81 V rest to 0.517 V with the input at VDD - 0.2 V and to 0.119 V with the input at 0.2 V (``signoff sim signoff/burvane.toml wake --corner ss_cold``). C1 is now about 10 pF, so vbn arrives after vbp and vbpc at every corner, and the class-AB nodes ab_n and ab_p are parked in power-down. With the fix the same run keeps the output between 0.168 V and 0.880 V with the input at 0.2 V, and within 5 mV below its rest with the input at VDD - 0.2 V. The wake-up takes 1.311 us there (row wake_up, at most 2 us).
