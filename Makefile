@@ -10,7 +10,7 @@ SITE    := .ci/site
 BENCHES := bias gm loop settle follower offset supply function headroom input_dc summing_op output_ac
 OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables budget layout benches crossings offset200 results plots tests check signoff ci lock $(BENCHES)
+.PHONY: all tables budget layout model benches crossings offset200 results plots tests check signoff ci lock $(BENCHES)
 
 all: tests signoff
 
@@ -30,6 +30,14 @@ budget:
 
 layout:
 	PYTHONPATH=$(SITE) $(PYTHON) layout/input_stage.py build/gds/input_stage.gds
+
+# ---------------------------------------------------------------------------
+# Behavioural model
+# ---------------------------------------------------------------------------
+
+model:
+	@mkdir -p build/model
+	openvaf model/burvane.va -o build/model/burvane.osdi
 
 # ---------------------------------------------------------------------------
 # Benches, one corner (make settle CORNER=ss_cold)

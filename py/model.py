@@ -1,0 +1,488 @@
+# ---------------------------------------------------------------------------
+# model.py    Model fit and agreement bench of the buffer
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from burvane.errors import MeasurementError                        # noqa: E402
+from burvane.loop import loop_figures                              # noqa: E402
+from burvane.model import (TABLE_POINTS, distortion, gm_table,     # noqa: E402
+                           loop_from_closed, model_card, output_rails,
+                           settle_error, slew_rate, small_signal, spectrum)
+from burvane.settling import find_steps, settling_time             # noqa: E402
+from burvane.wrdata import read_table                              # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "burvane.osdi"
+
+# ---------------------------------------------------------------------------
+# Instances of the buffer and its blocks
+# ---------------------------------------------------------------------------
+
+BUFFER    = "xbuf  vdd  0  in out  burvane"
+AMPLIFIER = "xamp  vdd  0  in inn out  burvane_amp"
+BLOCKS = """\
+xbias    vdd 0 vbn vbp vbnc vbpc                                                bias
+xinput   vdd 0 inp inn vbn vbp sink_l_i sink_r_i source_l_i source_r_i          input_stage
+xsumming vdd 0 vbn vbp vbpc vbnc sink_l sink_r source_l source_r gate_p gate_n  summing_stage
+xoutput  vdd 0 vbn vbp gate_p gate_n out                                        output_stage
+"""
+POWER_DOWN = ""
+MODEL = "nbuf  vdd  0  in out pd  burvane_fit"
+
+# ---------------------------------------------------------------------------
+# Bench settings
+# ---------------------------------------------------------------------------
+
+STEPS = [("rise", 0.2, 1.2), ("fall", 1.4, 0.4)]
+COMMON_MODES = [("low", "0.2"), ("mid", "0.9"), ("high", "vdd - 0.2")]
+SMALL_SIGNAL_CM = 0.9      # V, where the single-valued parameters are fitted
+LOW_HZ, HIGH_HZ = 10.0, 1e6
+SINE_HZ         = 1e6
+SINE_MARGIN     = 0.15     # V, from each rail
+SINE_SKIP       = 2e-6     # s, start-up left out of the spectrum
+SINE_SAMPLES    = 1024     # eight periods of 128 samples
+
+LOAD = """\
+Cl    out  0    5p
+Rl    out  mid  10k
+Vmid  mid  0    {vdd/2}
+"""
+
+SOURCE = """\
+Vdd   vdd  0    {vdd}
+Vpd   pdsrc 0   0
+Rpd   pdsrc pd  50
+"""
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def _includes(header, netlist):
+    return [f".include {header}", f".include {netlist}",
+            f".include {ROOT / 'ip' / 'burvane_amp.spice'}",
+            f".include {ROOT / 'ip' / 'burvane.spice'}"]
+
+
+def _model_head(title, vdd, temp, card):
+    return [title, f".param vdd={vdd!r}", f".temp {temp}",
+            ".option reltol=1e-5 vntol=1e-8", card]
+
+
+def _run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode} on "
+                               f"{deck.name}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "quit" not in line:
+            raise MeasurementError(f"{deck.name}: {line.strip()}")
+    return result.stdout
+
+
+VALUE = re.compile(r"^value (\S+) = (\S+)\s*$")
+
+
+def _values(output):
+    values = {}
+    for line in output.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"'{line.strip()}' holds no number")
+    return values
+
+
+def _analysis_time(output):
+    times = re.findall(r"Total analysis time \(seconds\) = (\S+)", output)
+    if len(times) != len(STEPS):
+        raise MeasurementError(f"{len(times)} analysis times in the ngspice "
+                               f"output, {len(STEPS)} expected")
+    return sum(float(value) for value in times)
+
+
+def _need(values, name):
+    if name not in values:
+        raise MeasurementError(f"value '{name}' missing from the run")
+    return values[name]
+
+
+# ---------------------------------------------------------------------------
+# Block runs on the transistors
+# ---------------------------------------------------------------------------
+
+def _echo_phasor(name, expression):
+    return [f"let {name}_re = real({expression})",
+            f"let {name}_im = imag({expression})",
+            f"echo \"value {name}_re = $&{name}_re\"",
+            f"echo \"value {name}_im = $&{name}_im\""]
+
+
+PHASORS = [("i1",   "i(vsr) - i(vsl) + i(vol) - i(vor)"),
+           ("vgp",  "v(gate_p)"),
+           ("vgn",  "v(gate_n)"),
+           ("vcp",  "v(xoutput.comp_p)"),
+           ("vcn",  "v(xoutput.comp_n)"),
+           ("iout", "i(vhold)")]
+
+
+def _fit_deck(header, netlist, vdd):
+    lines = ["model_fit: block runs of the buffer, output held, no load",
+             *_includes(header, netlist), SOURCE,
+             "Vcm   src  0    dc 0 ac 1",
+             "Rs    src  inp  50",
+             BLOCKS, POWER_DOWN,
+             "* fold current sense",
+             "Vsl   sink_l      sink_l_i    0",
+             "Vsr   sink_r      sink_r_i    0",
+             "Vol   source_l_i  source_l    0",
+             "Vor   source_r_i  source_r    0",
+             "* The loop is closed at DC through 1 GH and open at AC, with",
+             "* inn and the output held by 1 F, so the load is out of the fit.",
+             "Lfb   out   inn   1g",
+             "Cac   inn   0     1",
+             "Vhold out   hold  dc 0 ac 0",
+             "Chold hold  0     1",
+             "CWBN  vbn   0     20f",
+             "CWBP  vbp   0     20f",
+             "CWNC  vbnc  0     20f",
+             "CWPC  vbpc  0     20f",
+             "CWIN  inn   0     20f",
+             ".control"]
+
+    # gm table
+    for k in range(TABLE_POINTS):
+        level = vdd * k / (TABLE_POINTS - 1)
+        lines += [f"alter vcm dc = {level!r}",
+                  "op",
+                  "let iref = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]",
+                  f"echo \"value iref_{k} = $&iref\"",
+                  f"ac lin 1 {HIGH_HZ!r} {HIGH_HZ!r}",
+                  "let gm_value = real((i(vsr) - i(vsl) + i(vol) - i(vor))"
+                  "/(v(inp) - v(inn)))",
+                  f"echo \"value gm_{k} = $&gm_value\"",
+                  "destroy all"]
+
+    # small signal at one common mode
+    lines += [f"alter vcm dc = {SMALL_SIGNAL_CM!r}", "op",
+              "let out_dc = v(out)",
+              "echo \"value out_dc = $&out_dc\""]
+    for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
+        lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
+        for name, expression in PHASORS:
+            lines += _echo_phasor(f"{label}_{name}", expression)
+    lines += ["alter vcm acmag = 0", "alter vhold acmag = 1"]
+    for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
+        lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
+        for name, expression in PHASORS[1:3] + PHASORS[-1:]:
+            lines += _echo_phasor(f"driven_{label}_{name}", expression)
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _step_control(prefix, length, extra=()):
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for number, (name, start, end) in enumerate(STEPS):
+        if number:
+            lines += [f"alterparam v_start={start}", f"alterparam v_end={end}",
+                      "reset"]
+        lines += [f"tran 0.05n {length} 0 0.1n",
+                  "let src = v(src)", "let out = v(out)",
+                  f"wrdata {prefix}_{name}.txt src out", "rusage", *extra]
+    return lines
+
+
+def _step_source():
+    start, end = STEPS[0][1], STEPS[0][2]
+    return [f".param v_start={start} v_end={end}",
+            "Vsrc  src  0    pwl(0 {v_start} 20n {v_start} 20.5n {v_end})",
+            "Rs    src  in   50"]
+
+
+def _slew_deck(header, netlist):
+    lines = ["model_slew: follower steps and output range, no load",
+             *_includes(header, netlist), SOURCE, *_step_source(),
+             BUFFER, ".option reltol=1e-4 vntol=1e-7", ".control",
+             *_step_control("slew", "120n"),
+             "dc vsrc 0 $&vdd_value 0.01",
+             "let vin = v(in)", "let out = v(out)",
+             "wrdata rails.txt vin out",
+             "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _transistor_step_deck(header, netlist):
+    lines = ["model_transistor_step: binding steps on the transistors",
+             *_includes(header, netlist), SOURCE, *_step_source(),
+             BUFFER, LOAD, ".option reltol=1e-4 vntol=1e-7",
+             ".control", *_step_control("transistor", "320n"),
+             "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _loop_control(prefix, ratio):
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for number, (name, _) in enumerate(COMMON_MODES):
+        lines += [f"alterparam region = {number}", "reset", *ratio,
+                  f"wrdata {prefix}_{name}.txt t"]
+    return lines
+
+
+def _transistor_loop_deck(header, netlist):
+    ratio = ["alter vinj acmag = 1", "alter iinj acmag = 0",
+             "ac dec 20 1 10g",
+             "let tv = -v(out)/v(inn)",
+             "set voltage_plot = $curplot",
+             "alter vinj acmag = 0", "alter iinj acmag = 1",
+             "ac dec 20 1 10g",
+             "let ti = (1 + i(vinj))/(-i(vinj))",
+             "let tv = {$voltage_plot}.tv",
+             "let t = (tv*ti - 1)/(tv + ti + 2)"]
+    lines = ["model_transistor_loop: loop gain by double injection",
+             *_includes(header, netlist), SOURCE,
+             ".param region = 0",
+             ".param vcm = {region == 0 ? 0.2 : region == 1 ? 0.9 : vdd - 0.2}",
+             "Vsrc  src  0    {vcm}",
+             "Rs    src  in   50",
+             AMPLIFIER,
+             "Vinj  inn  out  dc 0 ac 1",
+             "Iinj  0    out  dc 0 ac 0",
+             LOAD, ".control", *_loop_control("transistor_loop", ratio),
+             "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Runs on the model
+# ---------------------------------------------------------------------------
+
+def _osdi_control():
+    return [".control", f"pre_osdi {OSDI}"]
+
+
+def _model_step_deck(vdd, temp, card):
+    lines = [*_model_head("model_step: binding steps on the model", vdd, temp,
+                          card),
+             SOURCE, *_step_source(), MODEL, LOAD,
+             *_osdi_control(), *_step_control("model", "320n"),
+             "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _model_loop_deck(vdd, temp, card):
+    # The model's feedback is internal, so its loop gain follows from the
+    # closed-loop gain H as T = H/(1 - H).
+    ratio = ["ac dec 20 1 10g", "let t = v(out)/(v(in) - v(out))"]
+    lines = [*_model_head("model_loop: loop gain of the model", vdd, temp,
+                          card),
+             SOURCE, ".param region = 0",
+             ".param vcm = {region == 0 ? 0.2 : region == 1 ? 0.9 : vdd - 0.2}",
+             "Vsrc  src  0    dc {vcm} ac 1",
+             "Rs    src  in   50", MODEL, LOAD,
+             *_osdi_control(), *_loop_control("model_loop", ratio),
+             "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _model_sine_deck(vdd, temp, card):
+    amplitude = (vdd - 2 * SINE_MARGIN) / 2
+    stop = SINE_SKIP + SINE_SAMPLES / 128 / SINE_HZ
+    lines = [*_model_head("model_sine: full-swing sine on the model", vdd,
+                          temp, card),
+             SOURCE,
+             f"Vsrc  src  0    sin({vdd / 2!r} {amplitude!r} {SINE_HZ!r})",
+             "Rs    src  in   50", MODEL, LOAD,
+             *_osdi_control(), "set wr_singlescale", "set wr_vecnames",
+             f"tran 1n {stop!r} 0 0.25n",
+             "let out = v(out)", "wrdata model_sine.txt out",
+             "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def _settling(folder, name, rising):
+    table = read_table(folder / name, "time")
+    time, src, out = table.real("time"), table.real("src"), table.real("out")
+    steps = find_steps(time, src)
+    if len(steps) != 1 or steps[0].rising != rising:
+        raise MeasurementError(f"{name}: expected one "
+                               f"{'rising' if rising else 'falling'} step")
+    return settling_time(time, out, steps[0])
+
+
+def _settling_times(folder, prefix):
+    return {name: _settling(folder, f"{prefix}_{name}.txt", end > start)
+            for name, start, end in STEPS}
+
+
+def _loops(folder, prefix):
+    figures = {}
+    for name, _ in COMMON_MODES:
+        path = folder / f"{prefix}_{name}.txt"
+        table = read_table(path, "frequency")
+        figures[name] = loop_figures(table.real("frequency"),
+                                     table.complex("t"), label=path.name)
+    return figures
+
+
+def _sine_samples(folder):
+    table = read_table(folder / "model_sine.txt", "time")
+    time, out = table.real("time"), table.real("out")
+    step = 1.0 / (128 * SINE_HZ)
+    samples, index = [], 1
+    for n in range(SINE_SAMPLES):
+        moment = SINE_SKIP + n * step
+        while index < len(time) and time[index] < moment:
+            index += 1
+        if index >= len(time):
+            raise MeasurementError("model_sine.txt ends before the last sample")
+        fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
+        samples.append(out[index - 1] + fraction * (out[index] - out[index - 1]))
+    return samples, 1.0 / step
+
+
+def fit(folder, header, netlist, vdd):
+    values = _values(_run(folder, "model_fit", _fit_deck(header, netlist, vdd)))
+
+    # gm table, with the bias checked at every point
+    for k in range(TABLE_POINTS):
+        if _need(values, f"iref_{k}") < 2e-6:
+            raise MeasurementError(f"no bias current at gm point {k}")
+    levels = [vdd * k / (TABLE_POINTS - 1) for k in range(TABLE_POINTS)]
+    table = gm_table(levels, [_need(values, f"gm_{k}")
+                              for k in range(TABLE_POINTS)], vdd)
+    if abs(_need(values, "out_dc") - SMALL_SIGNAL_CM) > 0.05:
+        raise MeasurementError(f"the held-output run sits at "
+                               f"{values['out_dc']:.4g} V, not "
+                               f"{SMALL_SIGNAL_CM} V")
+
+    # small signal
+    def phasors(label, names):
+        return {name: complex(_need(values, f"{label}_{name}_re"),
+                              _need(values, f"{label}_{name}_im"))
+                for name in names}
+    held = [name for name, _ in PHASORS]
+    driven = ["vgp", "vgn", "iout"]
+    parameters = {"span": vdd}
+    parameters.update({f"gm{k}": value for k, value in enumerate(table)})
+    parameters.update(small_signal(
+        phasors("low", held), phasors("high", held),
+        phasors("driven_low", driven), phasors("driven_high", driven),
+        LOW_HZ, HIGH_HZ))
+
+    # slew currents and rails
+    _run(folder, "model_slew",
+         _slew_deck(header, netlist).replace("$&vdd_value", repr(vdd)))
+    for name, start, end in STEPS:
+        record = read_table(folder / f"slew_{name}.txt", "time")
+        rate = slew_rate(record.real("time"), record.real("out"), start, end)
+        parameters[f"islew_{name}"] = rate * parameters["cc"]
+        parameters[f"slew_{name}_v_per_us"] = rate * 1e-6
+    sweep = read_table(folder / "rails.txt", "v-sweep")
+    low, high = output_rails(sweep.real("vin"), sweep.real("out"), vdd)
+    parameters["rail_low"], parameters["rail_high"] = low, high
+    return parameters
+
+
+CARD_KEYS = ["span", *[f"gm{k}" for k in range(TABLE_POINTS)], "islew_rise",
+             "islew_fall", "r1", "c1", "cc", "rz", "gmout", "rout",
+             "rail_low", "rail_high"]
+
+
+def run():
+    header = _environment("SIGNOFF_HEADER")
+    netlist = _environment("SIGNOFF_NETLIST")
+    folder = Path(_environment("SIGNOFF_DIR"))
+    vdd = float(_environment("SIGNOFF_VDD"))
+    temp = float(_environment("SIGNOFF_TEMP"))
+    if not OSDI.is_file():
+        raise MeasurementError(f"{OSDI} is missing, run make model")
+
+    parameters = fit(folder, header, netlist, vdd)
+    card = model_card("burvane_fit", "burvane_model",
+                      {key: parameters[key] for key in CARD_KEYS})
+    (folder / "burvane_fit.model").write_text(card + "\n")
+
+    # binding steps on both
+    transistor_output = _run(folder, "model_transistor_step",
+                             _transistor_step_deck(header, netlist))
+    model_output = _run(folder, "model_step", _model_step_deck(vdd, temp, card))
+    transistor_times = _settling_times(folder, "transistor")
+    model_times = _settling_times(folder, "model")
+    error, worst_step = settle_error(model_times, transistor_times)
+    speedup = _analysis_time(transistor_output) / _analysis_time(model_output)
+
+    # loop figures on both
+    _run(folder, "model_transistor_loop", _transistor_loop_deck(header, netlist))
+    _run(folder, "model_loop", _model_loop_deck(vdd, temp, card))
+    transistor_loops = _loops(folder, "transistor_loop")
+    model_loops = {}
+    for name, _ in COMMON_MODES:
+        path = folder / f"model_loop_{name}.txt"
+        table = read_table(path, "frequency")
+        ratio = table.complex("t")
+        model_loops[name] = loop_figures(table.real("frequency"), ratio,
+                                         label=path.name)
+
+    # full-swing sine on the model
+    _run(folder, "model_sine", _model_sine_deck(vdd, temp, card))
+    samples, rate = _sine_samples(folder)
+    frequency, magnitude = spectrum(samples, rate)
+    with open(folder / "model_spectrum.txt", "w") as handle:
+        handle.write("frequency_hz magnitude_db\n")
+        for hertz, decibel in zip(frequency, magnitude):
+            handle.write(f"{hertz:.6e} {decibel:.4f}\n")
+    thd, sfdr = distortion(frequency, magnitude, SINE_HZ)
+
+    figures = [("settle_error_pct", error)]
+    for name, _, _ in STEPS:
+        figures += [(f"model_{name}_ns", model_times[name] * 1e9),
+                    (f"transistor_{name}_ns", transistor_times[name] * 1e9)]
+    for name, _ in COMMON_MODES:
+        for owner, loops in (("model", model_loops),
+                             ("transistor", transistor_loops)):
+            _, ugf, margin = loops[name]
+            figures += [(f"{owner}_ugf_mhz_{name}", ugf * 1e-6),
+                        (f"{owner}_pm_deg_{name}", margin)]
+    figures += [("model_thd_db", thd), ("model_sfdr_db", -sfdr),
+                ("model_speedup", speedup)]
+    return figures, parameters, worst_step
+
+
+def main():
+    try:
+        figures, parameters, worst_step = run()
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    for key, value in parameters.items():
+        print(f"fitted {key} {value:.6g}")
+    print(f"worse step: {worst_step}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,259 @@
+# ---------------------------------------------------------------------------
+# test_model.py    Model fit and model figures on known inputs
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "py"))
+
+from burvane.errors import MeasurementError                  # noqa: E402
+from burvane.model import (distortion, gm_table,             # noqa: E402
+                           loop_from_closed, model_card, output_rails,
+                           settle_error, slew_rate, small_signal, spectrum)
+
+# ---------------------------------------------------------------------------
+# Two-stage amplifier with known parameters
+# ---------------------------------------------------------------------------
+
+KNOWN = {"r1": 400e3, "c1": 1.5e-12, "cc": 2.6e-12, "rz": 800.0,
+         "gmout": 8e-3, "rout": 5e3}
+LOW_HZ, HIGH_HZ = 10.0, 1e6
+
+
+def held_run(frequency, parameters, i1=1e-3):
+    """Phasors with the output held at AC ground and the input driven."""
+    omega = 2 * math.pi * frequency
+    branch = 1j * omega * parameters["cc"] / (
+        1 + 1j * omega * parameters["rz"] * parameters["cc"])
+    load = 1 / parameters["r1"] + 1j * omega * parameters["c1"]
+    gate = -i1 / (load + branch)
+    comp = gate / (1 + 1j * omega * parameters["rz"] * parameters["cc"])
+    iout = -parameters["gmout"] * gate + branch * gate
+    return {"i1": i1, "vgp": gate, "vgn": gate, "vcp": comp, "vcn": comp,
+            "iout": iout}
+
+
+def driven_run(frequency, parameters):
+    """Phasors with the input held and the output driven with 1 V."""
+    omega = 2 * math.pi * frequency
+    branch = 1j * omega * parameters["cc"] / (
+        1 + 1j * omega * parameters["rz"] * parameters["cc"])
+    load = 1 / parameters["r1"] + 1j * omega * parameters["c1"]
+    gate = branch / (load + branch)
+    iout = (-parameters["gmout"] * gate - branch * (1 - gate)
+            - 1 / parameters["rout"])
+    return {"vgp": gate, "vgn": gate, "iout": iout}
+
+
+def fit_known(parameters):
+    return small_signal(held_run(LOW_HZ, parameters),
+                        held_run(HIGH_HZ, parameters),
+                        driven_run(LOW_HZ, parameters),
+                        driven_run(HIGH_HZ, parameters), LOW_HZ, HIGH_HZ)
+
+
+def test_small_signal_recovers_known_parameters():
+    fitted = fit_known(KNOWN)
+    for key in ("r1", "cc", "rz", "gmout", "rout"):
+        assert fitted[key] == pytest.approx(KNOWN[key], rel=0.01), key
+    assert fitted["c1"] == pytest.approx(KNOWN["c1"], rel=0.02)
+
+
+def test_small_signal_follows_a_doubled_capacitor():
+    doubled = dict(KNOWN, cc=2 * KNOWN["cc"])
+    fitted = fit_known(doubled)
+    assert fitted["cc"] == pytest.approx(doubled["cc"], rel=0.01)
+    assert fitted["c1"] == pytest.approx(KNOWN["c1"], rel=0.02)
+
+
+def test_small_signal_refuses_a_swapped_current_sign():
+    low = held_run(LOW_HZ, KNOWN)
+    low["i1"] = -low["i1"]
+    with pytest.raises(MeasurementError, match="sign of i1"):
+        small_signal(low, held_run(HIGH_HZ, KNOWN), driven_run(LOW_HZ, KNOWN),
+                     driven_run(HIGH_HZ, KNOWN), LOW_HZ, HIGH_HZ)
+
+
+def test_small_signal_refuses_a_missing_phasor():
+    high = held_run(HIGH_HZ, KNOWN)
+    del high["vcn"]
+    with pytest.raises(MeasurementError, match="vcn"):
+        small_signal(held_run(LOW_HZ, KNOWN), high, driven_run(LOW_HZ, KNOWN),
+                     driven_run(HIGH_HZ, KNOWN), LOW_HZ, HIGH_HZ)
+
+
+def test_small_signal_refuses_swapped_frequencies():
+    with pytest.raises(MeasurementError, match="not in order"):
+        small_signal(held_run(LOW_HZ, KNOWN), held_run(HIGH_HZ, KNOWN),
+                     driven_run(LOW_HZ, KNOWN), driven_run(HIGH_HZ, KNOWN),
+                     HIGH_HZ, LOW_HZ)
+
+
+# ---------------------------------------------------------------------------
+# gm table
+# ---------------------------------------------------------------------------
+
+def test_gm_table_interpolates_a_known_slope():
+    vcm = [0.0, 0.45, 0.9, 1.35, 1.8]
+    gm = [1.0e-3, 1.1e-3, 1.2e-3, 1.3e-3, 1.4e-3]
+    table = gm_table(vcm, gm, 1.8, count=9)
+    assert table == pytest.approx([1.0e-3 + 0.05e-3 * k for k in range(9)],
+                                  rel=1e-9)
+
+
+def test_gm_table_refuses_a_short_sweep():
+    with pytest.raises(MeasurementError, match="do not cover"):
+        gm_table([0.0, 0.9, 1.5], [1e-3, 1e-3, 1e-3], 1.8)
+
+
+def test_gm_table_refuses_a_negative_gm():
+    with pytest.raises(MeasurementError, match="positive"):
+        gm_table([0.0, 0.9, 1.8], [1e-3, -1e-3, 1e-3], 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Slew rate and rails
+# ---------------------------------------------------------------------------
+
+def ramp(start, end, rate, delay=20e-9, length=120e-9, step=0.1e-9):
+    time = [k * step for k in range(int(length / step) + 1)]
+    span = abs(end - start) / rate
+    out = []
+    for moment in time:
+        fraction = min(max((moment - delay) / span, 0.0), 1.0)
+        out.append(start + fraction * (end - start))
+    return time, out
+
+
+def test_slew_rate_of_known_ramps():
+    time, out = ramp(0.2, 1.2, 40e6)
+    assert slew_rate(time, out, 0.2, 1.2) == pytest.approx(40e6, rel=1e-6)
+    time, out = ramp(1.4, 0.4, 25e6)
+    assert slew_rate(time, out, 1.4, 0.4) == pytest.approx(25e6, rel=1e-6)
+
+
+def test_slew_rate_refuses_a_swapped_edge():
+    time, out = ramp(0.2, 1.2, 40e6)
+    with pytest.raises(MeasurementError):
+        slew_rate(time, out, 1.2, 0.2)
+
+
+def test_slew_rate_refuses_a_truncated_record():
+    time, out = ramp(0.2, 1.2, 40e6)
+    with pytest.raises(MeasurementError, match="never reaches"):
+        slew_rate(time[:300], out[:300], 0.2, 1.2)
+
+
+def test_output_rails_of_a_clipped_follower():
+    vin = [k * 0.01 for k in range(181)]
+    vout = [min(max(level, 0.004), 1.797) for level in vin]
+    low, high = output_rails(vin, vout, 1.8)
+    assert low == pytest.approx(0.004)
+    assert high == pytest.approx(0.003)
+
+
+def test_output_rails_refuse_a_dead_output():
+    vin = [k * 0.01 for k in range(181)]
+    with pytest.raises(MeasurementError, match="follower"):
+        output_rails(vin, [0.9] * len(vin), 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Agreement and loop
+# ---------------------------------------------------------------------------
+
+def test_settle_error_picks_the_worse_step_in_both_orders():
+    model = {"rise": 44e-9, "fall": 30e-9}
+    transistor = {"rise": 40e-9, "fall": 35e-9}
+    error, step = settle_error(model, transistor)
+    assert step == "fall"
+    assert error == pytest.approx(5 / 35 * 100)
+    error, step = settle_error({"rise": 30e-9, "fall": 44e-9},
+                               {"rise": 35e-9, "fall": 40e-9})
+    assert step == "rise"
+    assert error == pytest.approx(5 / 35 * 100)
+
+
+def test_settle_error_is_relative_to_the_transistors():
+    error, _ = settle_error({"rise": 20e-9}, {"rise": 40e-9})
+    assert error == pytest.approx(50.0)
+    error, _ = settle_error({"rise": 40e-9}, {"rise": 20e-9})
+    assert error == pytest.approx(100.0)
+
+
+def test_settle_error_refuses_a_missing_step():
+    with pytest.raises(MeasurementError, match="steps"):
+        settle_error({"rise": 40e-9}, {"rise": 40e-9, "fall": 35e-9})
+
+
+def test_loop_from_closed_inverts_a_known_return_ratio():
+    ratios = [1e4 / (1 + 1j * f / 10e3) / (1 + 1j * f / 200e6)
+              for f in (1.0, 1e6, 60e6)]
+    closed = [t / (1 + t) for t in ratios]
+    for got, expected in zip(loop_from_closed(closed), ratios):
+        assert got == pytest.approx(expected, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Spectrum
+# ---------------------------------------------------------------------------
+
+def test_distortion_of_a_known_third_harmonic():
+    samples = [0.9 + 0.75 * math.sin(2 * math.pi * 8 * n / 1024)
+               + 0.0075 * math.sin(3 * 2 * math.pi * 8 * n / 1024)
+               for n in range(1024)]
+    frequency, magnitude = spectrum(samples, 128e6)
+    assert magnitude[8] == pytest.approx(20 * math.log10(0.75), abs=1e-6)
+    thd, sfdr = distortion(frequency, magnitude, 1e6)
+    assert thd == pytest.approx(-40.0, abs=0.01)
+    assert sfdr == pytest.approx(-40.0, abs=0.01)
+
+
+def test_distortion_sums_two_harmonics_and_names_the_larger_spur():
+    samples = [0.75 * math.sin(2 * math.pi * 8 * n / 1024)
+               + 0.0075 * math.sin(2 * 2 * math.pi * 8 * n / 1024)
+               + 0.00375 * math.sin(5 * 2 * math.pi * 8 * n / 1024)
+               for n in range(1024)]
+    frequency, magnitude = spectrum(samples, 128e6)
+    thd, sfdr = distortion(frequency, magnitude, 1e6)
+    assert thd == pytest.approx(10 * math.log10(1e-4 + 0.25e-4), abs=0.01)
+    assert sfdr == pytest.approx(-40.0, abs=0.01)
+
+
+def test_spectrum_refuses_a_cut_record():
+    with pytest.raises(MeasurementError, match="power of two"):
+        spectrum([0.0] * 1000, 128e6)
+
+
+def test_spectrum_refuses_a_garbled_sample():
+    samples = [math.sin(2 * math.pi * n / 64) for n in range(64)]
+    samples[10] = float("nan")
+    with pytest.raises(MeasurementError, match="finite"):
+        spectrum(samples, 64e6)
+
+
+def test_model_card_holds_every_parameter():
+    card = model_card("fit", "burvane_model", {"r1": 4e5, "cc": 2.6e-12})
+    assert card.splitlines()[0] == ".model fit burvane_model"
+    assert "r1=400000" in card and "cc=2.6e-12" in card
+
+
+# ---------------------------------------------------------------------------
+# Bench without its inputs
+# ---------------------------------------------------------------------------
+
+def test_bench_fails_without_its_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "py", "model.py")],
+                            cwd=ROOT, env=environment, capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in result.stderr
+    assert "settle_error_pct" not in result.stdout
