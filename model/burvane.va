@@ -9,7 +9,7 @@ module burvane_model(vdd, vss, in, out, pd);
 
 inout vdd, vss, in, out, pd;
 electrical vdd, vss, in, out, pd;
-electrical gate, comp;
+electrical gate, comp, lag;
 
 // ---------------------------------------------------------------------------
 // Input stage gm, 17 points from 0 V to span
@@ -38,14 +38,15 @@ parameter real gm16 = 1.2e-3 from (0:inf);
 // Slew currents, first stage, compensation and output stage
 // ---------------------------------------------------------------------------
 
-parameter real islew_rise = 120e-6 from (0:inf);
-parameter real islew_fall = 120e-6 from (0:inf);
-parameter real r1         = 2e6    from (0:inf);
-parameter real c1         = 1e-12  from [0:inf);
+parameter real islew_rise = 120e-6  from (0:inf);
+parameter real islew_fall = 120e-6  from (0:inf);
+parameter real r1         = 2e6     from (0:inf);
+parameter real c1         = 1e-12   from [0:inf);
 parameter real cc         = 2.6e-12 from (0:inf);
-parameter real rz         = 2e3    from (0:inf);
-parameter real gmout      = 10e-3  from (0:inf);
-parameter real rout       = 20e3   from (0:inf);
+parameter real rz         = 2e3     from (0:inf);
+parameter real gmout      = 10e-3   from (0:inf);
+parameter real rout       = 20e3    from (0:inf);
+parameter real delay      = 0.5e-9  from [0:inf);
 
 // ---------------------------------------------------------------------------
 // Output rails and power-down
@@ -56,13 +57,13 @@ parameter real rail_high = 0.02 from [0:inf);
 parameter real knee      = 0.01 from (0:inf);
 parameter real pd_width  = 0.05 from (0:inf);
 
-// Gate excursion of the output pair, held by a soft clamp so that an
-// overdriven first stage recovers as the transistors do
+// Gate excursion of the output pair. A soft clamp holds it, so that an
+// overdriven first stage cannot charge the gate to hundreds of volts.
 parameter real gate_swing = 1.0  from (0:inf);
 parameter real gate_clamp = 1e-3 from (0:inf);
 
 real supply, vcm, position, gm, vd, i1, drive, enable;
-real room_high, room_low, source_share, ioutput, vg;
+real room_high, room_low, source_share, ioutput, vg, scale;
 
 analog begin
     supply = V(vdd, vss);
@@ -97,7 +98,16 @@ analog begin
         i1 = islew_rise * tanh(gm * vd / islew_rise);
     else
         i1 = islew_fall * tanh(gm * vd / islew_fall);
-    I(gate, vss) <+ enable * i1;
+
+    // Excess phase of the fold nodes, mirrors and output pair, lumped
+    // into one pole on the first-stage current. The lag node carries the
+    // current as a voltage across the scale resistance.
+    scale = 1e3;
+    I(lag, vss) <+ (V(lag, vss) - scale * enable * i1) / scale
+                 + delay / scale * ddt(V(lag, vss));
+    I(gate, vss) <+ V(lag, vss) / scale;
+
+    // first-stage output and gate clamp
     vg = V(gate, vss);
     I(gate, vss) <+ vg / r1 + c1 * ddt(vg);
     I(gate, vss) <+ gate_clamp * knee * (ln(1.0 + limexp((vg - gate_swing) / knee))

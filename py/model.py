@@ -12,7 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from burvane.errors import MeasurementError                        # noqa: E402
 from burvane.loop import loop_figures                              # noqa: E402
-from burvane.model import (TABLE_POINTS, distortion, gm_table,     # noqa: E402
+from burvane.model import (TABLE_POINTS, distortion, excess_delay,  # noqa: E402
+                           gm_table,
                            loop_from_closed, model_card, output_rails,
                            settle_error, slew_rate, small_signal, spectrum)
 from burvane.settling import find_steps, settling_time             # noqa: E402
@@ -41,9 +42,10 @@ MODEL = "nbuf  vdd  0  in out pd  burvane_fit"
 # ---------------------------------------------------------------------------
 
 STEPS = [("rise", 0.2, 1.2), ("fall", 1.4, 0.4)]
-COMMON_MODES = [("low", "0.2"), ("mid", "0.9"), ("high", "vdd - 0.2")]
+COMMON_MODES = ["low", "mid", "high"]
 SMALL_SIGNAL_CM = 0.9      # V, where the single-valued parameters are fitted
 LOW_HZ, HIGH_HZ = 10.0, 1e6
+LAG_HZ          = 50e6     # near the unity-gain frequency
 SINE_HZ         = 1e6
 SINE_MARGIN     = 0.15     # V, from each rail
 SINE_SKIP       = 2e-6     # s, start-up left out of the spectrum
@@ -189,6 +191,10 @@ def _fit_deck(header, netlist, vdd):
         lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
         for name, expression in PHASORS:
             lines += _echo_phasor(f"{label}_{name}", expression)
+
+    lines.append(f"ac lin 1 {LAG_HZ!r} {LAG_HZ!r}")
+    for name, expression in PHASORS:
+        lines += _echo_phasor(f"lag_{name}", expression)
     lines += ["alter vcm acmag = 0", "alter vhold acmag = 1"]
     for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
         lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
@@ -240,7 +246,7 @@ def _transistor_step_deck(header, netlist):
 
 def _loop_control(prefix, ratio):
     lines = ["set wr_singlescale", "set wr_vecnames"]
-    for number, (name, _) in enumerate(COMMON_MODES):
+    for number, name in enumerate(COMMON_MODES):
         lines += [f"alterparam region = {number}", "reset", *ratio,
                   f"wrdata {prefix}_{name}.txt t"]
     return lines
@@ -338,7 +344,7 @@ def _settling_times(folder, prefix):
 
 def _loops(folder, prefix):
     figures = {}
-    for name, _ in COMMON_MODES:
+    for name in COMMON_MODES:
         path = folder / f"{prefix}_{name}.txt"
         table = read_table(path, "frequency")
         figures[name] = loop_figures(table.real("frequency"),
@@ -390,6 +396,7 @@ def fit(folder, header, netlist, vdd):
         phasors("low", held), phasors("high", held),
         phasors("driven_low", driven), phasors("driven_high", driven),
         LOW_HZ, HIGH_HZ))
+    parameters["delay"] = excess_delay(phasors("lag", held), parameters, LAG_HZ)
 
     # slew currents and rails
     _run(folder, "model_slew",
@@ -406,7 +413,7 @@ def fit(folder, header, netlist, vdd):
 
 
 CARD_KEYS = ["span", *[f"gm{k}" for k in range(TABLE_POINTS)], "islew_rise",
-             "islew_fall", "r1", "c1", "cc", "rz", "gmout", "rout",
+             "islew_fall", "r1", "c1", "cc", "rz", "gmout", "rout", "delay",
              "rail_low", "rail_high"]
 
 
@@ -438,7 +445,7 @@ def run():
     _run(folder, "model_loop", _model_loop_deck(vdd, temp, card))
     transistor_loops = _loops(folder, "transistor_loop")
     model_loops = {}
-    for name, _ in COMMON_MODES:
+    for name in COMMON_MODES:
         path = folder / f"model_loop_{name}.txt"
         table = read_table(path, "frequency")
         ratio = table.complex("t")
@@ -459,7 +466,7 @@ def run():
     for name, _, _ in STEPS:
         figures += [(f"model_{name}_ns", model_times[name] * 1e9),
                     (f"transistor_{name}_ns", transistor_times[name] * 1e9)]
-    for name, _ in COMMON_MODES:
+    for name in COMMON_MODES:
         for owner, loops in (("model", model_loops),
                              ("transistor", transistor_loops)):
             _, ugf, margin = loops[name]

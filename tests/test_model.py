@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
 from burvane.errors import MeasurementError                  # noqa: E402
-from burvane.model import (distortion, gm_table,             # noqa: E402
+from burvane.model import (distortion, excess_delay, gm_table,             # noqa: E402
                            loop_from_closed, model_card, output_rails,
                            settle_error, slew_rate, small_signal, spectrum)
 
@@ -26,15 +26,16 @@ KNOWN = {"r1": 400e3, "c1": 1.5e-12, "cc": 2.6e-12, "rz": 800.0,
 LOW_HZ, HIGH_HZ = 10.0, 1e6
 
 
-def held_run(frequency, parameters, i1=1e-3):
+def held_run(frequency, parameters, i1=1e-3, first_lag=0.0, output_lag=0.0):
     """Phasors with the output held at AC ground and the input driven."""
     omega = 2 * math.pi * frequency
     branch = 1j * omega * parameters["cc"] / (
         1 + 1j * omega * parameters["rz"] * parameters["cc"])
     load = 1 / parameters["r1"] + 1j * omega * parameters["c1"]
-    gate = -i1 / (load + branch)
+    gate = -i1 / (1 + 1j * omega * first_lag) / (load + branch)
     comp = gate / (1 + 1j * omega * parameters["rz"] * parameters["cc"])
-    iout = -parameters["gmout"] * gate + branch * gate
+    iout = (-parameters["gmout"] / (1 + 1j * omega * output_lag) * gate
+            + branch * gate)
     return {"i1": i1, "vgp": gate, "vgn": gate, "vcp": comp, "vcn": comp,
             "iout": iout}
 
@@ -93,6 +94,27 @@ def test_small_signal_refuses_swapped_frequencies():
         small_signal(held_run(LOW_HZ, KNOWN), held_run(HIGH_HZ, KNOWN),
                      driven_run(LOW_HZ, KNOWN), driven_run(HIGH_HZ, KNOWN),
                      HIGH_HZ, LOW_HZ)
+
+
+def test_excess_delay_of_a_known_first_stage_pole():
+    run = held_run(50e6, KNOWN, first_lag=0.8e-9)
+    assert excess_delay(run, KNOWN, 50e6) == pytest.approx(0.8e-9, rel=0.01)
+
+
+def test_excess_delay_of_a_known_output_pole():
+    run = held_run(50e6, KNOWN, output_lag=0.4e-9)
+    assert excess_delay(run, KNOWN, 50e6) == pytest.approx(0.4e-9, rel=0.01)
+
+
+def test_excess_delay_is_zero_without_a_lag():
+    run = held_run(50e6, KNOWN)
+    assert excess_delay(run, KNOWN, 50e6) == pytest.approx(0.0, abs=1e-13)
+
+
+def test_excess_delay_refuses_a_lead():
+    run = held_run(50e6, KNOWN, first_lag=-0.8e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        excess_delay(run, KNOWN, 50e6)
 
 
 # ---------------------------------------------------------------------------

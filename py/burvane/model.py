@@ -150,6 +150,40 @@ def small_signal(low, high, driven_low, driven_high, low_hz, high_hz):
     }
 
 
+def excess_delay(run, parameters, frequency):
+    """Time constant of one pole that stands for the phase the fit lacks.
+
+    run holds i1, vgp, vgn and iout at frequency with the input driven and
+    the output held. The gate admittance predicted from the parameters over
+    the measured one gives the lag of the first stage's current, and the
+    output current against the gates gives the lag of the output pair.
+    """
+    for key in ("i1", "vgp", "vgn", "iout"):
+        if key not in run:
+            raise MeasurementError(f"excess delay: '{key}' missing")
+        _finite(f"excess delay {key}", run[key])
+    if frequency <= 0:
+        raise MeasurementError(f"excess delay: frequency {frequency:g} Hz")
+    omega = 2 * math.pi * frequency
+    gate = 0.5 * (run["vgp"] + run["vgn"])
+    if abs(gate) == 0 or run["i1"] == 0:
+        raise MeasurementError("excess delay: the gates do not move")
+
+    time_constant = parameters["rz"] * parameters["cc"]
+    branch = 1j * omega * parameters["cc"] / (1 + 1j * omega * time_constant)
+    predicted = 1 / parameters["r1"] + 1j * omega * parameters["c1"] + branch
+    measured = -run["i1"] / gate
+    first = -cmath.phase(predicted / measured)
+    output = -cmath.phase(branch - run["iout"] / gate)
+
+    lag = first + output
+    if not 0 <= lag < 0.45 * math.pi:
+        raise MeasurementError(f"excess delay: phase lag of "
+                               f"{math.degrees(lag):.1f} deg at "
+                               f"{frequency:g} Hz is outside 0 to 81 deg")
+    return math.tan(lag) / omega
+
+
 # ---------------------------------------------------------------------------
 # Slew rate of one step
 # ---------------------------------------------------------------------------
