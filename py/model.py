@@ -2,6 +2,7 @@
 # model.py    Model fit and agreement bench of the buffer
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -13,9 +14,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from burvane.errors import MeasurementError                        # noqa: E402
 from burvane.loop import loop_figures                              # noqa: E402
 from burvane.model import (TABLE_POINTS, distortion, excess_delay,  # noqa: E402
-                           gm_table,
-                           loop_from_closed, model_card, output_rails,
-                           settle_error, slew_rate, small_signal, spectrum)
+                           gm_table, model_card, output_rails, settle_error,
+                           slew_rate, small_signal, spectrum)
 from burvane.settling import find_steps, settling_time             # noqa: E402
 from burvane.wrdata import read_table                              # noqa: E402
 
@@ -34,7 +34,6 @@ xinput   vdd 0 inp inn vbn vbp sink_l_i sink_r_i source_l_i source_r_i          
 xsumming vdd 0 vbn vbp vbpc vbnc sink_l sink_r source_l source_r gate_p gate_n  summing_stage
 xoutput  vdd 0 vbn vbp gate_p gate_n out                                        output_stage
 """
-POWER_DOWN = ""
 MODEL = "nbuf  vdd  0  in out pd  burvane_fit"
 
 # ---------------------------------------------------------------------------
@@ -107,9 +106,12 @@ def _values(output):
         match = VALUE.match(line.strip())
         if match:
             try:
-                values[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise MeasurementError(f"'{line.strip()}' holds no number")
+            if not math.isfinite(value):
+                raise MeasurementError(f"'{line.strip()}' is not finite")
+            values[match.group(1)] = value
     return values
 
 
@@ -151,7 +153,7 @@ def _fit_deck(header, netlist, vdd):
              *_includes(header, netlist), SOURCE,
              "Vcm   src  0    dc 0 ac 1",
              "Rs    src  inp  50",
-             BLOCKS, POWER_DOWN,
+             BLOCKS,
              "* fold current sense",
              "Vsl   sink_l      sink_l_i    0",
              "Vsr   sink_r      sink_r_i    0",
@@ -204,7 +206,7 @@ def _fit_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def _step_control(prefix, length, extra=()):
+def _step_control(prefix, length):
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for number, (name, start, end) in enumerate(STEPS):
         if number:
@@ -212,7 +214,7 @@ def _step_control(prefix, length, extra=()):
                       "reset"]
         lines += [f"tran 0.05n {length} 0 0.1n",
                   "let src = v(src)", "let out = v(out)",
-                  f"wrdata {prefix}_{name}.txt src out", "rusage", *extra]
+                  f"wrdata {prefix}_{name}.txt src out", "rusage"]
     return lines
 
 
@@ -223,12 +225,12 @@ def _step_source():
             "Rs    src  in   50"]
 
 
-def _slew_deck(header, netlist):
+def _slew_deck(header, netlist, vdd):
     lines = ["model_slew: follower steps and output range, no load",
              *_includes(header, netlist), SOURCE, *_step_source(),
              BUFFER, ".option reltol=1e-4 vntol=1e-7", ".control",
              *_step_control("slew", "120n"),
-             "dc vsrc 0 $&vdd_value 0.01",
+             f"dc vsrc 0 {vdd!r} 0.01",
              "let vin = v(in)", "let out = v(out)",
              "wrdata rails.txt vin out",
              "quit 0", ".endc", ".end"]
@@ -399,8 +401,7 @@ def fit(folder, header, netlist, vdd):
     parameters["delay"] = excess_delay(phasors("lag", held), parameters, LAG_HZ)
 
     # slew currents and rails
-    _run(folder, "model_slew",
-         _slew_deck(header, netlist).replace("$&vdd_value", repr(vdd)))
+    _run(folder, "model_slew", _slew_deck(header, netlist, vdd))
     for name, start, end in STEPS:
         record = read_table(folder / f"slew_{name}.txt", "time")
         rate = slew_rate(record.real("time"), record.real("out"), start, end)

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "py"))
 
 from burvane.errors import MeasurementError                  # noqa: E402
 from burvane.model import (distortion, excess_delay, gm_table,             # noqa: E402
-                           loop_from_closed, model_card, output_rails,
+                           model_card, output_rails,
                            settle_error, slew_rate, small_signal, spectrum)
 
 # ---------------------------------------------------------------------------
@@ -187,7 +187,7 @@ def test_output_rails_refuse_a_dead_output():
 
 
 # ---------------------------------------------------------------------------
-# Agreement and loop
+# Agreement
 # ---------------------------------------------------------------------------
 
 def test_settle_error_picks_the_worse_step_in_both_orders():
@@ -212,14 +212,6 @@ def test_settle_error_is_relative_to_the_transistors():
 def test_settle_error_refuses_a_missing_step():
     with pytest.raises(MeasurementError, match="steps"):
         settle_error({"rise": 40e-9}, {"rise": 40e-9, "fall": 35e-9})
-
-
-def test_loop_from_closed_inverts_a_known_return_ratio():
-    ratios = [1e4 / (1 + 1j * f / 10e3) / (1 + 1j * f / 200e6)
-              for f in (1.0, 1e6, 60e6)]
-    closed = [t / (1 + t) for t in ratios]
-    for got, expected in zip(loop_from_closed(closed), ratios):
-        assert got == pytest.approx(expected, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------

@@ -249,7 +249,7 @@ def model_card(name, module, parameters):
 
 
 # ---------------------------------------------------------------------------
-# Agreement and loop figures
+# Agreement
 # ---------------------------------------------------------------------------
 
 def settle_error(model_times, transistor_times):
@@ -268,18 +268,6 @@ def settle_error(model_times, transistor_times):
         errors[step] = abs(model_times[step] - reference) / reference * 100.0
     worst, step = worst_max(errors)
     return worst, step
-
-
-def loop_from_closed(closed):
-    """Return ratio T of a unity follower from its closed-loop gain H."""
-    ratios = []
-    for value in closed:
-        _finite("closed-loop gain", value)
-        if value == 1:
-            raise MeasurementError("closed-loop gain is exactly 1, the loop "
-                                   "gain is unbounded")
-        ratios.append(value / (1.0 - value))
-    return ratios
 
 
 # ---------------------------------------------------------------------------
