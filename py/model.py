@@ -26,13 +26,13 @@ OSDI = ROOT / "build" / "model" / "burvane.osdi"
 # Instances of the buffer and its blocks
 # ---------------------------------------------------------------------------
 
-BUFFER    = "xbuf  vdd  0  in out  burvane"
-AMPLIFIER = "xamp  vdd  0  in inn out  burvane_amp"
+BUFFER    = "xbuf  vdd  0  in out pd  burvane"
+AMPLIFIER = "xamp  vdd  0  in inn out pd  burvane_amp"
 BLOCKS = """\
-xbias    vdd 0 vbn vbp vbnc vbpc                                                bias
+xbias    vdd 0 pd vbn vbp vbnc vbpc pdb                                         bias
 xinput   vdd 0 inp inn vbn vbp sink_l_i sink_r_i source_l_i source_r_i          input_stage
 xsumming vdd 0 vbn vbp vbpc vbnc sink_l sink_r source_l source_r gate_p gate_n  summing_stage
-xoutput  vdd 0 vbn vbp gate_p gate_n out                                        output_stage
+xoutput  vdd 0 pd pdb vbn vbp gate_p gate_n out                                 output_stage
 """
 MODEL = "nbuf  vdd  0  in out pd  burvane_fit"
 
@@ -170,6 +170,7 @@ def _fit_deck(header, netlist, vdd):
              "CWNC  vbnc  0     20f",
              "CWPC  vbpc  0     20f",
              "CWIN  inn   0     20f",
+             "CWPB  pdb   0     20f",
              ".control"]
 
     # gm table
