@@ -136,7 +136,7 @@ make function
 bash .ci/run
 ```
 
-`bash .ci/run` installs pytest, gdstk and matplotlib into `.ci/site`, draws the input stage, then runs the test command `make check`: pytest on `tests/`, then `signoff run` whole on each configuration in `signoff/`, then it prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. The runs outside CI are listed below.
+`bash .ci/run` installs pytest, gdstk and matplotlib into `.ci/site`, draws the input stage, compiles the Verilog-A model (`make model`), then runs the test command `make check`: pytest on `tests/`, then `signoff run` whole on each configuration in `signoff/`, then it prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. The runs outside CI are listed below.
 
 | target | run |
 |---|---|
@@ -155,6 +155,7 @@ The project needs the tools below on the machine.
 |---|---|
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
+| OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the input stage, called by `signoff` |
 | SKY130 PDK under `$PDK_ROOT` | device models and layout rules |
 | Python 3.11 | measurement code, scripts and tests |
