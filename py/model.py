@@ -439,7 +439,7 @@ def run():
     model_output = _run(folder, "model_step", _model_step_deck(vdd, temp, card))
     transistor_times = _settling_times(folder, "transistor")
     model_times = _settling_times(folder, "model")
-    error, worst_step = settle_error(model_times, transistor_times)
+    error, _ = settle_error(model_times, transistor_times)
     speedup = _analysis_time(transistor_output) / _analysis_time(model_output)
 
     # loop figures on both
@@ -466,7 +466,10 @@ def run():
 
     figures = [("settle_error_pct", error)]
     for name, _, _ in STEPS:
-        figures += [(f"model_{name}_ns", model_times[name] * 1e9),
+        step_error, _ = settle_error({name: model_times[name]},
+                                     {name: transistor_times[name]})
+        figures += [(f"settle_error_{name}_pct", step_error),
+                    (f"model_{name}_ns", model_times[name] * 1e9),
                     (f"transistor_{name}_ns", transistor_times[name] * 1e9)]
     for name in COMMON_MODES:
         for owner, loops in (("model", model_loops),
@@ -476,20 +479,34 @@ def run():
                         (f"{owner}_pm_deg_{name}", margin)]
     figures += [("model_thd_db", thd), ("model_sfdr_db", -sfdr),
                 ("model_speedup", speedup)]
-    return figures, parameters, worst_step
+    return figures, parameters
+
+
+# Fitted parameters as printed, with the scale to their unit
+PRINTED = [("span", "fit_span_v", 1.0),
+           *[(f"gm{k}", f"fit_gm{k}_us", 1e6) for k in range(TABLE_POINTS)],
+           ("r1", "fit_r1_kohm", 1e-3), ("c1", "fit_c1_pf", 1e12),
+           ("cc", "fit_cc_pf", 1e12), ("rz", "fit_rz_ohm", 1.0),
+           ("gmout", "fit_gmout_ms", 1e3), ("rout", "fit_rout_kohm", 1e-3),
+           ("delay", "fit_delay_ns", 1e9),
+           ("islew_rise", "fit_islew_rise_ua", 1e6),
+           ("islew_fall", "fit_islew_fall_ua", 1e6),
+           ("slew_rise_v_per_us", "fit_slew_rise_v_per_us", 1.0),
+           ("slew_fall_v_per_us", "fit_slew_fall_v_per_us", 1.0),
+           ("rail_low", "fit_rail_low_mv", 1e3),
+           ("rail_high", "fit_rail_high_mv", 1e3)]
 
 
 def main():
     try:
-        figures, parameters, worst_step = run()
+        figures, parameters = run()
     except (MeasurementError, OSError, ValueError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
-    for key, value in parameters.items():
-        print(f"fitted {key} {value:.6g}")
-    print(f"worse step: {worst_step}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    for key, name, scale in PRINTED:
+        print(f"{name} = {parameters[key] * scale:.6g}")
     return 0
 
 

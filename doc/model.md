@@ -8,19 +8,20 @@ The model uses continuous-time constructs only, because OpenVAF compiles cross, 
 
 ## 2 Parameters
 
-Every parameter is fitted at the corner being judged and written on the model card of the bench's decks. The table below lists them with the block run that sets each.
+Every parameter is fitted at the corner being judged and written on the model card of the bench's decks. The table below lists them with the block run that sets each and the value fitted at tt (`signoff sim signoff/burvane.toml model --corner tt`), where the bench prints each one as fit_NAME_UNIT.
 
-| parameter | meaning | block run |
-|---|---|---|
-| gm0 to gm16 | input-stage gm at 17 common modes from 0 V to VDD | fold currents at 1 MHz, output held |
-| r1 | first-stage output resistance | gate admittance at 10 Hz, output held |
-| c1 | gate capacitance | gate admittance at 1 MHz less the Miller branch |
-| cc | Miller capacitance | gates' divider with the output driven, 1 MHz |
-| rz | nulling resistance | gate to compensation node, 1 MHz |
-| gmout, rout | output-stage transconductance and resistance | output current at 10 Hz, held and driven |
-| delay | excess-phase pole | gate admittance and output current at 50 MHz |
-| islew_rise, islew_fall | slew currents | slew rate of each binding step with no load, times cc |
-| rail_low, rail_high | output rails | follower swept from 0 V to VDD with no load |
+| parameter | meaning | block run | tt |
+|---|---|---|---|
+| gm0 to gm16 | input-stage gm at 17 common modes from 0 V to VDD | fold currents at 1 MHz, output held | 1.055 to 1.142 mS |
+| r1 | first-stage output resistance | gate admittance at 10 Hz, output held | 336 kohm |
+| c1 | gate capacitance | gate admittance at 1 MHz less the Miller branch | 1.50 pF |
+| cc | Miller capacitance | gates' divider with the output driven, 1 MHz | 2.77 pF |
+| rz | nulling resistance | gate to compensation node, 1 MHz | 709 ohm |
+| gmout | output-stage transconductance | output current at 10 Hz, output held | 8.23 mS |
+| rout | output-stage resistance | output current at 10 Hz, output driven | 5.14 kohm |
+| delay | excess-phase pole | gate admittance and output current at 50 MHz | 0.69 ns |
+| islew_rise, islew_fall | slew currents | slew rate of each binding step with no load, times cc | 101 uA, 114 uA |
+| rail_low, rail_high | output rails | follower swept from 0 V to VDD with no load | 1.6 mV, 0.8 mV |
 
 The output is held at AC ground by 1 F in the small-signal runs and left unloaded in the slew and rail runs, so the load stays out of the fit. A pd level above VDD/2 turns every stage off through a smooth factor and leaves the output high impedance.
 
