@@ -10,4 +10,4 @@ The loop gains of the model and the transistors agree within 0.7 dB from 100 kHz
 
 ## 3 Fix
 
-One pole on the first-stage current stands for that phase. Its time constant is fitted at 50 MHz from the held-output run, from the phase of the measured gate admittance against the one the other parameters predict, plus the phase of the output pair's transconductance. It comes to 0.69 ns at tt. The settling error is then 9.5% at tt, 8.1% at ss_cold, 6.2% at ff_hot and 10.3% at ss_cold_rc_low (signoff sim signoff/burvane.toml model at each corner). The phase margin at VDD - 0.2 V still stays above the transistors', as the limits section of the Burvane behavioural model document records.
+One pole on the first-stage current stands for that phase. Its time constant is fitted at 50 MHz from the held-output run, from the phase of the measured gate admittance against the one the other parameters predict, plus the phase of the output pair's transconductance. It comes to 0.69 ns at tt. The settling error is then 9.5% at tt, 8.1% at ss_cold, 6.2% at ff_hot and 10.3% at ss_cold_rc_low (signoff sim signoff/burvane.toml model at each corner). The phase margin at VDD - 0.2 V still stays above the transistors', as section 5 of the Burvane behavioural model records.
