@@ -326,6 +326,22 @@ def _model_sine_deck(vdd, temp, card):
     return "\n".join(lines) + "\n"
 
 
+PD_REST = 10e-6    # s, power-down held before the output is read
+
+
+def _model_power_down_deck(vdd, temp, card):
+    source = SOURCE.replace("Vpd   pdsrc 0   0",
+                            "Vpd   pdsrc 0   pwl(0 0 100n 0 100.5n {vdd})")
+    lines = [*_model_head("model_power_down: output of the model with pd high",
+                          vdd, temp, card),
+             source, "Vsrc  src  0    0.2", "Rs    src  in   50", MODEL, LOAD,
+             *_osdi_control(), f"tran 10n {PD_REST + 100e-9!r} 0 10n",
+             "let rest = (v(out)[length(v(out)) - 1] - v(mid)[0])*1e3",
+             "echo \"value rest_mv = $&rest\"",
+             "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -477,8 +493,13 @@ def run():
             _, ugf, margin = loops[name]
             figures += [(f"{owner}_ugf_mhz_{name}", ugf * 1e-6),
                         (f"{owner}_pm_deg_{name}", margin)]
+    # output left to the line in power-down
+    rest = _values(_run(folder, "model_power_down",
+                        _model_power_down_deck(vdd, temp, card)))
+
     figures += [("model_thd_db", thd), ("model_sfdr_db", -sfdr),
-                ("model_speedup", speedup)]
+                ("model_speedup", speedup),
+                ("model_pd_rest_mv", _need(rest, "rest_mv"))]
     return figures, parameters
 
 
