@@ -31,7 +31,7 @@ The command bench model (py/model.py) runs the block runs on the transistors, fi
 
 ## 4 Results
 
-The table below gives the figures of one run at each corner (`signoff sim signoff/burvane.toml model --corner CORNER`), with the input stage extracted and the power-down pin in place. Settling times are in ns, UGF in MHz and phase margin in degrees, model first and transistors second.
+The table below gives the figures of one run at each corner (`signoff sim signoff/burvane.toml model --corner CORNER`), with the input stage extracted and the power-down pin in place. Two sets of runs on the same circuit gave the same figures to the last printed digit, apart from the speed-up. Settling times are in ns, UGF in MHz and phase margin in degrees, model first and transistors second.
 
 | corner | settle_error_pct | rise | fall | UGF at 0.2 / 0.9 / VDD - 0.2 V | PM at 0.2 / 0.9 / VDD - 0.2 V |
 |---|---|---|---|---|---|
@@ -40,16 +40,16 @@ The table below gives the figures of one run at each corner (`signoff sim signof
 | ff_hot | 6.2 | 26.9 / 28.7 | 25.5 / 26.1 | 80.6 / 76.5 / 78.5 against 79.0 / 72.2 / 59.1 | 72.6 / 73.7 / 73.1 against 68.9 / 58.4 / 58.5 |
 | ss_cold_rc_low | 10.3 | 32.7 / 36.4 | 30.0 / 28.5 | 79.9 / 78.5 / 82.2 against 83.1 / 73.7 / 71.0 | 71.9 / 72.3 / 71.2 against 68.7 / 57.7 / 56.0 |
 
-The model figures of the same runs are given below. The speed-up compares analysis times of a few tens of milliseconds on the model, so it moves by a factor of two between runs.
+The model figures of the same runs are given below. The power-down figure is the output's distance from VDD/2 after pd has been high for 10 us with the input at 0.2 V. The speed-up compares analysis times of a few tens of milliseconds on the model, so it moves by a factor of two between runs.
 
-| corner | model_thd_db | model_sfdr_db | model_speedup |
-|---|---|---|---|
-| tt | -69.1 | 71.2 | 160 |
-| ss_cold | -65.9 | 68.7 | 157 |
-| ff_hot | -69.9 | 73.3 | 244 |
-| ss_cold_rc_low | -71.6 | 73.6 | 255 |
+| corner | model_thd_db | model_sfdr_db | model_speedup | model_pd_rest_mv |
+|---|---|---|---|---|
+| tt | -69.1 | 71.2 | 246 | -0.010 |
+| ss_cold | -65.9 | 68.7 | 214 | -0.33 |
+| ff_hot | -69.9 | 73.3 | 144 | 0.000 |
+| ss_cold_rc_low | -71.6 | 73.6 | 242 | -0.11 |
 
-The row model_agreement (at most 20%) is met at every corner. The project's own row model_ugf_high holds the model's unity-gain frequency at VDD - 0.2 V to the specification's floor of 40 MHz, and the planted fault miller_capacitor_size is aimed at it.
+The row model_agreement (at most 20%) is met at every corner. The project's own row model_ugf_high holds the model's unity-gain frequency at VDD - 0.2 V to the specification's floor of 40 MHz, and the planted fault miller_capacitor_size is aimed at it. That fault draws each Miller capacitor at the whole 2.6 pF. The model follows it through its fitted capacitance, so model_agreement stays between 3.9% and 5.0%, while the model's unity-gain frequency at VDD - 0.2 V falls to 39.4 MHz at tt, 28.7 MHz at ss_cold, 45.8 MHz at ff_hot and 46.3 MHz at ss_cold_rc_low, and the row fails (signoff run signoff/burvane.toml --only faults).
 
 ## 5 Limits
 
