@@ -64,7 +64,7 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 Run by `make results` on commit 524a346-dirty, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
 <!-- end of results -->
 
-Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (review item R11 in `doc/design_review.rst`), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. The attempts and the budget that shows the gap are kept in `doc/failures/right_branch_headroom_ff_hot.md`. model_agreement and wake_up are not built yet. The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), where the least phase margin is 56.0 deg at VDD - 0.2 V (`doc/crossings.md`, crossing ss_1v62_m40_rc_low).
+Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (review item R11 in `doc/design_review.rst`), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. The attempts and the budget that shows the gap are kept in `doc/failures/right_branch_headroom_ff_hot.md`. The results table was generated before the benches model and wake were added, so their rows read not built. The model bench meets model_agreement at the four corners, from 6.2% at ff_hot to 10.3% at ss_cold_rc_low (signoff sim signoff/burvane.toml model at each corner, Burvane behavioural model, section 4). The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), where the least phase margin is 56.0 deg at VDD - 0.2 V (`doc/crossings.md`, crossing ss_1v62_m40_rc_low).
 
 The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started at full supply with its core off. The function bench powers the buffer up from a 2 us supply ramp with every node at zero, then runs the two binding steps and 1 V steps that end 0.15 V from either rail.
 
@@ -113,7 +113,7 @@ Every hot crossing with fast devices of either type misses the gain rows for the
 | `doc/wake.png` | wake at tt, ss_cold, ff_hot | output, pd and supply current through the first wake-up |
 | `doc/model_spectrum.png` | model at tt | spectrum of the 1 MHz sine on the model |
 
-The wake and model benches are not in `signoff/burvane.toml` yet, so `make datasheet` fails on those two curves and they have not been drawn. The five others come from the run of `make datasheet` on commit d4163cb.
+The wake and model benches are now in `signoff/burvane.toml`, but `make datasheet` has not been run since, so those two curves have not been drawn. The five others come from the run of `make datasheet` on commit d4163cb.
 
 ![gm over common mode](doc/gm.png)
 ![loop gain](doc/loop.png)
@@ -143,7 +143,7 @@ make function
 bash .ci/run
 ```
 
-`bash .ci/run` installs pytest, gdstk and matplotlib into `.ci/site`, draws the input stage, then runs the test command `make check`: pytest on `tests/`, then `signoff run` whole on each configuration in `signoff/`, then it prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. The runs outside CI are listed below.
+`bash .ci/run` installs pytest, gdstk and matplotlib into `.ci/site`, draws the input stage, compiles the Verilog-A model (`make model`), then runs the test command `make check`: pytest on `tests/`, then `signoff run` whole on each configuration in `signoff/`, then it prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. The runs outside CI are listed below.
 
 | target | run |
 |---|---|
@@ -162,6 +162,7 @@ The project needs the tools below on the machine.
 |---|---|
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
+| OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the input stage, called by `signoff` |
 | SKY130 PDK under `$PDK_ROOT` | device models and layout rules |
 | Python 3.11 | measurement code, scripts and tests |
