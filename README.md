@@ -38,30 +38,36 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 |---|---|---|---|---|---|---|---|
 | headroom | at least 0 mV | 47.3 | 47.3 | 58.2 | 65.6 | -110 | -110 |
 | startup_margin | at least 5 | 36.8 | 36.8 | 46.2 | 46.2 | 33 | 33 |
-| bias_startup_ff_cold | at most 5 us |  |  |  |  | 0.269 | 0.269 |
-| function_ff_cold | at most 60 ns |  |  |  |  | 38.1 | 38.4 |
+| bias_startup_ff_cold | at most 5 us |  |  |  |  | 0.263 | 0.263 |
+| function_ff_cold | at most 60 ns |  |  |  |  | 38.5 | 39 |
+| model_ugf_high | at least 40 MHz | 71.9 | 72 | 54.4 | 53.6 | 77.9 | 78.5 |
+| wake_up_second | at most 2 us | 0.723 | 0.724 | 0.956 | 0.967 | 0.426 | 0.427 |
+| wake_up_ramp | at most 2 us | 0.711 | 0.716 | 1.23 | 1.23 | 0.425 | 0.432 |
+| pd_supply_current | at most 10 uA | 0.0111 | 0.0114 | 5.69e-05 | 0.000309 | 6.79 | 6.79 |
+| pd_output_current | at most 8 uA | 0.0077 | 0.0077 | 9.17e-08 | 9.17e-08 | 5.33 | 5.33 |
+| switch_leakage | at most 1 % | 0.000207 | 0.000207 | 4.87e-05 | 4.87e-05 | 0.0527 | 0.0527 |
 | gm_spread | at most 15 % | 8.55 | 8.55 | 14.6 | 13.2 | 21.4 | 21.5 |
 | gain_cm_low | at least 70 dB | 75.6 | 75.6 | 83.5 | 83.5 | 44.8 | 44.8 |
 | gain_cm_mid | at least 70 dB | 79.3 | 79.3 | 85.8 | 85.7 | 48.5 | 48.5 |
 | gain_cm_high | at least 70 dB | 72.2 | 72.2 | 81.4 | 81.4 | 40 | 40.1 |
-| ugf_cm_low | at least 40 MHz | 73.5 | 72.1 | 55.7 | 54.7 | 80 | 78.9 |
+| ugf_cm_low | at least 40 MHz | 73.6 | 72.2 | 55.8 | 54.7 | 81.3 | 79 |
 | ugf_cm_mid | at least 40 MHz | 65.7 | 65 | 49.5 | 48.5 | 72.8 | 72.2 |
-| ugf_cm_high | at least 40 MHz | 59 | 58.6 | 51 | 49.9 | 59.1 | 59 |
-| pm_cm_low | at least 55 deg | 76.9 | 76.4 | 85.9 | 85.2 | 69.7 | 69.1 |
-| pm_cm_mid | at least 55 deg | 68.5 | 67.8 | 72.7 | 72.6 | 59.2 | 58.4 |
-| pm_cm_high | at least 55 deg | 61.1 | 60.4 | 73.2 | 72.8 | 59.6 | 58.5 |
-| settle_rise | at most 60 ns | 35.6 | 35.8 | 53.4 | 52.2 | 27.7 | 27.9 |
-| settle_fall | at most 60 ns | 35.1 | 34.9 | 51.2 | 51.3 | 26.1 | 26.1 |
-| follower_error | at most 5 mV | 0.203 | 0.203 | 0.0833 | 0.0834 | 7.15 | 7.14 |
-| offset_sigma | at most 3 mV | 2.64 | 2.58 |  |  |  |  |
+| ugf_cm_high | at least 40 MHz | 59 | 58.6 | 51 | 49.9 | 59.1 | 59.1 |
+| pm_cm_low | at least 55 deg | 76.8 | 76.3 | 85.9 | 85.2 | 69.9 | 68.9 |
+| pm_cm_mid | at least 55 deg | 68.5 | 67.8 | 72.6 | 72.6 | 59.1 | 58.4 |
+| pm_cm_high | at least 55 deg | 61.1 | 60.4 | 73.2 | 72.8 | 59.5 | 58.5 |
+| settle_rise | at most 60 ns | 36.5 | 36.9 | 52.5 | 53.7 | 28.4 | 28.7 |
+| settle_fall | at most 60 ns | 37.3 | 35 | 51.3 | 51.5 | 26.1 | 26.1 |
+| follower_error | at most 5 mV | 0.203 | 0.203 | 0.0833 | 0.0834 | 7.14 | 7.13 |
+| offset_sigma | at most 3 mV | 2.21 | 2.46 |  |  |  |  |
 | quiescent_current | at most 1.5 mA | 0.986 | 0.986 |  |  |  |  |
-| bias_startup | at most 5 us | 0.366 | 0.366 | 0.519 | 0.519 | 0.28 | 0.28 |
-| function_tt | at most 60 ns | 42.2 | 42.8 |  |  |  |  |
-| function | at most 60 ns | 42.2 | 42.8 | 55.1 | 54.8 | 27.9 | 28.2 |
-| model_agreement | at most 20 % | not built |  |  |  |  |  |
-| wake_up | at most 2 us | not built |  |  |  |  |  |
+| bias_startup | at most 5 us | 0.359 | 0.359 | 0.512 | 0.512 | 0.276 | 0.276 |
+| function_tt | at most 60 ns | 42.7 | 43.5 |  |  |  |  |
+| function | at most 60 ns | 42.7 | 43.5 | 56.5 | 57 | 28.6 | 30.7 |
+| model_agreement | at most 20 % | 52.7 | 9.47 | 9.7 | 8.09 | 27.6 | 6.19 |
+| wake_up | at most 2 us | 0.825 | 0.825 | 1.31 | 1.31 | 0.492 | 0.491 |
 
-Run by `make results` on commit 524a346-dirty, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
+Run by `make results` on commit beaacbf, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
 <!-- end of results -->
 
 Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (review item R11 in `doc/design_review.rst`), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. The attempts and the budget that shows the gap are kept in `doc/failures/right_branch_headroom_ff_hot.md`. The results table was generated before the benches model and wake were added, so their rows read not built. The model bench meets model_agreement at the four corners, from 6.2% at ff_hot to 10.3% at ss_cold_rc_low (signoff sim signoff/burvane.toml model at each corner, Burvane behavioural model, section 4). The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), where the least phase margin is 56.0 deg at VDD - 0.2 V (`doc/crossings.md`, crossing ss_1v62_m40_rc_low).

@@ -23,7 +23,7 @@ vbn feeds the NMOS tails, the floating-source sink and the class-AB stack sink X
 
 ## 3 Fix
 
-C1 is now a W=70 L=70 MIM capacitor of about 10 pF, so vbn arrives after vbp and vbpc at every corner. A larger C1 holds vbn more firmly in normal operation and leaves the bias current, the loop and the supply current as they were. It costs some settling, because vbn no longer follows the tail nodes' kick at the edge of a step. `signoff sim signoff/burvane.toml settle --corner ss_cold` gives a settle_rise of 53.7 ns with the new C1 and 52.2 ns with C1 set back to 1.8 pF in the working copy. The function bench at ss_cold gives 57.0 ns, against 54.8 ns for the design before the power-down in the Burvane datasheet, section 2.1 (Rows at the three corners). Both rows stay within the specification's 60 ns. The wake-up is slower as well, because vbn now sets it. Two intermediate sizes were tried at tt on the 0.2 V wake-up alone, with a scratch copy of the bench under build/ (not committed) run through a configuration that includes signoff/burvane.toml. At W=50 the output still fell 61 mV below the input. At W=60 vbpc still reached 90% of its swing after vbn at tt, though the output fell only 11 mV below the input. W=70 keeps the order with margin, and ss_cold_rc_low, where the low capacitor corner shrinks C1 more than the gate capacitance on vbp, still wakes in 0.91 us.
+C1 is now a W=70 L=70 MIM capacitor of about 10 pF, so vbn arrives after vbp and vbpc at every corner. A larger C1 holds vbn more firmly in normal operation and leaves the bias current, the loop and the supply current as they were. It costs some settling, because vbn no longer follows the tail nodes' kick at the edge of a step. `signoff sim signoff/burvane.toml settle --corner ss_cold` gives a settle_rise of 53.7 ns with the new C1 and 52.2 ns with C1 set back to 1.8 pF in the working copy. The function bench at ss_cold gives 57.0 ns, against 54.8 ns for the design before the power-down (the extracted ss_cold column of the results table as committed in bd5a27e). Both rows stay within the specification's 60 ns. The wake-up is slower as well, because vbn now sets it. Two intermediate sizes were tried at tt on the 0.2 V wake-up alone, with a scratch copy of the bench under build/ (not committed) run through a configuration that includes signoff/burvane.toml. At W=50 the output still fell 61 mV below the input. At W=60 vbpc still reached 90% of its swing after vbn at tt, though the output fell only 11 mV below the input. W=70 keeps the order with margin, and ss_cold_rc_low, where the low capacitor corner shrinks C1 more than the gate capacitance on vbp, still wakes in 0.91 us.
 
 The output still moves against its direction by 50 mV to 70 mV in the first tens of nanoseconds with the input at 0.2 V. This is gate_n rising from its parked vss to about 0.6 V, which couples into the line through the Miller capacitor CCN and its series resistance (1.29 pF against the 5 pF load). It is inherent in parking gate_n at vss and is printed as excursion_low_mv.
 
