@@ -24,23 +24,29 @@ Each row of the sign-off configuration is judged at every crossing against its l
 
 | Row | ss_1v62_100 | ff_1v62_100 | ff_1v98_m40 | sf_1v62_m40 | sf_1v98_100 | fs_1v62_m40 | fs_1v98_100 | ss_1v62_m40_rc_low | ff_1v98_100_rc_high |
 |---|---|---|---|---|---|---|---|---|---|
-| bias_startup | 0.500958 us | 0.394186 us | 0.26997 us | 0.449518 us | 0.324669 us | 0.428085 us | 0.31379 us | 0.484323 us | 0.306067 us |
-| startup_margin | 79.5917 | 54.4599 | 16.9869 | 54.0568 | 35.586 | 40.3686 | 29.7819 | 64.1996 | 23.8689 |
-| gm_spread | 12.4681 % | **28.2598 %** missed | 12.7155 % | 13.04 % | **16.0265 %** missed | **15.039 %** missed | **33.5503 %** missed | 11.3633 % | **17.7872 %** missed |
-| headroom | 16.186 mV | **-90.915 mV** missed | 53.3931 mV | 10.0721 mV | 15.354 mV | 56.065 mV | **-136.588 mV** missed | 58.526 mV | **-89.2717 mV** missed |
-| gain_cm_low | **68.9167 dB** missed | **45.5441 dB** missed | 78.4272 dB | 82.9077 dB | **69.3962 dB** missed | 78.7684 dB | **40.7559 dB** missed | 83.6625 dB | **45.5943 dB** missed |
-| gain_cm_mid | 74.1456 dB | **48.1296 dB** missed | 81.5873 dB | 85.7054 dB | 75.2802 dB | 80.3994 dB | **42.9745 dB** missed | 86.3144 dB | **48.1708 dB** missed |
-| gain_cm_high | **66.4008 dB** missed | **41.3643 dB** missed | 75.5571 dB | 81.7858 dB | **66.8147 dB** missed | 74.5974 dB | **32.8973 dB** missed | 81.1331 dB | **42.195 dB** missed |
-| ugf_cm_low | 68.9164 MHz | 60.3424 MHz | 75.8031 MHz | 62.7897 MHz | 75.2969 MHz | 64.7898 MHz | 73.0331 MHz | 83.0145 MHz | 60.1481 MHz |
-| ugf_cm_mid | 63.1278 MHz | 55.0426 MHz | 65.412 MHz | 58.3481 MHz | 69.3204 MHz | 57.0738 MHz | 58.2944 MHz | 73.7186 MHz | 51.5927 MHz |
-| ugf_cm_high | 53.9333 MHz | 47.1556 MHz | 64.2454 MHz | 61.7607 MHz | 58.5786 MHz | 54.3027 MHz | 46.4543 MHz | 70.9917 MHz | 42.686 MHz |
-| pm_cm_low | 70.3078 deg | 75.5463 deg | 83.2507 deg | 75.0961 deg | 72.0568 deg | 82.0248 deg | 79.0608 deg | 68.7926 deg | 84.9771 deg |
-| pm_cm_mid | 63.9809 deg | 65.3482 deg | 73.5241 deg | 64.3139 deg | 65.7576 deg | 69.0446 deg | 69.1585 deg | 57.7106 deg | 74.3873 deg |
-| pm_cm_high | 59.3112 deg | 64.2381 deg | 63.5506 deg | 66.2142 deg | 61.1847 deg | 61.2846 deg | 68.0554 deg | 55.9769 deg | 71.7476 deg |
-| settle_rise | 31.7468 ns | 35.3085 ns | 42.362 ns | 40.9452 ns | 32.0058 ns | 42.0158 ns | 32.4514 ns | 33.6457 ns | 42.0499 ns |
-| settle_fall | 29.9362 ns | 35.2371 ns | 42.9371 ns | 39.9227 ns | 31.1571 ns | 43.2213 ns | 34.4456 ns | 28.5878 ns | 44.3584 ns |
-| follower_error | 0.322522 mV | **6.14827 mV** missed | 0.174089 mV | 0.0736623 mV | 0.291502 mV | 0.180043 mV | **14.2771 mV** missed | 0.0796188 mV | **6.88739 mV** missed |
-| function | 39.8819 ns | 36.5714 ns | 46.4438 ns | 47.0655 ns | 38.7253 ns | 45.6576 ns | 34.7664 ns | 35.3406 ns | 45.6903 ns |
+| bias_startup | 0.486859 us | 0.378719 us | 0.278469 us | 0.45309 us | 0.322767 us | 0.430655 us | 0.314059 us | 0.483932 us | 0.304002 us |
+| startup_margin | 79.5907 | 54.4377 | 16.9869 | 54.0568 | 35.5858 | 40.3686 | 29.7602 | 64.1996 | 23.8583 |
+| gm_spread | 12.4667 % | **28.2843 %** missed | 12.7153 % | 13.04 % | **16.0257 %** missed | **15.0387 %** missed | **33.5639 %** missed | 11.3633 % | **17.8094 %** missed |
+| headroom | 16.187 mV | **-90.6341 mV** missed | 53.3921 mV | 10.0722 mV | 15.355 mV | 56.065 mV | **-136.088 mV** missed | 58.526 mV | **-88.9603 mV** missed |
+| gain_cm_low | **68.9173 dB** missed | **45.5491 dB** missed | 78.4272 dB | 82.9077 dB | **69.3962 dB** missed | 78.7684 dB | **40.759 dB** missed | 83.6625 dB | **45.6006 dB** missed |
+| gain_cm_mid | 74.1459 dB | **48.1401 dB** missed | 81.5872 dB | 85.7054 dB | 75.2801 dB | 80.3994 dB | **42.9747 dB** missed | 86.3136 dB | **48.1804 dB** missed |
+| gain_cm_high | **66.4009 dB** missed | **41.3917 dB** missed | 75.5571 dB | 81.7857 dB | **66.8145 dB** missed | 74.5974 dB | **32.9182 dB** missed | 81.1331 dB | **42.2313 dB** missed |
+| ugf_cm_low | 68.9934 MHz | 60.4351 MHz | 75.9251 MHz | 62.8496 MHz | 75.3999 MHz | 64.8551 MHz | 73.1742 MHz | 83.0788 MHz | 60.2734 MHz |
+| ugf_cm_mid | 63.1362 MHz | 55.0274 MHz | 65.3868 MHz | 58.3686 MHz | 69.3041 MHz | 57.0811 MHz | 58.2518 MHz | 73.7341 MHz | 51.5403 MHz |
+| ugf_cm_high | 53.9325 MHz | 47.1732 MHz | 64.2297 MHz | 61.7335 MHz | 58.5706 MHz | 54.3018 MHz | 46.4679 MHz | 70.9637 MHz | 42.6938 MHz |
+| pm_cm_low | 70.2191 deg | 75.4001 deg | 83.1158 deg | 75.0382 deg | 71.9083 deg | 81.9559 deg | 78.8989 deg | 68.7187 deg | 84.7852 deg |
+| pm_cm_mid | 63.9637 deg | 65.3108 deg | 73.5158 deg | 64.288 deg | 65.7458 deg | 69.0375 deg | 69.1276 deg | 57.6904 deg | 74.3612 deg |
+| pm_cm_high | 59.3382 deg | 64.2066 deg | 63.5876 deg | 66.2769 deg | 61.207 deg | 61.3323 deg | 68.0182 deg | 56.0384 deg | 71.7278 deg |
+| settle_rise | 32.5743 ns | 36.3387 ns | 43.8178 ns | 43.3496 ns | 32.9295 ns | 43.2292 ns | 33.3504 ns | 36.4187 ns | 43.1621 ns |
+| settle_fall | 29.9257 ns | 35.2529 ns | 43.0552 ns | 39.871 ns | 31.1607 ns | 43.3137 ns | 34.8049 ns | 28.4759 ns | 44.951 ns |
+| follower_error | 0.322459 mV | **6.13723 mV** missed | 0.174089 mV | 0.0736622 mV | 0.291497 mV | 0.180043 mV | **14.2634 mV** missed | 0.0796188 mV | **6.87336 mV** missed |
+| function | 40.8478 ns | 37.0635 ns | 47.1511 ns | 49.1358 ns | 39.0825 ns | 48.4769 ns | 35.1264 ns | 38.4658 ns | 46.4463 ns |
+| switch_leakage | 0.00178627 % | 0.06341 % | 4.36445e-05 % | 4.50559e-05 % | 0.000663517 % | 7.71235e-05 % | 0.105051 % | 3.6682e-05 % | 0.0679194 % |
+| wake_up | 0.89651 us | 0.718518 us | 0.831945 us | 1.03331 us | 0.665723 us | 1.05202 us | 0.753012 us | 0.913016 us | 0.717542 us |
+| wake_up_second | 0.691641 us | 0.673887 us | 0.74588 us | 0.842343 us | 0.502835 us | 0.974675 us | 0.701041 us | 0.82835 us | 0.715747 us |
+| wake_up_ramp | 0.717888 us | 0.683516 us | 0.742458 us | 0.979742 us | 0.53187 us | 0.972171 us | 0.702099 us | 0.866919 us | 0.718174 us |
+| pd_supply_current | 0.122226 uA | 5.93488 uA | 0.000868811 uA | 0.000306911 uA | 0.0509683 uA | 0.00322455 uA | **19.6224 uA** missed | 0.000309104 uA | 6.7918 uA |
+| pd_output_current | 0.085694 uA | 4.71541 uA | 0.000270477 uA | 1.74583e-06 uA | 0.0197394 uA | 0.00210874 uA | **16.5675 uA** missed | 9.17216e-08 uA | 5.33057 uA |
 
 ## 3 Block figures
 
@@ -48,47 +54,49 @@ The block benches print figures with no row of their own.
 
 | Figure | ss_1v62_100 | ff_1v62_100 | ff_1v98_m40 | sf_1v62_m40 | sf_1v98_100 | fs_1v62_m40 | fs_1v98_100 | ss_1v62_m40_rc_low | ff_1v98_100_rc_high |
 |---|---|---|---|---|---|---|---|---|---|
-| bias.startup_held_us | 0.50096 | 0.39419 | 0.26997 | 0.44952 | 0.32467 | 0.42808 | 0.31379 | 0.48432 | 0.30607 |
-| bias.startup_margin | 79.592 | 54.46 | 16.987 | 54.057 | 35.586 | 40.369 | 29.782 | 64.2 | 23.869 |
-| bias.injector_pct | 9.1806e-06 | 2.934e-05 | 1.6886e-09 | 2.3972e-09 | 4.1401e-05 | 1.5534e-10 | 7.5024e-06 | 2.0385e-10 | 3.6687e-05 |
+| bias.startup_held_us | 0.48686 | 0.37872 | 0.27847 | 0.45309 | 0.32277 | 0.43066 | 0.31406 | 0.48393 | 0.304 |
+| bias.startup_margin | 79.591 | 54.438 | 16.987 | 54.057 | 35.586 | 40.369 | 29.76 | 64.2 | 23.858 |
+| bias.injector_pct | 9.1808e-06 | 2.9353e-05 | 1.6886e-09 | 2.3972e-09 | 4.1401e-05 | 1.5534e-10 | 7.5082e-06 | 2.0385e-10 | 3.6704e-05 |
 | bias.startup_fast_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bias.iref_ua | 12.06 | 11.172 | 8.1175 | 8.0219 | 11.898 | 8.1429 | 12.003 | 10.076 | 9.9578 |
-| bias.injector_na | 0.0011072 | 0.003278 | 1.3707e-07 | 1.923e-07 | 0.004926 | 1.2649e-08 | 0.00090052 | 2.0541e-08 | 0.0036532 |
-| summing_op.if_ua | 183.2 | 183.01 | 131.1 | 94.731 | 194.85 | 117.96 | 217.91 | 124.16 | 179.78 |
-| summing_op.class_ab_ua | 183.1 | 180.75 | 131.06 | 94.721 | 194.77 | 117.92 | 211.42 | 124.15 | 177.55 |
-| summing_op.gate_p_v | 1.1254 | 1.3005 | 1.4477 | 0.87387 | 1.4336 | 1.1464 | 1.6956 | 0.90875 | 1.6657 |
-| summing_op.gate_n_v | 0.55807 | 0.51088 | 0.56982 | 0.5449 | 0.50382 | 0.62321 | 0.58173 | 0.61472 | 0.51011 |
-| output_ac.output_pole_low_mhz | 149.4 | 148.19 | 180.51 | 140.6 | 158.1 | 166.02 | 172.32 | 162.29 | 153.01 |
-| output_ac.output_pole_mid_mhz | 117.84 | 112.67 | 142.01 | 109.75 | 131.54 | 121.17 | 138.35 | 121.23 | 124.08 |
-| output_ac.output_pole_high_mhz | 106.69 | 96.522 | 128.3 | 120.71 | 116.55 | 110.79 | 108.99 | 120.98 | 101.62 |
+| bias.iref_ua | 12.06 | 11.168 | 8.1175 | 8.0219 | 11.898 | 8.1429 | 11.994 | 10.076 | 9.9533 |
+| bias.injector_na | 0.0011072 | 0.0032781 | 1.3707e-07 | 1.923e-07 | 0.004926 | 1.2649e-08 | 0.00090056 | 2.0541e-08 | 0.0036533 |
+| summing_op.if_ua | 183.19 | 182.91 | 131.1 | 94.731 | 194.85 | 117.96 | 217.69 | 124.16 | 179.67 |
+| summing_op.class_ab_ua | 183.09 | 180.65 | 131.06 | 94.721 | 194.77 | 117.92 | 211.23 | 124.15 | 177.45 |
+| summing_op.gate_p_v | 1.1254 | 1.3005 | 1.4477 | 0.87387 | 1.4336 | 1.1464 | 1.6957 | 0.90875 | 1.6657 |
+| summing_op.gate_n_v | 0.55807 | 0.51085 | 0.56982 | 0.5449 | 0.50382 | 0.62321 | 0.58167 | 0.61472 | 0.51008 |
+| output_ac.output_pole_low_mhz | 148.81 | 148.96 | 181 | 140.93 | 158.62 | 166.36 | 173.01 | 162.32 | 153.75 |
+| output_ac.output_pole_mid_mhz | 117.79 | 112.68 | 141.94 | 109.71 | 131.49 | 121.09 | 138.36 | 121.15 | 124.08 |
+| output_ac.output_pole_high_mhz | 106.83 | 96.509 | 128.14 | 120.56 | 116.44 | 110.63 | 108.89 | 119.88 | 101.58 |
 
 ## 4 Misses and errors
 
 The following rows were missed, or benches failed to give a figure.
 
-- gm_spread at ff_1v62_100: on the schematic: 28.2598 % (at most 15) at ff_1v62_100
-- gm_spread at sf_1v98_100: on the schematic: 16.0265 % (at most 15) at sf_1v98_100
-- gm_spread at fs_1v62_m40: on the schematic: 15.039 % (at most 15) at fs_1v62_m40
-- gm_spread at fs_1v98_100: on the schematic: 33.5503 % (at most 15) at fs_1v98_100
-- gm_spread at ff_1v98_100_rc_high: on the schematic: 17.7872 % (at most 15) at ff_1v98_100_rc_high
-- headroom at ff_1v62_100: on the schematic: -90.915 mV (at least 0) at ff_1v62_100
-- headroom at fs_1v98_100: on the schematic: -136.588 mV (at least 0) at fs_1v98_100
-- headroom at ff_1v98_100_rc_high: on the schematic: -89.2717 mV (at least 0) at ff_1v98_100_rc_high
-- gain_cm_low at ss_1v62_100: on the schematic: 68.9167 dB (at least 70) at ss_1v62_100
-- gain_cm_low at ff_1v62_100: on the schematic: 45.5441 dB (at least 70) at ff_1v62_100
+- gm_spread at ff_1v62_100: on the schematic: 28.2843 % (at most 15) at ff_1v62_100
+- gm_spread at sf_1v98_100: on the schematic: 16.0257 % (at most 15) at sf_1v98_100
+- gm_spread at fs_1v62_m40: on the schematic: 15.0387 % (at most 15) at fs_1v62_m40
+- gm_spread at fs_1v98_100: on the schematic: 33.5639 % (at most 15) at fs_1v98_100
+- gm_spread at ff_1v98_100_rc_high: on the schematic: 17.8094 % (at most 15) at ff_1v98_100_rc_high
+- headroom at ff_1v62_100: on the schematic: -90.6341 mV (at least 0) at ff_1v62_100
+- headroom at fs_1v98_100: on the schematic: -136.088 mV (at least 0) at fs_1v98_100
+- headroom at ff_1v98_100_rc_high: on the schematic: -88.9603 mV (at least 0) at ff_1v98_100_rc_high
+- gain_cm_low at ss_1v62_100: on the schematic: 68.9173 dB (at least 70) at ss_1v62_100
+- gain_cm_low at ff_1v62_100: on the schematic: 45.5491 dB (at least 70) at ff_1v62_100
 - gain_cm_low at sf_1v98_100: on the schematic: 69.3962 dB (at least 70) at sf_1v98_100
-- gain_cm_low at fs_1v98_100: on the schematic: 40.7559 dB (at least 70) at fs_1v98_100
-- gain_cm_low at ff_1v98_100_rc_high: on the schematic: 45.5943 dB (at least 70) at ff_1v98_100_rc_high
-- gain_cm_mid at ff_1v62_100: on the schematic: 48.1296 dB (at least 70) at ff_1v62_100
-- gain_cm_mid at fs_1v98_100: on the schematic: 42.9745 dB (at least 70) at fs_1v98_100
-- gain_cm_mid at ff_1v98_100_rc_high: on the schematic: 48.1708 dB (at least 70) at ff_1v98_100_rc_high
-- gain_cm_high at ss_1v62_100: on the schematic: 66.4008 dB (at least 70) at ss_1v62_100
-- gain_cm_high at ff_1v62_100: on the schematic: 41.3643 dB (at least 70) at ff_1v62_100
-- gain_cm_high at sf_1v98_100: on the schematic: 66.8147 dB (at least 70) at sf_1v98_100
-- gain_cm_high at fs_1v98_100: on the schematic: 32.8973 dB (at least 70) at fs_1v98_100
-- gain_cm_high at ff_1v98_100_rc_high: on the schematic: 42.195 dB (at least 70) at ff_1v98_100_rc_high
-- follower_error at ff_1v62_100: on the schematic: 6.14827 mV (at most 5) at ff_1v62_100
-- follower_error at fs_1v98_100: on the schematic: 14.2771 mV (at most 5) at fs_1v98_100
-- follower_error at ff_1v98_100_rc_high: on the schematic: 6.88739 mV (at most 5) at ff_1v98_100_rc_high
+- gain_cm_low at fs_1v98_100: on the schematic: 40.759 dB (at least 70) at fs_1v98_100
+- gain_cm_low at ff_1v98_100_rc_high: on the schematic: 45.6006 dB (at least 70) at ff_1v98_100_rc_high
+- gain_cm_mid at ff_1v62_100: on the schematic: 48.1401 dB (at least 70) at ff_1v62_100
+- gain_cm_mid at fs_1v98_100: on the schematic: 42.9747 dB (at least 70) at fs_1v98_100
+- gain_cm_mid at ff_1v98_100_rc_high: on the schematic: 48.1804 dB (at least 70) at ff_1v98_100_rc_high
+- gain_cm_high at ss_1v62_100: on the schematic: 66.4009 dB (at least 70) at ss_1v62_100
+- gain_cm_high at ff_1v62_100: on the schematic: 41.3917 dB (at least 70) at ff_1v62_100
+- gain_cm_high at sf_1v98_100: on the schematic: 66.8145 dB (at least 70) at sf_1v98_100
+- gain_cm_high at fs_1v98_100: on the schematic: 32.9182 dB (at least 70) at fs_1v98_100
+- gain_cm_high at ff_1v98_100_rc_high: on the schematic: 42.2313 dB (at least 70) at ff_1v98_100_rc_high
+- follower_error at ff_1v62_100: on the schematic: 6.13723 mV (at most 5) at ff_1v62_100
+- follower_error at fs_1v98_100: on the schematic: 14.2634 mV (at most 5) at fs_1v98_100
+- follower_error at ff_1v98_100_rc_high: on the schematic: 6.87336 mV (at most 5) at ff_1v98_100_rc_high
+- pd_supply_current at fs_1v98_100: on the schematic: 19.6224 uA (at most 10) at fs_1v98_100
+- pd_output_current at fs_1v98_100: on the schematic: 16.5675 uA (at most 8) at fs_1v98_100
 
-Generated 2026-12-25 02:27 UTC on commit a822965-dirty from the run folders under build/crossings.
+Generated 2026-12-25 05:31 UTC on commit 7b0a29a from the run folders under build/crossings.
