@@ -13,9 +13,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from burvane.errors import MeasurementError                        # noqa: E402
 from burvane.loop import loop_figures                              # noqa: E402
-from burvane.model import (TABLE_POINTS, distortion, excess_delay,  # noqa: E402
-                           gm_table, model_card, output_rails, settle_error,
-                           slew_rate, small_signal, spectrum)
+from burvane.model import (TABLE_POINTS, distortion, gm_table,      # noqa: E402
+                           input_capacitance, model_card, output_rails,
+                           settle_error, slew_rate, small_signal, spectrum,
+                           transconductance_lag)
 from burvane.settling import find_steps, settling_time             # noqa: E402
 from burvane.wrdata import read_table                              # noqa: E402
 
@@ -42,9 +43,11 @@ MODEL = "nbuf  vdd  0  in out pd  burvane_fit"
 
 STEPS = [("rise", 0.2, 1.2), ("fall", 1.4, 0.4)]
 COMMON_MODES = ["low", "mid", "high"]
-SMALL_SIGNAL_CM = 0.9      # V, where the single-valued parameters are fitted
+LEVEL_MARGIN    = 0.2      # V, lowest and highest common mode from the rails
+LEVEL_MID       = 0.9      # V
 LOW_HZ, HIGH_HZ = 10.0, 1e6
-LAG_HZ          = 50e6     # near the unity-gain frequency
+LAG_HZ          = 60e6     # near the unity-gain frequency
+SMALL_SIGNAL = ["r1", "c1", "cc", "rz", "gmout", "rout", "delay", "cin"]
 SINE_HZ         = 1e6
 SINE_MARGIN     = 0.15     # V, from each rail
 SINE_SKIP       = 2e-6     # s, start-up left out of the spectrum
@@ -61,6 +64,10 @@ Vdd   vdd  0    {vdd}
 Vpd   pdsrc 0   0
 Rpd   pdsrc pd  50
 """
+
+
+def _levels(vdd):
+    return dict(zip(COMMON_MODES, (LEVEL_MARGIN, LEVEL_MID, vdd - LEVEL_MARGIN)))
 
 
 def _environment(name):
@@ -162,7 +169,8 @@ def _fit_deck(header, netlist, vdd):
              "* The loop is closed at DC through 1 GH and open at AC, with",
              "* inn and the output held by 1 F, so the load is out of the fit.",
              "Lfb   out   inn   1g",
-             "Cac   inn   0     1",
+             "Cac   inn   drive 1",
+             "Vinn  drive 0     dc 0 ac 0",
              "Vhold out   hold  dc 0 ac 0",
              "Chold hold  0     1",
              "CWBN  vbn   0     20f",
@@ -186,23 +194,34 @@ def _fit_deck(header, netlist, vdd):
                   f"echo \"value gm_{k} = $&gm_value\"",
                   "destroy all"]
 
-    # small signal at one common mode
-    lines += [f"alter vcm dc = {SMALL_SIGNAL_CM!r}", "op",
-              "let out_dc = v(out)",
-              "echo \"value out_dc = $&out_dc\""]
-    for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
-        lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
-        for name, expression in PHASORS:
-            lines += _echo_phasor(f"{label}_{name}", expression)
+    # small signal at each common mode
+    for name, level in _levels(vdd).items():
+        lines += [f"alter vcm dc = {level!r}", "op",
+                  "let out_dc = v(out)",
+                  f"echo \"value {name}_out_dc = $&out_dc\""]
 
-    lines.append(f"ac lin 1 {LAG_HZ!r} {LAG_HZ!r}")
-    for name, expression in PHASORS:
-        lines += _echo_phasor(f"lag_{name}", expression)
-    lines += ["alter vcm acmag = 0", "alter vhold acmag = 1"]
-    for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
-        lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
-        for name, expression in PHASORS[1:3] + PHASORS[-1:]:
-            lines += _echo_phasor(f"driven_{label}_{name}", expression)
+        # non-inverting input driven
+        for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
+            lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
+            for phasor, expression in PHASORS:
+                lines += _echo_phasor(f"{name}_{label}_{phasor}", expression)
+
+        # inverting input driven, near the unity-gain frequency
+        lines += ["alter vcm acmag = 0", "alter vinn acmag = 1",
+                  f"ac lin 1 {LAG_HZ!r} {LAG_HZ!r}"]
+        for phasor, expression in (("iout", "i(vhold)"),
+                                   ("vd", "v(inp) - v(inn)"),
+                                   ("iin", "-i(vinn)"), ("vin", "v(inn)")):
+            lines += _echo_phasor(f"{name}_lag_{phasor}", expression)
+
+        # output driven
+        lines += ["alter vinn acmag = 0", "alter vhold acmag = 1"]
+        for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
+            lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
+            for phasor, expression in PHASORS[1:3] + PHASORS[-1:]:
+                lines += _echo_phasor(f"{name}_driven_{label}_{phasor}",
+                                      expression)
+        lines += ["alter vhold acmag = 0", "alter vcm acmag = 1", "destroy all"]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -387,6 +406,13 @@ def _sine_samples(folder):
     return samples, 1.0 / step
 
 
+def _table_gm(table, level, vdd):
+    position = min(max(level / vdd * (len(table) - 1), 0.0), len(table) - 1.0)
+    lower = min(int(position), len(table) - 2)
+    fraction = position - lower
+    return table[lower] + fraction * (table[lower + 1] - table[lower])
+
+
 def fit(folder, header, netlist, vdd):
     values = _values(_run(folder, "model_fit", _fit_deck(header, netlist, vdd)))
 
@@ -397,32 +423,39 @@ def fit(folder, header, netlist, vdd):
     levels = [vdd * k / (TABLE_POINTS - 1) for k in range(TABLE_POINTS)]
     table = gm_table(levels, [_need(values, f"gm_{k}")
                               for k in range(TABLE_POINTS)], vdd)
-    if abs(_need(values, "out_dc") - SMALL_SIGNAL_CM) > 0.05:
-        raise MeasurementError(f"the held-output run sits at "
-                               f"{values['out_dc']:.4g} V, not "
-                               f"{SMALL_SIGNAL_CM} V")
+    parameters = {"span": vdd}
+    parameters.update({f"gm{k}": value for k, value in enumerate(table)})
 
-    # small signal
+    # small signal at each common mode
     def phasors(label, names):
         return {name: complex(_need(values, f"{label}_{name}_re"),
                               _need(values, f"{label}_{name}_im"))
                 for name in names}
     held = [name for name, _ in PHASORS]
     driven = ["vgp", "vgn", "iout"]
-    parameters = {"span": vdd}
-    parameters.update({f"gm{k}": value for k, value in enumerate(table)})
-    parameters.update(small_signal(
-        phasors("low", held), phasors("high", held),
-        phasors("driven_low", driven), phasors("driven_high", driven),
-        LOW_HZ, HIGH_HZ))
-    parameters["delay"] = excess_delay(phasors("lag", held), parameters, LAG_HZ)
+    for name, level in _levels(vdd).items():
+        parameters[f"level_{name}"] = level
+        if abs(_need(values, f"{name}_out_dc") - level) > 0.05:
+            raise MeasurementError(f"the held-output run sits at "
+                                   f"{values[f'{name}_out_dc']:.4g} V, not "
+                                   f"{level:.4g} V")
+        fitted = small_signal(
+            phasors(f"{name}_low", held), phasors(f"{name}_high", held),
+            phasors(f"{name}_driven_low", driven),
+            phasors(f"{name}_driven_high", driven), LOW_HZ, HIGH_HZ)
+        lag = phasors(f"{name}_lag", ["iout", "vd", "iin", "vin"])
+        gm = _table_gm(table, level, vdd)
+        fitted["delay"] = transconductance_lag(lag, fitted, gm, LAG_HZ)
+        fitted["cin"] = input_capacitance(lag["iin"], lag["vin"], LAG_HZ)
+        parameters.update({f"{key}_{name}": value
+                           for key, value in fitted.items()})
 
     # slew currents and rails
     _run(folder, "model_slew", _slew_deck(header, netlist, vdd))
     for name, start, end in STEPS:
         record = read_table(folder / f"slew_{name}.txt", "time")
         rate = slew_rate(record.real("time"), record.real("out"), start, end)
-        parameters[f"islew_{name}"] = rate * parameters["cc"]
+        parameters[f"islew_{name}"] = rate * parameters["cc_mid"]
         parameters[f"slew_{name}_v_per_us"] = rate * 1e-6
     sweep = read_table(folder / "rails.txt", "v-sweep")
     low, high = output_rails(sweep.real("vin"), sweep.real("out"), vdd)
@@ -431,7 +464,8 @@ def fit(folder, header, netlist, vdd):
 
 
 CARD_KEYS = ["span", *[f"gm{k}" for k in range(TABLE_POINTS)], "islew_rise",
-             "islew_fall", "r1", "c1", "cc", "rz", "gmout", "rout", "delay",
+             "islew_fall", *[f"level_{name}" for name in COMMON_MODES],
+             *[f"{key}_{name}" for key in SMALL_SIGNAL for name in COMMON_MODES],
              "rail_low", "rail_high"]
 
 
@@ -504,12 +538,13 @@ def run():
 
 
 # Fitted parameters as printed, with the scale to their unit
+SCALES = {"r1": ("kohm", 1e-3), "c1": ("pf", 1e12), "cc": ("pf", 1e12),
+          "rz": ("ohm", 1.0), "gmout": ("ms", 1e3), "rout": ("kohm", 1e-3),
+          "delay": ("ns", 1e9), "cin": ("pf", 1e12)}
 PRINTED = [("span", "fit_span_v", 1.0),
            *[(f"gm{k}", f"fit_gm{k}_us", 1e6) for k in range(TABLE_POINTS)],
-           ("r1", "fit_r1_kohm", 1e-3), ("c1", "fit_c1_pf", 1e12),
-           ("cc", "fit_cc_pf", 1e12), ("rz", "fit_rz_ohm", 1.0),
-           ("gmout", "fit_gmout_ms", 1e3), ("rout", "fit_rout_kohm", 1e-3),
-           ("delay", "fit_delay_ns", 1e9),
+           *[(f"{key}_{name}", f"fit_{key}_{unit}_{name}", scale)
+             for key, (unit, scale) in SCALES.items() for name in COMMON_MODES],
            ("islew_rise", "fit_islew_rise_ua", 1e6),
            ("islew_fall", "fit_islew_fall_ua", 1e6),
            ("slew_rise_v_per_us", "fit_slew_rise_v_per_us", 1.0),

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -13,9 +14,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
 from burvane.errors import MeasurementError                  # noqa: E402
-from burvane.model import (distortion, excess_delay, gm_table,             # noqa: E402
-                           model_card, output_rails,
-                           settle_error, slew_rate, small_signal, spectrum)
+from burvane.model import (distortion, gm_table, input_capacitance,  # noqa: E402
+                           model_card, output_rails, settle_error, slew_rate,
+                           small_signal, spectrum, transconductance_lag)
 
 # ---------------------------------------------------------------------------
 # Two-stage amplifier with known parameters
@@ -96,25 +97,74 @@ def test_small_signal_refuses_swapped_frequencies():
                      HIGH_HZ, LOW_HZ)
 
 
-def test_excess_delay_of_a_known_first_stage_pole():
-    run = held_run(50e6, KNOWN, first_lag=0.8e-9)
-    assert excess_delay(run, KNOWN, 50e6) == pytest.approx(0.8e-9, rel=0.01)
+def lag_run(frequency, parameters, gm=1e-3, first_lag=0.0):
+    """Output current and input difference with the inverting input driven."""
+    omega = 2 * math.pi * frequency
+    branch = 1j * omega * parameters["cc"] / (
+        1 + 1j * omega * parameters["rz"] * parameters["cc"])
+    gate = 1 / parameters["r1"] + 1j * omega * parameters["c1"] + branch
+    vd = -1.0
+    iout = (gm * vd / (1 + 1j * omega * first_lag)
+            * (parameters["gmout"] - branch) / gate)
+    return {"iout": iout, "vd": vd}
 
 
-def test_excess_delay_of_a_known_output_pole():
-    run = held_run(50e6, KNOWN, output_lag=0.4e-9)
-    assert excess_delay(run, KNOWN, 50e6) == pytest.approx(0.4e-9, rel=0.01)
+def test_transconductance_lag_of_a_known_pole():
+    run = lag_run(60e6, KNOWN, first_lag=0.8e-9)
+    assert transconductance_lag(run, KNOWN, 1e-3, 60e6) == pytest.approx(
+        0.8e-9, rel=0.01)
 
 
-def test_excess_delay_is_zero_without_a_lag():
-    run = held_run(50e6, KNOWN)
-    assert excess_delay(run, KNOWN, 50e6) == pytest.approx(0.0, abs=1e-13)
+def test_transconductance_lag_follows_a_doubled_pole():
+    run = lag_run(60e6, KNOWN, first_lag=1.6e-9)
+    assert transconductance_lag(run, KNOWN, 1e-3, 60e6) == pytest.approx(
+        1.6e-9, rel=0.01)
 
 
-def test_excess_delay_refuses_a_lead():
-    run = held_run(50e6, KNOWN, first_lag=-0.8e-9)
+def test_transconductance_lag_is_zero_without_a_pole():
+    run = lag_run(60e6, KNOWN)
+    assert transconductance_lag(run, KNOWN, 1e-3, 60e6) == pytest.approx(
+        0.0, abs=1e-13)
+
+
+def test_transconductance_lag_refuses_a_swapped_output_sign():
+    run = lag_run(60e6, KNOWN, first_lag=0.8e-9)
+    run["iout"] = -run["iout"]
     with pytest.raises(MeasurementError, match="outside"):
-        excess_delay(run, KNOWN, 50e6)
+        transconductance_lag(run, KNOWN, 1e-3, 60e6)
+
+
+def test_transconductance_lag_refuses_a_lead():
+    run = lag_run(60e6, KNOWN, first_lag=-0.8e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        transconductance_lag(run, KNOWN, 1e-3, 60e6)
+
+
+def test_transconductance_lag_refuses_a_missing_phasor():
+    run = lag_run(60e6, KNOWN)
+    del run["vd"]
+    with pytest.raises(MeasurementError, match="vd"):
+        transconductance_lag(run, KNOWN, 1e-3, 60e6)
+
+
+def test_input_capacitance_of_a_known_capacitor():
+    omega = 2 * math.pi * 60e6
+    current = 1j * omega * 1.4e-12 + 1e-6
+    assert input_capacitance(current, 1.0, 60e6) == pytest.approx(1.4e-12,
+                                                                  rel=1e-9)
+    assert input_capacitance(2 * current, 2.0, 60e6) == pytest.approx(
+        1.4e-12, rel=1e-9)
+
+
+def test_input_capacitance_refuses_a_swapped_current_sign():
+    current = -1j * 2 * math.pi * 60e6 * 1.4e-12
+    with pytest.raises(MeasurementError, match="sign of the current"):
+        input_capacitance(current, 1.0, 60e6)
+
+
+def test_input_capacitance_refuses_a_garbled_current():
+    with pytest.raises(MeasurementError, match="finite"):
+        input_capacitance(complex(float("nan"), 0.0), 1.0, 60e6)
 
 
 # ---------------------------------------------------------------------------
@@ -271,3 +321,20 @@ def test_bench_fails_without_its_environment(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
     assert "settle_error_pct" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Model card against the Verilog-A module
+# ---------------------------------------------------------------------------
+
+def test_every_card_key_is_a_module_parameter():
+    sys.path.insert(0, os.path.join(ROOT, "py"))
+    import model as bench
+    with open(os.path.join(ROOT, "model", "burvane.va")) as handle:
+        source = handle.read()
+    declared = set(re.findall(r"parameter\s+real\s+(\w+)", source))
+    missing = [key for key in bench.CARD_KEYS if key not in declared]
+    assert not missing
+    for key in bench.SMALL_SIGNAL:
+        for name in bench.COMMON_MODES:
+            assert f"{key}_{name}" in bench.CARD_KEYS

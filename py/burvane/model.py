@@ -150,38 +150,53 @@ def small_signal(low, high, driven_low, driven_high, low_hz, high_hz):
     }
 
 
-def excess_delay(run, parameters, frequency):
-    """Time constant of one pole that stands for the phase the fit lacks.
+def transconductance_lag(run, parameters, gm, frequency):
+    """Time constant of one first-stage pole that the fitted stages lack.
 
-    run holds i1, vgp, vgn and iout at frequency with the input driven and
-    the output held. The gate admittance predicted from the parameters over
-    the measured one gives the lag of the first stage's current, and the
-    output current against the gates gives the lag of the output pair.
+    run holds iout and vd at frequency with the inverting input driven and
+    the output held: the current that the amplifier pushes into its output
+    and the input difference. The phase of iout/vd against the phase of the
+    fitted stages without the pole gives the lag, which the model places on
+    the first-stage current.
     """
-    for key in ("i1", "vgp", "vgn", "iout"):
+    for key in ("iout", "vd"):
         if key not in run:
-            raise MeasurementError(f"excess delay: '{key}' missing")
-        _finite(f"excess delay {key}", run[key])
+            raise MeasurementError(f"transconductance lag: '{key}' missing")
+        _finite(f"transconductance lag {key}", run[key])
     if frequency <= 0:
-        raise MeasurementError(f"excess delay: frequency {frequency:g} Hz")
+        raise MeasurementError(f"transconductance lag: frequency "
+                               f"{frequency:g} Hz")
+    if gm <= 0:
+        raise MeasurementError(f"transconductance lag: gm = {gm:.4g} S")
+    if run["vd"] == 0 or run["iout"] == 0:
+        raise MeasurementError("transconductance lag: the input or the "
+                               "output current does not move")
     omega = 2 * math.pi * frequency
-    gate = 0.5 * (run["vgp"] + run["vgn"])
-    if abs(gate) == 0 or run["i1"] == 0:
-        raise MeasurementError("excess delay: the gates do not move")
-
     time_constant = parameters["rz"] * parameters["cc"]
     branch = 1j * omega * parameters["cc"] / (1 + 1j * omega * time_constant)
-    predicted = 1 / parameters["r1"] + 1j * omega * parameters["c1"] + branch
-    measured = -run["i1"] / gate
-    first = -cmath.phase(predicted / measured)
-    output = -cmath.phase(branch - run["iout"] / gate)
-
-    lag = first + output
+    gate = 1 / parameters["r1"] + 1j * omega * parameters["c1"] + branch
+    predicted = gm * (parameters["gmout"] - branch) / gate
+    lag = cmath.phase(predicted / (run["iout"] / run["vd"]))
     if not 0 <= lag < 0.45 * math.pi:
-        raise MeasurementError(f"excess delay: phase lag of "
+        raise MeasurementError(f"transconductance lag: phase lag of "
                                f"{math.degrees(lag):.1f} deg at "
                                f"{frequency:g} Hz is outside 0 to 81 deg")
     return math.tan(lag) / omega
+
+
+def input_capacitance(current, voltage, frequency):
+    """Capacitance of an input from the current it draws at frequency."""
+    _finite("input current", current)
+    _finite("input voltage", voltage)
+    if frequency <= 0:
+        raise MeasurementError(f"input capacitance: frequency {frequency:g} Hz")
+    if voltage == 0:
+        raise MeasurementError("input capacitance: the input does not move")
+    capacitance = (current / voltage).imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise MeasurementError(f"input capacitance: {capacitance:.4g} F is "
+                               f"not positive, check the sign of the current")
+    return capacitance
 
 
 # ---------------------------------------------------------------------------
