@@ -45,7 +45,10 @@ STEPS = [("rise", 0.2, 1.2), ("fall", 1.4, 0.4)]
 COMMON_MODES = ["low", "mid", "high"]
 LEVEL_MARGIN    = 0.2      # V, lowest and highest common mode from the rails
 LEVEL_MID       = 0.9      # V
-LOW_HZ, HIGH_HZ = 10.0, 1e6
+GM_HZ           = 1e6
+# The Miller branch is split from the gate load at 30 MHz. At ff_hot the gate
+# capacitance read at 1 MHz is half of what the loop sees near its crossover.
+LOW_HZ, HIGH_HZ = 10.0, 30e6
 LAG_HZ          = 60e6     # near the unity-gain frequency
 SMALL_SIGNAL = ["r1", "c1", "cc", "rz", "gmout", "rout", "delay", "cin"]
 SINE_HZ         = 1e6
@@ -188,7 +191,7 @@ def _fit_deck(header, netlist, vdd):
                   "op",
                   "let iref = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]",
                   f"echo \"value iref_{k} = $&iref\"",
-                  f"ac lin 1 {HIGH_HZ!r} {HIGH_HZ!r}",
+                  f"ac lin 1 {GM_HZ!r} {GM_HZ!r}",
                   "let gm_value = real((i(vsr) - i(vsl) + i(vol) - i(vor))"
                   "/(v(inp) - v(inn)))",
                   f"echo \"value gm_{k} = $&gm_value\"",
