@@ -64,7 +64,7 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 Run by `make results` on commit 524a346-dirty, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
 <!-- end of results -->
 
-Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (review item R11 in `doc/design_review.rst`), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. The attempts and the budget that shows the gap are kept in `doc/failures/right_branch_headroom_ff_hot.md`. The results table was generated before the benches model and wake were added, so their rows read not built. The model bench meets model_agreement at the four corners, from 6.2% at ff_hot to 10.3% at ss_cold_rc_low (signoff sim signoff/burvane.toml model at each corner, Burvane behavioural model, section 4). The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), where the least phase margin is 56.0 deg at VDD - 0.2 V (`doc/crossings.md`, crossing ss_1v62_m40_rc_low).
+Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (review item R11 in `doc/design_review.rst`), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. The attempts and the budget that shows the gap are kept in `doc/failures/right_branch_headroom_ff_hot.md`. The results table was generated before the benches model and wake were added, so their rows read not built. The model bench meets model_agreement at the four corners, from 3.9% at ff_hot to 12.5% at ss_cold_rc_low, and its loop follows the transistors' within 4.0% in unity-gain frequency and 3.7 deg in phase margin at the three common modes (signoff sim signoff/burvane.toml model at each corner, Burvane behavioural model, section 4). The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), where the least phase margin is 56.0 deg at VDD - 0.2 V (`doc/crossings.md`, crossing ss_1v62_m40_rc_low).
 
 The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started at full supply with its core off. The function bench powers the buffer up from a 2 us supply ramp with every node at zero, then runs the two binding steps and 1 V steps that end 0.15 V from either rail.
 
