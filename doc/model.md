@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The Verilog-A module burvane_model (model/burvane.va) stands for the whole buffer with its ports vdd, vss, in, out and pd. It is a two-stage Miller amplifier in unity feedback. The first stage is a transconductor whose gm follows the input common mode from a table and whose current is limited to the slew current of each direction. It drives one gate node with the first stage's output resistance and the output pair's gate capacitance. The Miller capacitor and its nulling resistor run from the gate node to the output, and the output stage is a transconductance with its own output resistance. One pole on the first-stage current stands for the phase that the fold nodes, the mirrors and the output pair add near the unity-gain frequency. The inverting input's capacitance sits on the output, as it does in the buffer, where the inverting input is the output. The load is never part of the model. The bench applies 5 pF and 10 kohm to VDD/2 to the model and to the transistors alike.
+The Verilog-A module burvane_model (model/burvane.va) stands for the whole buffer with its ports vdd, vss, in, out and pd. It is a two-stage Miller amplifier in unity feedback. The first stage is a transconductor whose gm follows the input common mode from a table and whose current is limited to the slew current of each direction. It drives one gate node with the first stage's output resistance and the output pair's gate capacitance. The Miller capacitor and its nulling resistor run from the gate node to the output, and the output stage is a transconductance with its own output resistance. One pole on the first-stage current stands for the phase that the fold nodes, the mirrors and the output pair add near the unity-gain frequency. The capacitance of the inverting input sits on the output, since the buffer ties the two together. The load is never part of the model. The bench applies 5 pF and 10 kohm to VDD/2 to the model and to the transistors alike.
 
 In unity gain the output sits at the input's common mode, so the output pair's transconductance and resistance, the gate capacitance, the excess phase and the input pairs' capacitance change with the output level. The model therefore holds each small-signal parameter at three levels, 0.2 V, 0.9 V and VDD - 0.2 V. Between two levels it blends them with a smoothstep, whose slope is zero at each level, and it holds the end values outside the range. The output level selects the value of every small-signal parameter except the input capacitance, which follows the common mode at the input.
 
@@ -10,7 +10,7 @@ The model uses continuous-time constructs only, because OpenVAF compiles cross, 
 
 ## 2 Parameters
 
-Every parameter is fitted at the corner being judged and written on the model card of the bench's decks. The small-signal parameters come from the held-output runs at each of the three common modes. The output is held at AC ground by 1 F and the loop is closed at DC only, so the load is not in the fit. The table below lists the parameters with the block run that sets each and the values fitted at tt (`signoff sim signoff/burvane.toml model --corner tt`), where the bench prints each one as fit_NAME_UNIT_LEVEL.
+Every parameter is fitted at the corner being judged and written on the model card of the bench's decks. The small-signal parameters come from the held-output runs at each of the three common modes. The output is held at AC ground by 1 F and the loop is closed at DC only, so the load is not in the fit. The table below lists the parameters with the block run that sets each and the values fitted at tt (`signoff sim signoff/burvane.toml model --corner tt`), where the bench prints each one as fit_NAME_UNIT_LEVEL, with LEVEL low, mid or high.
 
 | parameter | meaning | block run | 0.2 V | 0.9 V | 1.6 V |
 |---|---|---|---|---|---|
@@ -68,9 +68,16 @@ The model figures of the same runs are given below. The power-down figure is the
 | ff_hot | -53.1 | 55.5 | 185 | 0.000 |
 | ss_cold_rc_low | -66.0 | 67.5 | 262 | -0.10 |
 
-The model's sine now sees its loop gain change with the output level, as the transistors' does. Its THD is therefore 1 dB to 17 dB higher than that of the model with one set of parameters, most at ff_hot, where the output resistance falls to 1.2 kohm at VDD - 0.2 V. No transistor run of the sine was made to compare it with.
+The model's loop gain now changes with the output level, and the sine sees that change. Its THD is therefore 1 dB to 17 dB higher than that of the model with one set of parameters, most at ff_hot, where the output resistance falls to 1.2 kohm at VDD - 0.2 V. No transistor run of the sine was made to compare it with.
 
-The row model_agreement (at most 20%) is met at every corner. The project's own row model_ugf_high holds the model's unity-gain frequency at VDD - 0.2 V to the specification's floor of 40 MHz, and the planted fault miller_capacitor_size is aimed at it. That fault draws each Miller capacitor at the whole 2.6 pF, and the model follows it through its fitted capacitance. On a patched copy of the tree at tt (`signoff sim signoff/burvane.toml model --corner tt` in a scratch folder), model_agreement stays at 1.5%, the model's unity-gain frequency at VDD - 0.2 V falls to 38.4 MHz against the transistors' 34.7 MHz, and the row model_ugf_high is missed.
+The row model_agreement (at most 20%) is met at every corner. The project's own row model_ugf_high holds the model's unity-gain frequency at VDD - 0.2 V to the specification's floor of 40 MHz, and the planted fault miller_capacitor_size is aimed at it. That fault draws each Miller capacitor at the whole 2.6 pF, and the model follows it through its fitted capacitance. The table below gives the figures of the patched tree from the fault check (`signoff run signoff/burvane.toml --only faults`), which found the row missed at three of the four corners and the fault caught. The same check's clean run gave the figures of the first results table to the last printed digit.
+
+| corner | settle_error_pct | model UGF at VDD - 0.2 V | transistor UGF at VDD - 0.2 V | model_ugf_high |
+|---|---|---|---|---|
+| tt | 1.5 | 38.4 MHz | 34.7 MHz | missed |
+| ss_cold | 2.6 | 31.7 MHz | 28.1 MHz | missed |
+| ff_hot | 4.9 | 39.2 MHz | 37.3 MHz | missed |
+| ss_cold_rc_low | 3.2 | 44.9 MHz | 42.6 MHz | met |
 
 ## 5 Limits
 
