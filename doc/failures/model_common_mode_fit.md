@@ -12,7 +12,7 @@ The second cut split the Miller branch from the gate load at 1 MHz, as the singl
 
 A coefficient outside ddt that moves with a node voltage makes OpenVAF add an implicit equation for the derivative, three of them in this model. With these equations the transient stalled. The same model with constant coefficients, or with the input capacitance left out, ran to 320 ns.
 
-At ff_hot the first stage's output resistance is only 7 kohm to 10 kohm, because of the low first-stage gain recorded for the rows gain_cm_low to gain_cm_high. The first-stage pole then sits near 6 MHz, and the gate capacitance read at 1 MHz came to 1.0 pF to 1.6 pF against 2.3 pF read at 10 MHz. The gates gate_p and gate_n are two nodes joined by the floating class-AB control, and the model's one gate node holds their mean only. A fit far below the crossover gave the model 20% to 35% more transconductance and output admittance than the transistors between 10 MHz and 60 MHz.
+At ff_hot the first stage's output resistance is only 7 kohm to 10 kohm, because of the low first-stage gain recorded for the rows gain_cm_low to gain_cm_high. The first-stage pole then sits near 6 MHz, and the gate capacitance read at 1 MHz came to 1.0 pF to 1.6 pF against 2.3 pF read at 10 MHz. The gates gate_p and gate_n are two nodes joined by the floating class-AB control, and the model's one gate node holds their mean only. A fit far below the crossover gave the model 10% to 37% more transconductance and output admittance than the transistors between 10 MHz and 60 MHz.
 
 ## 3 Fix
 
