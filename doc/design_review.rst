@@ -135,7 +135,7 @@ The first cut met every row at tt but failed at the other corners and at the cro
      - A model that holds the load, run in a bench that adds 5 pF and 10 kohm again, moves the output pole from 134 to 73 MHz and the settling error past 20%.
      - serious
      - The model never holds the load, and the bench applies it to both netlists.
-     - Not built yet (pending item model).
+     - Bench ``model`` at every corner (row model_agreement, at most 20%). The model holds no load, its parameters are fitted with the output held at AC ground or unloaded, and the bench applies 5 pF and 10 kohm to VDD/2 to the model and to the transistors alike. At tt (``signoff sim signoff/burvane.toml model --corner tt``) the model gives a unity-gain frequency of 70.6, 66.6 and 59.3 MHz and a phase margin of 75.7, 70.1 and 61.3 deg at 0.2 V, 0.9 V and VDD - 0.2 V, against 72.2, 65.0 and 58.6 MHz and 76.3, 67.8 and 60.4 deg from the transistors, and the settling error is 5.0%.
    * - R21
      - ss_cold wake-up: vbn arrives before vbp and vbpc, the class-AB PMOS dumps gate_p into gate_n and the output NMOS pulls the line towards vss, while the 2 us row still passes.
      - minor

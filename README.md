@@ -2,11 +2,12 @@
 
 Burvane is a rail-to-rail unity-gain buffer on SKY130, built from 1.8 V devices only. It drives the decision-threshold line of the slicers in an optical-link receiver, a load of 5 pF in parallel with 10 kohm returned to VDD/2, and a 1 V threshold step anywhere in the input range must settle to within 1 mV in 60 ns. The supply is 1.62 V to 1.98 V and the temperature -40 C to 100 C.
 
-The buffer is a two-stage Miller amplifier with its output tied to its inverting input. Its input stage holds its transconductance constant over the whole common-mode range: four LVT main pairs sit beside two control pairs whose bulks are tied to their sources, and each control pair steals the tail current of the second main pair of the other type as the common mode approaches its rail.
+The buffer is a two-stage Miller amplifier with its output tied to its inverting input. Its input stage holds its transconductance constant over the whole common-mode range: four LVT main pairs sit beside two control pairs whose bulks are tied to their sources, and each control pair steals the tail current of the second main pair of the other type as the common mode approaches its rail. A power-down pin parks the whole buffer with its output at high impedance.
+
+The datasheet, Burvane rail-to-rail threshold buffer (`doc/datasheet.rst`), gives the pins, the operating conditions, the electrical characteristics over the corners, the power-down and wake-up figures, mismatch, the crossings, the behavioural model, the drawn input stage, the main curves and how to instantiate the buffer.
 
 ```
-              vbn vbp vbnc vbpc
-  bias ----------+---------------------------------+
+  pd --> bias --vbn vbp vbnc vbpc, pdb-------------+
                  |                                 |
   in  --+--> input_stage --4 currents--> summing_stage --gate_p, gate_n--> output_stage --+--> out
         |     (constant gm)              (cascoded mirrors,                (class-AB, LVT, |
@@ -16,14 +17,14 @@ The buffer is a two-stage Miller amplifier with its output tied to its inverting
 
 ## 1 Blocks
 
-The buffer is built from the four blocks below, each a hand-written SPICE subcircuit in `ip/`.
+The buffer is built from the four blocks below, each a hand-written SPICE subcircuit in `ip/`. `ip/burvane_all.spice` includes them all with the two levels above them, and `model/burvane.va` is the buffer's behavioural model in Verilog-A.
 
 | block | file | function |
 |---|---|---|
-| bias | `ip/bias.spice` | constant-gm reference, cascode bias replicas, start-up |
+| bias | `ip/bias.spice` | constant-gm reference, cascode bias replicas, start-up, power-down inverter and switches |
 | input_stage | `ip/input_stage.spice` | four LVT main pairs and two control pairs, drawn in `layout/input_stage.py` |
 | summing_stage | `ip/summing_stage.spice` | folded cascoded mirrors and the floating current source |
-| output_stage | `ip/output_stage.spice` | class-AB LVT output devices, Miller capacitors with tracking nulling devices |
+| output_stage | `ip/output_stage.spice` | class-AB LVT output devices, Miller capacitors with tracking nulling devices, gate switches for power-down |
 
 The stacks follow the devices they protect. Every cascode bias takes its drop from copies of the mirror device under it, the bottom mirror works near weak inversion, the floating-source stacks sit in wells of their own, and each nulling resistor is an LVT device in triode with a poly resistor in parallel.
 
@@ -70,77 +71,15 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 Run by `make results` on commit beaacbf, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
 <!-- end of results -->
 
-Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (review item R11 in `doc/design_review.rst`), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. The attempts and the budget that shows the gap are kept in `doc/failures/right_branch_headroom_ff_hot.md`. The results table was generated before the benches model and wake were added, so their rows read not built. The model bench meets model_agreement at the four corners, from 3.9% at ff_hot to 12.5% at ss_cold_rc_low, and its loop follows the transistors' within 4.0% in unity-gain frequency and 3.7 deg in phase margin at the three common modes (signoff sim signoff/burvane.toml model at each corner, Burvane behavioural model, section 4). The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), where the least phase margin is 56.0 deg at VDD - 0.2 V (`doc/crossings.md`, crossing ss_1v62_m40_rc_low).
+Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (Burvane plan review record, item R11), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. Thirteen recorded attempts and the budget that shows the gap are kept in the failure note Right-branch PMOS cascode in triode at ff_hot. The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low). The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own, with limits set at about 1.5 times the ff_hot figures. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
 
-The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started at full supply with its core off. The function bench powers the buffer up from a 2 us supply ramp with every node at zero, then runs the two binding steps and 1 V steps that end 0.15 V from either rail.
+The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started at full supply with its core off. The function bench powers the buffer up from a 2 us supply ramp with every node at zero and pd low, then runs the two binding steps and 1 V steps that end 0.15 V from either rail.
 
-### 2.2 Offset over 200 samples
-
-The offset row uses 50 mismatch samples. `make offset200` ran the offset bench once with 200 samples at each corner, and gave the sigmas below.
-
-| corner | sigma of 200 samples | run folder |
-|---|---|---|
-| tt | 2.50 mV | build/offset200-tt |
-| ss_cold | 2.49 mV | build/offset200-ss_cold |
-| ff_hot | 2.54 mV | build/offset200-ff_hot |
-
-Every sigma is within the specification's 3 mV. The runs were made with the input stage extracted, on the same netlists as the results table.
-
-### 2.3 Crossings
-
-`make crossings` runs each block's shortest bench and the function bench at nine crossings of process, supply, temperature and passives, with the input stage extracted, and writes `doc/crossings.md`. The worst figures there are given below.
-
-| row | worst crossing | figure | limit | state |
-|---|---|---|---|---|
-| gain_cm_high | fs, 1.98 V, 100 C | 32.9 dB | at least 70 dB | open |
-| follower_error | fs, 1.98 V, 100 C | 14.3 mV | at most 5 mV | open |
-| headroom | fs, 1.98 V, 100 C | -136.6 mV | at least 0 mV | open |
-| gm_spread | fs, 1.98 V, 100 C | 33.6% | at most 15% | open |
-| gm_spread, cold | fs, 1.62 V, -40 C | 15.04% | at most 15% | open |
-| ugf_cm_high | ff, 1.98 V, 100 C, passives high | 42.7 MHz | at least 40 MHz | met |
-| pm_cm_high | ss, 1.62 V, -40 C, passives low | 56.0 deg | at least 55 deg | met |
-| settle_fall | ff, 1.98 V, 100 C, passives high | 44.4 ns | at most 60 ns | met |
-| function | sf, 1.62 V, -40 C | 47.1 ns | at most 60 ns | met |
-| startup_margin | ff, 1.98 V, -40 C | 17.0 | at least 5 | met |
-
-Every hot crossing with fast devices of either type misses the gain rows for the cause of R11, and ss and sf at 100 C miss them by 0.6 dB to 3.6 dB. At fs with 1.62 V and -40 C the gm spread misses by 0.04%, because the slow PMOS pairs alone at 0 V give 0.935 mS against 1.075 mS from the fast NMOS pairs alone at 1.5 V. Every open case is listed in `signoff/pending`. The corner ss_cold_rc_low of `signoff/burvane.toml` keeps the passives-low case in every sign-off run.
-
-### 2.4 Curves
-
-`make datasheet` (`scripts/datasheet.py`) makes fresh runs of its benches with the input stage extracted, one at a time into build/datasheet/BENCH-CORNER, and draws the curves below into `doc/`. The Description text of each PNG names the runs and the commit that it was drawn from. `--only gm,loop` draws some of them, and `--reuse` redraws from the runs already made.
-
-| figure | bench and corners | contents |
-|---|---|---|
-| `doc/gm.png` | gm at tt, ss_cold, ff_hot | input-stage transconductance over the common mode |
-| `doc/loop.png` | loop at tt | loop gain and phase at the common modes 0.2 V, 0.9 V and VDD - 0.2 V |
-| `doc/settle.png` | settle at tt, ss_cold, ff_hot | output error after the rising and the falling binding step |
-| `doc/offset.png` | offset at tt, 200 samples | histogram of the input offset, read from each sample's run log |
-| `doc/input_stage_layout.png` | none | the drawn input stage, by `layout/plot.py` |
-| `doc/wake.png` | wake at tt, ss_cold, ff_hot | output, pd and supply current through the first wake-up |
-| `doc/model_spectrum.png` | model at tt | spectrum of the 1 MHz sine on the model |
-
-The wake and model benches are now in `signoff/burvane.toml`, but `make datasheet` has not been run since, so those two curves have not been drawn. The five others come from the run of `make datasheet` on commit d4163cb.
-
-![gm over common mode](doc/gm.png)
-![loop gain](doc/loop.png)
-![binding steps](doc/settle.png)
-![offset histogram](doc/offset.png)
-
-### 2.5 Continuous integration
+### 2.2 Continuous integration
 
 `bash .ci/run`, run with an empty HOME on a clean clone of commit d062f08, took 462 s of wall time and exited 0. Both configurations ended in SIGNOFF OPEN, which is not a sign-off. For the buffer 16 of 24 row items passed, the eight others being the pending rows, and the planted circuit fault was caught. For the input stage, DRC, LVS and extraction passed, the planted layout fault was caught, and stage_gm_spread is open at ff_hot.
 
-## 3 Input stage layout
-
-The input stage is drawn by `layout/input_stage.py`, a gdstk script that uses the kit's layers directly, with no PCell library and no router. It measures 59.2 um by 101.6 um. The main pairs of each type are interleaved in common centroid with dummy fingers at both ends, each control pair has a common-centroid row of its own, and the tails are interleaved unit-finger arrays. The NMOS control pair sits in deep n-well with its p-well tied to its tail, the PMOS control pair in an n-well of its own tied to its tail, and a substrate ring closes the cell. `make layout` writes `build/gds/input_stage.gds`, which is never committed.
-
-`signoff/input_stage.toml` runs DRC in Magic and KLayout, LVS and extraction at tt, ss_cold and ff_hot, and the stage's own gm bench with the bias block and the summing stage as its load. Its planted fault drops the deep n-well and must be caught by LVS.
-
-![input stage](doc/input_stage_layout.png)
-
-The picture is generated by `layout/plot.py` from the GDS.
-
-## 4 Use
+## 3 Use
 
 Two commands do all the set-up that they need. The first runs the main job, the whole buffer's function bench at the typical corner. The second passes the tests and runs the sign-off on every configuration in `signoff/`.
 
@@ -154,13 +93,14 @@ bash .ci/run
 | target | run |
 |---|---|
 | `make BENCH CORNER=ss_cold` | one bench at one corner |
-| `make crossings` | every block's shortest bench at the nine crossings, into `doc/crossings.md` |
+| `make crossings` | every block's shortest bench and the function, wake and leak benches at the nine crossings, into `doc/crossings.md` |
 | `make results` | the results table above, schematic and extracted, at the three corners, and the characteristics table of `doc/datasheet.rst` |
-| `make datasheet` | the curves, from fresh runs into build/datasheet |
+| `make datasheet` | the datasheet's curves, from fresh runs into build/datasheet |
 | `make offset200` | the offset bench with 200 samples at each corner |
+| `make model` | the Verilog-A model compiled to build/model/burvane.osdi |
 | `make tables`, `make budget` | gm/ID tables of the four devices, and the settling budget |
 
-## 5 Tools
+## 4 Tools
 
 The project needs the tools below on the machine.
 
@@ -176,17 +116,18 @@ The project needs the tools below on the machine.
 
 Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends in SIGNOFF OPEN, which is not a sign-off.
 
-## 6 Files
+## 5 Files
 
 The files are arranged as given below.
 
 | path | contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit a block, with `burvane_amp` and `burvane` above them |
+| `ip/` | one hand-written SPICE subcircuit a block, with `burvane_amp` and `burvane` above them and one file that includes them all |
+| `model/` | the behavioural model in Verilog-A |
 | `layout/` | the input-stage layout script and its picture |
 | `benches/` | plain ngspice decks, one a bench |
-| `py/` | measurement code run as bench post scripts, and the headroom bench |
+| `py/` | measurement code run as bench post scripts, the headroom bench and the model bench with its fit |
 | `scripts/` | gm/ID sweep, settling budget, crossings, results tables and datasheet curves |
 | `tests/` | pytest cases, with generated inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
-| `doc/` | the datasheet, the review record, the crossings table, the curves and a note for each design failure |
+| `doc/` | the datasheet, the model's description, the review record, the crossings table, the curves and a note for each design failure |
