@@ -53,16 +53,16 @@ benches: $(BENCHES)
 # ---------------------------------------------------------------------------
 
 # Rewrites doc/crossings.md from one run of each bench at every crossing
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py
 
 # Rewrites the README's results table from runs at the three corners
-results:
+results: layout model
 	$(PYTHON) scripts/results.py
 
 # Redraws the datasheet curves from fresh runs in build/datasheet
 # (make datasheet DATASHEET="--only gm,loop --reuse")
-datasheet: layout
+datasheet: layout model
 	PYTHONPATH=$(SITE) $(PYTHON) scripts/datasheet.py $(DATASHEET)
 
 offset200:
