@@ -210,6 +210,21 @@ def test_slew_rate_of_known_ramps():
     assert slew_rate(time, out, 1.4, 0.4) == pytest.approx(25e6, rel=1e-6)
 
 
+def test_slew_rate_skips_a_kick_at_the_edge():
+    time, out = ramp(0.2, 1.2, 40e6)
+    kicked = list(out)
+    edge = next(i for i, value in enumerate(out) if value > 0.2)
+    kicked[edge] = 0.55
+    kicked[edge + 1] = 0.45
+    assert slew_rate(time, kicked, 0.2, 1.2) == pytest.approx(40e6, rel=1e-3)
+    time, out = ramp(1.4, 0.4, 25e6)
+    kicked = list(out)
+    edge = next(i for i, value in enumerate(out) if value < 1.4)
+    kicked[edge] = 1.05
+    kicked[edge + 1] = 1.15
+    assert slew_rate(time, kicked, 1.4, 0.4) == pytest.approx(25e6, rel=1e-3)
+
+
 def test_slew_rate_refuses_a_swapped_edge():
     time, out = ramp(0.2, 1.2, 40e6)
     with pytest.raises(MeasurementError):

@@ -225,14 +225,24 @@ def slew_rate(time, out, start_level, end_level):
                                f"not at {start_level:.4g} V")
     first_level = start_level + SLEW_LOW * size
     second_level = start_level + SLEW_HIGH * size
-    index, first = _first_crossing(time, out, first_level, rising, 1)
-    if index is None:
-        raise MeasurementError(f"slew rate: out never reaches "
-                               f"{first_level:.4g} V")
-    _, second = _first_crossing(time, out, second_level, rising, index)
-    if second is None:
+
+    # The window opens at the last crossing of the low level before the high
+    # level is reached, because the input edge couples into an unloaded
+    # output and can kick it past the low level before it slews.
+    end_index, second = _first_crossing(time, out, second_level, rising, 1)
+    if end_index is None:
         raise MeasurementError(f"slew rate: out never reaches "
                                f"{second_level:.4g} V")
+    first, index = None, 1
+    while True:
+        index, crossing = _first_crossing(time[:end_index + 1], out[:end_index + 1],
+                                          first_level, rising, index)
+        if index is None:
+            break
+        first, index = crossing, index + 1
+    if first is None:
+        raise MeasurementError(f"slew rate: out never reaches "
+                               f"{first_level:.4g} V")
     return (SLEW_HIGH - SLEW_LOW) * abs(size) / (second - first)
 
 
