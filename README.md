@@ -41,7 +41,7 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 | startup_margin | at least 5 | 36.8 | 36.8 | 46.2 | 46.2 | 33 | 33 |
 | bias_startup_ff_cold | at most 5 us |  |  |  |  | 0.263 | 0.263 |
 | function_ff_cold | at most 60 ns |  |  |  |  | 38.5 | 39 |
-| model_ugf_high | at least 40 MHz | 71.9 | 72 | 54.4 | 53.6 | 77.9 | 78.5 |
+| model_ugf_high | at least 40 MHz | 59.6 | 59.3 | 50.2 | 49.4 | 60.1 | 60.2 |
 | wake_up_second | at most 2 us | 0.723 | 0.724 | 0.956 | 0.967 | 0.426 | 0.427 |
 | wake_up_ramp | at most 2 us | 0.711 | 0.716 | 1.23 | 1.23 | 0.425 | 0.432 |
 | pd_supply_current | at most 10 uA | 0.0111 | 0.0114 | 5.69e-05 | 0.000309 | 6.79 | 6.79 |
@@ -65,10 +65,10 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 | bias_startup | at most 5 us | 0.359 | 0.359 | 0.512 | 0.512 | 0.276 | 0.276 |
 | function_tt | at most 60 ns | 42.7 | 43.5 |  |  |  |  |
 | function | at most 60 ns | 42.7 | 43.5 | 56.5 | 57 | 28.6 | 30.7 |
-| model_agreement | at most 20 % | 52.7 | 9.47 | 9.7 | 8.09 | 27.6 | 6.19 |
+| model_agreement | at most 20 % | 6.26 | 5.04 | 7.16 | 5.29 | 5.96 | 3.9 |
 | wake_up | at most 2 us | 0.825 | 0.825 | 1.31 | 1.31 | 0.492 | 0.491 |
 
-Run by `make results` on commit beaacbf, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
+Run by `make results` on commit 307f151, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
 <!-- end of results -->
 
 Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (Burvane plan review record, item R11), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. Thirteen recorded attempts and the budget that shows the gap are kept in the failure note Right-branch PMOS cascode in triode at ff_hot. The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low). The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own, with limits set at about 1.5 times the ff_hot figures. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
