@@ -5,7 +5,6 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
@@ -15,24 +14,10 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "py"))
 sys.path.insert(0, CASES)
 
+from posting import columns, post                          # noqa: E402
 import make_cases                                          # noqa: E402
 from burvane.errors import MeasurementError                # noqa: E402
 from burvane.settling import find_steps, settling_time     # noqa: E402
-
-
-def post(bench, folder):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "py", "post.py"), bench],
-                            cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
-
-
-def columns(rows):
-    return [list(column) for column in zip(*rows)]
 
 
 # ---------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
@@ -14,6 +13,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "py"))
 sys.path.insert(0, CASES)
 
+from posting import columns, post                          # noqa: E402
 import make_cases                                               # noqa: E402
 from burvane.errors import MeasurementError                     # noqa: E402
 from burvane.wake import check_second_cycle, falling_edges, wake_up  # noqa: E402
@@ -22,27 +22,12 @@ LOW = make_cases.WAKE_CASES["low"]
 HIGH = make_cases.WAKE_CASES["high"]
 
 
-def post(folder):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "py", "post.py"), "wake"],
-                            cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
-
-
-def columns(rows):
-    return [list(column) for column in zip(*rows)]
-
-
 # ---------------------------------------------------------------------------
 # Known wake-ups
 # ---------------------------------------------------------------------------
 
 def test_known_records():
-    code, figures, error = post(os.path.join(CASES, "wake"))
+    code, figures, error = post("wake", os.path.join(CASES, "wake"))
     assert code == 0, error
     low = make_cases.expected_wake(*LOW) * 1e6
     high = make_cases.expected_wake(*HIGH) * 1e6
@@ -55,7 +40,7 @@ def test_known_records():
 
 
 def test_extremes_and_peak():
-    _, figures, _ = post(os.path.join(CASES, "wake"))
+    _, figures, _ = post("wake", os.path.join(CASES, "wake"))
     assert figures["out_max_v"] == pytest.approx(LOW[0] + make_cases.WAKE_BUMP, abs=1e-6)
     assert figures["out_min_v"] == pytest.approx(LOW[1], abs=1e-5)
     assert figures["out_min_high_v"] == pytest.approx(HIGH[0] - make_cases.WAKE_BUMP, abs=1e-6)
@@ -92,7 +77,7 @@ def test_worst_of_low_and_high(tmp_path, swap):
         os.replace(tmp_path / "wake.txt", tmp_path / "spare.txt")
         os.replace(tmp_path / "wake_high.txt", tmp_path / "wake.txt")
         os.replace(tmp_path / "spare.txt", tmp_path / "wake_high.txt")
-    code, figures, error = post(tmp_path)
+    code, figures, error = post("wake", tmp_path)
     assert code == 0, error
     slow = make_cases.expected_wake(*HIGH) * 1e6
     assert figures["settle_us"] == pytest.approx(slow, rel=1e-3)
