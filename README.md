@@ -77,7 +77,7 @@ The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started a
 
 ### 2.2 Continuous integration
 
-`bash .ci/run`, run with an empty HOME on a clean clone of commit d062f08, took 462 s of wall time and exited 0. Both configurations ended in SIGNOFF OPEN, which is not a sign-off. For the buffer 16 of 24 row items passed, the eight others being the pending rows, and the planted circuit fault was caught. For the input stage, DRC, LVS and extraction passed, the planted layout fault was caught, and stage_gm_spread is open at ff_hot.
+`bash .ci/run`, run with an empty HOME on a clean clone of commit e40e09d, took 684 s of wall time and exited 0. Both configurations ended in SIGNOFF OPEN, which is not a sign-off. For the buffer 24 of 30 row items passed, the six others being the ff_hot rows of the pending list, and both planted circuit faults were caught (startup_sense_gate by bias_startup, miller_capacitor_size by model_ugf_high). For the input stage, DRC, LVS and extraction passed, the planted layout fault was caught, and stage_gm_spread is open at ff_hot.
 
 ## 3 Use
 
