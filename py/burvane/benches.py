@@ -113,15 +113,15 @@ def _wake_record(folder, name):
 
 
 def wake(folder):
+    records = {name: _wake_record(folder, name) for _, name, _ in WAKE_RECORDS}
     results = {}
     for case, name, number in WAKE_RECORDS:
-        results[case] = wake_up(*_wake_record(folder, name), number=number,
-                                label=name)
+        results[case] = wake_up(*records[name], number=number, label=name)
 
     # The second power-down must follow the first wake-up of its own record.
-    time, pd, out, isupply = _wake_record(folder, "wake_cycle.txt")
-    first = wake_up(time, pd, out, isupply, number=1, label="wake_cycle.txt")
-    gap = check_second_cycle(time, pd, first["settle"])
+    cycle = records["wake_cycle.txt"]
+    first = wake_up(*cycle, number=1, label="wake_cycle.txt")
+    gap = check_second_cycle(cycle[0], cycle[1], first["settle"])
 
     worst, _ = worst_max([(case, results[case]["settle"])
                           for case in ("low", "high")])
