@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from burvane.config import environment                           # noqa: E402
 from burvane.errors import MeasurementError                       # noqa: E402
 from burvane.headroom import (largest_currents, least_margin,     # noqa: E402
                               read_points, read_subcircuits, transistors)
@@ -40,13 +41,6 @@ Cl    out  0    5p
 Rl    out  mid  10k
 Vmid  mid  0    {{vdd/2}}
 """
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 def _instance_nets(cells, parent, instance, prefix):
@@ -84,10 +78,10 @@ def _deck(header, netlist, devices):
 
 
 def run():
-    header = _environment("SIGNOFF_HEADER")
-    netlist = _environment("SIGNOFF_NETLIST")
-    folder = Path(_environment("SIGNOFF_DIR"))
-    vdd = float(_environment("SIGNOFF_VDD"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
 
     text = Path(netlist).read_text()
     for name in ("burvane_amp.spice", "burvane.spice"):

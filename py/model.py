@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from burvane.config import environment                            # noqa: E402
 from burvane.errors import MeasurementError                        # noqa: E402
 from burvane.loop import loop_figures                              # noqa: E402
 from burvane.model import (TABLE_POINTS, distortion, gm_table,      # noqa: E402
@@ -71,13 +72,6 @@ Rpd   pdsrc pd  50
 
 def _levels(vdd):
     return dict(zip(COMMON_MODES, (LEVEL_MARGIN, LEVEL_MID, vdd - LEVEL_MARGIN)))
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 def _includes(header, netlist):
@@ -473,11 +467,11 @@ CARD_KEYS = ["span", *[f"gm{k}" for k in range(TABLE_POINTS)], "islew_rise",
 
 
 def run():
-    header = _environment("SIGNOFF_HEADER")
-    netlist = _environment("SIGNOFF_NETLIST")
-    folder = Path(_environment("SIGNOFF_DIR"))
-    vdd = float(_environment("SIGNOFF_VDD"))
-    temp = float(_environment("SIGNOFF_TEMP"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
     if not OSDI.is_file():
         raise MeasurementError(f"{OSDI} is missing, run make model")
 
@@ -499,13 +493,7 @@ def run():
     _run(folder, "model_transistor_loop", _transistor_loop_deck(header, netlist))
     _run(folder, "model_loop", _model_loop_deck(vdd, temp, card))
     transistor_loops = _loops(folder, "transistor_loop")
-    model_loops = {}
-    for name in COMMON_MODES:
-        path = folder / f"model_loop_{name}.txt"
-        table = read_table(path, "frequency")
-        ratio = table.complex("t")
-        model_loops[name] = loop_figures(table.real("frequency"), ratio,
-                                         label=path.name)
+    model_loops = _loops(folder, "model_loop")
 
     # full-swing sine on the model
     _run(folder, "model_sine", _model_sine_deck(vdd, temp, card))

@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT / "py"))
 from burvane.config import bench_names, commit_name   # noqa: E402
 from burvane.errors import MeasurementError           # noqa: E402
 from burvane.loop import unwrap                       # noqa: E402
+from burvane.wake import falling_edges                # noqa: E402
 from burvane.wrdata import read_table                 # noqa: E402
 
 CONFIG = "signoff/burvane.toml"
@@ -185,12 +186,10 @@ def wake_plot(runs):
         table = read_table(run.file("wake.txt"), "time")
         time, pd, output, supply = (table.real(name)
                                     for name in ("time", "pd", "out", "isupply"))
-        threshold = max(pd) / 2
-        edge = next((index for index in range(1, len(pd))
-                     if pd[index - 1] >= threshold > pd[index]), None)
-        if edge is None:
+        edges = falling_edges(time, pd)
+        if not edges:
             raise MeasurementError(f"{run.file('wake.txt')}: pd never falls")
-        shifted = [(value - time[edge]) * 1e6 for value in time]
+        shifted = [(value - edges[0]) * 1e6 for value in time]
         colour = CORNERS[run.corner]
         voltage.plot(shifted, output, color=colour, linewidth=1, label=f"out, {run.corner}")
         voltage.plot(shifted, pd, color=colour, linewidth=0.6, linestyle=":")

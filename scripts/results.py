@@ -75,7 +75,7 @@ def number(text):
         value = float(text)
     except ValueError:
         return text
-    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+    return characteristics.number(value)
 
 
 def table(values):

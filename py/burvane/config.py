@@ -1,10 +1,13 @@
 # ---------------------------------------------------------------------------
-# config.py    Configuration rows, benches and the commit of a run
+# config.py    Configuration rows, bench environment and run commit
 # ---------------------------------------------------------------------------
 
+import os
 import subprocess
 import tomllib
 from pathlib import Path
+
+from burvane.errors import MeasurementError
 
 
 def spec_rows(path, root):
@@ -30,3 +33,11 @@ def commit_name(root):
     result = subprocess.run(["git", "describe", "--always", "--dirty"],
                             cwd=root, capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
+
+
+def environment(name):
+    """A variable that the sign-off sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
