@@ -6,8 +6,8 @@
 
 ## 2 Cause
 
-In power-down gate_p is parked at vdd, so the LVT output PMOS XOP (W=280 L=0.5) sits at zero gate drive. Its subthreshold current at zero gate drive rises steeply with temperature and is largest with fast PMOS devices, so fs at 1.98 V and 100 C gives about three times the ff_hot leakage. Both limits were set at about 1.5 times the ff_hot figures, before the crossings were run.
+In power-down gate_p is parked at vdd by XOFGP, a minimum PMOS switch, and the LVT output PMOS XOP (W=280 L=0.5) then conducts only its subthreshold current. The wake bench's own operating point at fs with 1.98 V and 100 C (build/crossings/wake-fs_1v98_100) puts gate_p at 1.957 V, 23 mV below vdd, and the line 165.7 mV above VDD/2. At ff with 1.98 V, 100 C and passives high gate_p sits 10 mV below vdd and the line 53.3 mV above VDD/2, and at sf 1.98 V, 100 C gate_p is 0.1 mV below vdd and the line 0.2 mV off. The slow PMOS switch of the fs process holds gate_p less firmly against the leakage of the fast NMOS devices on that node, and XOP's current grows with its gate drive. Which devices pull gate_p down was not traced. Both limits were set at about 1.5 times the ff_hot figures, before the crossings were run.
 
 ## 3 Fix
 
-None yet. A gate parked beyond vdd would need a supply the buffer does not have, and a series switch in the output PMOS's source would take headroom from the VDD - 0.2 V rows. The case stands in signoff/pending as crossing_pd_leakage with its figures, and the limits are left as they were set.
+None yet. A wider XOFGP, which would hold gate_p closer to vdd, was not tried. The case stands in signoff/pending as crossing_pd_leakage with its figures, and the limits are left as they were set.
