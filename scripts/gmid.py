@@ -23,19 +23,20 @@ from burvane.wrdata import read_table            # noqa: E402
 
 DEVICES = {
     "nfet_01v8":     ("n", [0.5, 1, 2]),
-    "nfet_01v8_lvt": ("n", [0.5, 1, 2]),
-    "pfet_01v8":     ("p", [0.5, 1, 2]),
-    "pfet_01v8_lvt": ("p", [0.35, 0.5, 1, 2]),
+    "nfet_01v8_lvt": ("n", [0.5, 1, 1.5, 2]),
+    "pfet_01v8":     ("p", [0.15, 0.18, 0.25, 0.5, 1, 2]),
+    "pfet_01v8_lvt": ("p", [0.35, 0.5, 0.8, 1, 2]),
 }
 CORNERS = {
     "tt":      ("tt", 27),
     "ss_cold": ("ss", -40),
     "ff_hot":  ("ff", 100),
+    "fs_hot":  ("fs", 100),
 }
 WIDTH        = 10        # um
-DRAIN        = [0.3, 0.9]
+DRAIN        = [0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.3, 1.8]
 GATE_STOP    = 1.8
-GATE_STEP    = 0.01
+GATE_STEP    = 0.005
 TARGETS      = [10, 15, 20]
 SUMMARY_VDS  = 0.9
 
@@ -55,7 +56,7 @@ MODEL_FILES = [
     "rescap/res_typical__cap_typical.spice",
     "rescap/res_typical__cap_typical__lin.spice",
 ]
-QUANTITIES = ["id", "gm", "gds", "cgg"]
+QUANTITIES = ["id", "gm", "gmbs", "gds", "cgg", "vdsat", "cgs", "cgd", "capbd", "capbs"]
 
 
 # ---------------------------------------------------------------------------
@@ -146,7 +147,10 @@ def table_rows(folder, device):
                 cgg = columns["cgg"][point]
                 rows.append({
                     "vgs": abs(vgs), "vds": vds, "L": length, "id": current, "gm": gm,
-                    "gds": columns["gds"][point], "cgg": cgg,
+                    "gds": columns["gds"][point], "cgg": cgg, "gmbs": abs(columns["gmbs"][point]),
+                    "vdsat": abs(columns["vdsat"][point]),
+                    "cgs": abs(columns["cgs"][point]), "cgd": abs(columns["cgd"][point]),
+                    "capbd": columns["capbd"][point], "capbs": columns["capbs"][point],
                     "gm_id": gm / current if current > 0 else float("nan"),
                     "id_w": current / WIDTH,
                     "ft": gm / (2 * math.pi * cgg) if cgg > 0 else float("nan"),
@@ -216,7 +220,8 @@ def main():
 
     # tables
     results = {}
-    fields = ["vgs", "vds", "L", "id", "gm", "gds", "cgg", "gm_id", "id_w", "ft"]
+    fields = ["vgs", "vds", "L", "id", "gm", "gmbs", "gds", "cgg", "vdsat", "cgs", "cgd", "capbd",
+              "capbs", "gm_id", "id_w", "ft"]
     for (device, corner), folder in zip(work, folders):
         rows = table_rows(folder, device)
         results[(device, corner)] = rows

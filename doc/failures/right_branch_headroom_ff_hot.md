@@ -85,6 +85,39 @@ At L=0.18 the drain-induced barrier lowering splits XOP from its diode copy XSP1
 
 The short output PMOS also costs gain. At ff_hot the DC gain at 0.2 V stays between 59 dB and 67 dB in attempts 2 to 5, while attempt 1 at L=0.5 reaches 70.1 dB.
 
-## 6 Open point
+## 6 Fourth round: the budget of the device window and three attempts
 
-The rows gain_cm_low, gain_cm_mid, gain_cm_high, follower_error and headroom stay pending at ff_hot with the committed sizes, which this round left unchanged. The third round shows that a regular-Vt output PMOS closes the right branch at ff_hot, but that it cannot be biased at ss_cold at L=0.5 and spreads I_Q over the corners at L=0.18. As far as these runs show, closing ff_hot this way would need a class-AB copy whose drain sits at the output's quiescent voltage, so that XSP1 and XOP see the same drain-induced barrier lowering, and a compensation budgeted again for the larger gate capacitance at ss with capacitors low. The other routes of the second round (a floating current and I_Q that do not rise with temperature, or a different right branch) remain open as well.
+### 6.1 Budget
+
+Burvane architecture, section 11, rule 6, asks for a budget of the device window before any bench runs. `make window` (scripts/window.py, from the gm/ID tables of scripts/gmid.py at tt, ss_cold, ff_hot and fs with 1.98 V and 100 C) prints the bounds on the output PMOS's source-gate voltage, every candidate device, and the gain of each route per stage at the three output levels with the fold pole beside it. Its bounds are given below.
+
+| bound | corner | committed devices | rebuilt class-AB, or a fold stack at a quarter of today's density |
+|---|---|---|---|
+| upper, set by the class-AB sink or the output stack | ss, 1.62 V, -40 C | 0.751 V | 0.920 V |
+| lower, set by XMPR and XCPR | ff_hot | 0.450 V | 0.290 V |
+| lower, set by XMPR and XCPR | fs, 1.98 V, 100 C | 0.404 V | 0.288 V |
+
+No candidate sits inside both bounds with its saturation voltage, its drain-induced shift and the output-pole budget all met. pfet_01v8 at L=0.18 misses the rebuilt upper bound by 4 mV and shifts by 59 mV between mid-scale and the output rows, against 42 mV. pfet_01v8_lvt at L=1 fits the voltages and puts the output pole at 1.26 UGF. The table below gives the budget's verdict on each route at ff_hot, with the loop gain summed from the two stages at 0.2 V, 0.9 V and VDD - 0.2 V.
+
+| route | gain at ff_hot (dB) | cost the budget shows |
+|---|---|---|
+| committed | 43.0/49.9/43.6 | XCPR 132 mV into triode |
+| (a) pfet_01v8 at L=0.18, class-AB rebuilt, servo on the copy | 66.0/70.6/68.0 | I_Q spread 5.7 to 1, output pole 1.5 UGF at ss_cold with capacitors low |
+| (b) LVT output, fold stack at a quarter density | 59.5/67.3/57.9 | fold pole 3.1 UGF |
+| (c) route (a) with mirror supply devices at L=2 | 67.7/72.9/70.5 | as route (a), fold pole 6.8 UGF |
+
+No route closes the six gain rows at ff_hot and at fs with 1.98 V and 100 C with the 6 dB of rule 9. Route (c) comes closest, and routes (a) and (b) were also run, so the three attempts below cover every route of rule 6.
+
+### 6.2 Attempts
+
+The table below gives each attempt with its record. Every figure there comes from the benches with the input stage extracted.
+
+| attempt | record | ff_hot gain (dB) | rows met at ff_hot that the committed sizes miss | rows broken that the committed sizes meet |
+|---|---|---|---|---|
+| 1, route (a) | Right branch, attempt 1: regular-Vt output PMOS with a servo on its copy | 63.4/70.4/67.9 | headroom, follower_error, gm_spread, gain_cm_mid | pm_cm_mid and pm_cm_high at ss_cold_rc_low, function at ss_cold |
+| 2, route (b) | Right branch, attempt 2: LVT output with a low-density fold stack | 57.1/63.2/53.2 | follower_error | gain_cm_high and pm_cm_high at tt, pm_cm_mid and pm_cm_high at ff_hot and ss_cold_rc_low |
+| 3, route (c) | Right branch, attempt 3: longer mirror supply devices for the first-stage gain | 62.4/69.5/67.3 | headroom (follower and gm not run) | ugf_cm_* at ss_cold, pm_cm_* at tt, ss_cold and ss_cold_rc_low |
+
+## 7 Open point
+
+The committed sizes stay, and with them the rows gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom at ff_hot and the input stage's stage_gm_spread. None of the three recorded attempts along the routes of rule 6 meets gain_cm_low or gain_cm_high at ff_hot (best 63.4 dB and 67.9 dB, attempt 1), and each of them breaks phase-margin or settling rows that the committed sizes meet. Attempt 1 meets the other ff_hot rows, and only at that cost. Two limits sit in the devices. The fold nodes must stay within a few tens of millivolts of their mirror devices' saturation voltage, so at 100 C their mirror devices give a gm ro of 10 to 16 and the first stage stays near 43 dB whatever the output device. And no output PMOS of the kit gives both the source-gate voltage that the fold stack needs at ff_hot and the output pole that ss with capacitors low needs under the 1.62 V of ss_cold. As far as these runs show, the rows are out of reach in this architecture.
