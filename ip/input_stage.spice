@@ -19,6 +19,15 @@ XMNB1 sink_l   inn tail_nb vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
 XMNB2 sink_r   inp tail_nb vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
 + ad=11.6   as=11.6   pd=82.32   ps=82.32     $ copy of pair A
 
+* The row ends on pair A's tail at both sides, each end followed by a dummy
+* gate on the same diffusion, with the diffusion beyond it on the rail. A
+* dummy with both diffusions on the tail is extracted with the whole tail
+* node's junction area on it a second time, about 105 um2 on tail_pa.
+XMND1 tail_na  vss vss     vss     sky130_fd_pr__nfet_01v8_lvt W=10  L=1.5
++ ad=2.9    as=2.9    pd=20.58   ps=20.58     $ one main finger, held off by vss
+XMND2 tail_na  vss vss     vss     sky130_fd_pr__nfet_01v8_lvt W=10  L=1.5
++ ad=2.9    as=2.9    pd=20.58   ps=20.58     $ one main finger, held off by vss
+
 * ----------------------------------------------------------------------------
 * PMOS main pairs
 * ----------------------------------------------------------------------------
@@ -31,6 +40,12 @@ XMPB1 source_l inn tail_pb vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=2
 + ad=82.94  as=82.94  pd=583.6   ps=583.6     $ copy of pair A
 XMPB2 source_r inp tail_pb vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=20
 + ad=82.94  as=82.94  pd=583.6   ps=583.6     $ copy of pair A
+
+* end dummies on pair A's tail, as in the NMOS row
+XMPD1 tail_pa  vdd vdd     vdd     sky130_fd_pr__pfet_01v8_lvt W=14.3 L=0.35
++ ad=4.147  as=4.147  pd=29.18   ps=29.18     $ one main finger, held off by vdd
+XMPD2 tail_pa  vdd vdd     vdd     sky130_fd_pr__pfet_01v8_lvt W=14.3 L=0.35
++ ad=4.147  as=4.147  pd=29.18   ps=29.18     $ one main finger, held off by vdd
 
 * ----------------------------------------------------------------------------
 * Control pairs
@@ -52,17 +67,24 @@ XMPC2 tail_nb  inp tail_pc tail_pc sky130_fd_pr__pfet_01v8_lvt W=572 L=0.35 nf=4
 * Tails
 * ----------------------------------------------------------------------------
 
-XMTNA tail_na  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=30  L=1    nf=6
-+ ad=8.7    as=8.7    pd=63.48   ps=63.48     $ 60 uA, six unit sources
-XMTNB tail_nb  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=30  L=1    nf=6
-+ ad=8.7    as=8.7    pd=63.48   ps=63.48     $ 60 uA, stolen near ground
-XMTNC tail_nc  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=31.5 L=1   nf=6
-+ ad=9.135  as=9.135  pd=66.48   ps=66.48     $ 1.05 of XMTPB so that pair B turns fully off
-XMTPA tail_pa  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=120 L=1    nf=6
-+ ad=34.8   as=34.8   pd=243.48  ps=243.48    $ 60 uA, six unit sources
-XMTPB tail_pb  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=120 L=1    nf=6
-+ ad=34.8   as=34.8   pd=243.48  ps=243.48    $ 60 uA, stolen near VDD
-XMTPC tail_pc  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=126 L=1    nf=6
-+ ad=36.54  as=36.54  pd=255.48  ps=255.48    $ 1.05 of XMTNB so that pair B turns fully off
+* Tails are islands of two fingers that share a drain, six 5/1 NMOS fingers
+* (the bias's unit device) or twelve 10/1 PMOS fingers (half of it, to keep
+* the n-tap within reach). The PMOS control tail equals the NMOS tail it
+* steals. The NMOS control tail's fingers are 1.05 times wider than the
+* other NMOS tails', so that PMOS pair B turns fully off near VDD, which the
+* fall step at ff_hot needs. Twenty and twenty-one identical units of either
+* type cost the settling at ss_cold.
+XMTNA  tail_na  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=30     L=1    nf=6
++ ad=4.35    as=8.7     pd=31.74   ps=63.48     $ 60 uA, six fingers
+XMTNB  tail_nb  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=30     L=1    nf=6
++ ad=4.35    as=8.7     pd=31.74   ps=63.48     $ 60 uA, stolen near ground
+XMTNC  tail_nc  vbn vss     vss     sky130_fd_pr__nfet_01v8     W=31.5   L=1    nf=6
++ ad=4.5675  as=9.135   pd=33.24   ps=66.48     $ 1.05 of XMTPB so that pair B turns fully off
+XMTPA  tail_pa  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=120    L=1    nf=12
++ ad=17.4    as=34.8    pd=123.48  ps=246.96    $ 60 uA, twelve fingers
+XMTPB  tail_pb  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=120    L=1    nf=12
++ ad=17.4    as=34.8    pd=123.48  ps=246.96    $ 60 uA, stolen near VDD
+XMTPC  tail_pc  vbp vdd     vdd     sky130_fd_pr__pfet_01v8     W=120    L=1    nf=12
++ ad=17.4    as=34.8    pd=123.48  ps=246.96    $ equal to XMTNB, which it steals
 
 .ends input_stage

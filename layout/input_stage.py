@@ -20,9 +20,9 @@ SIZES = {
     "XMTNA":        (30.0,   1.0,   6),
     "XMTNB":        (30.0,   1.0,   6),
     "XMTNC":        (31.5,   1.0,   6),
-    "XMTPA":        (120.0,  1.0,   6),
-    "XMTPB":        (120.0,  1.0,   6),
-    "XMTPC":        (126.0,  1.0,   6),
+    "XMTPA":        (120.0,  1.0,   12),
+    "XMTPB":        (120.0,  1.0,   12),
+    "XMTPC":        (120.0,  1.0,   12),
 }
 
 # ---------------------------------------------------------------------------
@@ -62,10 +62,12 @@ PAD        = 400
 TRUNK      = 600
 TRUNK_PITCH = 1200
 ROW_GAP    = 500     # tap strip to the nearest gate head
-END_GAP    = 630     # tap strip to a diffusion edge without heads
 WELL_GAP   = 1500
 FIELD_GAP  = 600     # n-well edge to a substrate tap
 WELL_RING  = 2000    # n-well ring of the deep n-well
+POLY_GAP   = 300     # gate heads of two facing rows
+BAND_GAP   = 300     # diffusion edge to its first drain bus
+BAND_PITCH = 700
 DNW_INSIDE = 1500    # ring width inside the deep n-well edge, 1.03 um at least
 
 # ---------------------------------------------------------------------------
@@ -74,6 +76,7 @@ DNW_INSIDE = 1500    # ring width inside the deep n-well edge, 1.03 um at least
 
 library = gdstk.Library(unit=1e-6, precision=1e-9)
 cell = library.new_cell("input_stage")
+finger_table = []
 
 
 def snap(value):
@@ -185,7 +188,7 @@ def place(along, layer, position, middle, size):
 # ---------------------------------------------------------------------------
 
 # fingers on one diffusion, gate i between regions i and i + 1
-def strip(x0, y0, width, length, gates, regions, heads, metal=True):
+def strip(x0, y0, width, length, gates, regions, heads, metal=True, ties=()):
     y1 = y0 + width
     centres, gate_centres = [], []
     x = x0
@@ -199,18 +202,28 @@ def strip(x0, y0, width, length, gates, regions, heads, metal=True):
             gate_centres.append(x + length // 2)
             x += length
     box("diff", x0, y0, x, y1)
-    for centre, side in zip(gate_centres, heads):
+    for index, (centre, side) in enumerate(zip(gate_centres, heads)):
         bottom = y0 - HEAD if side < 0 else y0 - ENDCAP
         top = y1 + HEAD if side > 0 else y1 + ENDCAP
         box("poly", centre - length // 2, bottom, centre + length // 2, top)
         if side:
-            gate_head(centre, y1 if side > 0 else y0, side, metal)
+            gate_head(centre, y1 if side > 0 else y0, side, metal and index not in ties)
     return {"x0": x0, "x1": x, "y0": y0, "y1": y1, "centres": centres,
             "regions": regions, "gates": gate_centres}
 
 
-def strip_width(length, fingers):
-    return 2 * OUTER + (fingers - 1) * INNER + fingers * length
+def strip_width(length, count):
+    return 2 * OUTER + (count - 1) * INNER + count * length
+
+
+# drawn sa and sb of every gate of a strip, in um
+def record(row, names, nets, model, width, length):
+    for centre, name, (drain, gate, source, bulk) in zip(row["gates"], names, nets):
+        number = sum(1 for finger in finger_table if finger[0] == name) + 1
+        sa = (centre - length // 2 - row["x0"]) / 1000
+        sb = (row["x1"] - centre - length // 2) / 1000
+        finger_table.append((name, number, drain, gate, source, bulk, model,
+                             width / 1000, length / 1000, sa, sb))
 
 
 # met2 bus for each net, a via on each strap of that net
@@ -239,28 +252,28 @@ def walk(devices, order, start):
     return regions, gates
 
 
-def pair_row(top, size, devices, order, start, kind, dummy, outputs):
-    width, length, fingers = finger_width(size)
-    regions, gates = walk(devices, order, start)
+def pair_row(top, size, devices, order, kind, dummy, outputs, prefix, bulk):
+    width, length, _ = finger_width(size)
+    model = MODELS[kind]
+    regions, gates = walk(devices, order, devices[order[0]][2])
+    assert regions[-1] == devices[order[-1]][2], "a pair row must end on a tail"
     heads = [1 if gate == "inn" else -1 for gate in gates]
-    main = strip_width(length, len(order))
-    island = strip_width(length, 1)
-    total = main + (2 * (island + DIFF_GAP) if dummy else 0)
+    names = [prefix + name for name in order]
+    nets = [devices[name] + (bulk,) for name in order]
+    ties = ()
+    if dummy:
+        ends = [regions[0], regions[-1]]
+        regions = [dummy] + regions + [dummy]
+        gates = [dummy] + gates + [dummy]
+        heads = [1] + heads + [1]
+        names = [prefix + "D1"] + names + [prefix + "D2"]
+        nets = [(ends[0], dummy, dummy, bulk)] + nets + [(ends[1], dummy, dummy, bulk)]
+        ties = (0, len(gates) - 1)
+    total = strip_width(length, len(gates))
     x0 = -snap(total / 2)
     y0 = top - HEAD - width
-    rows = []
-    if dummy:
-        for left in (x0, x0 + total - island):
-            row = strip(left, y0, width, length, [dummy], [dummy, dummy], [1], metal=False)
-            tie = row["centres"][0]
-            box("li", tie - CUT // 2, y0 + width - 300, tie + CUT // 2, y0 + width + HEAD_GAP + CUT + 10)
-            box("li", min(tie, row["gates"][0]) - 165, y0 + width + HEAD_GAP - 10,
-                max(tie, row["gates"][0]) + 165, y0 + width + HEAD_GAP + CUT + 10)
-            rows.append(row)
-        x_main = x0 + island + DIFF_GAP
-    else:
-        x_main = x0
-    row = strip(x_main, y0, width, length, gates, regions, heads)
+    row = strip(x0, y0, width, length, gates, regions, heads, ties=ties)
+    record(row, names, nets, model, width, length)
     levels = buses([row], outputs, y0, y0 + width, row["centres"][0] - STRAP // 2,
                    row["centres"][-1] + STRAP // 2)
     x1 = x0 + total
@@ -268,48 +281,109 @@ def pair_row(top, size, devices, order, start, kind, dummy, outputs):
     npc_band(x0, x1, y0, -1)
     box("nsdm" if kind == "n" else "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + width + IMPLANT)
     box("lvtn", x0 - LVT_OVER, y0 - LVT_OVER, x1 + LVT_OVER, y0 + width + LVT_OVER)
+    outer = [row["centres"][0], row["centres"][-1]] if dummy else []
     return {"x0": x0, "x1": x1, "y0": y0, "y1": y0 + width, "top": top, "bottom": y0 - HEAD,
-            "levels": levels, "dummies": rows, "main": row}
+            "levels": levels, "main": row, "ties": [row["gates"][index] for index in ties],
+            "outer": outer}
 
 
-# two-finger islands aligned at their bottom edge
-def tail_row(top, names, order, supply, gate, kind):
-    shapes = {name: finger_width(name) for name in names}
-    tallest = max(width for width, _, _ in shapes.values())
-    shortest = min(width for width, _, _ in shapes.values())
-    y0 = top - HEAD - tallest
-    widths = [strip_width(shapes[name][1], 2) for name in order]
-    total = sum(widths) + DIFF_GAP * (len(order) - 1)
+# each dummy gate and the diffusion beyond it tied in li to the tap strip
+# above the row, one li shape each, since the two sit under li spacing
+def dummy_ties(row, strip_top):
+    for gate, outer in zip(row["ties"], row["outer"]):
+        left, right = (outer - CUT // 2, gate + 165) if outer < gate else (gate - 165, outer + CUT // 2)
+        box("li", left, row["y1"] + HEAD_GAP - 10, right, strip_top - TAP // 2)
+        box("li", outer - CUT // 2, row["y1"] - CUT, outer + CUT // 2, row["y1"] + HEAD_GAP)
+
+
+# met2 buses beside a row, each drain strapped out to its own bus
+def band_buses(rows, nets, edge, side, x0, x1):
+    levels = {}
+    for index, net in enumerate(nets):
+        levels[net] = edge + side * (BAND_GAP + index * BAND_PITCH + BUS // 2)
+        box("met2", x0, levels[net] - BUS // 2, x1, levels[net] + BUS // 2)
+    for row in rows:
+        for centre, net in zip(row["centres"], row["regions"]):
+            if net in levels:
+                start = row["y1"] if side > 0 else row["y0"]
+                box("met1", centre - STRAP // 2, start, centre + STRAP // 2, levels[net] + side * PAD // 2)
+                via1(centre, levels[net])
+    return levels
+
+
+def band_height(nets):
+    return BAND_GAP + (len(nets) - 1) * BAND_PITCH + BUS + BAND_GAP
+
+
+# islands of two unit fingers sharing a drain, their heads on the anchor line
+def island_row(anchor, length, plan, kind, supply, gate, heads, model):
+    total = len(plan) * (strip_width(length, 2) + DIFF_GAP) - DIFF_GAP
     x = -snap(total / 2)
-    x0 = x
     rows = []
-    for name, span in zip(order, widths):
-        width, length, _ = shapes[name]
-        drain = "tail_" + name[-2:].lower()
-        row = strip(x, y0, width, length, [gate, gate], [supply, drain, supply], [0, 0])
-        for centre in row["gates"]:
-            box("poly", centre - length // 2, y0 + width, centre + length // 2, y0 + tallest + HEAD)
-            gate_head(centre, y0 + tallest, 1)
+    for key in plan:
+        drain = "tail_" + kind + key.lower()
+        names = [f"XMT{kind.upper()}{key}"] * 2
+        width = finger_width(names[0])[0]
+        y0 = anchor if heads < 0 else anchor - width
+        row = strip(x, y0, width, length, [gate, gate], [supply, drain, supply], [heads, heads])
+        record(row, names, [(drain, gate, supply, supply)] * 2, model, width, length)
         rows.append(row)
-        x += span + DIFF_GAP
-    x1 = x - DIFF_GAP
+        x += strip_width(length, 2) + DIFF_GAP
+    return rows
+
+
+# two rows of tail islands facing one gate bus, drain buses on their far sides
+def tail_block(top, names, supply, gate, kind):
+    width = max(finger_width(name)[0] for name in names)
+    length = finger_width(names[0])[1]
+    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
     drains = ["tail_" + name[-2:].lower() for name in names]
-    levels = buses(rows, drains, y0, y0 + shortest, rows[0]["centres"][0] - STRAP // 2,
-                   rows[-1]["centres"][-1] + STRAP // 2)
-    bus = head_bus(rows[0]["gates"][0] - 300, rows[-1]["gates"][-1] + 300, y0 + tallest, 1)
-    npc_band(x0, x1, y0 + tallest, 1)
-    label("met1", gate, 0, bus)
-    box("nsdm" if kind == "n" else "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + tallest + IMPLANT)
-    return {"x0": x0, "x1": x1, "y0": y0, "rows": rows, "levels": levels, "top": top,
-            "bottom": y0 - ENDCAP}
+    for name in names:
+        count = units(TAIL_PLANS[kind][0], name[-1]) + units(TAIL_PLANS[kind][1], name[-1])
+        assert count == SIZES[name][2], f"{name}: {count} units drawn"
+    band = band_height(drains)
+    upper_y0 = top - band - width
+    lower_y1 = upper_y0 - 2 * HEAD - POLY_GAP
+    lower_y0 = lower_y1 - width
+    upper = island_row(upper_y0, length, TAIL_PLANS[kind][0], kind, supply, gate, -1, model)
+    lower = island_row(lower_y1, length, TAIL_PLANS[kind][1], kind, supply, gate, 1, model)
+    x0 = min(upper[0]["x0"], lower[0]["x0"])
+    x1 = max(upper[-1]["x1"], lower[-1]["x1"])
+    reach = (min(upper[0]["centres"][0], lower[0]["centres"][0]) - STRAP // 2,
+             max(upper[-1]["centres"][-1], lower[-1]["centres"][-1]) + STRAP // 2)
+    upper_levels = band_buses(upper, drains, upper_y0 + width, 1, *reach)
+    lower_levels = band_buses(lower, drains, lower_y0, -1, *reach)
+
+    # one gate bus between the rows, over both rows of heads
+    bus_low, bus_high = lower_y1 + HEAD_GAP - 80, upper_y0 - HEAD_GAP + 80
+    gates = [centre for row in upper + lower for centre in row["gates"]]
+    box("met1", min(gates) - 300, bus_low, max(gates) + 300, bus_high)
+    box("npc", x0, lower_y1 + HEAD_GAP - 100, x1, upper_y0 - HEAD_GAP + 100)
+    label("met1", gate, 0, (bus_low + bus_high) // 2)
+
+    bottom = lower_y0 - band
+    box("nsdm" if kind == "n" else "psdm", x0 - IMPLANT, lower_y0 - IMPLANT, x1 + IMPLANT, upper_y0 + width + IMPLANT)
+    return {"upper": {"rows": upper, "levels": upper_levels, "edge": upper_y0 + width},
+            "lower": {"rows": lower, "levels": lower_levels, "edge": lower_y0},
+            "x0": x0, "x1": x1, "top": top, "bottom": bottom}
 
 
-# tail sources strapped down to the tap strip below
-def supply_straps(row_set, supply, down_to):
-    for row in row_set["rows"]:
+def strapped_tails(y, names, rail, gate, kind):
+    """Tail block below y with both island rows strapped to the rail."""
+    tails = tail_block(y, names, rail, gate, kind)
+    supply_straps(tails["upper"]["rows"], rail, tails["upper"]["edge"], y + TAP // 2)
+    supply_straps(tails["lower"]["rows"], rail, tails["lower"]["edge"],
+                  tails["bottom"] - TAP // 2)
+    return tails
+
+
+# tail sources strapped out to a tap strip
+def supply_straps(rows, supply, edge, reach):
+    for row in rows:
+        start = row["y1"] if reach > edge else row["y0"]
         for centre, net in zip(row["centres"], row["regions"]):
             if net == supply:
-                box("met1", centre - STRAP // 2, down_to, centre + STRAP // 2, row["y0"])
+                box("met1", centre - STRAP // 2, min(start, reach), centre + STRAP // 2, max(start, reach))
 
 
 # inn above the row, inp below it, mirrored
@@ -323,6 +397,8 @@ def input_buses(row, reach):
 # Device plans
 # ---------------------------------------------------------------------------
 
+MODELS = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
+
 NMOS_MAIN = {"A1": ("sink_l", "inn", "tail_na"), "A2": ("sink_r", "inp", "tail_na"),
              "B1": ("sink_l", "inn", "tail_nb"), "B2": ("sink_r", "inp", "tail_nb")}
 PMOS_MAIN = {"A1": ("source_l", "inn", "tail_pa"), "A2": ("source_r", "inp", "tail_pa"),
@@ -331,20 +407,37 @@ NMOS_CONTROL = {"C1": ("tail_pb", "inn", "tail_nc"), "C2": ("tail_pb", "inp", "t
 PMOS_CONTROL = {"C1": ("tail_nb", "inn", "tail_pc"), "C2": ("tail_nb", "inp", "tail_pc")}
 
 # Each group is symmetric about its own centre, so every device of a row
-# shares the row's centroid.
-MAIN_GROUP = ["A1", "A2", "B2", "B1", "B1", "B2", "A2", "A1"]
+# shares the row's centroid. The main group's second half is its first half
+# mirrored with sides 1 and 2 swapped, so the two halves of each pair see the
+# same diffusion lengths. It starts and ends on pair A's tail.
+MAIN_GROUP = ["A1", "B1", "B2", "A2", "A2", "B2", "B1", "A1",
+              "A2", "B2", "B1", "A1", "A1", "B1", "B2", "A2"]
 CONTROL_GROUP = ["C1", "C2", "C2", "C1"]
-TAIL_ORDER = [0, 1, 2, 2, 0, 1, 1, 2, 0]
+PAIRS = [("XMNA1", "XMNA2"), ("XMNB1", "XMNB2"), ("XMPA1", "XMPA2"), ("XMPB1", "XMPB2")]
+
+# Tail islands of two fingers each, upper and lower row, with every tail's
+# centroid on the centre line or within half an island of it. The PMOS
+# fingers are 10 um, because a 20 um finger puts its far end more than 15 um
+# from the n-tap. The NMOS control tail's fingers are 1.05 times wider than
+# the others (see the stage's schematic).
+TAIL_PLANS = {
+    "n": (["A", "B", "C", "B", "A"], ["C", "A", "B", "C"]),
+    "p": (["A", "B", "C"] * 3, ["C", "B", "A"] * 3),
+}
 
 
 def pair_width(size, group, dummies):
     _, length, _ = finger_width(size)
-    main = strip_width(length, len(order(group, size)))
-    return main + (2 * (strip_width(length, 1) + DIFF_GAP) if dummies else 0)
+    return strip_width(length, len(order(group, size)) + (2 if dummies else 0))
 
 
-def tail_width(names):
-    return sum(strip_width(finger_width(names[index])[1], 2) + DIFF_GAP for index in TAIL_ORDER) - DIFF_GAP
+def tail_width(names, kind):
+    _, length, _ = finger_width(names[0])
+    return max(map(len, TAIL_PLANS[kind])) * (strip_width(length, 2) + DIFF_GAP) - DIFF_GAP
+
+
+def units(plan, key):
+    return 2 * plan.count(key)
 
 
 def order(group, size):
@@ -373,8 +466,8 @@ def build():
 
     spans = {"pc": pair_width("pmos_control", CONTROL_GROUP, False),
              "pm": pair_width("pmos_main", MAIN_GROUP, True),
-             "pt": tail_width(["XMTPA", "XMTPB", "XMTPC"]),
-             "nt": tail_width(["XMTNA", "XMTNB", "XMTNC"]),
+             "pt": tail_width(["XMTPA", "XMTPB", "XMTPC"], "p"),
+             "nt": tail_width(["XMTNA", "XMTNB", "XMTNC"], "n"),
              "nm": pair_width("nmos_main", MAIN_GROUP, True),
              "nc": pair_width("nmos_control", CONTROL_GROUP, False)}
     spans = {key: snap(value / 2) for key, value in spans.items()}
@@ -388,7 +481,7 @@ def build():
     span = spans["pc"]
     y = strip_at("tail_pc", -span, span, y, "n") - ROW_GAP
     rows["pc"] = pair_row(y, "pmos_control", PMOS_CONTROL, order(CONTROL_GROUP, "pmos_control"),
-                          "tail_pc", "p", None, ["tail_nb", "tail_pc"])
+                          "p", None, ["tail_nb", "tail_pc"], "XMP", "tail_pc")
     y = rows["pc"]["bottom"] - ROW_GAP
     y = strip_at("tail_pc", -span, span, y, "n")
     box("nwell", -span - WELL_OVER, y - WELL_OVER, span + WELL_OVER, well_top)
@@ -398,37 +491,32 @@ def build():
     well_top = y
     y -= WELL_OVER
     span = max(spans["pm"], spans["pt"])
+    strip_top = y
     y = strip_at("vdd", -span, span, y, "n") - ROW_GAP
     rows["pm"] = pair_row(y, "pmos_main", PMOS_MAIN, order(MAIN_GROUP, "pmos_main"),
-                          "source_l", "p", "vdd", ["source_l", "source_r", "tail_pa", "tail_pb"])
+                          "p", "vdd", ["source_l", "source_r", "tail_pa", "tail_pb"], "XMP", "vdd")
+    dummy_ties(rows["pm"], strip_top)
     y = rows["pm"]["bottom"] - ROW_GAP
-    y = strip_at("vdd", -span, span, y, "n") - ROW_GAP
-    names = ["XMTPA", "XMTPB", "XMTPC"]
-    rows["pt"] = tail_row(y, names, [names[index] for index in TAIL_ORDER], "vdd", "vbp", "p")
-    y = rows["pt"]["bottom"] - END_GAP
-    supply_straps(rows["pt"], "vdd", y - TAP // 2)
+    y = strip_at("vdd", -span, span, y, "n")
+    tails = strapped_tails(y, ["XMTPA", "XMTPB", "XMTPC"], "vdd", "vbp", "p")
+    y = tails["bottom"]
+    rows["pt_upper"], rows["pt_lower"] = tails["upper"], tails["lower"]
     y = strip_at("vdd", -span, span, y, "n")
     box("nwell", -span - WELL_OVER, y - WELL_OVER, span + WELL_OVER, well_top)
-    for row in rows["pm"]["dummies"]:
-        for centre in row["centres"]:
-            box("li", centre - CUT // 2, rows["pm"]["y0"] - HEAD - ROW_GAP - TAP // 2,
-                centre + CUT // 2, rows["pm"]["y0"] + 300)
     y -= WELL_OVER + FIELD_GAP
 
     # NMOS tails and main pairs on the substrate
     ring = reach + 1000
-    y = strip_at("vss", -ring, ring, y, "p") - ROW_GAP
-    names = ["XMTNA", "XMTNB", "XMTNC"]
-    rows["nt"] = tail_row(y, names, [names[index] for index in TAIL_ORDER], "vss", "vbn", "n")
-    y = rows["nt"]["bottom"] - END_GAP
-    supply_straps(rows["nt"], "vss", y - TAP // 2)
+    y = strip_at("vss", -ring, ring, y, "p")
+    tails = strapped_tails(y, ["XMTNA", "XMTNB", "XMTNC"], "vss", "vbn", "n")
+    y = tails["bottom"]
+    rows["nt_upper"], rows["nt_lower"] = tails["upper"], tails["lower"]
+    strip_top = y
     y = strip_at("vss", -ring, ring, y, "p") - ROW_GAP
     rows["nm"] = pair_row(y, "nmos_main", NMOS_MAIN, order(MAIN_GROUP, "nmos_main"),
-                          "sink_l", "n", "vss", ["sink_l", "sink_r", "tail_na", "tail_nb"])
+                          "n", "vss", ["sink_l", "sink_r", "tail_na", "tail_nb"], "XMN", "vss")
+    dummy_ties(rows["nm"], strip_top)
     y = rows["nm"]["bottom"] - ROW_GAP
-    for row in rows["nm"]["dummies"]:
-        for centre in row["centres"]:
-            box("li", centre - CUT // 2, y - TAP // 2, centre + CUT // 2, rows["nm"]["y0"] + 300)
     y = strip_at("vss", -ring, ring, y, "p") - FIELD_GAP
 
     # NMOS control pair in deep n-well, p-well tied to tail_nc
@@ -439,7 +527,7 @@ def build():
     y = hole_top - 300
     y = strip_at("tail_nc", -span, span, y, "p") - ROW_GAP
     rows["nc"] = pair_row(y, "nmos_control", NMOS_CONTROL, order(CONTROL_GROUP, "nmos_control"),
-                          "tail_nc", "n", None, ["tail_pb", "tail_nc"])
+                          "n", None, ["tail_pb", "tail_nc"], "XMN", "tail_nc")
     y = rows["nc"]["bottom"] - ROW_GAP
     y = strip_at("tail_nc", -span, span, y, "p")
     hole_bottom = y - 300
@@ -511,12 +599,30 @@ def build():
     return rows
 
 
+def lengths(name):
+    return sorted(tuple(sorted(finger[9:11])) for finger in finger_table if finger[0] == name)
+
+
+def write_fingers(path):
+    lines = ["# Fingers of the pair and tail rows, written by layout/input_stage.py with the GDS",
+             "# instance finger drain gate source bulk model w_um l_um sa_um sb_um"]
+    for name, number, drain, gate, source, bulk, model, width, length, sa, sb in finger_table:
+        lines.append(f"{name:8} {number:3} {drain:9} {gate:4} {source:9} {bulk:8} {model:28} "
+                     f"{width:7.3f} {length:5.3f} {sa:7.3f} {sb:7.3f}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def main(arguments):
     path = arguments[0] if arguments else os.path.join("build", "gds", "input_stage.gds")
+    table = os.path.splitext(path)[0] + "_fingers.txt"
     build()
+    for first, second in PAIRS:
+        assert lengths(first) == lengths(second), f"{first} and {second} see unequal sa and sb"
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library.write_gds(path)
-    print(f"input_stage.py: wrote {path}")
+    write_fingers(table)
+    print(f"input_stage.py: wrote {path} and {table}")
     return 0
 
 

@@ -2,7 +2,6 @@
 # model.py    Model fit and agreement bench of the buffer
 # ---------------------------------------------------------------------------
 
-import math
 import os
 import re
 import subprocess
@@ -11,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from burvane.config import environment                            # noqa: E402
+from burvane.config import command_bench, environment              # noqa: E402
 from burvane.errors import MeasurementError                        # noqa: E402
 from burvane.loop import loop_figures                              # noqa: E402
 from burvane.model import (TABLE_POINTS, distortion, gm_table,      # noqa: E402
@@ -19,7 +18,7 @@ from burvane.model import (TABLE_POINTS, distortion, gm_table,      # noqa: E402
                            settle_error, slew_rate, small_signal, spectrum,
                            transconductance_lag)
 from burvane.settling import find_steps, settling_time             # noqa: E402
-from burvane.wrdata import read_table                              # noqa: E402
+from burvane.wrdata import read_table, read_values                 # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "burvane.osdi"
@@ -99,24 +98,6 @@ def _run(folder, name, text):
         if re.search(r"\berror\b", line, re.IGNORECASE) and "quit" not in line:
             raise MeasurementError(f"{deck.name}: {line.strip()}")
     return result.stdout
-
-
-VALUE = re.compile(r"^value (\S+) = (\S+)\s*$")
-
-
-def _values(output):
-    values = {}
-    for line in output.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"'{line.strip()}' holds no number")
-            if not math.isfinite(value):
-                raise MeasurementError(f"'{line.strip()}' is not finite")
-            values[match.group(1)] = value
-    return values
 
 
 def _analysis_time(output):
@@ -411,7 +392,7 @@ def _table_gm(table, level, vdd):
 
 
 def fit(folder, header, netlist, vdd):
-    values = _values(_run(folder, "model_fit", _fit_deck(header, netlist, vdd)))
+    values = read_values(_run(folder, "model_fit", _fit_deck(header, netlist, vdd)))
 
     # gm table, with the bias checked at every point
     for k in range(TABLE_POINTS):
@@ -467,10 +448,7 @@ CARD_KEYS = ["span", *[f"gm{k}" for k in range(TABLE_POINTS)], "islew_rise",
 
 
 def run():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
+    header, netlist, folder, vdd = command_bench()
     temp = float(environment("SIGNOFF_TEMP"))
     if not OSDI.is_file():
         raise MeasurementError(f"{OSDI} is missing, run make model")
@@ -519,7 +497,7 @@ def run():
             figures += [(f"{owner}_ugf_mhz_{name}", ugf * 1e-6),
                         (f"{owner}_pm_deg_{name}", margin)]
     # output left to the line in power-down
-    rest = _values(_run(folder, "model_power_down",
+    rest = read_values(_run(folder, "model_power_down",
                         _model_power_down_deck(vdd, temp, card)))
 
     figures += [("model_thd_db", thd), ("model_sfdr_db", -sfdr),

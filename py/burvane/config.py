@@ -5,6 +5,7 @@
 import os
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from burvane.errors import MeasurementError
@@ -41,3 +42,17 @@ def environment(name):
     if not value:
         raise MeasurementError(f"{name} is not set")
     return value
+
+
+def command_bench():
+    """(header, netlist, run folder, vdd) that the sign-off gives a command bench."""
+    return (environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+            Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_VDD")))
+
+
+def in_order(call, cases, jobs):
+    """(case, call(*case)) for every case, jobs at once, in the order given."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(call, *case) for case in cases]
+        for case, future in zip(cases, futures):
+            yield case, future.result()

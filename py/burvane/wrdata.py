@@ -103,3 +103,29 @@ def read_table(path, scale, minimum_rows=2):
                                    f"not increase ({rows[index][x]:g} after "
                                    f"{rows[index - 1][x]:g})")
     return Table(path, names, rows)
+
+
+# ---------------------------------------------------------------------------
+# Printed values
+# ---------------------------------------------------------------------------
+
+VALUE = re.compile(r"^value (\S+) = (\S+)\s*$")
+
+
+def read_values(output):
+    """{name: value} of the deck's 'value NAME = NUMBER' lines."""
+    values = {}
+    for line in output.splitlines():
+        if not line.startswith("value "):
+            continue
+        match = VALUE.match(line.strip())
+        if not match:
+            raise MeasurementError(f"unparsed value line: {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"'{line.strip()}' holds no number")
+        if not math.isfinite(value):
+            raise MeasurementError(f"'{line.strip()}' is not finite")
+        values[match.group(1)] = value
+    return values
