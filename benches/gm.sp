@@ -50,6 +50,7 @@ let npoints = floor(vsupply/5m + 0.5) + 1
 let vcm = vector(npoints)*5m
 let vcm[npoints - 1] = vsupply
 let gm = vector(npoints)
+let dv = vector(npoints)
 let failed = 0
 destroy all
 
@@ -63,6 +64,8 @@ while k < npoints
   if iref < 2u
     let const.failed = const.failed + 1
   end
+  * DC input left by the loop, large at the rails where out cannot follow
+  let const.dv[k] = v(inp) - v(inn)
   ac lin 1 1meg 1meg
   let vid = v(inp) - v(inn)
   let const.gm[k] = real((i(vsr) - i(vsl) + i(vol) - i(vor))/vid)
@@ -79,6 +82,6 @@ setplot const
 setscale vcm
 set wr_singlescale
 set wr_vecnames
-wrdata gm.txt gm
+wrdata gm.txt gm dv
 .endc
 .end

@@ -9,10 +9,12 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from burvane.config import environment                           # noqa: E402
+from burvane.config import command_bench                          # noqa: E402
 from burvane.errors import MeasurementError                       # noqa: E402
-from burvane.headroom import (largest_currents, least_margin,     # noqa: E402
-                              read_points, read_subcircuits, transistors)
+from burvane.headroom import (drain_current, gate_net,           # noqa: E402
+                              largest_currents, least_margin, node_difference,
+                              output_devices, read_nodes, read_points,
+                              read_subcircuits, transistors)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,6 +22,10 @@ BLOCKS = ["xinput", "xsumming", "xoutput"]
 
 # Fold-node mirror devices, judged with the pairs at the rails
 MIRRORS = ["xsumming.xmpl", "xsumming.xmpr", "xsumming.xmnl", "xsumming.xmnr"]
+
+# Right-branch mirror devices whose gates are top_l and bot_l
+TOP_MIRROR    = "xsumming.xmpr"
+BOTTOM_MIRROR = "xsumming.xmnr"
 
 # Input common modes in volts, as expressions of vdd
 POINTS = [
@@ -53,7 +59,7 @@ def _instance_nets(cells, parent, instance, prefix):
     raise MeasurementError(f"no instance {instance} in {parent}")
 
 
-def _deck(header, netlist, devices):
+def _deck(header, netlist, devices, nets):
     lines = ["headroom: operating points of the buffer over common mode",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'ip' / 'burvane_amp.spice'}",
@@ -73,15 +79,15 @@ def _deck(header, netlist, devices):
                       f"let vdsat_value = @m.{device}[vdsat]",
                       f"echo \"point {point} {device} $&id_value "
                       f"$&vds_value $&vdsat_value\""]
+        for net in nets:
+            lines += [f"let node_value = v({net})",
+                      f"echo \"node {point} {net} $&node_value\""]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
+    header, netlist, folder, vdd = command_bench()
 
     text = Path(netlist).read_text()
     for name in ("burvane_amp.spice", "burvane.spice"):
@@ -119,9 +125,17 @@ def run():
     signal = [path for path in devices if path not in switches]
     edge = stage + mirrors
 
+    # Right-branch nets, named from the devices that carry them
+    pair = output_devices(found, "out", "vdd", "0")
+    top = [path for path in mirrors if path.startswith(amplifier + TOP_MIRROR + ".")]
+    bottom = [path for path in mirrors
+              if path.startswith(amplifier + BOTTOM_MIRROR + ".")]
+    nets = {"gate_p": gate_net(found, pair["p"]), "gate_n": gate_net(found, pair["n"]),
+            "top_l": gate_net(found, top), "bot_l": gate_net(found, bottom)}
+
     deck = folder / "headroom.sp"
-    deck.write_text(_deck(header, netlist, list(devices)).replace(
-        "$&vdd_value", repr(vdd)))
+    deck.write_text(_deck(header, netlist, list(devices), sorted(set(nets.values())))
+                    .replace("$&vdd_value", repr(vdd)))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                             capture_output=True, text=True)
     (folder / "headroom.log").write_text(result.stdout + result.stderr)
@@ -130,30 +144,40 @@ def run():
                                f"see {folder / 'headroom.log'}")
 
     points = read_points(result.stdout.splitlines())
+    voltages = read_nodes(result.stdout.splitlines())
     largest = largest_currents(points)
 
-    figures = []
+    margins, branch = [], []
     for point, _, group in POINTS:
-        if point not in points:
+        if point not in points or point not in voltages:
             raise MeasurementError(f"no operating point at {point}")
         margin, device = least_margin(points[point],
                                       edge if group == "edge" else signal,
                                       largest, handover=set(stage))
-        figures.append((point, margin * 1e3, device))
-    return figures
+        margins.append((point, margin * 1e3, device))
+        branch += [
+            (f"gate_p_over_top_l_mv_{point}",
+             node_difference(voltages[point], nets["gate_p"], nets["top_l"]) * 1e3),
+            (f"bot_l_over_gate_n_mv_{point}",
+             node_difference(voltages[point], nets["bot_l"], nets["gate_n"]) * 1e3),
+            (f"iq_ua_{point}", drain_current(points[point], pair["p"]) * 1e6),
+        ]
+    return margins, branch
 
 
 def main():
     try:
-        figures = run()
+        margins, branch = run()
     except (MeasurementError, OSError, ValueError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
-    for point, margin, device in figures:
+    for point, margin, device in margins:
         print(f"least margin at {point}: {margin:.1f} mV in {device}")
-    print(f"min_mv = {min(margin for _, margin, _ in figures):.6g}")
-    for point, margin, _ in figures:
+    print(f"min_mv = {min(margin for _, margin, _ in margins):.6g}")
+    for point, margin, _ in margins:
         print(f"{point}_mv = {margin:.6g}")
+    for name, value in branch:
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -33,42 +33,76 @@ def test_post_known_curve():
     assert figures["gm_max_us"] == pytest.approx(1060.0, rel=1e-6)
     assert figures["vcm_at_min"] == pytest.approx(0.75)
     assert figures["vcm_at_max"] == pytest.approx(1.25)
+    assert figures["dv_max_mv"] == pytest.approx(11.8, rel=1e-6)
+    assert figures["vcm_at_dv_max"] == pytest.approx(0.0)
 
 
 def test_mirrored_curve():
-    vcm, gm = zip(*make_cases.gm_rows(mirrored=True))
-    figures = gm_figures(list(vcm), list(gm), 1.8)
+    vcm, gm, dv = zip(*make_cases.gm_rows(mirrored=True))
+    figures = gm_figures(list(vcm), list(gm), 1.8, list(dv))
     assert figures["spread_pct"] == pytest.approx(SPREAD, rel=1e-5)
     assert figures["vcm_at_min"] == pytest.approx(1.05)
     assert figures["vcm_at_max"] == pytest.approx(0.55)
+    assert figures["dv_max_mv"] == pytest.approx(11.8, rel=1e-6)
+    assert figures["vcm_at_dv_max"] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("first, last, expected, at", [
+    (-3e-3, 5e-3, 5.0, 1.8),
+    (5e-3, -3e-3, 5.0, 0.0),
+    (-5e-3, 3e-3, 5.0, 0.0),
+])
+def test_largest_input_either_sign_and_end(first, last, expected, at):
+    vcm = [0.2 * k for k in range(10)]
+    dv = [first] + [0.1e-3] * 8 + [last]
+    figures = gm_figures(vcm, [1e-3] * 10, 1.8, dv)
+    assert figures["dv_max_mv"] == pytest.approx(expected)
+    assert figures["vcm_at_dv_max"] == pytest.approx(at)
 
 
 def test_few_points_fail():
     vcm = [0.2 * k for k in range(10)]
     with pytest.raises(MeasurementError, match="at least 10"):
-        gm_figures(vcm[:9], [1e-3] * 9, 1.6)
-    assert gm_figures(vcm, [1e-3] * 10, 1.8)["spread_pct"] == 0.0
+        gm_figures(vcm[:9], [1e-3] * 9, 1.6, [0.0] * 9)
+    assert gm_figures(vcm, [1e-3] * 10, 1.8, [0.0] * 10)["spread_pct"] == 0.0
+
+
+def test_unequal_columns_fail():
+    vcm = [0.2 * k for k in range(10)]
+    with pytest.raises(MeasurementError, match="differential inputs"):
+        gm_figures(vcm, [1e-3] * 10, 1.8, [0.0] * 9)
 
 
 def test_short_sweep_fails():
-    vcm, gm = zip(*make_cases.gm_rows())
+    vcm, gm, dv = zip(*make_cases.gm_rows())
     with pytest.raises(MeasurementError, match="does not cover"):
-        gm_figures(list(vcm[:-2]), list(gm[:-2]), 1.8)
+        gm_figures(list(vcm[:-2]), list(gm[:-2]), 1.8, list(dv[:-2]))
     with pytest.raises(MeasurementError, match="does not cover"):
-        gm_figures(list(vcm[2:]), list(gm[2:]), 1.8)
+        gm_figures(list(vcm[2:]), list(gm[2:]), 1.8, list(dv[2:]))
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-4])
 def test_non_positive_gm_fails(value):
-    vcm, gm = map(list, zip(*make_cases.gm_rows()))
+    vcm, gm, dv = map(list, zip(*make_cases.gm_rows()))
     gm[30] = value
     with pytest.raises(MeasurementError, match="must be positive"):
-        gm_figures(vcm, gm, 1.8)
+        gm_figures(vcm, gm, 1.8, dv)
+
+
+def test_missing_differential_column_fails(tmp_path):
+    rows = [(vcm, gm) for vcm, gm, _ in make_cases.gm_rows()]
+    make_cases.write_table(str(tmp_path / "gm.txt"), ["vcm", "gm"], rows)
+    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no column 'dv'" in result.stderr
+    assert result.stdout == ""
 
 
 def test_sweep_scale_column_first(tmp_path):
-    rows = [(vcm, vcm, gm) for vcm, gm in make_cases.gm_rows()]
-    make_cases.write_table(str(tmp_path / "gm.txt"), ["v-sweep", "vcm", "gm"], rows)
+    rows = [(vcm, vcm, gm, dv) for vcm, gm, dv in make_cases.gm_rows()]
+    make_cases.write_table(str(tmp_path / "gm.txt"), ["v-sweep", "vcm", "gm", "dv"], rows)
     result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
                             capture_output=True, text=True)

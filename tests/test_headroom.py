@@ -11,8 +11,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(
     os.path.abspath(__file__))), "py"))
 
 from burvane.errors import MeasurementError                   # noqa: E402
-from burvane.headroom import (largest_currents, least_margin,  # noqa: E402
-                              read_points, read_subcircuits, transistors)
+from burvane.headroom import (drain_current, gate_net,        # noqa: E402
+                              largest_currents, least_margin, node_difference,
+                              output_devices, read_nodes, read_points,
+                              read_subcircuits, transistors)
 
 NETLIST = """\
 .subckt pair vdd vss inp out
@@ -84,3 +86,74 @@ def test_missing_device_is_an_error():
     points = read_points(POINTS)
     with pytest.raises(MeasurementError):
         least_margin(points["mid"], ["m1", "m9"], largest_currents(points))
+
+
+STAGE = """\
+.subckt stage vdd vss gate_p gate_n out
+XOP out gate_p vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.18
+XOP2 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.18
+XON out gate_n vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5
+XRZ comp gate_p out vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5
+XMR sink top vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.8
+.ends stage
+"""
+
+
+def stage_devices():
+    return transistors(read_subcircuits(STAGE), "stage", "xs",
+                       ["vdd", "0", "xs.gp", "xs.gn", "out"])
+
+
+def test_output_devices_by_polarity_and_rails():
+    pair = output_devices(stage_devices(), "out", "vdd", "0")
+    assert pair["p"] == ["xs.xop.msky130_fd_pr__pfet_01v8",
+                         "xs.xop2.msky130_fd_pr__pfet_01v8"]
+    assert pair["n"] == ["xs.xon.msky130_fd_pr__nfet_01v8_lvt"]
+
+
+def test_missing_output_device_is_an_error():
+    with pytest.raises(MeasurementError, match="n-type"):
+        output_devices(stage_devices()[:2], "out", "vdd", "0")
+
+
+def test_gate_net_of_the_output_and_mirror():
+    found = stage_devices()
+    pair = output_devices(found, "out", "vdd", "0")
+    assert gate_net(found, pair["p"]) == "xs.gp"
+    assert gate_net(found, ["xs.xmr.msky130_fd_pr__pfet_01v8_lvt"]) == "xs.top"
+    with pytest.raises(MeasurementError, match="2 gate nets"):
+        gate_net(found, pair["p"] + pair["n"])
+
+
+NODES = [
+    "node mid xs.gp 1.286",
+    "node mid xs.top 1.199",
+    "node mid xs.gn 0.600",
+    "node mid xs.bot 0.581",
+]
+
+
+def test_node_differences_keep_their_sign():
+    voltages = read_nodes(NODES)["mid"]
+    assert node_difference(voltages, "xs.gp", "xs.top") == pytest.approx(0.087)
+    assert node_difference(voltages, "xs.top", "xs.gp") == pytest.approx(-0.087)
+    assert node_difference(voltages, "xs.bot", "xs.gn") == pytest.approx(-0.019)
+
+
+def test_missing_node_is_an_error():
+    with pytest.raises(MeasurementError, match="no voltage of xs.x"):
+        node_difference(read_nodes(NODES)["mid"], "xs.gp", "xs.x")
+
+
+def test_unparsed_node_line_is_an_error():
+    with pytest.raises(MeasurementError):
+        read_nodes(["node mid xs.gp"])
+    with pytest.raises(MeasurementError):
+        read_nodes(["node mid xs.gp one"])
+
+
+def test_drain_current_sums_magnitudes():
+    point = {"a": (-120e-6, 0.9, 0.1), "b": (-60e-6, 0.9, 0.1), "c": (1e-6, 0.1, 0.1)}
+    assert drain_current(point, ["a", "b"]) == pytest.approx(180e-6)
+    with pytest.raises(MeasurementError, match="no operating point for d"):
+        drain_current(point, ["a", "d"])

@@ -91,7 +91,8 @@ def gm(folder):
     except ValueError:
         raise MeasurementError(f"gm: SIGNOFF_VDD = '{supply}' is not a number")
     table = read_table(os.path.join(folder, "gm.txt"), "vcm")
-    return list(gm_figures(table.real("vcm"), table.real("gm"), vdd).items())
+    return list(gm_figures(table.real("vcm"), table.real("gm"), vdd,
+                           table.real("dv")).items())
 
 
 # ---------------------------------------------------------------------------

@@ -9,8 +9,12 @@ MINIMUM_POINTS = 10
 RANGE_SLACK    = 1e-3   # V, allowed gap at each end of 0 to VDD
 
 
-def gm_figures(vcm, gm, vdd):
-    """Spread in percent and the extreme points of gm over 0 to vdd."""
+def gm_figures(vcm, gm, vdd, dv):
+    """Spread in percent, the extreme points of gm over 0 to vdd, and the
+    largest DC differential input that the loop leaves over the sweep."""
+    if len(dv) != len(vcm) or len(gm) != len(vcm):
+        raise MeasurementError(f"gm: {len(vcm)} common-mode points, {len(gm)} gm "
+                               f"and {len(dv)} differential inputs")
     if len(vcm) < MINIMUM_POINTS:
         raise MeasurementError(f"gm: {len(vcm)} common-mode points, at least "
                                f"{MINIMUM_POINTS} needed")
@@ -25,10 +29,13 @@ def gm_figures(vcm, gm, vdd):
     points = list(zip(vcm, gm))
     gm_max, vcm_at_max = worst_max(points)
     gm_min, vcm_at_min = worst_min(points)
+    dv_max, vcm_at_dv_max = worst_max(zip(vcm, (abs(value) for value in dv)))
     return {
-        "spread_pct": (gm_max / gm_min - 1.0) * 100.0,
-        "gm_min_us":  gm_min * 1e6,
-        "gm_max_us":  gm_max * 1e6,
-        "vcm_at_min": vcm_at_min,
-        "vcm_at_max": vcm_at_max,
+        "spread_pct":    (gm_max / gm_min - 1.0) * 100.0,
+        "gm_min_us":     gm_min * 1e6,
+        "gm_max_us":     gm_max * 1e6,
+        "vcm_at_min":    vcm_at_min,
+        "vcm_at_max":    vcm_at_max,
+        "dv_max_mv":     dv_max * 1e3,
+        "vcm_at_dv_max": vcm_at_dv_max,
     }

@@ -90,29 +90,90 @@ def transistors(cells, top, path, nets, depth=0):
     return found
 
 
+def polarity(cell):
+    """'n' or 'p' of a kit transistor cell."""
+    if not FET.match(cell):
+        raise MeasurementError(f"'{cell}' is not a kit transistor")
+    return cell[len(KIT)]
+
+
+def output_devices(found, out, supply, ground):
+    """{'p': paths, 'n': paths} of the transistors that drive out from a rail."""
+    rails = {"p": supply, "n": ground}
+    pair = {"p": [], "n": []}
+    for path, cell, nodes in found:
+        kind = polarity(cell)
+        if nodes[0] == out and nodes[2] == rails[kind]:
+            pair[kind].append(path)
+    for kind, paths in pair.items():
+        if not paths:
+            raise MeasurementError(f"no {kind}-type device drives {out} from "
+                                   f"{rails[kind]}")
+    return pair
+
+
+def gate_net(found, paths):
+    """The one gate net that every device of paths shares."""
+    gates = {nodes[1] for path, _, nodes in found if path in paths}
+    if len(gates) != 1:
+        raise MeasurementError(f"{len(gates)} gate nets on {', '.join(sorted(paths))}, "
+                               f"expected one")
+    return gates.pop()
+
+
 # ---------------------------------------------------------------------------
 # Operating points
 # ---------------------------------------------------------------------------
 
 LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
+NODE = re.compile(r"^node (\S+) (\S+) (\S+)$")
+
+
+def _tagged(log_lines, tag, pattern):
+    """(point, name, numbers) of every line that starts with tag."""
+    for line in log_lines:
+        if not line.startswith(tag + " "):
+            continue
+        match = pattern.match(line.strip())
+        try:
+            if not match:
+                raise ValueError
+            numbers = tuple(float(field) for field in match.groups()[2:])
+        except ValueError:
+            raise MeasurementError(f"unparsed {tag} line: {line!r}")
+        yield match.group(1), match.group(2), numbers
 
 
 def read_points(log_lines):
     """{point: {device: (id, vds, vdsat)}} from the deck's 'point' lines."""
     points = {}
-    for line in log_lines:
-        if not line.startswith("point "):
-            continue
-        match = LINE.match(line.strip())
-        if not match:
-            raise MeasurementError(f"unparsed operating-point line: {line!r}")
-        point, device = match.group(1), match.group(2)
-        try:
-            values = tuple(float(field) for field in match.group(3, 4, 5))
-        except ValueError:
-            raise MeasurementError(f"unparsed operating-point line: {line!r}")
+    for point, device, values in _tagged(log_lines, "point", LINE):
         points.setdefault(point, {})[device] = values
     return points
+
+
+def read_nodes(log_lines):
+    """{point: {net: volts}} from the deck's 'node' lines."""
+    nodes = {}
+    for point, net, (volts,) in _tagged(log_lines, "node", NODE):
+        nodes.setdefault(point, {})[net] = volts
+    return nodes
+
+
+def node_difference(voltages, upper, lower):
+    """upper - lower in volts at one point."""
+    for net in (upper, lower):
+        if net not in voltages:
+            raise MeasurementError(f"no voltage of {net}")
+    return voltages[upper] - voltages[lower]
+
+
+def drain_current(point, paths):
+    """Sum of |id| over paths at one point."""
+    missing = [path for path in paths if path not in point]
+    if missing:
+        raise MeasurementError(f"no operating point for {', '.join(missing)}")
+    return sum(abs(point[path][0]) for path in paths)
 
 
 def largest_currents(points):

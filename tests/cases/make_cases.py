@@ -63,6 +63,12 @@ GM_DIP    = (0.75, -0.05)
 GM_PEAK   = (1.25, 0.06)
 GM_WIDTH  = 0.05
 
+# DC input left by the loop: a small floor and a bump at each rail
+DV_FLOOR  = 0.2e-3
+DV_ZERO   = -12e-3
+DV_RAIL   = 7e-3
+DV_WIDTH  = 0.05
+
 
 # ---------------------------------------------------------------------------
 # Writers
@@ -184,12 +190,19 @@ def gm_value(vcm):
     return GM_BASE * value
 
 
+def dv_value(vcm):
+    return (DV_FLOOR + DV_ZERO * math.exp(-(vcm / DV_WIDTH) ** 2)
+            + DV_RAIL * math.exp(-((GM_VDD - vcm) / DV_WIDTH) ** 2))
+
+
 def gm_rows(mirrored=False):
+    """(vcm, gm, dv) over 0 to GM_VDD."""
     count = round(GM_VDD / GM_STEP)
     rows = []
     for k in range(count + 1):
         vcm = GM_VDD * k / count
-        rows.append((vcm, gm_value(GM_VDD - vcm if mirrored else vcm)))
+        level = GM_VDD - vcm if mirrored else vcm
+        rows.append((vcm, gm_value(level), dv_value(level)))
     return rows
 
 
@@ -307,7 +320,7 @@ def write_cases(root=HERE):
         write_table(os.path.join(root, "loop", f"loop_{region}.txt"),
                     ["frequency", "t", "t"], loop_rows(gain, pole_1, pole_2))
 
-    write_table(os.path.join(root, "gm", "gm.txt"), ["vcm", "gm"], gm_rows())
+    write_table(os.path.join(root, "gm", "gm.txt"), ["vcm", "gm", "dv"], gm_rows())
 
     write_wake(os.path.join(root, "wake"))
 
