@@ -54,7 +54,7 @@ XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=
 * Power-down
 * ---------------------------------------------------------------------------
 
-XOFGP  gate_p    pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ output PMOS off, minimum for leakage
+XOFGP  gate_p    pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=4     L=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58    $ holds gate_p 3 mV from vdd at fs, 1.98 V, 100 C
 XOFGN  gate_n    pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ output NMOS off, minimum for leakage
 
 * The class-AB bias nodes are parked too. Left floating, ab_n can keep its charge

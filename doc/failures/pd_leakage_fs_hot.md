@@ -10,4 +10,4 @@ In power-down gate_p is parked at vdd by XOFGP, a minimum PMOS switch, and the L
 
 ## 3 Fix
 
-None yet. A wider XOFGP, which would hold gate_p closer to vdd, was not tried. The case stands in signoff/pending as crossing_pd_leakage with its figures, and the limits are left as they were set.
+XOFGP is now W=4 instead of W=0.42. The wake bench at fs with 1.98 V and 100 C (a scratch configuration that adds that corner to signoff/burvane.toml, /tmp/drv/pd1-wake-fs) puts gate_p 3.1 mV below vdd, within the 5 mV that rule 11 of the plan's section 11 asks. The line current falls from 16.6 uA to 12.4 uA and the supply current from 19.6 uA to 16.6 uA, both still over their limits. With its gate within 3 mV of its source, the rest is XOP's own subthreshold current at that corner, which no parking switch removes. At ff_hot the figures fall from 5.33 uA to 4.57 uA and from 6.79 uA to 6.27 uA (/tmp/drv/pd1-wake-ff_hot), the wake-up rows stay met at tt, ss_cold and ff_hot, and switch_leakage stays at 0.053% at ff_hot (/tmp/drv/pd1-leak-ff). The case stays in signoff/pending as crossing_pd_leakage with its figures, and the limits are left as they were set. A regular-Vt output PMOS, as in the output-drive attempts 1 and 3, would leak far less, but it was not kept (failure note Right-branch PMOS cascode in triode at ff_hot, section 7).
