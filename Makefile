@@ -7,10 +7,10 @@ CONFIG  := signoff/burvane.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 SITE    := .ci/site
-BENCHES := bias gm loop settle follower offset supply function wake leak headroom input_dc summing_op output_ac
+BENCHES := bias gm loop settle follower offset supply function wake leak headroom input_dc summing_op output_ac stress
 OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables budget layout model benches crossings offset200 results datasheet tests check signoff ci lock $(BENCHES)
+.PHONY: all tables budget window site layout model benches crossings offset200 results datasheet tests check signoff ci lock $(BENCHES)
 
 all: tests signoff
 
@@ -24,11 +24,29 @@ tables:
 budget:
 	$(PYTHON) scripts/budget.py
 
+# The window reads the gm/ID tables, swept first when any is missing
+TABLE_FILES := $(foreach device,nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt,\
+                 $(foreach corner,tt ss_cold ff_hot fs_hot,build/gmid/$(device)_$(corner).csv))
+
+$(TABLE_FILES) &:
+	$(PYTHON) scripts/gmid.py --out build/gmid --jobs 3
+
+window: $(TABLE_FILES)
+	$(PYTHON) scripts/window.py
+
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
 
-layout:
+# Packages of the layout script, the tests and the curves, once a clone
+$(SITE)/.installed: .ci/requirements.txt
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 \
+	  $(PYTHON) -m pip install --quiet --target $(SITE) -r .ci/requirements.txt
+	touch $@
+
+site: $(SITE)/.installed
+
+layout: site
 	PYTHONPATH=$(SITE) $(PYTHON) layout/input_stage.py build/gds/input_stage.gds
 
 # ---------------------------------------------------------------------------
@@ -43,7 +61,8 @@ model:
 # Benches, one corner (make settle CORNER=ss_cold)
 # ---------------------------------------------------------------------------
 
-$(BENCHES):
+# A bench builds the drawn stage and the model it may simulate first.
+$(BENCHES): layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 benches: $(BENCHES)
@@ -75,7 +94,7 @@ offset200:
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-tests:
+tests: site
 	PYTHONPATH=$(SITE) $(PYTHON) -m pytest -q -rx tests
 
 lock:

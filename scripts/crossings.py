@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "py"))
 
-from burvane.config import commit_name, spec_rows     # noqa: E402
+from burvane.config import commit_name, in_order, spec_rows  # noqa: E402
 
 
 # name, process, vdd, temp, resistors and capacitors
@@ -175,6 +175,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="doc/crossings.md")
     parser.add_argument("--benches", nargs="*", default=BENCHES)
+    parser.add_argument("--jobs", type=int, default=4,
+                        help="simulations at once, one run folder each")
     arguments = parser.parse_args()
 
     folder = ROOT / "build" / "crossings"
@@ -184,19 +186,18 @@ def main():
 
     commit = commit_name(ROOT)
     judged = judged_rows(CONFIG)
-    results = {}
+    results = {corner: {} for corner, *_ in CROSSINGS}
     failed = False
-    for corner, *_ in CROSSINGS:
-        results[corner] = {}
-        for bench in arguments.benches:
-            found = run(config.relative_to(ROOT), bench, corner,
-                        folder / f"{bench}-{corner}", judged)
-            results[corner][bench] = found
-            figures, rows, errors = found
-            failed |= bool(errors)
-            print(f"{corner} {bench}: "
-                  + ", ".join(f"{name} {status}" for name, status, _ in rows)
-                  + (" error" if errors else ""), flush=True)
+    cases = [(config.relative_to(ROOT), bench, corner, folder / f"{bench}-{corner}", judged)
+             for corner, *_ in CROSSINGS for bench in arguments.benches]
+    for (_, bench, corner, _, _), found in in_order(run, cases, arguments.jobs):
+        results[corner][bench] = found
+        figures, rows, errors = found
+        failed |= bool(errors)
+        print(f"{corner} {bench}: "
+              + ", ".join(f"{name} {status}" for name, status, _ in rows)
+              + (" error" if errors else ""), flush=True)
+    for corner in results:
         for bench in SHOWN:
             results[corner].setdefault(bench, ({}, [], []))
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "py"))
 
 from burvane import characteristics                                # noqa: E402
-from burvane.config import bench_names, commit_name, spec_rows     # noqa: E402
+from burvane.config import bench_names, commit_name, in_order, spec_rows  # noqa: E402
 from burvane.errors import MeasurementError                        # noqa: E402
 
 CONFIG = "signoff/burvane.toml"
@@ -132,6 +132,8 @@ def main():
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     parser.add_argument("--reuse", action="store_true",
                         help="rebuild the table from the last runs")
+    parser.add_argument("--jobs", type=int, default=4,
+                        help="simulations at once, one run folder each")
     arguments = parser.parse_args()
 
     try:
@@ -153,15 +155,13 @@ def main():
 
     values = {view: {} for view in VIEWS}
     missing = 0
-    for view in VIEWS:
-        for corner in CORNERS:
-            for bench in bench_list:
-                folder, found = run(view, bench, corner,
-                                    arguments.reuse)
-                values[view].update(found)
-                missing += not found
-                print(f"{view} {corner} {bench}: {len(found)} rows in "
-                      f"{folder}", flush=True)
+    cases = [(view, bench, corner, arguments.reuse) for view in VIEWS
+             for corner in CORNERS for bench in bench_list]
+    for (view, bench, corner, _), (folder, found) in in_order(run, cases, arguments.jobs):
+        values[view].update(found)
+        missing += not found
+        print(f"{view} {corner} {bench}: {len(found)} rows in "
+              f"{folder}", flush=True)
 
     # A run without values would read as a row not built, so nothing is
     # written until every run gave its figures.
