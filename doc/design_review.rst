@@ -39,7 +39,7 @@ The table below lists every finding with its present state.
    * - R4
      - ss_cold, common mode 0.6 V to 0.9 V: a control tail larger than I_T dips the gm by 17% to 20%.
      - serious
-     - Each control tail is 1.05 of the tail it steals, within the 1.1 limit.
+     - The NMOS control tail is 1.05 of the tail it steals, within the 1.1 limit. The PMOS control tail equals the tail it steals since R26.
      - Bench ``gm`` with 5 mV common-mode steps through both transitions, at every corner. The spread is 10.4% at tt but misses the limit at ss_cold and ff_hot (pending row gm_spread). Skewed corners are not run yet.
    * - R5
      - ff_hot: a start-up injector that never releases, or a start-up that relies on the ramp, passes a single fast-ramp test.
@@ -141,3 +141,78 @@ The first cut met every row at tt but failed at the other corners and at the cro
      - minor
      - Output gates parked until the bias lines are up, or lines sized to arrive in order. The wake bench prints the output's extremes and the peak supply current.
      - Bench ``wake`` at every corner. With C1 at 1.8 pF, vbn reached its operating point 250 ns to 300 ns before vbp and vbpc at ss_cold, and the output fell from its 0.81 V rest to 0.517 V with the input at VDD - 0.2 V and to 0.119 V with the input at 0.2 V (``signoff sim signoff/burvane.toml wake --corner ss_cold``). C1 is now about 10 pF, so vbn arrives after vbp and vbpc at every corner, and the class-AB nodes ab_n and ab_p are parked in power-down. With the fix the same run keeps the output between 0.168 V and 0.880 V with the input at 0.2 V, and within 5 mV below its rest with the input at VDD - 0.2 V. The wake-up takes 1.311 us there (row wake_up, at most 2 us).
+
+4 Output drive, drawn pairs and power-down
+==========================================
+
+The whole buffer, with its drawn stage, power-down, model and datasheet, was reviewed by reading the netlists and the layout script, by a clean-clone CI run, by single-device sweeps of the kit's PMOS devices and by running the layout with each finger's drawn diffusion lengths. R35 to R39 come from a reading of the plan's new section on the output drive and its additions on the layout, before any work on them. The table below gives each case with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R22
+     - ff_hot: the gain is 44.8, 48.5 and 40.1 dB, XCPR is 110 mV and XOP 30 mV into triode (XOP with the output at VDD - 0.2 V), and at fs, 1.98 V, 100 C the gain is 32.9 dB. The LVT output PMOS gives the fold stack too little voltage at 100 C, and the earlier attempts varied only its size or tried the regular device without the class-AB stack and the compensation budgeted again.
+     - serious
+     - A budget of the device window first (``make window``), then one attempt along each route of the plan's rule 6: the regular output device at L=0.18 with the class-AB devices rebuilt and a servo on its copy, the LVT output with a fold stack at low density, and longer mirror supply devices. None closes the rows without breaking phase-margin or settling rows that the committed sizes meet, so the committed sizes stay.
+     - ``make window``, and benches ``loop``, ``follower``, ``headroom`` and ``gm`` at ff_hot. The three records are the failure notes Right branch, attempt 1, 2 and 3, and the note Right-branch PMOS cascode in triode at ff_hot, section 6, gives the budget and the choice. The seven rows stay in signoff/pending with their best figures (gain 63.4, 70.4 and 67.9 dB in attempt 1), as do the hot crossings of doc/crossings.md.
+   * - R23
+     - Every corner: gate_p sits above top_l by 86 mV at tt, 65 mV at ss_cold and 109 mV at ff_hot, so XCPR has 0.26 V against XCPL's 0.35 V at tt, and at ff_hot the follower error is 6.8, 5.1 and 1.7 mV at 0.2 V, 0.99 V and 1.78 V.
+     - serious
+     - Rule 8 of the plan's section 11 needs a larger gate drive on the output PMOS, which is R22. No attempt was kept.
+     - Bench ``headroom`` prints gate_p - top_l, bot_l - gate_n and I_Q at every common mode. With the committed sizes gate_p sits 99.5, 86.5 and 56.1 mV above top_l at 0.2 V, 0.9 V and VDD - 0.2 V at tt, 76.3, 60.4 and 41.4 mV at ss_cold and 120.1, 110.1 and 64.6 mV at ff_hot, and I_Q at 0.9 V is 183, 293 and 448 uA at ss_cold, tt and ff_hot (``make results`` on 1278ea5, build/results/extracted-CORNER-headroom). Open with R22.
+   * - R24
+     - Attempt 3 of the third round: a regular output device's diode copy works at a drain-source voltage equal to its source-gate voltage while the output device sits at mid-scale, so I_Q becomes 135, 353 and 983 uA at ss_cold, tt and ff_hot.
+     - serious once the device changes
+     - Rule 7 of the plan's section 11: the copy's drain held at the output's mid-scale level by a servo that drives the copy's gate. It was built in attempt 1 (a five-device amplifier on a divider, 20 uA, its dominant pole on the copy's gate, parked in power-down). The first drawing of the servo oscillated after a step at ff_hot and was mended.
+     - Bench ``headroom`` prints I_Q at every common mode. In attempt 1 the servo holds the copy's drain within 1 mV of the divider at tt, yet I_Q is 142, 337 and 759 uA, because the class-AB PMOS at L=0.35 has a drain-induced shift of its own against its diode copy (failure note Right branch, attempt 1). The committed LVT output keeps its diode copy and I_Q of 182, 292 and 446 uA.
+   * - R25
+     - Each main-pair row runs A1 A2 B2 B1 B1 B2 A2 A1, so A1 owns both diffusion ends, and the dummies sit on islands of their own. With each finger's drawn sa and sb, pair A's halves differ by 2.3 mV (NMOS) and 2.5 mV (PMOS) and pair B's by 0.15 mV, about 2.4 mV of systematic offset at mid common mode that no row sees, because Magic writes no sa or sb.
+     - serious
+     - Section 8 of the plan: each main-pair row is one diffusion of sixteen-finger groups whose second half mirrors the first with the sides swapped, so both halves of each pair see one set of sa and sb. The row ends on pair A's tail, with a dummy gate on that diffusion held off by its rail. The layout script writes each finger's sa and sb beside the GDS and stops when the halves of a pair differ.
+     - Bench ``stress`` gives every finger its drawn sa and sb and prints the buffer's offset less that of the stage's schematic: 1.218, 2.474 and 1.669 mV at 0.2 V, 0.9 V and VDD - 0.2 V on the former layout (commit 3171960), and -0.068, -0.071 and -0.006 mV after the redraw (``make results`` on 1278ea5). Row stress_offset of the project's own (at most 0.3 mV at tt). The extraction writes no sa or sb, which stands in signoff/pending as a tool row with this bench as its check.
+   * - R26
+     - The control tails use 5.25 um and 21 um fingers against 5 um and 20 um, so their 1.05 is a ratio of widths.
+     - minor
+     - The PMOS control tail is twelve 10/1 fingers, equal to the NMOS tail it steals. The NMOS control tail keeps six fingers 1.05 times wider than the other NMOS tails', because twenty and twenty-one identical units of the other types cost 6 ns to 12 ns of settling at ss_cold and an equal NMOS control tail costs the model agreement at ff_hot (failure note Input stage layout: offset from diffusion stress, section 4).
+     - LVS of ``signoff/input_stage.toml`` and the layout script's finger table. Open for the NMOS control tail, as review_tail_units in signoff/pending. stage_gm_spread is 9.3%, 8.0% and 21.0% at tt, ss_cold and ff_hot (``signoff run signoff/input_stage.toml`` on the tree of 1278ea5), against 8.5%, 13.2% and 21.5% before.
+   * - R33
+     - fs, 1.98 V, 100 C: the parked output puts 16.6 uA into the line held at VDD/2 and the supply draws 19.6 uA in power-down, with gate_p held 23 mV below vdd by its minimum switch.
+     - serious
+     - The switch that parks gate_p is W=4 instead of W=0.42, and holds gate_p 3.1 mV below vdd there (rule 11 of the plan's section 11 asks for 5 mV).
+     - Bench ``wake`` at the crossings and the rows pd_supply_current and pd_output_current. At fs, 1.98 V, 100 C the line current falls to 12.4 uA and the supply current to 16.6 uA (``signoff sim`` of the wake bench with that corner added), both still over the project's limits of 8 uA and 10 uA, because the LVT output PMOS leaks that much at zero gate drive there. They stay in signoff/pending. At ff_hot the figures are 4.57 uA and 6.27 uA (limits met), and switch_leakage stays at 0.053%.
+   * - R34
+     - The gm benches close their DC loop through the loaded output, so at 0 V and VDD the pairs sit unbalanced by whatever the loop leaves, and the spread at ff_hot measures the output stage as much as the input stage.
+     - minor
+     - The gm benches print the largest differential input over the sweep and its common mode beside the spread.
+     - Benches ``gm`` and ``stage_gm``: 2.13 mV at 0 V at tt, 2.00 mV at VDD at ss_cold and 15.9 mV at 0 V at ff_hot, where the gm minimum of the 21.0% spread also sits (``make results`` on 1278ea5, build/results/extracted-CORNER-gm).
+   * - R35
+     - pfet_01v8 at L=0.15, ff_hot: the output's drain-source voltage moves 0.8 V between mid-scale and the 0.2 V row while its copy's does not, so its current moves by a factor of 5 or more, I_Q reaches about 1.3 mA and XON leaves saturation at 0.2 V.
+     - serious
+     - The budget gives every candidate's shift over 0.8 V against n Ut (42 mV at 100 C), and L=0.15 is out (155 mV).
+     - ``make window``, section 2. At L=0.18 the shift is 59 mV, and attempt 1 shows XOP at 1131 uA with the output at 0.2 V against 759 uA at mid-scale at ff_hot.
+   * - R36
+     - XCPR at L=1 at equal density puts about 3 pF on sink_r, the fold pole near 2.4 UGF, and the short output device loses 8 dB to 11 dB of second-stage gain, so the first stage needs about 15 dB more.
+     - serious
+     - Gain budgeted per stage with the output device's own output resistance, and the fold pole printed beside it.
+     - ``make window``, section 3, gives both stages' gains and the fold pole of each route. Attempt 3 ran the other lever of rule 9, longer mirror supply devices, and they add no gain, because the replicas hold each mirror device within 16 mV to 43 mV of its saturation voltage (failure note Right branch, attempt 3).
+   * - R37
+     - A PMOS cascode under the diode copy holds its source-drain voltage below its source-gate voltage less a saturation voltage, further from the output's 0.9 V to 0.99 V than the plain diode.
+     - serious
+     - The servo of R24 instead of a cascode.
+     - Attempt 1: the copy's drain sits at 0.901 V against a divider at 0.902 V at tt, with the copy at 0.769 V of source-gate voltage (operating point of the first servo drawing, whose DC point the mended one keeps, /tmp/drv/probe-tt).
+   * - R38
+     - pfet_01v8 at L=0.18, ss at 1.62 V and -40 C, 0.3 uA/um: a source-gate voltage of 0.946 V against the 0.90 V that XON as committed allows; widening XON about six times costs 2 to 2.6 pF on gate_n.
+     - serious
+     - The plan states that no device fits the present right branch with margin and names the routes. The budget gives the bound for each candidate.
+     - ``make window``, section 1 and 2: 4 mV over the bound with XON at W=320. In attempt 1 the class-AB loop is squeezed into 0.14 V between gate_p and gate_n at ss_cold, and I_Q falls to 142 uA there.
+   * - R39
+     - A dummy on the end finger's diffusion shares that finger's tail or drain, so its terminals are not all on one supply net and LVS counts it as an extra device, while tying its diffusion to a rail would short a tail.
+     - serious
+     - The rows end on pair A's tail, and each end dummy has its inner diffusion on that tail and its gate on the rail that holds it off. Its outer diffusion sits on the rail as well, because the extraction gives a dummy with both diffusions on the tail the whole tail node's junction area a second time (signoff/pending, tool_extraction_shorted_dummy). The four dummies (XMND1, XMND2, XMPD1, XMPD2) are listed in ip/input_stage.spice.
+     - LVS of ``signoff/input_stage.toml`` matches every device, and the planted layout fault is still caught (on the tree of 1278ea5). Bench ``stress`` gives the dummies their sa and sb as well.

@@ -26,27 +26,27 @@ Each row of the sign-off configuration is judged at every crossing against its l
 |---|---|---|---|---|---|---|---|---|---|
 | bias_startup | 0.486859 us | 0.378719 us | 0.278469 us | 0.45309 us | 0.322767 us | 0.430655 us | 0.314059 us | 0.483932 us | 0.304002 us |
 | startup_margin | 79.5907 | 54.4377 | 16.9869 | 54.0568 | 35.5858 | 40.3686 | 29.7602 | 64.1996 | 23.8583 |
-| gm_spread | 12.4667 % | **28.2843 %** missed | 12.7153 % | 13.04 % | **16.0257 %** missed | **15.0387 %** missed | **33.5639 %** missed | 11.3633 % | **17.8094 %** missed |
-| headroom | 16.187 mV | **-90.6341 mV** missed | 53.3921 mV | 10.0722 mV | 15.355 mV | 56.065 mV | **-136.088 mV** missed | 58.526 mV | **-88.9603 mV** missed |
-| gain_cm_low | **68.9173 dB** missed | **45.5491 dB** missed | 78.4272 dB | 82.9077 dB | **69.3962 dB** missed | 78.7684 dB | **40.759 dB** missed | 83.6625 dB | **45.6006 dB** missed |
-| gain_cm_mid | 74.1459 dB | **48.1401 dB** missed | 81.5872 dB | 85.7054 dB | 75.2801 dB | 80.3994 dB | **42.9747 dB** missed | 86.3136 dB | **48.1804 dB** missed |
-| gain_cm_high | **66.4009 dB** missed | **41.3917 dB** missed | 75.5571 dB | 81.7857 dB | **66.8145 dB** missed | 74.5974 dB | **32.9182 dB** missed | 81.1331 dB | **42.2313 dB** missed |
-| ugf_cm_low | 68.9934 MHz | 60.4351 MHz | 75.9251 MHz | 62.8496 MHz | 75.3999 MHz | 64.8551 MHz | 73.1742 MHz | 83.0788 MHz | 60.2734 MHz |
-| ugf_cm_mid | 63.1362 MHz | 55.0274 MHz | 65.3868 MHz | 58.3686 MHz | 69.3041 MHz | 57.0811 MHz | 58.2518 MHz | 73.7341 MHz | 51.5403 MHz |
-| ugf_cm_high | 53.9325 MHz | 47.1732 MHz | 64.2297 MHz | 61.7335 MHz | 58.5706 MHz | 54.3018 MHz | 46.4679 MHz | 70.9637 MHz | 42.6938 MHz |
-| pm_cm_low | 70.2191 deg | 75.4001 deg | 83.1158 deg | 75.0382 deg | 71.9083 deg | 81.9559 deg | 78.8989 deg | 68.7187 deg | 84.7852 deg |
-| pm_cm_mid | 63.9637 deg | 65.3108 deg | 73.5158 deg | 64.288 deg | 65.7458 deg | 69.0375 deg | 69.1276 deg | 57.6904 deg | 74.3612 deg |
-| pm_cm_high | 59.3382 deg | 64.2066 deg | 63.5876 deg | 66.2769 deg | 61.207 deg | 61.3323 deg | 68.0182 deg | 56.0384 deg | 71.7278 deg |
-| settle_rise | 32.5743 ns | 36.3387 ns | 43.8178 ns | 43.3496 ns | 32.9295 ns | 43.2292 ns | 33.3504 ns | 36.4187 ns | 43.1621 ns |
-| settle_fall | 29.9257 ns | 35.2529 ns | 43.0552 ns | 39.871 ns | 31.1607 ns | 43.3137 ns | 34.8049 ns | 28.4759 ns | 44.951 ns |
-| follower_error | 0.322459 mV | **6.13723 mV** missed | 0.174089 mV | 0.0736622 mV | 0.291497 mV | 0.180043 mV | **14.2634 mV** missed | 0.0796188 mV | **6.87336 mV** missed |
-| function | 40.8478 ns | 37.0635 ns | 47.1511 ns | 49.1358 ns | 39.0825 ns | 48.4769 ns | 35.1264 ns | 38.4658 ns | 46.4463 ns |
+| gm_spread | **15.0042 %** missed | **26.6352 %** missed | 8.18148 % | 8.38247 % | **18.449 %** missed | 9.791 % | **33.4021 %** missed | 7.54033 % | **16.3721 %** missed |
+| headroom | 16.125 mV | **-90.2539 mV** missed | 53.2368 mV | 10.0722 mV | 15.324 mV | 56.065 mV | **-135.498 mV** missed | 58.526 mV | **-88.5427 mV** missed |
+| gain_cm_low | **69.0883 dB** missed | **46.1464 dB** missed | 78.6759 dB | 83.0829 dB | **69.5181 dB** missed | 79.063 dB | **41.6957 dB** missed | 83.8465 dB | **46.2942 dB** missed |
+| gain_cm_mid | 74.2589 dB | **48.5856 dB** missed | 81.9612 dB | 85.8695 dB | 75.4305 dB | 80.6026 dB | **44.0893 dB** missed | 86.4611 dB | **48.9743 dB** missed |
+| gain_cm_high | **66.4646 dB** missed | **41.7397 dB** missed | 75.584 dB | 81.7857 dB | **66.8453 dB** missed | 74.6638 dB | **33.4415 dB** missed | 81.1331 dB | **42.598 dB** missed |
+| ugf_cm_low | 70.98 MHz | 65.3178 MHz | 82.1179 MHz | 65.6026 MHz | 77.4182 MHz | 69.8173 MHz | 85.263 MHz | 85.9193 MHz | 68.3245 MHz |
+| ugf_cm_mid | 64.869 MHz | 58.1631 MHz | 69.8433 MHz | 59.8884 MHz | 71.7465 MHz | 59.1197 MHz | 65.808 MHz | 75.3227 MHz | 56.925 MHz |
+| ugf_cm_high | 54.4234 MHz | 48.869 MHz | 64.4764 MHz | 61.7219 MHz | 58.8494 MHz | 54.759 MHz | 48.905 MHz | 70.9509 MHz | 44.4863 MHz |
+| pm_cm_low | 69.8043 deg | 73.6625 deg | 81.0203 deg | 74.0322 deg | 71.2414 deg | 80.3018 deg | 74.1904 deg | 67.5225 deg | 81.5783 deg |
+| pm_cm_mid | 63.759 deg | 65.0276 deg | 71.8899 deg | 63.4849 deg | 66.0911 deg | 68.7351 deg | 66.5551 deg | 56.7724 deg | 72.334 deg |
+| pm_cm_high | 59.0915 deg | 63.296 deg | 63.4329 deg | 66.2094 deg | 61.0663 deg | 61.085 deg | 66.8069 deg | 55.9698 deg | 70.8446 deg |
+| settle_rise | 32.2333 ns | 35.2588 ns | 42.7721 ns | 41.9952 ns | 32.6846 ns | 42.2831 ns | 31.3494 ns | 34.4285 ns | 41.1449 ns |
+| settle_fall | 29.2973 ns | 33.315 ns | 40.2348 ns | 38.9892 ns | 30.0243 ns | 41.7662 ns | 30.0957 ns | 27.8134 ns | 40.4154 ns |
+| follower_error | 0.313675 mV | **5.67176 mV** missed | 0.166564 mV | 0.0712798 mV | 0.28428 mV | 0.17133 mV | **12.5672 mV** missed | 0.0770107 mV | **6.2749 mV** missed |
+| function | 40.1267 ns | 35.5039 ns | 46.6 ns | 48.4639 ns | 38.4735 ns | 49.6081 ns | 32.3945 ns | 36.0044 ns | 44.5009 ns |
 | switch_leakage | 0.00178627 % | 0.06341 % | 4.36445e-05 % | 4.50559e-05 % | 0.000663517 % | 7.71235e-05 % | 0.105051 % | 3.6682e-05 % | 0.0679194 % |
-| wake_up | 0.89651 us | 0.718518 us | 0.831945 us | 1.03331 us | 0.665723 us | 1.05202 us | 0.753012 us | 0.913016 us | 0.717542 us |
-| wake_up_second | 0.691641 us | 0.673887 us | 0.74588 us | 0.842343 us | 0.502835 us | 0.974675 us | 0.701041 us | 0.82835 us | 0.715747 us |
-| wake_up_ramp | 0.717888 us | 0.683516 us | 0.742458 us | 0.979742 us | 0.53187 us | 0.972171 us | 0.702099 us | 0.866919 us | 0.718174 us |
-| pd_supply_current | 0.122226 uA | 5.93488 uA | 0.000868811 uA | 0.000306911 uA | 0.0509683 uA | 0.00322455 uA | **19.6224 uA** missed | 0.000309104 uA | 6.7918 uA |
-| pd_output_current | 0.085694 uA | 4.71541 uA | 0.000270477 uA | 1.74583e-06 uA | 0.0197394 uA | 0.00210874 uA | **16.5675 uA** missed | 9.17216e-08 uA | 5.33057 uA |
+| wake_up | 0.895547 us | 0.719266 us | 0.831533 us | 1.03303 us | 0.66604 us | 1.05185 us | 0.75729 us | 0.912748 us | 0.69455 us |
+| wake_up_second | 0.689752 us | 0.652716 us | 0.742911 us | 0.837971 us | 0.500511 us | 0.972052 us | 0.714006 us | 0.745127 us | 0.693103 us |
+| wake_up_ramp | 0.692216 us | 0.662912 us | 0.738118 us | 0.978565 us | 0.528686 us | 0.96516 us | 0.717174 us | 0.865931 us | 0.693202 us |
+| pd_supply_current | 0.138526 uA | 5.54143 uA | 0.00373132 uA | 0.000325112 uA | 0.0853756 uA | 0.00447997 uA | **16.6536 uA** missed | 0.000329128 uA | 6.42943 uA |
+| pd_output_current | 0.0850721 uA | 4.03821 uA | 0.000270471 uA | 1.74583e-06 uA | 0.0196654 uA | 0.00210828 uA | **12.3953 uA** missed | 9.1721e-08 uA | 4.57265 uA |
 
 ## 3 Block figures
 
@@ -60,43 +60,43 @@ The block benches print figures with no row of their own.
 | bias.startup_fast_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias.iref_ua | 12.06 | 11.168 | 8.1175 | 8.0219 | 11.898 | 8.1429 | 11.994 | 10.076 | 9.9533 |
 | bias.injector_na | 0.0011072 | 0.0032781 | 1.3707e-07 | 1.923e-07 | 0.004926 | 1.2649e-08 | 0.00090056 | 2.0541e-08 | 0.0036533 |
-| summing_op.if_ua | 183.19 | 182.91 | 131.1 | 94.731 | 194.85 | 117.96 | 217.69 | 124.16 | 179.67 |
-| summing_op.class_ab_ua | 183.09 | 180.65 | 131.06 | 94.721 | 194.77 | 117.92 | 211.23 | 124.15 | 177.45 |
-| summing_op.gate_p_v | 1.1254 | 1.3005 | 1.4477 | 0.87387 | 1.4336 | 1.1464 | 1.6957 | 0.90875 | 1.6657 |
-| summing_op.gate_n_v | 0.55807 | 0.51085 | 0.56982 | 0.5449 | 0.50382 | 0.62321 | 0.58167 | 0.61472 | 0.51008 |
-| output_ac.output_pole_low_mhz | 148.81 | 148.96 | 181 | 140.93 | 158.62 | 166.36 | 173.01 | 162.32 | 153.75 |
-| output_ac.output_pole_mid_mhz | 117.79 | 112.68 | 141.94 | 109.71 | 131.49 | 121.09 | 138.36 | 121.15 | 124.08 |
-| output_ac.output_pole_high_mhz | 106.83 | 96.509 | 128.14 | 120.56 | 116.44 | 110.63 | 108.89 | 119.88 | 101.58 |
+| summing_op.if_ua | 182.96 | 182.21 | 130.72 | 94.473 | 194.62 | 117.62 | 216.4 | 123.87 | 178.85 |
+| summing_op.class_ab_ua | 182.86 | 179.9 | 130.69 | 94.463 | 194.54 | 117.58 | 209.68 | 123.85 | 176.57 |
+| summing_op.gate_p_v | 1.1253 | 1.3 | 1.4474 | 0.8737 | 1.4335 | 1.1462 | 1.6948 | 0.90859 | 1.6652 |
+| summing_op.gate_n_v | 0.55816 | 0.51114 | 0.56996 | 0.54502 | 0.50391 | 0.62335 | 0.58225 | 0.61483 | 0.51043 |
+| output_ac.output_pole_low_mhz | 150.38 | 149.87 | 181.71 | 141.61 | 159.18 | 167 | 173.61 | 163.49 | 154.6 |
+| output_ac.output_pole_mid_mhz | 117.89 | 114.14 | 143.97 | 109.79 | 132.13 | 122.41 | 143.35 | 120.57 | 126.82 |
+| output_ac.output_pole_high_mhz | 106.91 | 97.247 | 128.14 | 120.36 | 116.38 | 110.84 | 109.94 | 119.64 | 102.1 |
 
 ## 4 Misses and errors
 
 The following rows were missed, or benches failed to give a figure.
 
-- gm_spread at ff_1v62_100: on the schematic: 28.2843 % (at most 15) at ff_1v62_100
-- gm_spread at sf_1v98_100: on the schematic: 16.0257 % (at most 15) at sf_1v98_100
-- gm_spread at fs_1v62_m40: on the schematic: 15.0387 % (at most 15) at fs_1v62_m40
-- gm_spread at fs_1v98_100: on the schematic: 33.5639 % (at most 15) at fs_1v98_100
-- gm_spread at ff_1v98_100_rc_high: on the schematic: 17.8094 % (at most 15) at ff_1v98_100_rc_high
-- headroom at ff_1v62_100: on the schematic: -90.6341 mV (at least 0) at ff_1v62_100
-- headroom at fs_1v98_100: on the schematic: -136.088 mV (at least 0) at fs_1v98_100
-- headroom at ff_1v98_100_rc_high: on the schematic: -88.9603 mV (at least 0) at ff_1v98_100_rc_high
-- gain_cm_low at ss_1v62_100: on the schematic: 68.9173 dB (at least 70) at ss_1v62_100
-- gain_cm_low at ff_1v62_100: on the schematic: 45.5491 dB (at least 70) at ff_1v62_100
-- gain_cm_low at sf_1v98_100: on the schematic: 69.3962 dB (at least 70) at sf_1v98_100
-- gain_cm_low at fs_1v98_100: on the schematic: 40.759 dB (at least 70) at fs_1v98_100
-- gain_cm_low at ff_1v98_100_rc_high: on the schematic: 45.6006 dB (at least 70) at ff_1v98_100_rc_high
-- gain_cm_mid at ff_1v62_100: on the schematic: 48.1401 dB (at least 70) at ff_1v62_100
-- gain_cm_mid at fs_1v98_100: on the schematic: 42.9747 dB (at least 70) at fs_1v98_100
-- gain_cm_mid at ff_1v98_100_rc_high: on the schematic: 48.1804 dB (at least 70) at ff_1v98_100_rc_high
-- gain_cm_high at ss_1v62_100: on the schematic: 66.4009 dB (at least 70) at ss_1v62_100
-- gain_cm_high at ff_1v62_100: on the schematic: 41.3917 dB (at least 70) at ff_1v62_100
-- gain_cm_high at sf_1v98_100: on the schematic: 66.8145 dB (at least 70) at sf_1v98_100
-- gain_cm_high at fs_1v98_100: on the schematic: 32.9182 dB (at least 70) at fs_1v98_100
-- gain_cm_high at ff_1v98_100_rc_high: on the schematic: 42.2313 dB (at least 70) at ff_1v98_100_rc_high
-- follower_error at ff_1v62_100: on the schematic: 6.13723 mV (at most 5) at ff_1v62_100
-- follower_error at fs_1v98_100: on the schematic: 14.2634 mV (at most 5) at fs_1v98_100
-- follower_error at ff_1v98_100_rc_high: on the schematic: 6.87336 mV (at most 5) at ff_1v98_100_rc_high
-- pd_supply_current at fs_1v98_100: on the schematic: 19.6224 uA (at most 10) at fs_1v98_100
-- pd_output_current at fs_1v98_100: on the schematic: 16.5675 uA (at most 8) at fs_1v98_100
+- gm_spread at ss_1v62_100: on the schematic: 15.0042 % (at most 15) at ss_1v62_100
+- gm_spread at ff_1v62_100: on the schematic: 26.6352 % (at most 15) at ff_1v62_100
+- gm_spread at sf_1v98_100: on the schematic: 18.449 % (at most 15) at sf_1v98_100
+- gm_spread at fs_1v98_100: on the schematic: 33.4021 % (at most 15) at fs_1v98_100
+- gm_spread at ff_1v98_100_rc_high: on the schematic: 16.3721 % (at most 15) at ff_1v98_100_rc_high
+- headroom at ff_1v62_100: on the schematic: -90.2539 mV (at least 0) at ff_1v62_100
+- headroom at fs_1v98_100: on the schematic: -135.498 mV (at least 0) at fs_1v98_100
+- headroom at ff_1v98_100_rc_high: on the schematic: -88.5427 mV (at least 0) at ff_1v98_100_rc_high
+- gain_cm_low at ss_1v62_100: on the schematic: 69.0883 dB (at least 70) at ss_1v62_100
+- gain_cm_low at ff_1v62_100: on the schematic: 46.1464 dB (at least 70) at ff_1v62_100
+- gain_cm_low at sf_1v98_100: on the schematic: 69.5181 dB (at least 70) at sf_1v98_100
+- gain_cm_low at fs_1v98_100: on the schematic: 41.6957 dB (at least 70) at fs_1v98_100
+- gain_cm_low at ff_1v98_100_rc_high: on the schematic: 46.2942 dB (at least 70) at ff_1v98_100_rc_high
+- gain_cm_mid at ff_1v62_100: on the schematic: 48.5856 dB (at least 70) at ff_1v62_100
+- gain_cm_mid at fs_1v98_100: on the schematic: 44.0893 dB (at least 70) at fs_1v98_100
+- gain_cm_mid at ff_1v98_100_rc_high: on the schematic: 48.9743 dB (at least 70) at ff_1v98_100_rc_high
+- gain_cm_high at ss_1v62_100: on the schematic: 66.4646 dB (at least 70) at ss_1v62_100
+- gain_cm_high at ff_1v62_100: on the schematic: 41.7397 dB (at least 70) at ff_1v62_100
+- gain_cm_high at sf_1v98_100: on the schematic: 66.8453 dB (at least 70) at sf_1v98_100
+- gain_cm_high at fs_1v98_100: on the schematic: 33.4415 dB (at least 70) at fs_1v98_100
+- gain_cm_high at ff_1v98_100_rc_high: on the schematic: 42.598 dB (at least 70) at ff_1v98_100_rc_high
+- follower_error at ff_1v62_100: on the schematic: 5.67176 mV (at most 5) at ff_1v62_100
+- follower_error at fs_1v98_100: on the schematic: 12.5672 mV (at most 5) at fs_1v98_100
+- follower_error at ff_1v98_100_rc_high: on the schematic: 6.2749 mV (at most 5) at ff_1v98_100_rc_high
+- pd_supply_current at fs_1v98_100: on the schematic: 16.6536 uA (at most 10) at fs_1v98_100
+- pd_output_current at fs_1v98_100: on the schematic: 12.3953 uA (at most 8) at fs_1v98_100
 
-Generated 2026-12-25 05:31 UTC on commit 7b0a29a from the run folders under build/crossings.
+Generated 2026-12-25 10:46 UTC on commit 1278ea5 from the run folders under build/crossings.
