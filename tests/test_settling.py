@@ -133,3 +133,94 @@ def test_short_hold_fails():
     step = find_steps(time, src)[0]
     with pytest.raises(MeasurementError, match="100 ns needed"):
         settling_time(time, out, step)
+
+
+# ---------------------------------------------------------------------------
+# Responses that look settled and are not
+# ---------------------------------------------------------------------------
+
+FIRST_ORDER = (lambda t, s, a, b: make_cases.first_order(t, s, a, b, make_cases.TAU))
+
+UNSETTLED = [
+    pytest.param(make_cases.slow_tail, "not settled", id="slow_tail"),
+    pytest.param(make_cases.creep, "not settled", id="creep"),
+    pytest.param(make_cases.clipped, "from the input's end level", id="clipped"),
+    pytest.param(make_cases.against, "from the input's end level", id="against"),
+]
+
+
+def write_pair(folder, rise, fall):
+    wave = ["time", "src", "out"]
+    make_cases.write_table(str(folder / "settle_rise.txt"), wave, rise)
+    make_cases.write_table(str(folder / "settle_fall.txt"), wave, fall)
+
+
+@pytest.mark.parametrize("response, message", UNSETTLED)
+def test_unsettled_rise_fails(tmp_path, response, message):
+    good = make_cases.single_step(0.2, 1.2, FIRST_ORDER)
+    write_pair(tmp_path, make_cases.single_step(0.2, 1.2, response), make_cases.mirror(good))
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and figures == {}
+    assert message in error
+
+
+@pytest.mark.parametrize("response, message", UNSETTLED)
+def test_unsettled_fall_fails(tmp_path, response, message):
+    good = make_cases.single_step(0.2, 1.2, FIRST_ORDER)
+    bad = make_cases.mirror(make_cases.single_step(0.2, 1.2, response))
+    write_pair(tmp_path, good, bad)
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and figures == {}
+    assert message in error
+
+
+def test_slow_tail_settles_late():
+    time, src, out = columns(make_cases.single_step(0.2, 1.2, make_cases.slow_tail))
+    inside = make_cases.TAIL_TAU * math.log(make_cases.TAIL_SIZE / 1e-3)
+    assert inside > time[-1] - make_cases.STEP_AT
+    with pytest.raises(MeasurementError, match=r"not settled: out still moves"):
+        settling_time(time, out, find_steps(time, src)[0])
+
+
+def test_creep_fails_on_its_slope():
+    time, src, out = columns(make_cases.single_step(0.2, 1.2, make_cases.creep))
+    with pytest.raises(MeasurementError, match=r"\+15 uV/ns"):
+        settling_time(time, out, find_steps(time, src)[0])
+
+
+def test_clipped_output_fails():
+    time, src, out = columns(make_cases.single_step(0.2, 1.2, make_cases.clipped))
+    with pytest.raises(MeasurementError, match="-100.0 mV from the input's end level"):
+        settling_time(time, out, find_steps(time, src)[0])
+
+
+def test_output_against_the_input_fails():
+    time, src, out = columns(make_cases.single_step(0.2, 1.2, make_cases.against))
+    with pytest.raises(MeasurementError, match="from the input's end level"):
+        settling_time(time, out, find_steps(time, src)[0])
+
+
+def test_output_falling_onto_a_rising_input_fails():
+    def onto(t, s, a, b):
+        return make_cases.first_order(t, s, b + 0.3, b, make_cases.TAU)
+
+    time, src, out = columns(make_cases.single_step(0.2, 1.2, onto))
+    with pytest.raises(MeasurementError, match="against or short of a \\+1000 mV step"):
+        settling_time(time, out, find_steps(time, src)[0])
+
+
+@pytest.mark.parametrize("error", [12.6e-3, -12.6e-3])
+def test_static_follower_error_is_accepted(error):
+    def offset(t, s, a, b):
+        return make_cases.first_order(t, s, a + error, b + error, make_cases.TAU)
+
+    time, src, out = columns(make_cases.single_step(0.2, 1.2, offset))
+    expected = make_cases.TAU * math.log(1.0 / 1e-3) - 0.01 * make_cases.EDGE
+    assert settling_time(time, out, find_steps(time, src)[0]) == pytest.approx(expected, rel=1e-4)
+
+
+def test_short_output_fails():
+    time, src, out = columns(make_cases.single_step(
+        0.2, 1.2, lambda t, s, a, b: make_cases.first_order(t, s, a, b, make_cases.TAU)))
+    with pytest.raises(MeasurementError, match="output samples against"):
+        settling_time(time, out[:-10], find_steps(time, src)[0])

@@ -2,6 +2,7 @@
 # settling.py    Step finder and settling-time detector
 # ---------------------------------------------------------------------------
 
+from bisect import bisect_left
 from dataclasses import dataclass
 
 from burvane.errors import MeasurementError
@@ -19,6 +20,15 @@ AVERAGE_TIME   = 5e-9    # s, final value averaged over this
 MINIMUM_HOLD   = 100e-9  # s, record needed after t0
 QUIET_FRACTION = 0.1     # of the window, tail checked for quiet
 QUIET_BAND     = 0.5     # of the tolerance, allowed in the quiet tail
+DRIFT_BAND     = 0.5     # of the tolerance, drift allowed over one more window
+FIT_POINTS     = 200     # even samples of the quiet tail in the slope fit
+LEAST_MOVE     = 0.5     # of the step, least movement of out towards the step
+
+# The buffer is a unity-gain follower, so out must end near src's end level.
+# Its largest static error is 12.6 mV (fs, 1.98 V, 100 C crossing) and an
+# output clipped 100 mV short must fail, so 25 mV sits at twice the one and a
+# quarter of the other.
+FOLLOWER_SLACK = 25e-3   # V, final value allowed from src's end level
 
 
 @dataclass
@@ -118,12 +128,38 @@ def final_value(time, out, end):
     return _mean(time, out, stop - AVERAGE_TIME, stop)
 
 
+def _value_at(time, values, moment):
+    """values at moment, linear between the samples."""
+    index = min(max(bisect_left(time, moment), 1), len(time) - 1)
+    fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def tail_slope(time, out, start, end):
+    """Least-squares slope in V/s of out from time start to sample end,
+    read on FIT_POINTS even samples so that dense steps do not weigh more."""
+    stop = time[end]
+    moments = [start + (stop - start) * k / (FIT_POINTS - 1)
+               for k in range(FIT_POINTS)]
+    values = [_value_at(time, out, moment) for moment in moments]
+    mean_time = sum(moments) / FIT_POINTS
+    mean_value = sum(values) / FIT_POINTS
+    covariance = sum((moment - mean_time) * (value - mean_value)
+                     for moment, value in zip(moments, values))
+    variance = sum((moment - mean_time) ** 2 for moment in moments)
+    return covariance / variance
+
+
 def settling_time(time, out, step, tolerance=TOLERANCE):
     """Settling time in seconds from t0 to the last exit from the band."""
+    if len(out) != len(time):
+        raise MeasurementError(f"{len(out)} output samples against "
+                               f"{len(time)} times")
+    at = f"step at {step.t0 * 1e9:.3f} ns"
     stop = time[step.end]
     window = stop - step.t0
     if window < MINIMUM_HOLD:
-        raise MeasurementError(f"step at {step.t0 * 1e9:.3f} ns: only "
+        raise MeasurementError(f"{at}: only "
                                f"{window * 1e9:.1f} ns of record follow it, "
                                f"{MINIMUM_HOLD * 1e9:.0f} ns needed")
     final = final_value(time, out, step.end)
@@ -133,10 +169,35 @@ def settling_time(time, out, step, tolerance=TOLERANCE):
     quiet_error = max(abs(out[index] - final) for index in range(step.end + 1)
                       if time[index] >= quiet_start)
     if quiet_error > QUIET_BAND * tolerance:
-        raise MeasurementError(f"step at {step.t0 * 1e9:.3f} ns not settled: "
+        raise MeasurementError(f"{at} not settled: "
                                f"out moves {quiet_error * 1e3:.3f} mV from its "
                                f"final value in the last "
                                f"{QUIET_FRACTION * window * 1e9:.1f} ns")
+
+    # A slow tail can stay inside the quiet band while its final value is
+    # still far off, so its fitted slope is carried over one more window and
+    # held to the same half band as the quiet tail.
+    slope = tail_slope(time, out, quiet_start, step.end)
+    drift = abs(slope) * window
+    if drift > DRIFT_BAND * tolerance:
+        raise MeasurementError(f"{at} not settled: out still moves "
+                               f"{slope * 1e-3:+.3g} uV/ns at the end of the "
+                               f"record, {drift * 1e3:.3f} mV in a further "
+                               f"{window * 1e9:.1f} ns (at most "
+                               f"{DRIFT_BAND * tolerance * 1e3:g} mV)")
+
+    # final value against the input
+    if abs(final - step.end_level) > FOLLOWER_SLACK:
+        raise MeasurementError(f"{at}: out ends at {final:.4g} V, "
+                               f"{(final - step.end_level) * 1e3:.1f} mV from "
+                               f"the input's end level {step.end_level:.4g} V "
+                               f"(at most {FOLLOWER_SLACK * 1e3:g} mV)")
+    sign = 1.0 if step.rising else -1.0
+    start_value = _value_at(time, out, step.t0)
+    if sign * (final - start_value) < LEAST_MOVE * abs(step.size):
+        raise MeasurementError(f"{at}: out moves from {start_value:.4g} V to "
+                               f"{final:.4g} V against or short of a "
+                               f"{step.size * 1e3:+.0f} mV step of the input")
 
     # last exit from the band
     first = next(index for index in range(len(time)) if time[index] >= step.t0)
@@ -145,10 +206,10 @@ def settling_time(time, out, step, tolerance=TOLERANCE):
         if abs(out[index] - final) > tolerance:
             last_out = index
     if last_out is None:
-        raise MeasurementError(f"step at {step.t0 * 1e9:.3f} ns: out is already "
+        raise MeasurementError(f"{at}: out is already "
                                f"within {tolerance * 1e3:g} mV of its final "
                                f"value at the step start")
     error = [value - final for value in out]
-    sign = 1.0 if error[last_out] > 0 else -1.0
-    exit_time = _crossing(time, error, last_out + 1, sign * tolerance)
+    side = 1.0 if error[last_out] > 0 else -1.0
+    exit_time = _crossing(time, error, last_out + 1, side * tolerance)
     return exit_time - step.t0

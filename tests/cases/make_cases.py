@@ -20,6 +20,12 @@ TAU       = 5e-9       # s, first-order time constant
 ZETA      = 0.5        # damping of the ringing case
 OMEGA_N   = 2 * math.pi * 40e6
 
+# responses that look settled and are not
+TAIL_SIZE = 2e-3       # V, slow tail left below the final value
+TAIL_TAU  = 500e-9     # s, its time constant
+CREEP     = 15e3       # V/s, steady creep that never settles
+CLIP      = 1.1        # V, output clip on the rising step
+
 # function record: supply ramp, then (level, tau) of each step
 FUNCTION_START = 0.9
 FUNCTION_RAMP  = 0.5e-6
@@ -121,6 +127,31 @@ def second_order(t, start, level_from, level_to, zeta=ZETA, omega_n=OMEGA_N):
                                     + zeta / math.sqrt(1 - zeta * zeta)
                                     * math.sin(omega_d * x))
     return level_to + (level_from - level_to) * error
+
+
+def slow_tail(t, start, level_from, level_to):
+    """First-order step whose last TAIL_SIZE closes with TAIL_TAU."""
+    if t <= start:
+        return level_from
+    sign = 1.0 if level_to > level_from else -1.0
+    return (first_order(t, start, level_from, level_to, TAU)
+            - sign * TAIL_SIZE * math.exp(-(t - start) / TAIL_TAU))
+
+
+def creep(t, start, level_from, level_to):
+    if t <= start:
+        return level_from
+    sign = 1.0 if level_to > level_from else -1.0
+    return first_order(t, start, level_from, level_to, TAU) + sign * CREEP * (t - start)
+
+
+def clipped(t, start, level_from, level_to):
+    return min(first_order(t, start, level_from, level_to, TAU), CLIP)
+
+
+def against(t, start, level_from, level_to):
+    """First-order step of the same size in the other direction."""
+    return 2 * level_from - first_order(t, start, level_from, level_to, TAU)
 
 
 def single_step(level_from, level_to, response):
