@@ -2,6 +2,7 @@
 # test_worst.py    Worst-case pickers in both orders
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import sys
 
@@ -48,3 +49,27 @@ def test_empty_fails():
         worst_max([])
     with pytest.raises(MeasurementError):
         worst_min({})
+
+
+# ---------------------------------------------------------------------------
+# Values that are not numbers
+# ---------------------------------------------------------------------------
+
+NOT_FINITE = [("rise_ns", 41.5), ("fall_ns", math.nan)]
+
+
+@pytest.mark.parametrize("picker", [worst_max, worst_min])
+@pytest.mark.parametrize("items", [NOT_FINITE, NOT_FINITE[::-1], dict(NOT_FINITE),
+                                   dict(NOT_FINITE[::-1])])
+def test_nan_fails_in_both_orders(picker, items):
+    with pytest.raises(MeasurementError, match="fall_ns: nan is not a finite number"):
+        picker(items)
+
+
+@pytest.mark.parametrize("picker", [worst_max, worst_min])
+@pytest.mark.parametrize("value", [math.inf, -math.inf, None, "47.25"])
+def test_other_non_numbers_fail(picker, value):
+    with pytest.raises(MeasurementError, match="not a finite number"):
+        picker([("rise_ns", 41.5), ("fall_ns", value)])
+    with pytest.raises(MeasurementError, match="not a finite number"):
+        picker([("fall_ns", value), ("rise_ns", 41.5)])
