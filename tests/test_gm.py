@@ -2,6 +2,7 @@
 # test_gm.py    Transconductance spread on a known curve
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import subprocess
 import sys
@@ -108,3 +109,92 @@ def test_sweep_scale_column_first(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert f"spread_pct = {SPREAD:.6g}" in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Sweeps that must not give a figure
+# ---------------------------------------------------------------------------
+
+def dip(vcm):
+    return 1e-3 * (1 - 0.5 * math.exp(-((vcm - 0.75) / 0.05) ** 2))
+
+
+def test_points_beyond_vdd_fail():
+    vcm = [0.025 * k for k in range(145)]
+    gm = [1e-3 if level <= 1.8 else 0.2e-3 for level in vcm]
+    assert vcm[-1] == pytest.approx(3.6)
+    with pytest.raises(MeasurementError, match="runs beyond 0 V to VDD"):
+        gm_figures(vcm, gm, 1.8, [0.0] * len(vcm))
+
+
+def test_points_below_zero_fail():
+    vcm = [0.025 * k - 0.2 for k in range(81)]
+    with pytest.raises(MeasurementError, match="runs beyond 0 V to VDD"):
+        gm_figures(vcm, [1e-3] * len(vcm), 1.8, [0.0] * len(vcm))
+
+
+def test_sweep_beyond_vdd_through_post(tmp_path):
+    rows = [(0.025 * k, 1e-3 if k <= 72 else 0.2e-3, 0.0) for k in range(145)]
+    make_cases.write_table(str(tmp_path / "gm.txt"), ["vcm", "gm", "dv"], rows)
+    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "runs beyond" in result.stderr
+
+
+def test_even_sweep_sees_the_dip():
+    vcm = [0.025 * k for k in range(73)]
+    figures = gm_figures(vcm, [dip(level) for level in vcm], 1.8, [0.0] * len(vcm))
+    assert figures["spread_pct"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_gap_over_the_dip_fails():
+    vcm = [0.025 * k for k in range(73) if not 0.6 < 0.025 * k < 0.9]
+    with pytest.raises(MeasurementError, match="uneven sweep"):
+        gm_figures(vcm, [dip(level) for level in vcm], 1.8, [0.0] * len(vcm))
+
+
+def test_short_last_step_to_vdd_passes():
+    vcm = [0.005 * k for k in range(325)] + [1.6237]
+    figures = gm_figures(vcm, [1e-3] * len(vcm), 1.6237, [0.0] * len(vcm))
+    assert figures["spread_pct"] == pytest.approx(0.0)
+
+
+def test_falling_common_mode_fails():
+    vcm = [0.2 * k for k in range(10)]
+    vcm[4], vcm[5] = vcm[5], vcm[4]
+    with pytest.raises(MeasurementError, match="does not rise"):
+        gm_figures(vcm, [1e-3] * 10, 1.8, [0.0] * 10)
+
+
+@pytest.mark.parametrize("short", ["gm", "vcm"])
+def test_short_vector_fails(short):
+    vcm, gm, dv = map(list, zip(*make_cases.gm_rows()))
+    if short == "gm":
+        gm = gm[:-5]
+    else:
+        vcm = vcm[:-5]
+    with pytest.raises(MeasurementError, match="common-mode points"):
+        gm_figures(vcm, gm, 1.8, dv)
+
+
+def test_padded_column_fails(tmp_path):
+    # wrdata pads a later vector that is shorter than the scale with zeros
+    # and stale memory, as below.
+    rows = [list(row) for row in make_cases.gm_rows()]
+    rows[-2][2], rows[-1][2] = 0.0, 1.63041663e-322
+    make_cases.write_table(str(tmp_path / "gm.txt"), ["vcm", "gm", "dv"], rows)
+    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "smallest normal number" in result.stderr
+
+
+@pytest.mark.parametrize("column", [0, 1, 2])
+def test_not_a_number_fails(column):
+    columns = [list(values) for values in zip(*make_cases.gm_rows())]
+    columns[column][30] = math.nan
+    with pytest.raises(MeasurementError, match="not a finite number"):
+        gm_figures(columns[0], columns[1], 1.8, columns[2])

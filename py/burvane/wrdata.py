@@ -4,6 +4,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 from burvane.errors import MeasurementError
@@ -11,6 +12,11 @@ from burvane.errors import MeasurementError
 # Python's float() also takes underscores and words, so fields are matched
 # against a plain decimal form first.
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+# wrdata checks only its first vector against the scale, and pads a later,
+# shorter one with zeros and whatever memory follows (1.6e-322 in one run).
+# A subnormal number is taken as that padding and refused.
+SMALLEST = sys.float_info.min
 
 
 class Table:
@@ -55,6 +61,10 @@ def _parse_row(path, number, fields, width):
         value = float(field)
         if not math.isfinite(value):
             raise MeasurementError(f"{path}:{number}: '{field}' overflows")
+        if 0 < abs(value) < SMALLEST:
+            raise MeasurementError(f"{path}:{number}: '{field}' is below the "
+                                   f"smallest normal number, a vector shorter "
+                                   f"than the scale")
         values.append(value)
     return values
 
