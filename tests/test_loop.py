@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -16,7 +17,7 @@ sys.path.insert(0, CASES)
 
 import make_cases                                # noqa: E402
 from burvane.errors import MeasurementError      # noqa: E402
-from burvane.loop import loop_figures, unwrap    # noqa: E402
+from burvane.loop import CROSSING_STEP, loop_figures, unwrap    # noqa: E402
 
 
 def analytic(gain, pole_1, pole_2):
@@ -100,4 +101,66 @@ def test_second_crossing_fails():
     frequency = [10 ** (k / 20) for k in range(201)]
     ratio = [1e3 / (1 + 1j * f / 1e3) * (1 + 1j * f / 1e7) ** 2 for f in frequency]
     with pytest.raises(MeasurementError, match="ambiguous"):
+        loop_figures(frequency, ratio)
+
+
+# ---------------------------------------------------------------------------
+# Grids that must not give a margin
+# ---------------------------------------------------------------------------
+
+def zero_and_double_pole(frequency):
+    return 1e4 * (1 + 1j * frequency / 3e6) / ((1 + 1j * frequency / 1e3)
+                                               * (1 + 1j * frequency / 3e7) ** 2)
+
+
+def test_one_point_a_decade_fails():
+    frequency = [10.0 ** k for k in range(11)]
+    with pytest.raises(MeasurementError, match="too coarse at the crossing"):
+        loop_figures(frequency, [zero_and_double_pole(f) for f in frequency])
+
+
+@pytest.mark.parametrize("per_decade", [10, 20])
+def test_fine_grid_reads_the_margin(per_decade):
+    dense = [10 ** (k / 2000) for k in range(20001)]
+    _, _, reference = loop_figures(dense, [zero_and_double_pole(f) for f in dense])
+    frequency = [10 ** (k / per_decade) for k in range(10 * per_decade + 1)]
+    _, _, margin = loop_figures(frequency, [zero_and_double_pole(f) for f in frequency])
+    assert reference == pytest.approx(62.6, abs=0.05)
+    assert margin == pytest.approx(reference, abs=0.35)
+
+
+def test_coarse_grid_through_post(tmp_path):
+    for region, parameters in make_cases.LOOP_CASES.items():
+        rows = make_cases.loop_rows(*parameters)[::20]
+        make_cases.write_table(str(tmp_path / f"loop_{region}.txt"), ["frequency", "t", "t"], rows)
+    result = subprocess.run([sys.executable, "py/post.py", "loop"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "too coarse" in result.stderr
+
+
+@pytest.mark.parametrize("path", ["benches/loop.sp", "py/model.py"])
+def test_committed_loop_grids_are_fine_enough(path):
+    with open(os.path.join(ROOT, path)) as handle:
+        counts = [int(count) for count in re.findall(r"\bac dec (\d+)", handle.read())]
+    assert counts
+    assert all(1.0 / count <= CROSSING_STEP for count in counts)
+
+
+@pytest.mark.parametrize("cut", ["frequency", "ratio"])
+def test_short_vector_fails(cut):
+    frequency, ratio = split(make_cases.loop_rows(*make_cases.LOOP_CASES["mid"]))
+    if cut == "frequency":
+        frequency = frequency[:150]
+    else:
+        ratio = ratio[:150]
+    with pytest.raises(MeasurementError, match="values of T"):
+        loop_figures(frequency, ratio)
+
+
+def test_not_a_number_fails():
+    frequency, ratio = split(make_cases.loop_rows(*make_cases.LOOP_CASES["mid"]))
+    ratio[100] = complex(math.nan, 0.0)
+    with pytest.raises(MeasurementError, match="not a finite number"):
         loop_figures(frequency, ratio)

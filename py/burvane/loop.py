@@ -7,6 +7,13 @@ import math
 
 from burvane.errors import MeasurementError
 
+# The phase at the UGF is read linearly in log frequency between the two
+# points around the crossing, and its error grows with the square of their
+# spacing. A loop with a zero and a double pole past the crossing reads
+# 19 deg high at one point a decade and within 0.3 deg at ten, so a tenth of
+# a decade is the widest spacing taken there. The benches sweep 20 a decade.
+CROSSING_STEP = 0.1     # decades, widest grid step across the crossing
+
 
 def unwrap(phases):
     result = [phases[0]]
@@ -19,8 +26,18 @@ def unwrap(phases):
 
 def loop_figures(frequency, ratio, label="loop"):
     """DC gain in dB, UGF in Hz and phase margin in degrees of a return ratio."""
+    if len(ratio) != len(frequency) or len(frequency) < 2:
+        raise MeasurementError(f"{label}: {len(frequency)} frequencies against "
+                               f"{len(ratio)} values of T")
+    for value in list(frequency) + list(ratio):
+        if not cmath.isfinite(value):
+            raise MeasurementError(f"{label}: {value!r} is not a finite number")
     if frequency[0] <= 0:
         raise MeasurementError(f"{label}: frequency must be positive")
+    for index in range(1, len(frequency)):
+        if frequency[index] <= frequency[index - 1]:
+            raise MeasurementError(f"{label}: frequency does not rise at "
+                                   f"{frequency[index]:.4g} Hz")
     magnitude = [abs(value) for value in ratio]
     if min(magnitude) == 0:
         raise MeasurementError(f"{label}: |T| is zero at some frequency")
@@ -49,6 +66,12 @@ def loop_figures(frequency, ratio, label="loop"):
 
     # log interpolation at the crossing
     upper, lower = crossing - 1, crossing
+    step = math.log10(frequency[lower] / frequency[upper])
+    if round(step, 6) > CROSSING_STEP:
+        raise MeasurementError(f"{label}: grid too coarse at the crossing, "
+                               f"{frequency[upper]:.4g} Hz to "
+                               f"{frequency[lower]:.4g} Hz is {step:.3g} "
+                               f"decades (at most {CROSSING_STEP:g})")
     fraction = (math.log(magnitude[upper])
                 / (math.log(magnitude[upper]) - math.log(magnitude[lower])))
     log_ugf = (math.log(frequency[upper])
