@@ -224,3 +224,10 @@ def test_short_output_fails():
         0.2, 1.2, lambda t, s, a, b: make_cases.first_order(t, s, a, b, make_cases.TAU)))
     with pytest.raises(MeasurementError, match="output samples against"):
         settling_time(time, out[:-10], find_steps(time, src)[0])
+
+
+def test_short_input_fails():
+    time, src, _ = columns(make_cases.single_step(
+        0.2, 1.2, lambda t, s, a, b: make_cases.first_order(t, s, a, b, make_cases.TAU)))
+    with pytest.raises(MeasurementError, match="input samples against"):
+        find_steps(time, src[:500])

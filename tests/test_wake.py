@@ -121,3 +121,14 @@ def test_output_still_moving():
                 if value > make_cases.WAKE_FALL + make_cases.WAKE_DELAY + 100e-9)
     with pytest.raises(MeasurementError, match="not settled"):
         wake_up(time[:keep], pd[:keep], out[:keep], current[:keep])
+
+
+@pytest.mark.parametrize("short", ["out", "isupply"])
+def test_short_vector_fails(short):
+    time, pd, out, current = columns(make_cases.wake_record(*LOW))
+    if short == "out":
+        out = out[:-100]
+    else:
+        current = current[:-100]
+    with pytest.raises(MeasurementError, match="times against"):
+        wake_up(time, pd, out, current)

@@ -85,6 +85,9 @@ def _crossing(time, values, index, threshold):
 
 
 def find_steps(time, src, minimum_step=MINIMUM_STEP):
+    if len(src) != len(time):
+        raise MeasurementError(f"{len(src)} input samples against "
+                               f"{len(time)} times")
     plateaus = find_plateaus(time, src)
     steps = []
     for previous, current in zip(plateaus, plateaus[1:]):

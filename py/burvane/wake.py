@@ -53,6 +53,10 @@ def wake_up(time, pd, out, isupply, number=1, label="wake-up"):
     edge or the end of the record: settle time in s, the output's least and
     greatest value, its excursion beyond the span from its value at the edge
     to its final value, the peak supply current and the edge time."""
+    if not len(time) == len(pd) == len(out) == len(isupply):
+        raise MeasurementError(f"{label}: {len(time)} times against {len(pd)} "
+                               f"pd, {len(out)} out and {len(isupply)} supply "
+                               f"samples")
     falls = falling_edges(time, pd)
     if len(falls) < number:
         raise MeasurementError(f"{label}: {len(falls)} falling edges of pd, "
