@@ -157,3 +157,22 @@ def test_drain_current_sums_magnitudes():
     assert drain_current(point, ["a", "b"]) == pytest.approx(180e-6)
     with pytest.raises(MeasurementError, match="no operating point for d"):
         drain_current(point, ["a", "d"])
+
+
+# ---------------------------------------------------------------------------
+# Values that are not numbers
+# ---------------------------------------------------------------------------
+
+NAN_POINTS = ["point mid m1 30e-6 nan 0.10", "point mid m2 60e-6 0.50 0.12"]
+
+
+@pytest.mark.parametrize("lines", [NAN_POINTS, NAN_POINTS[::-1]])
+def test_nan_point_fails_in_both_orders(lines):
+    with pytest.raises(MeasurementError, match="not finite"):
+        read_points(lines)
+
+
+@pytest.mark.parametrize("value", ["inf", "-inf", "NaN"])
+def test_non_finite_node_fails(value):
+    with pytest.raises(MeasurementError, match="not finite"):
+        read_nodes([f"node mid tail {value}"])

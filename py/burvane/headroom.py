@@ -2,6 +2,7 @@
 # headroom.py    Saturation margins of the buffer's transistors
 # ---------------------------------------------------------------------------
 
+import math
 import re
 
 from burvane.errors import MeasurementError
@@ -141,6 +142,11 @@ def _tagged(log_lines, tag, pattern):
             numbers = tuple(float(field) for field in match.groups()[2:])
         except ValueError:
             raise MeasurementError(f"unparsed {tag} line: {line!r}")
+
+        # A NaN would win or lose the least margin by where it stands.
+        if not all(math.isfinite(number) for number in numbers):
+            raise MeasurementError(f"{tag} line with a value that is not "
+                                   f"finite: {line.strip()!r}")
         yield match.group(1), match.group(2), numbers
 
 
