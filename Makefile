@@ -38,10 +38,12 @@ window: $(TABLE_FILES)
 # Layout
 # ---------------------------------------------------------------------------
 
-# Packages of the layout script, the tests and the curves, once a clone
+# Packages of the layout script, the tests and the curves, once a clone.
+# pip keeps a package already in a target folder unless told to upgrade, so
+# a changed requirements file would otherwise leave the old versions.
 $(SITE)/.installed: .ci/requirements.txt
 	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 \
-	  $(PYTHON) -m pip install --quiet --target $(SITE) -r .ci/requirements.txt
+	  $(PYTHON) -m pip install --quiet --upgrade --target $(SITE) -r .ci/requirements.txt
 	touch $@
 
 site: $(SITE)/.installed
