@@ -31,9 +31,26 @@ def bench_names(path, root):
 
 def commit_name(root):
     """The checked-out commit, marked dirty when the tree has changes."""
-    result = subprocess.run(["git", "describe", "--always", "--dirty"],
-                            cwd=root, capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"],
+                                cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasurementError(f"git describe cannot run in {root}: {error}")
+    name = result.stdout.strip()
+    if result.returncode != 0 or not name:
+        reason = result.stderr.strip().splitlines()[-1:] or ["no output"]
+        raise MeasurementError(f"git describe failed in {root}: {reason[0]}")
+    return name
+
+
+def clean_commit(root):
+    """The checked-out commit, refused when the tree has changes."""
+    name = commit_name(root)
+    if name.endswith("-dirty"):
+        raise MeasurementError(f"the tree at {root} has uncommitted changes "
+                               f"({name}); commit them first, because a figure "
+                               "must name a commit that holds its sources")
+    return name
 
 
 def environment(name):
