@@ -82,25 +82,29 @@ The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started a
 
 ## 3 Use
 
-Two commands do all the set-up that they need. The first runs the main job, the whole buffer's function bench at the typical corner. The second passes the tests and runs the sign-off on every configuration in `signoff/`.
+Two commands do all the set-up that they need. The first runs the main job, the whole buffer's function bench at the typical corner. The second runs the tests and the sign-off of every configuration in `signoff/`.
 
 ```
 make function
 bash .ci/run
 ```
 
-Every bench target installs pytest, gdstk and matplotlib into `.ci/site` once (`make site`), draws the input stage (`make layout`) and compiles the Verilog-A model (`make model`) before it runs. `bash .ci/run` first runs `make function` on its clean checkout, then the test command `make check`: pytest on `tests/`, then `signoff run` whole on each configuration in `signoff/`, then it prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. The runs outside CI are listed below.
+Every bench target first installs pytest, gdstk and matplotlib into `.ci/site` (`make site`), draws the input stage into `build/gds` (`make layout`) and compiles the Verilog-A model into `build/model` (`make model`). The packages are installed once a clone and again only when `.ci/requirements.txt` changes, while the stage and the model are built again on every call. `bash .ci/run` first runs `make function` on its clean checkout, then the test command `make check`: pytest on `tests/`, then `signoff run` whole on each configuration in `signoff/`, then it prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+
+The runs outside CI are listed below.
 
 | target | run |
 |---|---|
 | `make BENCH CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | every block's shortest bench and the function, wake and leak benches at the nine crossings, into `doc/crossings.md` |
 | `make results` | the results table above, schematic and extracted, at the three corners, and the characteristics table of `doc/datasheet.rst` |
-| `make datasheet` | the datasheet's curves, from fresh runs into build/datasheet |
+| `make datasheet` | the datasheet's curves from fresh runs into `build/datasheet`, each PNG naming its commit and the command of every run (`DATASHEET="--only gm,loop --reuse"` redraws from the runs already there) |
 | `make offset200` | the offset bench with 200 samples at each corner |
 | `make model` | the Verilog-A model compiled to build/model/burvane.osdi |
 | `make tables`, `make budget` | gm/ID tables of the four devices, and the settling budget |
 | `make window` | the budget of the output PMOS's gate-drive window, its candidates and the routes of the output drive |
+
+`make datasheet` refuses to run or draw on a tree with uncommitted changes, because every curve must name a commit that holds its sources. The `build/` folder is ignored by git, so the runs leave the tree clean.
 
 ## 4 Tools
 
