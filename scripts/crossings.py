@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "py"))
 
-from burvane.config import commit_name, in_order, spec_rows  # noqa: E402
+from burvane.config import clean_commit, in_order, spec_rows  # noqa: E402
+from burvane.errors import MeasurementError                       # noqa: E402
 
 
 # name, process, vdd, temp, resistors and capacitors
@@ -179,12 +180,17 @@ def main():
                         help="simulations at once, one run folder each")
     arguments = parser.parse_args()
 
+    try:
+        commit = clean_commit(ROOT)
+    except MeasurementError as error:
+        print(f"crossings: {error}; nothing run or written", file=sys.stderr)
+        return 1
+
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "crossings.toml"
     configuration(config)
 
-    commit = commit_name(ROOT)
     judged = judged_rows(CONFIG)
     results = {corner: {} for corner, *_ in CROSSINGS}
     failed = False

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "py"))
 
 from burvane import characteristics                                # noqa: E402
-from burvane.config import bench_names, commit_name, in_order, spec_rows  # noqa: E402
+from burvane.config import bench_names, clean_commit, in_order, spec_rows  # noqa: E402
 from burvane.errors import MeasurementError                        # noqa: E402
 
 CONFIG = "signoff/burvane.toml"
@@ -149,7 +149,11 @@ def main():
             return 1
         commit = stamp.read_text().strip()
     else:
-        commit = commit_name(ROOT)
+        try:
+            commit = clean_commit(ROOT)
+        except MeasurementError as error:
+            print(f"results: {error}; nothing run or written", file=sys.stderr)
+            return 1
         stamp.parent.mkdir(parents=True, exist_ok=True)
         stamp.write_text(commit + "\n")
 
