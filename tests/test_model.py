@@ -14,8 +14,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
 from burvane.errors import MeasurementError                  # noqa: E402
-from burvane.model import (distortion, gm_table, input_capacitance,  # noqa: E402
-                           model_card, output_rails, settle_error, slew_rate,
+from burvane.model import (distortion, gate_levels, gm_table,     # noqa: E402
+                           input_capacitance, model_card, output_rails,
+                           output_stage, settle_error, slew_currents,
                            small_signal, spectrum, transconductance_lag)
 
 # ---------------------------------------------------------------------------
@@ -167,6 +168,49 @@ def test_input_capacitance_refuses_a_garbled_current():
         input_capacitance(complex(float("nan"), 0.0), 1.0, 60e6)
 
 
+def test_output_stage_of_known_parameters():
+    stages = output_stage(held_run(LOW_HZ, KNOWN), driven_run(LOW_HZ, KNOWN))
+    for key in ("r1", "gmout", "rout"):
+        assert stages[key] == pytest.approx(KNOWN[key], rel=0.01), key
+
+
+def test_output_stage_refuses_a_swapped_output_sign():
+    low = held_run(LOW_HZ, KNOWN)
+    low["iout"] = -low["iout"]
+    with pytest.raises(MeasurementError, match="sign of iout"):
+        output_stage(low, driven_run(LOW_HZ, KNOWN))
+
+
+def test_output_stage_refuses_a_missing_phasor():
+    with pytest.raises(MeasurementError, match="iout"):
+        output_stage(held_run(LOW_HZ, KNOWN), {})
+
+
+def test_gate_levels_of_a_constant_stage():
+    levels = [0.15, 0.2, 0.55, 0.9, 1.6]
+    gates = gate_levels(levels, [8e-3] * 5, [5e3] * 5, 3)
+    expected = [-(level - 0.9) / 40.0 for level in levels]
+    assert gates == pytest.approx(expected, abs=1e-12)
+
+
+def test_gate_levels_integrate_unequal_stages():
+    # slope -1/(g r) of -0.025 and -0.05 per volt, trapezoid over 0.2 V
+    gates = gate_levels([0.7, 0.9], [8e-3, 4e-3], [5e3, 5e3], 1)
+    assert gates[0] == pytest.approx(0.5 * (0.025 + 0.05) * 0.2, rel=1e-9)
+    gates = gate_levels([0.9, 1.1], [4e-3, 8e-3], [5e3, 5e3], 0)
+    assert gates[1] == pytest.approx(-0.5 * (0.025 + 0.05) * 0.2, rel=1e-9)
+
+
+def test_gate_levels_refuse_a_negative_resistance():
+    with pytest.raises(MeasurementError, match="positive"):
+        gate_levels([0.2, 0.9, 1.6], [8e-3] * 3, [5e3, -5e3, 5e3], 1)
+
+
+def test_gate_levels_refuse_falling_levels():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        gate_levels([0.9, 0.2, 1.6], [8e-3] * 3, [5e3] * 3, 0)
+
+
 # ---------------------------------------------------------------------------
 # gm table
 # ---------------------------------------------------------------------------
@@ -190,51 +234,52 @@ def test_gm_table_refuses_a_negative_gm():
 
 
 # ---------------------------------------------------------------------------
-# Slew rate and rails
+# Slew currents and rails
 # ---------------------------------------------------------------------------
 
-def ramp(start, end, rate, delay=20e-9, length=120e-9, step=0.1e-9):
-    time = [k * step for k in range(int(length / step) + 1)]
-    span = abs(end - start) / rate
-    out = []
-    for moment in time:
-        fraction = min(max((moment - delay) / span, 0.0), 1.0)
-        out.append(start + fraction * (end - start))
-    return time, out
+def steered(rise, fall, gm=5e-3, offset=-0.2e-6):
+    """Gate current of a pair sweep limited at rise and fall, plus offset."""
+    vd = [round(-0.5 + 0.01 * k, 10) for k in range(101)]
+    delivered = []
+    for value in vd:
+        limit = rise if value > 0 else fall
+        delivered.append(offset - limit * math.tanh(gm * value / limit))
+    return vd, delivered
 
 
-def test_slew_rate_of_known_ramps():
-    time, out = ramp(0.2, 1.2, 40e6)
-    assert slew_rate(time, out, 0.2, 1.2) == pytest.approx(40e6, rel=1e-6)
-    time, out = ramp(1.4, 0.4, 25e6)
-    assert slew_rate(time, out, 1.4, 0.4) == pytest.approx(25e6, rel=1e-6)
+def test_slew_currents_of_a_known_pair():
+    vd, delivered = steered(100e-6, 130e-6)
+    rise, fall = slew_currents(vd, delivered)
+    assert rise == pytest.approx(100e-6, rel=1e-6)
+    assert fall == pytest.approx(130e-6, rel=1e-6)
 
 
-def test_slew_rate_skips_a_kick_at_the_edge():
-    time, out = ramp(0.2, 1.2, 40e6)
-    kicked = list(out)
-    edge = next(i for i, value in enumerate(out) if value > 0.2)
-    kicked[edge] = 0.55
-    kicked[edge + 1] = 0.45
-    assert slew_rate(time, kicked, 0.2, 1.2) == pytest.approx(40e6, rel=1e-3)
-    time, out = ramp(1.4, 0.4, 25e6)
-    kicked = list(out)
-    edge = next(i for i, value in enumerate(out) if value < 1.4)
-    kicked[edge] = 1.05
-    kicked[edge + 1] = 1.15
-    assert slew_rate(time, kicked, 1.4, 0.4) == pytest.approx(25e6, rel=1e-3)
+def test_slew_currents_follow_the_direction():
+    vd, delivered = steered(130e-6, 100e-6)
+    rise, fall = slew_currents(vd, delivered)
+    assert rise == pytest.approx(130e-6, rel=1e-6)
+    assert fall == pytest.approx(100e-6, rel=1e-6)
 
 
-def test_slew_rate_refuses_a_swapped_edge():
-    time, out = ramp(0.2, 1.2, 40e6)
-    with pytest.raises(MeasurementError):
-        slew_rate(time, out, 1.2, 0.2)
+def test_slew_currents_refuse_a_swapped_sign():
+    vd, delivered = steered(100e-6, 130e-6)
+    with pytest.raises(MeasurementError, match="sign"):
+        slew_currents(vd, [-value for value in delivered])
 
 
-def test_slew_rate_refuses_a_truncated_record():
-    time, out = ramp(0.2, 1.2, 40e6)
-    with pytest.raises(MeasurementError, match="never reaches"):
-        slew_rate(time[:300], out[:300], 0.2, 1.2)
+def test_slew_currents_refuse_a_pair_not_steered():
+    vd, delivered = steered(100e-6, 130e-6)
+    with pytest.raises(MeasurementError, match="does not reach"):
+        slew_currents(vd[20:81], delivered[20:81])
+
+
+def test_slew_currents_refuse_a_garbled_sweep():
+    vd, delivered = steered(100e-6, 130e-6)
+    delivered[30] = float("nan")
+    with pytest.raises(MeasurementError, match="finite"):
+        slew_currents(vd, delivered)
+    with pytest.raises(MeasurementError, match="ragged"):
+        slew_currents(vd, delivered[:-1])
 
 
 def test_output_rails_of_a_clipped_follower():
@@ -283,26 +328,65 @@ def test_settle_error_refuses_a_missing_step():
 # Spectrum
 # ---------------------------------------------------------------------------
 
-def test_distortion_of_a_known_third_harmonic():
-    samples = [0.9 + 0.75 * math.sin(2 * math.pi * 8 * n / 1024)
-               + 0.0075 * math.sin(3 * 2 * math.pi * 8 * n / 1024)
-               for n in range(1024)]
-    frequency, magnitude = spectrum(samples, 128e6)
+def tone(harmonics, count=1024, periods=8, amplitude=0.75):
+    """Samples of a tone with harmonics {order: dBc}, each a sine."""
+    samples = []
+    for n in range(count):
+        phase = 2 * math.pi * periods * n / count
+        value = 0.9 + amplitude * math.sin(phase)
+        for order, level in harmonics.items():
+            value += amplitude * 10 ** (level / 20) * math.sin(order * phase)
+        samples.append(value)
+    return samples
+
+
+def test_distortion_of_set_harmonics():
+    frequency, magnitude = spectrum(tone({2: -60.0, 3: -50.0}), 128e6)
     assert magnitude[8] == pytest.approx(20 * math.log10(0.75), abs=1e-6)
-    thd, sfdr = distortion(frequency, magnitude, 1e6)
-    assert thd == pytest.approx(-40.0, abs=0.01)
-    assert sfdr == pytest.approx(-40.0, abs=0.01)
+    lines = distortion(frequency, magnitude, 1e6)
+    assert lines["hd2"] == pytest.approx(-60.0, abs=0.01)
+    assert lines["hd3"] == pytest.approx(-50.0, abs=0.01)
+    assert lines["thd"] == pytest.approx(10 * math.log10(1e-6 + 1e-5), abs=0.01)
+    assert lines["sfdr"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_distortion_keeps_the_harmonics_apart():
+    frequency, magnitude = spectrum(tone({2: -50.0, 3: -60.0}), 128e6)
+    lines = distortion(frequency, magnitude, 1e6)
+    assert lines["hd2"] == pytest.approx(-50.0, abs=0.01)
+    assert lines["hd3"] == pytest.approx(-60.0, abs=0.01)
 
 
 def test_distortion_sums_two_harmonics_and_names_the_larger_spur():
-    samples = [0.75 * math.sin(2 * math.pi * 8 * n / 1024)
-               + 0.0075 * math.sin(2 * 2 * math.pi * 8 * n / 1024)
-               + 0.00375 * math.sin(5 * 2 * math.pi * 8 * n / 1024)
-               for n in range(1024)]
+    frequency, magnitude = spectrum(tone({2: -40.0, 5: -46.0206}), 128e6)
+    lines = distortion(frequency, magnitude, 1e6)
+    assert lines["thd"] == pytest.approx(10 * math.log10(1e-4 + 0.25e-4),
+                                         abs=0.01)
+    assert lines["sfdr"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_distortion_counts_a_spur_off_the_harmonics():
+    samples = tone({3: -70.0})
+    for n in range(len(samples)):
+        samples[n] += 0.75 * 10 ** (-55 / 20) * math.sin(2 * math.pi * 27 * n / 1024)
     frequency, magnitude = spectrum(samples, 128e6)
-    thd, sfdr = distortion(frequency, magnitude, 1e6)
-    assert thd == pytest.approx(10 * math.log10(1e-4 + 0.25e-4), abs=0.01)
-    assert sfdr == pytest.approx(-40.0, abs=0.01)
+    lines = distortion(frequency, magnitude, 1e6)
+    assert lines["hd3"] == pytest.approx(-70.0, abs=0.01)
+    assert lines["sfdr"] == pytest.approx(55.0, abs=0.01)
+
+
+def test_distortion_refuses_a_garbled_spectrum():
+    frequency, magnitude = spectrum(tone({2: -60.0}), 128e6)
+    garbled = list(magnitude)
+    garbled[16] = float("nan")
+    with pytest.raises(MeasurementError, match="finite"):
+        distortion(frequency, garbled, 1e6)
+    with pytest.raises(MeasurementError, match="not on a bin"):
+        distortion(frequency, magnitude, 1.03e6)
+    with pytest.raises(MeasurementError, match="largest line"):
+        distortion(frequency, magnitude, 2e6)
+    with pytest.raises(MeasurementError, match="ragged"):
+        distortion(frequency, magnitude[:-1], 1e6)
 
 
 def test_spectrum_refuses_a_cut_record():
@@ -347,9 +431,28 @@ def test_every_card_key_is_a_module_parameter():
     import model as bench
     with open(os.path.join(ROOT, "model", "burvane.va")) as handle:
         source = handle.read()
-    declared = set(re.findall(r"parameter\s+real\s+(\w+)", source))
+    declared = set()
+    for statement in re.findall(r"parameter\s+real\s+([^;]*);", source):
+        declared.update(re.findall(r"(?:^|,)\s*(\w+)\s*=", statement))
     missing = [key for key in bench.CARD_KEYS if key not in declared]
     assert not missing
-    for key in bench.SMALL_SIGNAL:
+    for key in bench.LOOP_KEYS:
         for name in bench.COMMON_MODES:
             assert f"{key}_{name}" in bench.CARD_KEYS
+    for key in bench.GRID_KEYS:
+        for index in range(bench.GRID_POINTS):
+            assert f"{key}_{index}" in bench.CARD_KEYS
+
+
+def test_grid_holds_the_three_common_modes_and_the_sine_ends():
+    sys.path.insert(0, os.path.join(ROOT, "py"))
+    import model as bench
+    for vdd in (1.62, 1.8, 1.98):
+        grid = bench._grid(vdd)
+        assert len(grid) == bench.GRID_POINTS
+        assert grid[0] == pytest.approx(0.15)
+        assert grid[-1] == pytest.approx(vdd - 0.15)
+        assert grid[bench.GRID_MID] == pytest.approx(0.9)
+        for level in (0.2, vdd - 0.2):
+            assert min(abs(point - level) for point in grid) < 1e-12
+        assert all(b > a for a, b in zip(grid, grid[1:]))

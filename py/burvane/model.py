@@ -13,8 +13,7 @@ from burvane.worst import worst_max
 # ---------------------------------------------------------------------------
 
 TABLE_POINTS  = 17       # gm table entries from 0 V to VDD
-SLEW_LOW      = 0.3      # of the step, start of the slew-rate window
-SLEW_HIGH     = 0.7      # of the step, end of the slew-rate window
+STEERED       = 0.5      # V, differential input that steers every pair
 HARMONICS     = 9        # highest harmonic counted in the THD
 
 
@@ -96,24 +95,7 @@ def small_signal(low, high, driven_low, driven_high, low_hz, high_hz):
             raise MeasurementError("small signal: the output gates do not move")
         return value
 
-    # first stage
-    admittance_low = -low["i1"] / gate(low)
-    if admittance_low.real <= 0:
-        raise MeasurementError(f"small signal: gate conductance "
-                               f"{admittance_low.real:.4g} S is not positive, "
-                               f"check the sign of i1")
-    r1 = 1.0 / admittance_low.real
-
-    # output stage
-    gmout = -(low["iout"] / gate(low)).real
-    if gmout <= 0:
-        raise MeasurementError(f"small signal: output transconductance "
-                               f"{gmout:.4g} S is not positive, check the "
-                               f"sign of iout")
-    conductance = -driven_low["iout"].real
-    if conductance <= 0:
-        raise MeasurementError(f"small signal: output conductance "
-                               f"{conductance:.4g} S is not positive")
+    stages = output_stage(low, driven_low)
 
     # The Miller branch is split from the gate's own load by the divider
     # that a driven output sees at the gates. Reading it from the output
@@ -141,13 +123,86 @@ def small_signal(low, high, driven_low, driven_high, low_hz, high_hz):
         raise MeasurementError(f"small signal: nulling time constant "
                                f"{tau:.4g} s is not positive")
     return {
-        "r1":    r1,
+        "r1":    stages["r1"],
         "c1":    gate_capacitance,
         "cc":    miller,
         "rz":    tau / miller,
-        "gmout": gmout,
-        "rout":  1.0 / conductance,
+        "gmout": stages["gmout"],
+        "rout":  stages["rout"],
     }
+
+
+def output_stage(low, driven_low):
+    """r1, gmout and rout from the low-frequency held-output runs.
+
+    low holds i1, vgp, vgn and iout with the input driven, driven_low iout
+    with the output driven with 1 V, as in small_signal.
+    """
+    for label, run, keys in (("low", low, ("i1", "vgp", "vgn", "iout")),
+                             ("driven low", driven_low, ("iout",))):
+        for key in keys:
+            if key not in run:
+                raise MeasurementError(f"output stage: '{key}' missing from "
+                                       f"the {label} run")
+            _finite(f"{label} {key}", run[key])
+    gate = 0.5 * (low["vgp"] + low["vgn"])
+    if abs(gate) == 0:
+        raise MeasurementError("output stage: the output gates do not move")
+
+    # first stage
+    admittance = -low["i1"] / gate
+    if admittance.real <= 0:
+        raise MeasurementError(f"output stage: gate conductance "
+                               f"{admittance.real:.4g} S is not positive, "
+                               f"check the sign of i1")
+
+    # output pair
+    gmout = -(low["iout"] / gate).real
+    if gmout <= 0:
+        raise MeasurementError(f"output stage: output transconductance "
+                               f"{gmout:.4g} S is not positive, check the "
+                               f"sign of iout")
+    conductance = -driven_low["iout"].real
+    if conductance <= 0:
+        raise MeasurementError(f"output stage: output conductance "
+                               f"{conductance:.4g} S is not positive")
+    return {"r1": 1.0 / admittance.real, "gmout": gmout,
+            "rout": 1.0 / conductance}
+
+
+def gate_levels(levels, gmout, rout, reference):
+    """Gate level of the unloaded output at each output level, from the
+    level with index reference, where it is zero.
+
+    Its slope is -1/(gmout rout), since a held gate moves the output by
+    gmout rout per volt. The slope is integrated by the trapezoid rule.
+    """
+    if not len(levels) == len(gmout) == len(rout) or len(levels) < 2:
+        raise MeasurementError(f"gate levels: {len(levels)} levels, "
+                               f"{len(gmout)} gmout and {len(rout)} rout")
+    if not 0 <= reference < len(levels):
+        raise MeasurementError(f"gate levels: reference index {reference}")
+    for index in range(1, len(levels)):
+        if levels[index] <= levels[index - 1]:
+            raise MeasurementError(f"gate levels: level does not rise at "
+                                   f"{levels[index]:.4g} V")
+    slopes = []
+    for value, resistance in zip(gmout, rout):
+        _finite("gate levels gmout", value)
+        _finite("gate levels rout", resistance)
+        if value <= 0 or resistance <= 0:
+            raise MeasurementError(f"gate levels: gmout {value:.4g} S and "
+                                   f"rout {resistance:.4g} ohm must be "
+                                   f"positive")
+        slopes.append(-1.0 / (value * resistance))
+    gates = [0.0] * len(levels)
+    for index in range(reference + 1, len(levels)):
+        gates[index] = gates[index - 1] + 0.5 * (
+            slopes[index] + slopes[index - 1]) * (levels[index] - levels[index - 1])
+    for index in range(reference - 1, -1, -1):
+        gates[index] = gates[index + 1] - 0.5 * (
+            slopes[index] + slopes[index + 1]) * (levels[index + 1] - levels[index])
+    return gates
 
 
 def transconductance_lag(run, parameters, gm, frequency):
@@ -200,50 +255,45 @@ def input_capacitance(current, voltage, frequency):
 
 
 # ---------------------------------------------------------------------------
-# Slew rate of one step
+# Slew currents and rails
 # ---------------------------------------------------------------------------
 
-def _first_crossing(time, values, level, rising, start):
-    for index in range(max(start, 1), len(values)):
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            fraction = (level - before) / (after - before)
-            return index, time[index - 1] + fraction * (time[index] - time[index - 1])
-    return None, None
+def _interpolate(x, y, point):
+    for index in range(1, len(x)):
+        if x[index - 1] <= point <= x[index]:
+            fraction = (point - x[index - 1]) / (x[index] - x[index - 1])
+            return y[index - 1] + fraction * (y[index] - y[index - 1])
+    raise MeasurementError(f"no sample brackets {point:.4g}")
 
 
-def slew_rate(time, out, start_level, end_level):
-    """Slew rate in V/s, positive, between 30% and 70% of a step of out."""
-    if len(time) != len(out) or len(time) < 3:
-        raise MeasurementError("slew rate: record too short or ragged")
-    size = end_level - start_level
-    if abs(size) < 1e-3:
-        raise MeasurementError(f"slew rate: step of {size:.4g} V is too small")
-    rising = size > 0
-    if abs(out[0] - start_level) > 0.1 * abs(size):
-        raise MeasurementError(f"slew rate: out starts at {out[0]:.4g} V, "
-                               f"not at {start_level:.4g} V")
-    first_level = start_level + SLEW_LOW * size
-    second_level = start_level + SLEW_HIGH * size
+def slew_currents(vd, delivered):
+    """Currents (rise, fall), both positive, that the summing stage pulls
+    out of and pushes into the held gates with the pairs steered each way.
 
-    # The window opens at the last crossing of the low level before the high
-    # level is reached, because the input edge couples into an unloaded
-    # output and can kick it past the low level before it slews.
-    end_index, second = _first_crossing(time, out, second_level, rising, 1)
-    if end_index is None:
-        raise MeasurementError(f"slew rate: out never reaches "
-                               f"{second_level:.4g} V")
-    first, index = None, 1
-    while True:
-        index, crossing = _first_crossing(time[:end_index + 1], out[:end_index + 1],
-                                          first_level, rising, index)
-        if index is None:
-            break
-        first, index = crossing, index + 1
-    if first is None:
-        raise MeasurementError(f"slew rate: out never reaches "
-                               f"{first_level:.4g} V")
-    return (SLEW_HIGH - SLEW_LOW) * abs(size) / (second - first)
+    vd is the differential input, rising, and delivered the current into
+    both gates together. Each is counted from the balanced input, so a
+    hold a little off the quiescent level cancels.
+    """
+    if len(vd) != len(delivered) or len(vd) < 3:
+        raise MeasurementError("slew currents: sweep too short or ragged")
+    for value in list(vd) + list(delivered):
+        _finite("slew currents", value)
+    for index in range(1, len(vd)):
+        if vd[index] <= vd[index - 1]:
+            raise MeasurementError(f"slew currents: the differential input "
+                                   f"does not rise at {vd[index]:.4g} V")
+    slack = 1e-6
+    if vd[0] > -STEERED + slack or vd[-1] < STEERED - slack:
+        raise MeasurementError(f"slew currents: sweep {vd[0]:.4g} V to "
+                               f"{vd[-1]:.4g} V does not reach +-{STEERED} V")
+    balanced = _interpolate(vd, delivered, 0.0)
+    rise = balanced - _interpolate(vd, delivered, STEERED)
+    fall = _interpolate(vd, delivered, -STEERED) - balanced
+    if rise <= 0 or fall <= 0:
+        raise MeasurementError(f"slew currents: {rise:.4g} A rising and "
+                               f"{fall:.4g} A falling, both must be positive, "
+                               f"check the sign of the gate current")
+    return rise, fall
 
 
 def output_rails(vin, vout, vdd):
@@ -338,24 +388,35 @@ def spectrum(samples, sample_rate):
 
 
 def distortion(frequency, magnitude, fundamental):
-    """THD and SFDR in dB (both negative) of a tone on exact bins."""
+    """HD2, HD3 and THD in dBc (negative) and SFDR in dB (positive) of a
+    tone on exact bins."""
     if len(frequency) != len(magnitude) or len(frequency) < 4:
         raise MeasurementError("distortion: spectrum too short or ragged")
+    for value in magnitude:
+        _finite("distortion magnitude", value)
     spacing = frequency[1] - frequency[0]
+    if spacing <= 0:
+        raise MeasurementError(f"distortion: bin spacing {spacing:g} Hz")
     tone = round(fundamental / spacing)
     if tone < 1 or abs(tone * spacing - fundamental) > 1e-6 * fundamental:
         raise MeasurementError(f"distortion: {fundamental:g} Hz is not on a "
                                f"bin of {spacing:g} Hz")
-    if tone * 2 >= len(frequency):
-        raise MeasurementError("distortion: no room for the second harmonic")
+    if tone * 3 >= len(frequency):
+        raise MeasurementError("distortion: no room for the third harmonic")
     carrier = magnitude[tone]
+    spurs = [value for index, value in enumerate(magnitude)
+             if index not in (0, tone)]
+    if carrier <= max(spurs):
+        raise MeasurementError(f"distortion: the tone at {fundamental:g} Hz "
+                               f"is not the largest line")
+
     power = 0.0
     for order in range(2, HARMONICS + 1):
         index = order * tone
         if index >= len(frequency):
             break
         power += 10.0 ** (magnitude[index] / 10.0)
-    thd = 10.0 * math.log10(max(power, 1e-30)) - carrier
-    spurs = [value for index, value in enumerate(magnitude)
-             if index not in (0, tone)]
-    return thd, max(spurs) - carrier
+    return {"hd2":  magnitude[2 * tone] - carrier,
+            "hd3":  magnitude[3 * tone] - carrier,
+            "thd":  10.0 * math.log10(max(power, 1e-30)) - carrier,
+            "sfdr": carrier - max(spurs)}
