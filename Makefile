@@ -57,6 +57,16 @@ model:
 	@mkdir -p build/model
 	openvaf model/burvane.va -o build/model/burvane.osdi
 
+# One transistor record of the 1 MHz sine beside the model's, at tt. The
+# record takes about a minute, so CI leaves it out.
+.PHONY: sine
+sine: layout model
+	rm -rf build/sine
+	-BURVANE_TRANSISTOR_SINE=1 signoff sim $(CONFIG) model --corner tt --out build/sine
+	@lines=$$(grep -E '^(model|transistor)_(hd2|hd3|thd|sfdr)_db = ' \
+	  build/sine/spec/model/tt/command.log); echo "$$lines"; \
+	  [ $$(echo "$$lines" | grep -c .) -eq 8 ] || { echo "sine: figures missing"; exit 1; }
+
 # ---------------------------------------------------------------------------
 # Benches, one corner (make settle CORNER=ss_cold)
 # ---------------------------------------------------------------------------

@@ -13,10 +13,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from burvane.config import command_bench, environment              # noqa: E402
 from burvane.errors import MeasurementError                        # noqa: E402
 from burvane.loop import loop_figures                              # noqa: E402
-from burvane.model import (TABLE_POINTS, distortion, gm_table,      # noqa: E402
-                           input_capacitance, model_card, output_rails,
-                           settle_error, slew_rate, small_signal, spectrum,
-                           transconductance_lag)
+from burvane.model import (STEERED, TABLE_POINTS, distortion,       # noqa: E402
+                           gate_levels, gm_table, input_capacitance,
+                           model_card, output_rails, output_stage,
+                           settle_error, slew_currents, small_signal,
+                           spectrum, transconductance_lag)
 from burvane.settling import find_steps, settling_time             # noqa: E402
 from burvane.wrdata import read_table, read_values                 # noqa: E402
 
@@ -37,6 +38,24 @@ xoutput  vdd 0 pd pdb vbn vbp gate_p gate_n out                                 
 """
 MODEL = "nbuf  vdd  0  in out pd  burvane_fit"
 
+# Wire loads of burvane_amp, which the block runs leave out
+WIRES = """\
+CWBN  vbn   0     20f
+CWBP  vbp   0     20f
+CWNC  vbnc  0     20f
+CWPC  vbpc  0     20f
+CWIN  inn   0     20f
+CWPB  pdb   0     20f
+"""
+
+# Fold currents pass through zero-volt sources, so that they can be read.
+FOLD = """\
+Vsl   sink_l      sink_l_i    0
+Vsr   sink_r      sink_r_i    0
+Vol   source_l_i  source_l    0
+Vor   source_r_i  source_r    0
+"""
+
 # ---------------------------------------------------------------------------
 # Bench settings
 # ---------------------------------------------------------------------------
@@ -51,10 +70,20 @@ GM_HZ           = 1e6
 LOW_HZ, HIGH_HZ = 10.0, 30e6
 LAG_HZ          = 60e6     # near the unity-gain frequency
 SMALL_SIGNAL = ["r1", "c1", "cc", "rz", "gmout", "rout", "delay", "cin"]
+LOOP_KEYS    = ["c1", "cc", "rz", "delay", "cin"]
+GRID_KEYS    = ["r1", "gmout", "rout", "gate"]
+GRID_SIDE       = 4        # grid steps between the common modes on each side
+GRID_END        = 0.15     # V, outermost grid level from the rails
+GRID_POINTS     = 2 * GRID_SIDE + 3
+GRID_MID        = GRID_SIDE + 1      # index of the mid common mode
 SINE_HZ         = 1e6
 SINE_MARGIN     = 0.15     # V, from each rail
 SINE_SKIP       = 2e-6     # s, start-up left out of the spectrum
 SINE_SAMPLES    = 1024     # eight periods of 128 samples
+
+# The transistor sine takes about a minute, so it runs only when this
+# variable is 1 (make sine), outside CI.
+TRANSISTOR_SINE = "BURVANE_TRANSISTOR_SINE"
 
 LOAD = """\
 Cl    out  0    5p
@@ -71,6 +100,15 @@ Rpd   pdsrc pd  50
 
 def _levels(vdd):
     return dict(zip(COMMON_MODES, (LEVEL_MARGIN, LEVEL_MID, vdd - LEVEL_MARGIN)))
+
+
+def _grid(vdd):
+    """Output levels of the fine grid, the three common modes among them and
+    the sine's extremes at each end."""
+    low, mid, high = _levels(vdd).values()
+    inner = [low + (mid - low) * k / GRID_SIDE for k in range(GRID_SIDE)]
+    inner += [mid + (high - mid) * k / GRID_SIDE for k in range(GRID_SIDE + 1)]
+    return [GRID_END, *inner, vdd - GRID_END]
 
 
 def _includes(header, netlist):
@@ -138,12 +176,7 @@ def _fit_deck(header, netlist, vdd):
              *_includes(header, netlist), SOURCE,
              "Vcm   src  0    dc 0 ac 1",
              "Rs    src  inp  50",
-             BLOCKS,
-             "* fold current sense",
-             "Vsl   sink_l      sink_l_i    0",
-             "Vsr   sink_r      sink_r_i    0",
-             "Vol   source_l_i  source_l    0",
-             "Vor   source_r_i  source_r    0",
+             BLOCKS, FOLD,
              "* The loop is closed at DC through 1 GH and open at AC, with",
              "* inn and the output held by 1 F, so the load is out of the fit.",
              "Lfb   out   inn   1g",
@@ -151,12 +184,7 @@ def _fit_deck(header, netlist, vdd):
              "Vinn  drive 0     dc 0 ac 0",
              "Vhold out   hold  dc 0 ac 0",
              "Chold hold  0     1",
-             "CWBN  vbn   0     20f",
-             "CWBP  vbp   0     20f",
-             "CWNC  vbnc  0     20f",
-             "CWPC  vbpc  0     20f",
-             "CWIN  inn   0     20f",
-             "CWPB  pdb   0     20f",
+             WIRES,
              ".control"]
 
     # gm table
@@ -176,7 +204,11 @@ def _fit_deck(header, netlist, vdd):
     for name, level in _levels(vdd).items():
         lines += [f"alter vcm dc = {level!r}", "op",
                   "let out_dc = v(out)",
-                  f"echo \"value {name}_out_dc = $&out_dc\""]
+                  "let gate_p_dc = v(gate_p)",
+                  "let gate_n_dc = v(gate_n)",
+                  f"echo \"value {name}_out_dc = $&out_dc\"",
+                  f"echo \"value {name}_gate_p_dc = $&gate_p_dc\"",
+                  f"echo \"value {name}_gate_n_dc = $&gate_n_dc\""]
 
         # non-inverting input driven
         for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
@@ -200,6 +232,20 @@ def _fit_deck(header, netlist, vdd):
                 lines += _echo_phasor(f"{name}_driven_{label}_{phasor}",
                                       expression)
         lines += ["alter vhold acmag = 0", "alter vcm acmag = 1", "destroy all"]
+    # output stage on the fine grid
+    for index, level in enumerate(_grid(vdd)):
+        label = f"grid{index}"
+        lines += [f"alter vcm dc = {level!r}", "op",
+                  "let out_dc = v(out)",
+                  f"echo \"value {label}_out_dc = $&out_dc\"",
+                  f"ac lin 1 {LOW_HZ!r} {LOW_HZ!r}"]
+        for phasor, expression in PHASORS:
+            lines += _echo_phasor(f"{label}_low_{phasor}", expression)
+        lines += ["alter vcm acmag = 0", "alter vhold acmag = 1",
+                  f"ac lin 1 {LOW_HZ!r} {LOW_HZ!r}",
+                  *_echo_phasor(f"{label}_driven_iout", "i(vhold)"),
+                  "alter vhold acmag = 0", "alter vcm acmag = 1",
+                  "destroy all"]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -223,11 +269,47 @@ def _step_source():
             "Rs    src  in   50"]
 
 
-def _slew_deck(header, netlist, vdd):
-    lines = ["model_slew: follower steps and output range, no load",
-             *_includes(header, netlist), SOURCE, *_step_source(),
+def _slew_deck(header, netlist, vdd, gates):
+    lines = ["model_slew: summing-stage current into the held gates",
+             *_includes(header, netlist), SOURCE, BLOCKS, FOLD,
+             "* input pairs steered about the common mode",
+             "Vcm   centre 0    dc 0",
+             "Vd    diff   0    dc 0",
+             "Ep    inp  centre diff 0  0.5",
+             "En    inn  centre diff 0  -0.5",
+             "* output and gates held at their quiescent levels",
+             "Vout  out     0   dc 0",
+             "Vgp   gate_p  0   dc 0",
+             "Vgn   gate_n  0   dc 0",
+             "* tail replica on vbn, as in the summing_op bench",
+             "Etail gtail  0  vbn 0  1",
+             "Vtail dtail  0  0.3",
+             "XMTAIL dtail gtail 0 0  sky130_fd_pr__nfet_01v8  W=30 L=1 nf=6 "
+             "ad=8.7 as=8.7 pd=63.48 ps=63.48",
+             WIRES,
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, level in _levels(vdd).items():
+        gate_p, gate_n = gates[name]
+        lines += [f"alter vcm dc = {level!r}", f"alter vout dc = {level!r}",
+                  f"alter vgp dc = {gate_p!r}", f"alter vgn dc = {gate_n!r}"]
+        if name == "mid":
+            lines += ["op", "let tail = -i(vtail)",
+                      "echo \"value tail = $&tail\""]
+        lines += [f"dc vd {-STEERED!r} {STEERED!r} 0.01",
+                  "let vd = v(diff)",
+                  "let delivered = i(vgp) + i(vgn)",
+                  f"wrdata slew_{name}.txt vd delivered",
+                  "destroy all"]
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _rails_deck(header, netlist, vdd):
+    lines = ["model_rails: follower output range, no load",
+             *_includes(header, netlist), SOURCE,
+             "Vsrc  src  0    0", "Rs    src  in   50",
              BUFFER, ".option reltol=1e-4 vntol=1e-7", ".control",
-             *_step_control("slew", "120n"),
+             "set wr_singlescale", "set wr_vecnames",
              f"dc vsrc 0 {vdd!r} 0.01",
              "let vin = v(in)", "let out = v(out)",
              "wrdata rails.txt vin out",
@@ -308,18 +390,29 @@ def _model_loop_deck(vdd, temp, card):
     return "\n".join(lines) + "\n"
 
 
-def _model_sine_deck(vdd, temp, card):
+def _sine_lines(vdd, prefix):
     amplitude = (vdd - 2 * SINE_MARGIN) / 2
     stop = SINE_SKIP + SINE_SAMPLES / 128 / SINE_HZ
+    return [f"Vsrc  src  0    sin({vdd / 2!r} {amplitude!r} {SINE_HZ!r})",
+            "Rs    src  in   50", LOAD,
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1n {stop!r} 0 0.25n",
+            "let out = v(out)", f"wrdata {prefix}_sine.txt out",
+            "quit 0", ".endc", ".end"]
+
+
+def _model_sine_deck(vdd, temp, card):
     lines = [*_model_head("model_sine: full-swing sine on the model", vdd,
                           temp, card),
-             SOURCE,
-             f"Vsrc  src  0    sin({vdd / 2!r} {amplitude!r} {SINE_HZ!r})",
-             "Rs    src  in   50", MODEL, LOAD,
-             *_osdi_control(), "set wr_singlescale", "set wr_vecnames",
-             f"tran 1n {stop!r} 0 0.25n",
-             "let out = v(out)", "wrdata model_sine.txt out",
-             "quit 0", ".endc", ".end"]
+             SOURCE, MODEL, *_sine_lines(vdd, "model")]
+    lines.insert(lines.index(".control") + 1, f"pre_osdi {OSDI}")
+    return "\n".join(lines) + "\n"
+
+
+def _transistor_sine_deck(header, netlist, vdd):
+    lines = ["model_transistor_sine: full-swing sine on the transistors",
+             *_includes(header, netlist), SOURCE, BUFFER,
+             ".option reltol=1e-4 vntol=1e-7", *_sine_lines(vdd, "transistor")]
     return "\n".join(lines) + "\n"
 
 
@@ -368,8 +461,9 @@ def _loops(folder, prefix):
     return figures
 
 
-def _sine_samples(folder):
-    table = read_table(folder / "model_sine.txt", "time")
+def _sine_samples(folder, prefix):
+    name = f"{prefix}_sine.txt"
+    table = read_table(folder / name, "time")
     time, out = table.real("time"), table.real("out")
     step = 1.0 / (128 * SINE_HZ)
     samples, index = [], 1
@@ -378,10 +472,22 @@ def _sine_samples(folder):
         while index < len(time) and time[index] < moment:
             index += 1
         if index >= len(time):
-            raise MeasurementError("model_sine.txt ends before the last sample")
+            raise MeasurementError(f"{name} ends before the last sample")
         fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
         samples.append(out[index - 1] + fraction * (out[index] - out[index - 1]))
     return samples, 1.0 / step
+
+
+def _sine_figures(folder, prefix):
+    samples, rate = _sine_samples(folder, prefix)
+    frequency, magnitude = spectrum(samples, rate)
+    with open(folder / f"{prefix}_spectrum.txt", "w") as handle:
+        handle.write("frequency_hz magnitude_db\n")
+        for hertz, decibel in zip(frequency, magnitude):
+            handle.write(f"{hertz:.6e} {decibel:.4f}\n")
+    lines = distortion(frequency, magnitude, SINE_HZ)
+    return [(f"{prefix}_{key}_db", lines[key])
+            for key in ("hd2", "hd3", "thd", "sfdr")]
 
 
 def _table_gm(table, level, vdd):
@@ -428,13 +534,46 @@ def fit(folder, header, netlist, vdd):
         parameters.update({f"{key}_{name}": value
                            for key, value in fitted.items()})
 
-    # slew currents and rails
-    _run(folder, "model_slew", _slew_deck(header, netlist, vdd))
-    for name, start, end in STEPS:
-        record = read_table(folder / f"slew_{name}.txt", "time")
-        rate = slew_rate(record.real("time"), record.real("out"), start, end)
-        parameters[f"islew_{name}"] = rate * parameters["cc_mid"]
-        parameters[f"slew_{name}_v_per_us"] = rate * 1e-6
+    # output stage on the fine grid
+    grid = _grid(vdd)
+    stages = []
+    for index, level in enumerate(grid):
+        label = f"grid{index}"
+        if abs(_need(values, f"{label}_out_dc") - level) > 0.05:
+            raise MeasurementError(f"the held-output run sits at "
+                                   f"{values[f'{label}_out_dc']:.4g} V, not "
+                                   f"{level:.4g} V")
+        stages.append(output_stage(
+            phasors(f"{label}_low", held),
+            {"iout": complex(_need(values, f"{label}_driven_iout_re"),
+                             _need(values, f"{label}_driven_iout_im"))}))
+    gates = gate_levels(grid, [stage["gmout"] for stage in stages],
+                        [stage["rout"] for stage in stages], GRID_MID)
+    for index, level in enumerate(grid):
+        parameters[f"grid{index}"] = level
+        parameters[f"gate_{index}"] = gates[index]
+        for key in ("r1", "gmout", "rout"):
+            parameters[f"{key}_{index}"] = stages[index][key]
+
+    # slew currents, pairs steered and gates held
+    held_gates = {name: (_need(values, f"{name}_gate_p_dc"),
+                         _need(values, f"{name}_gate_n_dc"))
+                  for name in COMMON_MODES}
+    slew = read_values(_run(folder, "model_slew",
+                            _slew_deck(header, netlist, vdd, held_gates)))
+    for name in COMMON_MODES:
+        sweep = read_table(folder / f"slew_{name}.txt", "v-sweep")
+        rise, fall = slew_currents(sweep.real("vd"), sweep.real("delivered"))
+        parameters[f"islew_rise_{name}"] = rise
+        parameters[f"islew_fall_{name}"] = fall
+    parameters["two_tail"] = 2 * _need(slew, "tail")
+    for direction in ("rise", "fall"):
+        parameters[f"islew_{direction}"] = sum(
+            parameters[f"islew_{direction}_{name}"]
+            for name in COMMON_MODES) / len(COMMON_MODES)
+
+    # rails
+    _run(folder, "model_rails", _rails_deck(header, netlist, vdd))
     sweep = read_table(folder / "rails.txt", "v-sweep")
     low, high = output_rails(sweep.real("vin"), sweep.real("out"), vdd)
     parameters["rail_low"], parameters["rail_high"] = low, high
@@ -443,7 +582,9 @@ def fit(folder, header, netlist, vdd):
 
 CARD_KEYS = ["span", *[f"gm{k}" for k in range(TABLE_POINTS)], "islew_rise",
              "islew_fall", *[f"level_{name}" for name in COMMON_MODES],
-             *[f"{key}_{name}" for key in SMALL_SIGNAL for name in COMMON_MODES],
+             *[f"{key}_{name}" for key in LOOP_KEYS for name in COMMON_MODES],
+             *[f"grid{k}" for k in range(GRID_POINTS)],
+             *[f"{key}_{k}" for key in GRID_KEYS for k in range(GRID_POINTS)],
              "rail_low", "rail_high"]
 
 
@@ -473,15 +614,13 @@ def run():
     transistor_loops = _loops(folder, "transistor_loop")
     model_loops = _loops(folder, "model_loop")
 
-    # full-swing sine on the model
+    # full-swing sine on the model, and on the transistors when asked
     _run(folder, "model_sine", _model_sine_deck(vdd, temp, card))
-    samples, rate = _sine_samples(folder)
-    frequency, magnitude = spectrum(samples, rate)
-    with open(folder / "model_spectrum.txt", "w") as handle:
-        handle.write("frequency_hz magnitude_db\n")
-        for hertz, decibel in zip(frequency, magnitude):
-            handle.write(f"{hertz:.6e} {decibel:.4f}\n")
-    thd, sfdr = distortion(frequency, magnitude, SINE_HZ)
+    sine = _sine_figures(folder, "model")
+    if os.environ.get(TRANSISTOR_SINE) == "1":
+        _run(folder, "model_transistor_sine",
+             _transistor_sine_deck(header, netlist, vdd))
+        sine += _sine_figures(folder, "transistor")
 
     figures = [("settle_error_pct", error)]
     for name, _, _ in STEPS:
@@ -500,8 +639,7 @@ def run():
     rest = read_values(_run(folder, "model_power_down",
                         _model_power_down_deck(vdd, temp, card)))
 
-    figures += [("model_thd_db", thd), ("model_sfdr_db", -sfdr),
-                ("model_speedup", speedup),
+    figures += [*sine, ("model_speedup", speedup),
                 ("model_pd_rest_mv", _need(rest, "rest_mv"))]
     return figures, parameters
 
@@ -510,14 +648,21 @@ def run():
 SCALES = {"r1": ("kohm", 1e-3), "c1": ("pf", 1e12), "cc": ("pf", 1e12),
           "rz": ("ohm", 1.0), "gmout": ("ms", 1e3), "rout": ("kohm", 1e-3),
           "delay": ("ns", 1e9), "cin": ("pf", 1e12)}
+GRID_PRINTED = [("grid", "", "v", 1.0), ("r1", "_", "kohm", 1e-3),
+                ("gmout", "_", "ms", 1e3), ("rout", "_", "kohm", 1e-3),
+                ("gate", "_", "mv", 1e3)]
 PRINTED = [("span", "fit_span_v", 1.0),
            *[(f"gm{k}", f"fit_gm{k}_us", 1e6) for k in range(TABLE_POINTS)],
            *[(f"{key}_{name}", f"fit_{key}_{unit}_{name}", scale)
              for key, (unit, scale) in SCALES.items() for name in COMMON_MODES],
            ("islew_rise", "fit_islew_rise_ua", 1e6),
            ("islew_fall", "fit_islew_fall_ua", 1e6),
-           ("slew_rise_v_per_us", "fit_slew_rise_v_per_us", 1.0),
-           ("slew_fall_v_per_us", "fit_slew_fall_v_per_us", 1.0),
+           *[(f"islew_{direction}_{name}", f"slew_{direction}_ua_{name}", 1e6)
+             for direction in ("rise", "fall") for name in COMMON_MODES],
+           ("two_tail", "two_tail_ua", 1e6),
+           *[(f"{key}{separator}{k}", f"fit_{key}_{unit}_grid{k}", scale)
+             for key, separator, unit, scale in GRID_PRINTED
+             for k in range(GRID_POINTS)],
            ("rail_low", "fit_rail_low_mv", 1e3),
            ("rail_high", "fit_rail_high_mv", 1e3)]
 
