@@ -2,83 +2,169 @@
 
 ## 1 Design
 
-The Verilog-A module burvane_model (model/burvane.va) stands for the whole buffer with its ports vdd, vss, in, out and pd. It is a two-stage Miller amplifier in unity feedback. The first stage is a transconductor whose gm follows the input common mode from a table and whose current is limited to the slew current of each direction. It drives one gate node with the first stage's output resistance and the output pair's gate capacitance. The Miller capacitor and its nulling resistor run from the gate node to the output, and the output stage is a transconductance with its own output resistance. One pole on the first-stage current stands for the phase that the fold nodes, the mirrors and the output pair add near the unity-gain frequency. The capacitance of the inverting input sits on the output, since the buffer ties the two together. The load is never part of the model. The bench applies 5 pF and 10 kohm to VDD/2 to the model and to the transistors alike.
+The Verilog-A module burvane_model (model/burvane.va) stands for the whole buffer with its ports vdd, vss, in, out and pd. It is a two-stage Miller amplifier in unity feedback. The first stage is a transconductor whose gm follows the input common mode from a table and whose current is limited to the slew current of each direction. Its current passes through one lag pole, which stands for the phase that the fold nodes, the mirrors and the output pair add near the unity-gain frequency, into a gate node with the first stage's output resistance and the output pair's gate capacitance. The Miller capacitor and its nulling resistor run from the gate node to the output. The output stage is a transconductance from the gate node, fading near each rail, and its output resistance is carried by the gate level that holds the unloaded output at each level. The capacitance of the inverting input sits on the output, since the buffer ties the two together. The load is never part of the model. The bench applies 5 pF and 10 kohm to VDD/2 to the model and to the transistors alike.
 
-In unity gain the output sits at the input's common mode, so the output pair's transconductance and resistance, the gate capacitance, the excess phase and the input pairs' capacitance change with the output level. The model therefore holds each small-signal parameter at three levels, 0.2 V, 0.9 V and VDD - 0.2 V. Between two levels it blends them with a smoothstep, whose slope is zero at each level, and it holds the end values outside the range. The output level selects the value of every small-signal parameter except the input capacitance, which follows the common mode at the input.
+In unity gain the output sits at the input's common mode, so the small-signal parameters change with the output level. The loop parameters (gate capacitance, Miller capacitance, nulling resistance, lag and input capacitance) are held at three levels, 0.2 V, 0.9 V and VDD - 0.2 V. The output stage (gmout and rout) and the first stage's output resistance r1 set the follower's distortion, so they are held on a grid of eleven output levels from 0.15 V to VDD - 0.15 V that contains the three levels.
 
 The model uses continuous-time constructs only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but simulates them wrongly. Every capacitance is written as the time derivative of a charge, since a coefficient outside ddt that depends on a voltage makes OpenVAF add implicit equations, with which the transient stalled. `make model` compiles the module to build/model/burvane.osdi, and each model deck loads that file with pre_osdi.
 
-## 2 Parameters
+## 2 Equations
 
-Every parameter is fitted at the corner being judged and written on the model card of the bench's decks. The small-signal parameters come from the held-output runs at each of the three common modes. The output is held at AC ground by 1 F and the loop is closed at DC only, so the load is not in the fit. The table below lists the parameters with the block run that sets each and the values fitted at tt (`signoff sim signoff/burvane.toml model --corner tt`), where the bench prints each one as fit_NAME_UNIT_LEVEL, with LEVEL low, mid or high.
+The symbols below are x = V(out), vg = V(gate), vc = V(comp), vd = V(in) - V(out) and VDD = V(vdd, vss).
+
+Level blend. A loop parameter p with values p_low, p_mid and p_high at the three levels is p(x) = p_low + (p_mid - p_low) S(t) below 0.9 V, with t = (x - 0.2 V)/(0.9 V - 0.2 V) held within 0 to 1, and the same form between 0.9 V and VDD - 0.2 V. S(t) = 3t^2 - 2t^3 has zero slope at each level, so a small-signal run at a level sees the fitted value alone. Outside the range the end value holds.
+
+Grid interpolation. On the grid, r1 and gmout are cubic Hermite curves through the fitted values, with each knot's slope taken from its two neighbours (Catmull-Rom, one-sided at the ends). They hold their end values beyond the end levels.
+
+Input stage. gm(V(in)) is linear between 17 table points from 0 V to VDD.
+
+First stage with its slew limit:
+
+    i1 = I_rise tanh(gm vd / I_rise)    for vd >= 0
+    i1 = I_fall tanh(gm vd / I_fall)    for vd < 0
+
+For a pair in weak inversion the current is I tanh(vd / (2 n Ut)) and gm = I / (2 n Ut), so the same form follows from the pair. In the tt run of section 5 the steered sweep of section 3 lies within 3.5% of the slew current of this form at every point, with gm from its own slope at the balanced input.
+
+Lag pole. The lag node carries the first-stage current as a voltage across the scale resistance R_s, so that
+
+    delay d(i_lag)/dt + i_lag = enable i1,    i_lag = V(lag) / R_s
+
+Gate node, with the soft clamp:
+
+    i_lag + vg / r1(x) + d(c1(x) vg)/dt + i_clamp + (vg - vc) / rz(x) = 0
+    i_clamp = G_clamp V_knee [ln(1 + exp((vg - V_swing)/V_knee)) - ln(1 + exp((-vg - V_swing)/V_knee))]
+
+Miller branch. The nulling resistor carries (vg - vc)/rz(x). The Miller capacitor carries the time derivative of q_cc = -Q_cc(x - vc), where Q_cc(u) is the integral of the blended cc from 0 V to u. Its incremental capacitance is then cc at the level. A blended value times the voltage would add the blend's slope times the voltage across the capacitor, a volt or more, to the incremental capacitance.
+
+Output stage with its rails:
+
+    drive  = -gmout(x) (vg - vg0(x))
+    i_out  = enable drive [s room_high + (1 - s) room_low]
+    s         = (1 + tanh(drive / (gmout V_knee))) / 2
+    room_high = (1 + tanh((VDD - x - rail_high) / V_knee)) / 2
+    room_low  = (1 + tanh((x - rail_low) / V_knee)) / 2
+
+i_out flows into the output. vg0(x) is the gate level that holds the unloaded output at level x. It is a cubic Hermite curve through the fitted gate levels gate_k, with the slope -1/(gmout_k rout_k) at each knot, and it goes on along the end slopes beyond the end levels. On that curve the output's small-signal conductance is exactly 1/rout_k at each grid level, and between levels it follows the integral of the fitted curve. The earlier three-level model drove the output with (x - VDD/2)/rout(x), whose slope between levels is not 1/rout.
+
+Power-down:
+
+    enable = 1 / (1 + exp((V(pd) - VDD/2) / pd_width))
+
+Input capacitance. The output carries the time derivative of Q_cin(x), the integral of the blended cin from 0 V to x. It stays when enable is zero, because the input pairs' gates remain on the line.
+
+## 3 Parameters
+
+Every fitted parameter comes from a block run at the corner being judged and is written on the model card of the bench's decks. No parameter comes from the whole buffer's response to the two steps that the agreement row compares.
+
+The small-signal parameters come from held-output runs. The output is held at AC ground by 1 F and the loop is closed at DC only, so the load is not in the fit. The table below lists the fitted parameters with the run that sets each and the values at tt from the run named in section 5, where the bench prints each as fit_NAME_UNIT_LEVEL.
 
 | parameter | meaning | block run | 0.2 V | 0.9 V | 1.6 V |
 |---|---|---|---|---|---|
-| r1 | first-stage output resistance | gate admittance at 10 Hz | 315 kohm | 336 kohm | 336 kohm |
-| c1 | gate capacitance | gate admittance at 30 MHz less the Miller branch | 1.47 pF | 1.50 pF | 1.54 pF |
-| cc | Miller capacitance | gates' divider with the output driven, 30 MHz | 2.70 pF | 2.67 pF | 2.68 pF |
-| rz | nulling resistance | gate to compensation node, 30 MHz | 740 ohm | 735 ohm | 742 ohm |
-| gmout | output-stage transconductance | output current at 10 Hz | 8.88 mS | 8.23 mS | 6.84 mS |
-| rout | output-stage resistance | output current at 10 Hz, output driven | 3.43 kohm | 5.14 kohm | 2.27 kohm |
-| delay | excess-phase pole | transconductance phase at 60 MHz, inverting input driven | 0.68 ns | 0.90 ns | 1.20 ns |
-| cin | inverting-input capacitance | inverting-input current at 60 MHz | 1.80 pF | 1.37 pF | 1.67 pF |
+| c1 | gate capacitance | gate admittance at 30 MHz less the Miller branch | 1.47586 pF | 1.50761 pF | 1.53904 pF |
+| cc | Miller capacitance | gates' divider with the output driven, 30 MHz | 2.70568 pF | 2.66856 pF | 2.68064 pF |
+| rz | nulling resistance | gate to compensation node, 30 MHz | 740.991 ohm | 735.599 ohm | 741.968 ohm |
+| delay | lag pole | transconductance phase at 60 MHz, inverting input driven | 0.680493 ns | 0.901123 ns | 1.1977 ns |
+| cin | inverting-input capacitance | inverting-input current at 60 MHz | 1.79277 pF | 1.25457 pF | 1.6685 pF |
 
-The pole's time constant is set so that the phase of the current pushed into the held output, against the input difference, matches that of the model's stages at 60 MHz. The inverting input is driven for this run, because it carries the loop. The Miller branch is split from the gate load at 30 MHz, near the crossover. At ff_hot the first stage's output resistance is only 7 kohm to 10 kohm, and a split at 1 MHz read half the gate capacitance that the loop sees (Model bench, small-signal tables at three common modes, section 2).
+The grid parameters come from the same held-output run at 10 Hz, with the input driven (r1 and gmout) and with the output driven (rout). The gate level is the trapezoid integral of -1/(gmout rout) from 0.9 V, where it is zero. Their tt values are given below.
 
-The parameters that do not move with the operating point are given below with their tt values.
+| level (V) | 0.15 | 0.2 | 0.375 | 0.55 | 0.725 | 0.9 | 1.075 | 1.25 | 1.425 | 1.6 | 1.65 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| r1 (kohm) | 312.567 | 313.629 | 317.741 | 330.972 | 334.223 | 335.964 | 338.066 | 340.502 | 343.076 | 336.393 | 331.143 |
+| gmout (mS) | 8.80893 | 8.89497 | 8.80309 | 8.66714 | 8.4869 | 8.24628 | 8.0025 | 7.75156 | 7.46568 | 6.84674 | 6.34336 |
+| rout (kohm) | 2.38374 | 3.41994 | 4.70695 | 5.01915 | 5.11101 | 5.13147 | 5.07903 | 4.92155 | 4.40209 | 2.26876 | 1.37886 |
+| gate (mV) | 19.2372 | 17.2248 | 12.2368 | 8.11365 | 4.08501 | 0 | -4.22059 | -8.66697 | -13.623 | -21.9184 | -26.3861 |
+
+The grid shows why three levels were too few. rout is flat near 5 kohm from 0.375 V to 1.25 V and falls steeply within 0.4 V of each rail, where the three-level blend had spread the fall over the whole range.
+
+The parameters that do not move with the output level are given below with their tt values.
 
 | parameter | meaning | block run | tt |
 |---|---|---|---|
-| gm0 to gm16 | input-stage gm at 17 common modes from 0 V to VDD | fold currents at 1 MHz, output held | 1.055 to 1.142 mS |
-| islew_rise, islew_fall | slew currents | slew rate of each binding step with no load, times cc at 0.9 V | 97.4 uA, 110.3 uA |
-| rail_low, rail_high | output rails | follower swept from 0 V to VDD with no load | 1.6 mV, 0.8 mV |
+| gm0 to gm16 | input-stage gm at 17 common modes from 0 V to VDD | fold currents at 1 MHz, output held | 1087.53 to 1176.45 uS |
+| islew_rise, islew_fall | slew currents | steered-pair run below, mean of the three common modes | 116.355 uA, 118.123 uA |
+| rail_low, rail_high | output rails | follower swept from 0 V to VDD with no load | 1.59148 mV, 0.799264 mV |
 
-A pd level above VDD/2 turns every stage off through a smooth factor and leaves the output high impedance, loaded by the input capacitance alone.
+The slew currents come from a block run (deck model_slew) in which the output is held at the common mode and gate_p and gate_n are held by sources at their quiescent levels, read from the held-output run's operating point. The inputs are swept about each common mode (0.2 V, 0.9 V and VDD - 0.2 V) to a differential input of 0.5 V each way, which steers every pair fully. The slew current of each direction is the change in the current that the summing stage delivers into the two gates, from the balanced input to the fully steered one. 2 I_T is read from the tail replica of the summing_op bench, a copy of one tail on vbn with its drain held at 0.3 V, in the same deck.
 
-## 3 Agreement bench
+The model carries one pair of slew currents, the mean of the three common modes, and not a blend over levels. At every corner the three common modes give the same current within the spread shown in section 5, a few percent. During a step the pairs' common mode moves from the mid-point of the two levels to the final level, so a blend would need the common mode of the pairs rather than the output level, and it would change the slewing time by less than the spread.
 
-The command bench model (py/model.py) runs the block runs on the transistors, fits the parameters, and then simulates both binding steps (0.2 V to 1.2 V and 1.4 V to 0.4 V from 50 ohm with 0.5 ns edges) on the model and on the transistors. Settling to 1 mV is found with the project's detector. The figure settle_error_pct is the worse of the two steps of the model's settling time against the transistors'. The bench also prints the unity-gain frequency and phase margin at 0.2 V, 0.9 V and VDD - 0.2 V of both (the transistors' by double injection as in the loop bench, the model's from its closed-loop gain). These loop figures are compared with the model and never used in its fit. On the model alone it prints the THD and SFDR of a 1 MHz sine from 0.15 V to VDD - 0.15 V into the load, whose spectrum goes to model_spectrum.txt, and the ratio of the transistors' analysis time to the model's on the two steps. A run took 81 s at tt and 94 s at ss_cold and at ff_hot. At ss_cold_rc_low it took 177 s, of which about 100 s went to the follower's DC sweep for the rails, which took as long before the tables were added.
+Every constant set by hand is listed below with its reason. None was chosen by comparing the model with the transistors on the binding steps.
 
-## 4 Results
+| constant | value | reason |
+|---|---|---|
+| V_knee (knee) | 10 mV | width of the rail and source-sink transitions, small against the 0.15 V between the sine's extremes and the rails, wide enough for the solver |
+| V_swing (gate_swing) | 1 V | clamp threshold of the gate node, far beyond the gate excursion of normal operation (tens of mV), so that an overdriven first stage cannot charge the gate node without bound |
+| G_clamp (gate_clamp) | 1 mS | clamp conductance beyond V_swing |
+| pd_width | 50 mV | width of the power-down transition, small against VDD/2 for a pin at CMOS levels |
+| R_s (scale) | 1 kohm | turns the first-stage current into a voltage on the lag node; the current is the same for any value, and 1 kohm keeps the node near 0.1 V at the slew currents |
+| steered input | 0.5 V | differential input of the slew run; over its last 0.1 V the current moves by less than 1% at tt, ss_cold and ff_hot |
+| grid ends | 0.15 V from each rail | the sine's extremes |
+| grid steps | 4 between 0.2 V and 0.9 V, 4 between 0.9 V and VDD - 0.2 V | puts the three common modes on the grid |
+| gm table | 17 points | a point every VDD/16 (0.1125 V at 1.8 V), unchanged from the earlier model |
+| fit frequencies | 10 Hz, 30 MHz, 60 MHz, gm at 1 MHz | DC for r1, gmout and rout; near the crossover for the Miller split and the lag |
 
-The table below gives the figures of one run at each corner (`signoff sim signoff/burvane.toml model --corner CORNER`), with the input stage extracted and the power-down pin in place. Settling times are in ns, UGF in MHz and phase margin in degrees, model first and transistors second.
+A pd level above VDD/2 turns every stage off through the smooth factor and leaves the output high impedance, loaded by the input capacitance alone.
+
+## 4 Agreement bench
+
+The command bench model (py/model.py) runs the block runs on the transistors, fits the parameters, and then simulates both binding steps (0.2 V to 1.2 V and 1.4 V to 0.4 V from 50 ohm with 0.5 ns edges) on the model and on the transistors. Settling to 1 mV is found with the project's detector. The figure settle_error_pct is the worse of the two steps of the model's settling time against the transistors'. The bench also prints the unity-gain frequency and phase margin at 0.2 V, 0.9 V and VDD - 0.2 V of both (the transistors' by double injection as in the loop bench, the model's from its closed-loop gain). These loop figures are compared with the model and never used in its fit. On the model alone it prints HD2, HD3, THD and SFDR of a 1 MHz sine from 0.15 V to VDD - 0.15 V into the load, whose spectrum goes to model_spectrum.txt, the ratio of the transistors' analysis time to the model's on the two steps, and the output's distance from VDD/2 after pd has been high for 10 us with the input at 0.2 V.
+
+With BURVANE_TRANSISTOR_SINE=1 in its environment the bench also runs the same sine on the transistors and prints transistor_hd2_db, transistor_hd3_db, transistor_thd_db and transistor_sfdr_db. `make sine` does this at tt. The record takes about 70 s, so CI leaves it out.
+
+## 5 Results
+
+The tables below give the figures of one run at each corner on the tree of commit 4182b85, with the input stage extracted from its layout (the configuration's input_stage cell names build/gds/input_stage.gds, and each run printed "Schematic of bias, summing_stage, output_stage", the other three blocks). The tt run is `make sine` (`signoff sim signoff/burvane.toml model --corner tt` with BURVANE_TRANSISTOR_SINE=1), and the others are `signoff sim signoff/burvane.toml model --corner CORNER`. Each figure is as the bench printed it in command.log. Settling times are in ns, UGF in MHz and phase margin in degrees, model first and transistors second.
 
 | corner | settle_error_pct | rise | fall | UGF at 0.2 / 0.9 / VDD - 0.2 V | PM at 0.2 / 0.9 / VDD - 0.2 V |
 |---|---|---|---|---|---|
-| tt | 5.0 | 38.7 / 36.9 | 36.8 / 35.0 | 70.6 / 66.6 / 59.3 against 72.2 / 65.0 / 58.6 | 75.7 / 70.1 / 61.3 against 76.3 / 67.8 / 60.4 |
-| ss_cold | 5.3 | 56.6 / 53.7 | 53.1 / 51.5 | 53.0 / 50.5 / 49.4 against 54.7 / 48.5 / 49.9 | 82.2 / 74.0 / 69.1 against 85.2 / 72.6 / 72.8 |
-| ff_hot | 3.9 | 29.2 / 28.7 | 27.2 / 26.1 | 79.7 / 74.4 / 60.2 against 79.0 / 72.2 / 59.1 | 67.9 / 60.5 / 61.8 against 68.9 / 58.4 / 58.5 |
-| ss_cold_rc_low | 12.5 | 31.9 / 36.4 | 30.7 / 28.5 | 79.9 / 74.2 / 69.8 against 83.1 / 73.7 / 71.0 | 69.0 / 60.9 / 55.5 against 68.7 / 57.7 / 56.0 |
+| tt | 6.91638 | 33.8228 / 36.3359 | 34.46 / 33.9892 | 73.4323 / 68.4109 / 59.1941 against 75.3807 / 66.9936 / 58.9305 | 74.7785 / 70.0177 / 61.5632 against 75.197 / 67.417 / 60.2187 |
+| ss_cold | 6.91042 | 48.6946 / 52.3094 | 50.6129 / 50.1255 | 55.8311 / 51.6401 / 49.0607 against 58.0589 / 49.791 / 49.8905 | 81.6404 / 73.6029 / 69.3389 against 84.2908 / 72.1335 / 72.7701 |
+| ff_hot | 5.36383 | 26.1679 / 27.6511 | 24.2693 / 23.0681 | 85.4442 / 80.1538 / 62.9631 against 84.2033 / 76.8347 / 60.8735 | 65.7595 / 59.1229 / 60.2752 against 67.1688 / 56.8042 / 57.5499 |
+| ss_cold_rc_low | 9.72318 | 31.081 / 34.4285 | 29.0477 / 27.8134 | 83.1441 / 75.5791 / 69.4732 against 85.9193 / 75.3227 / 70.9509 | 68.0997 / 60.2265 / 55.7549 against 67.5225 / 56.7724 / 55.9698 |
 
-The differences of the same runs are given below, the UGF in percent of the transistors' and the phase margin in degrees. The target of 10% and 5 deg is met at each common mode and corner, with at most 4.0% and 3.7 deg.
+The row model_agreement (at most 20%) is met at every corner, and the project's row model_ugf_high (the model's UGF at VDD - 0.2 V, at least 40 MHz) too. The model's UGF lies within 4.3% of the transistors' and its phase margin within 3.5 deg, at each common mode and corner of the table.
 
-| corner | UGF at 0.2 / 0.9 / VDD - 0.2 V | PM at 0.2 / 0.9 / VDD - 0.2 V |
-|---|---|---|
-| tt | -2.3 / +2.5 / +1.3 | -0.6 / +2.4 / +0.8 |
-| ss_cold | -3.1 / +4.0 / -1.0 | -2.9 / +1.4 / -3.7 |
-| ff_hot | +0.8 / +3.1 / +2.0 | -1.0 / +2.1 / +3.3 |
-| ss_cold_rc_low | -3.8 / +0.6 / -1.6 | +0.3 / +3.3 / -0.5 |
+The slew currents of the same runs are given below in uA beside 2 I_T. The three common modes agree within 5.2% (ff_hot, falling) and within 4.1% elsewhere, which is the spread that section 3 refers to.
 
-The model figures of the same runs are given below. The power-down figure is the output's distance from VDD/2 after pd has been high for 10 us with the input at 0.2 V. The speed-up compares analysis times of a few tens of milliseconds on the model, so it moves by a factor of two between runs.
+| corner | slew_rise_ua low / mid / high | slew_fall_ua low / mid / high | fit_islew_rise_ua | fit_islew_fall_ua | two_tail_ua |
+|---|---|---|---|---|---|
+| tt | 115.913 / 114.909 / 118.243 | 120.264 / 115.477 / 118.627 | 116.355 | 118.123 | 114.506 |
+| ss_cold | 83.7305 / 82.3994 / 84.4533 | 84.3191 / 82.5514 / 84.4547 | 83.5277 | 83.7751 | 83.4944 |
+| ff_hot | 158.527 / 161.269 / 161.109 | 172.073 / 164.302 / 163.521 | 160.302 | 166.632 | 156.814 |
+| ss_cold_rc_low | 115.271 / 114.129 / 116.624 | 116.473 / 114.297 / 116.281 | 115.342 | 115.684 | 116.017 |
 
-| corner | model_thd_db | model_sfdr_db | model_speedup | model_pd_rest_mv |
+The slew currents sit within 1.6% of 2 I_T at ss_cold and ss_cold_rc_low, and up to 5.0% above it at tt and 9.7% above it at ff_hot (falling, 0.2 V). The replica holds its drain at 0.3 V while the tails in the stage sit higher, which is the likely cause of the excess, and no run has checked it. The earlier model took its slew currents from the whole buffer's slope on the two compared steps, 100.02 uA and 111.511 uA at tt (run of the parent commit f3efbf8, same command). The block currents are larger, so the model's rising step now settles 2.5 ns before the transistors' at tt, where it settled 1.5 ns after. The model's rising step settles before the transistors' at every corner. The charge that moves the gates and the tail nodes during the step is the likely difference, since the model carries none of it, and no run has separated it. The rising step sets the figure at every corner.
+
+The model figures of the same runs are given below. The speed-up compares analysis times of a few tens of milliseconds on the model, so it moves by a factor of two between runs.
+
+| corner | model_hd2_db | model_hd3_db | model_thd_db | model_sfdr_db | model_speedup | model_pd_rest_mv |
+|---|---|---|---|---|---|---|
+| tt | -71.7811 | -98.9404 | -68.8518 | 71.7811 | 203.33 | -0.00875421 |
+| ss_cold | -74.3661 | -81.3396 | -70.3485 | 74.3661 | 227.901 | -0.298304 |
+| ff_hot | -66.3023 | -71.1001 | -63.5434 | 66.3023 | 135.009 | -5.11814e-07 |
+| ss_cold_rc_low | -72.8815 | -95.5174 | -71.0488 | 72.8815 | 226.218 | -0.102084 |
+
+## 6 Sine against the transistors
+
+The table below compares the model with one transistor record of the same 1 MHz sine at tt, both from the `make sine` run on commit 4182b85. The earlier model (three-level blend, slew currents from the steps) is given from the run of the parent commit f3efbf8 (`signoff sim signoff/burvane.toml model --corner tt`), which printed THD and SFDR only. HD2, HD3 and THD are in dBc and SFDR in dB.
+
+| run | HD2 | HD3 | THD | SFDR |
 |---|---|---|---|---|
-| tt | -63.0 | 64.4 | 232 | -0.009 |
-| ss_cold | -64.6 | 67.3 | 149 | -0.29 |
-| ff_hot | -53.1 | 55.5 | 185 | 0.000 |
-| ss_cold_rc_low | -66.0 | 67.5 | 262 | -0.10 |
+| transistors, 4182b85 | -70.5684 | -72.7106 | -63.859 | 69.6024 |
+| model, 4182b85 | -71.7811 | -98.9404 | -68.8518 | 71.7811 |
+| earlier model, f3efbf8 | | | -62.2464 | 63.216 |
 
-The model's loop gain now changes with the output level, and the sine sees that change. Its THD is therefore 1 dB to 17 dB higher than that of the model with one set of parameters, most at ff_hot, where the output resistance falls to 1.2 kohm at VDD - 0.2 V. No transistor run of the sine was made to compare it with.
+The model's HD2 and SFDR now follow the transistors' within 1.3 dB and 2.2 dB, where the earlier model's SFDR was 6.4 dB low. Its HD3 does not. The transistors' spectrum holds every harmonic from the second to the eighth between -69.6 dBc and -76.3 dBc (except the seventh, at -84.4 dBc), and its largest spur is the fifth. The residual of the transistor record after the fundamental, averaged over the eight periods, steps by 1.41 mV within one sample (7.8 ns) where the output falls through 0.63 V to 0.59 V, by 0.7 mV over two samples where it rises through 0.57 V to 0.64 V, and by 0.43 mV where it rises through 1.42 V to 1.45 V. These are the common modes where the gm table of the same run moves fastest (from 1176.45 uS at 0.45 V to 1099.28 uS at 0.675 V, and from 1134.06 uS at 1.575 V to 1108.99 uS at 1.6875 V), where the control pairs steer the tails. Steps that differ with the direction of travel point to a dynamic effect of the steering, and the model's static gm table, taken at each common mode with the input held, does not carry it. The model's THD is therefore 5 dB below the transistors' and its HD3 26 dB below. No run has separated the cause further.
 
-The row model_agreement (at most 20%) is met at every corner. The project's own row model_ugf_high holds the model's unity-gain frequency at VDD - 0.2 V to the specification's floor of 40 MHz, and the planted fault miller_capacitor_size is aimed at it. That fault draws each Miller capacitor at the whole 2.6 pF, and the model follows it through its fitted capacitance. The table below gives the figures of the patched tree from the fault check (`signoff run signoff/burvane.toml --only faults`), which found the row missed at three of the four corners and the fault caught. The same check's clean run gave the figures of the first results table to the last printed digit.
+## 7 Planted fault
 
-| corner | settle_error_pct | model UGF at VDD - 0.2 V | transistor UGF at VDD - 0.2 V | model_ugf_high |
-|---|---|---|---|---|
-| tt | 1.5 | 38.4 MHz | 34.7 MHz | missed |
-| ss_cold | 2.6 | 31.7 MHz | 28.1 MHz | missed |
-| ff_hot | 4.9 | 39.2 MHz | 37.3 MHz | missed |
-| ss_cold_rc_low | 3.2 | 44.9 MHz | 42.6 MHz | met |
+The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. The fault check (`signoff run signoff/burvane.toml --only faults`) was not run on this model. The model bench was run at tt on a copy of the tree of commit 4182b85 with the fault's patch applied (`signoff sim signoff/burvane.toml model --corner tt`), and the row was missed there, as the table below shows. The other three corners were not run with the fault.
 
-## 5 Limits
+| corner | fit_cc_pf_mid | model_ugf_mhz_high | transistor_ugf_mhz_high | settle_error_pct | model_ugf_high |
+|---|---|---|---|---|---|
+| tt | 5.04001 | 38.2911 | 34.9432 | 8.13071 | missed (at least 40) |
 
-The model's loop follows the transistors' within 4.0% in unity-gain frequency and 3.7 deg in phase margin at the three common modes and the four corners, but only at those points. Between them it blends the fitted values, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The settling agreement at ss_cold_rc_low stays the loosest figure, at 12.5%, because the model's rising step settles 4.5 ns before the transistors'. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors.
+## 8 Limits
+
+The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The model's rising step is faster than the transistors' (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors.
