@@ -456,3 +456,29 @@ def test_grid_holds_the_three_common_modes_and_the_sine_ends():
         for level in (0.2, vdd - 0.2):
             assert min(abs(point - level) for point in grid) < 1e-12
         assert all(b > a for a, b in zip(grid, grid[1:]))
+
+
+def dip(vcm):
+    return 1e-3 * (1 - 0.5 * math.exp(-((vcm - 0.75) / 0.05) ** 2))
+
+
+def test_gm_table_refuses_a_gap_over_a_dip():
+    vcm = [0.025 * k for k in range(73) if not 0.6 < 0.025 * k < 0.9]
+    with pytest.raises(MeasurementError, match="uneven samples"):
+        gm_table(vcm, [dip(level) for level in vcm], 1.8)
+
+
+def test_gm_table_keeps_the_dip_of_an_even_sweep():
+    vcm = [0.025 * k for k in range(73)]
+    table = gm_table(vcm, [dip(level) for level in vcm], 1.8)
+
+    # the table's 0.1125 V step lands 37.5 mV from the dip's centre,
+    # read through the sweep's own 25 mV interpolation
+    assert min(table) / max(table) == pytest.approx(1 - 0.5 * math.exp(-0.5625),
+                                                    rel=5e-3)
+
+
+def test_gm_table_refuses_samples_beyond_vdd():
+    vcm = [0.1125 * k for k in range(33)]
+    with pytest.raises(MeasurementError, match="run beyond"):
+        gm_table(vcm, [1e-3] * len(vcm), 1.8)

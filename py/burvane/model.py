@@ -6,6 +6,7 @@ import cmath
 import math
 
 from burvane.errors import MeasurementError
+from burvane.gm import SPACING_RATIO
 from burvane.worst import worst_max
 
 # ---------------------------------------------------------------------------
@@ -43,6 +44,18 @@ def gm_table(vcm, gm, vdd, count=TABLE_POINTS):
         raise MeasurementError(f"gm table: samples {vcm[0]:.4g} V to "
                                f"{vcm[-1]:.4g} V do not cover 0 V to "
                                f"{vdd:.4g} V")
+    if vcm[0] < -slack or vcm[-1] > vdd + slack:
+        raise MeasurementError(f"gm table: samples {vcm[0]:.4g} V to "
+                               f"{vcm[-1]:.4g} V run beyond 0 V to {vdd:.4g} V")
+
+    # A gap between samples would be bridged by a straight line over
+    # whatever gm does inside it, as the spread check refuses too.
+    steps = sorted(vcm[index] - vcm[index - 1] for index in range(1, len(vcm)))
+    median = steps[len(steps) // 2]
+    if steps[-1] > SPACING_RATIO * median:
+        raise MeasurementError(f"gm table: uneven samples, a step of "
+                               f"{steps[-1] * 1e3:.4g} mV against a median of "
+                               f"{median * 1e3:.4g} mV")
     for point, value in zip(vcm, gm):
         _finite("gm", value)
         if value <= 0:
