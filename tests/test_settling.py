@@ -182,6 +182,23 @@ def test_slow_tail_settles_late():
         settling_time(time, out, find_steps(time, src)[0])
 
 
+def test_decaying_tail_is_carried_over_its_own_constant():
+    # A tail of 75 ns that ends 0.2 mV short would move 0.8 mV if its last
+    # slope were carried over another 300 ns, yet only 0.2 mV are left.
+    constant = 75e-9
+    size = 0.2e-3 * math.exp(make_cases.HOLD / constant)
+
+    def tail(t, s, a, b):
+        if t <= s:
+            return a
+        return (make_cases.first_order(t, s, a, b, make_cases.TAU)
+                - size * math.exp(-(t - s) / constant))
+
+    time, src, out = columns(make_cases.single_step(0.2, 1.2, tail))
+    settled = settling_time(time, out, find_steps(time, src)[0])
+    assert 100e-9 < settled < 250e-9
+
+
 def test_creep_fails_on_its_slope():
     time, src, out = columns(make_cases.single_step(0.2, 1.2, make_cases.creep))
     with pytest.raises(MeasurementError, match=r"\+15 uV/ns"):

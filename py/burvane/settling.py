@@ -2,6 +2,7 @@
 # settling.py    Step finder and settling-time detector
 # ---------------------------------------------------------------------------
 
+import math
 from bisect import bisect_left
 from dataclasses import dataclass
 
@@ -138,10 +139,7 @@ def _value_at(time, values, moment):
     return values[index - 1] + fraction * (values[index] - values[index - 1])
 
 
-def tail_slope(time, out, start, end):
-    """Least-squares slope in V/s of out from time start to sample end,
-    read on FIT_POINTS even samples so that dense steps do not weigh more."""
-    stop = time[end]
+def _slope(time, out, start, stop):
     moments = [start + (stop - start) * k / (FIT_POINTS - 1)
                for k in range(FIT_POINTS)]
     values = [_value_at(time, out, moment) for moment in moments]
@@ -151,6 +149,25 @@ def tail_slope(time, out, start, end):
                      for moment, value in zip(moments, values))
     variance = sum((moment - mean_time) ** 2 for moment in moments)
     return covariance / variance
+
+
+def tail_slope(time, out, start, end):
+    """Least-squares slope in V/s of out from time start to sample end,
+    read on FIT_POINTS even samples so that dense steps do not weigh more."""
+    return _slope(time, out, start, time[end])
+
+
+def drift_horizon(time, out, start, end, window):
+    """Time over which the tail's slope is carried: the window, or the time
+    constant of a tail whose slope decays within the fit."""
+    stop = time[end]
+    middle = 0.5 * (start + stop)
+    early = _slope(time, out, start, middle)
+    late = _slope(time, out, middle, stop)
+    if early * late <= 0 or abs(late) >= abs(early):
+        return window
+    constant = (middle - start) / math.log(abs(early) / abs(late))
+    return min(window, constant)
 
 
 def settling_time(time, out, step, tolerance=TOLERANCE):
@@ -179,14 +196,17 @@ def settling_time(time, out, step, tolerance=TOLERANCE):
 
     # A slow tail can stay inside the quiet band while its final value is
     # still far off, so its fitted slope is carried over one more window and
-    # held to the same half band as the quiet tail.
+    # held to the same half band as the quiet tail. A tail whose slope decays
+    # within the fit is carried over its own time constant instead, the rest
+    # of its exponential, so a long record is not held to a linear drift.
     slope = tail_slope(time, out, quiet_start, step.end)
-    drift = abs(slope) * window
+    horizon = drift_horizon(time, out, quiet_start, step.end, window)
+    drift = abs(slope) * horizon
     if drift > DRIFT_BAND * tolerance:
         raise MeasurementError(f"{at} not settled: out still moves "
                                f"{slope * 1e-3:+.3g} uV/ns at the end of the "
                                f"record, {drift * 1e3:.3f} mV in a further "
-                               f"{window * 1e9:.1f} ns (at most "
+                               f"{horizon * 1e9:.1f} ns (at most "
                                f"{DRIFT_BAND * tolerance * 1e3:g} mV)")
 
     # final value against the input
