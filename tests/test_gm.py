@@ -21,11 +21,14 @@ from burvane.gm import gm_figures                # noqa: E402
 SPREAD = (1.06 / 0.95 - 1) * 100
 
 
+def post_gm(folder):
+    return subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8"),
+                          capture_output=True, text=True)
+
+
 def test_post_known_curve():
-    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, "gm"),
-                                     SIGNOFF_VDD="1.8"),
-                            capture_output=True, text=True)
+    result = post_gm(os.path.join(CASES, "gm"))
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value
                in (line.split(" = ") for line in result.stdout.splitlines())}
@@ -93,9 +96,7 @@ def test_non_positive_gm_fails(value):
 def test_missing_differential_column_fails(tmp_path):
     rows = [(vcm, gm) for vcm, gm, _ in make_cases.gm_rows()]
     make_cases.write_table(str(tmp_path / "gm.txt"), ["vcm", "gm"], rows)
-    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
-                            capture_output=True, text=True)
+    result = post_gm(tmp_path)
     assert result.returncode == 1
     assert "no column 'dv'" in result.stderr
     assert result.stdout == ""
@@ -104,9 +105,7 @@ def test_missing_differential_column_fails(tmp_path):
 def test_sweep_scale_column_first(tmp_path):
     rows = [(vcm, vcm, gm, dv) for vcm, gm, dv in make_cases.gm_rows()]
     make_cases.write_table(str(tmp_path / "gm.txt"), ["v-sweep", "vcm", "gm", "dv"], rows)
-    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
-                            capture_output=True, text=True)
+    result = post_gm(tmp_path)
     assert result.returncode == 0, result.stderr
     assert f"spread_pct = {SPREAD:.6g}" in result.stdout
 
@@ -136,9 +135,7 @@ def test_points_below_zero_fail():
 def test_sweep_beyond_vdd_through_post(tmp_path):
     rows = [(0.025 * k, 1e-3 if k <= 72 else 0.2e-3, 0.0) for k in range(145)]
     make_cases.write_table(str(tmp_path / "gm.txt"), ["vcm", "gm", "dv"], rows)
-    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
-                            capture_output=True, text=True)
+    result = post_gm(tmp_path)
     assert result.returncode == 1 and result.stdout == ""
     assert "runs beyond" in result.stderr
 
@@ -185,9 +182,7 @@ def test_padded_column_fails(tmp_path):
     rows = [list(row) for row in make_cases.gm_rows()]
     rows[-2][2], rows[-1][2] = 0.0, 1.63041663e-322
     make_cases.write_table(str(tmp_path / "gm.txt"), ["vcm", "gm", "dv"], rows)
-    result = subprocess.run([sys.executable, "py/post.py", "gm"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8"),
-                            capture_output=True, text=True)
+    result = post_gm(tmp_path)
     assert result.returncode == 1 and result.stdout == ""
     assert "smallest normal number" in result.stderr
 
