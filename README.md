@@ -41,7 +41,7 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 | startup_margin | at least 5 | 36.8 | 36.8 | 46.2 | 46.2 | 33 | 33 |
 | bias_startup_ff_cold | at most 5 us |  |  |  |  | 0.263 | 0.263 |
 | function_ff_cold | at most 60 ns |  |  |  |  | 37.9 | 38.5 |
-| model_ugf_high | at least 40 MHz | 60.1 | 59.7 | 50.2 | 49.4 | 62.1 | 62.2 |
+| model_ugf_high | at least 40 MHz | 59.5 | 59.2 | 49.9 | 49.1 | 62.9 | 63 |
 | wake_up_second | at most 2 us | 0.721 | 0.722 | 0.951 | 0.962 | 0.419 | 0.419 |
 | wake_up_ramp | at most 2 us | 0.613 | 0.604 | 1.23 | 1.23 | 0.419 | 0.428 |
 | pd_supply_current | at most 10 uA | 0.0267 | 0.0269 | 6.14e-05 | 0.000329 | 6.43 | 6.43 |
@@ -66,10 +66,10 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 | bias_startup | at most 5 us | 0.359 | 0.359 | 0.512 | 0.512 | 0.276 | 0.276 |
 | function_tt | at most 60 ns | 41.9 | 42.8 |  |  |  |  |
 | function | at most 60 ns | 41.9 | 42.8 | 56.1 | 56.2 | 27.5 | 31.5 |
-| model_agreement | at most 20 % | 5.99 | 6.64 | 7.23 | 6.95 | 13.2 | 11.5 |
+| model_agreement | at most 20 % | 5.26 | 6.92 | 6.2 | 6.91 | 5.93 | 5.36 |
 | wake_up | at most 2 us | 0.802 | 0.803 | 1.31 | 1.31 | 0.491 | 0.492 |
 
-Run by `make results` on commit 1278ea5, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
+Run by `make results` on commit da0ce58, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
 <!-- end of results -->
 
 Every row is met at tt and ss_cold. At ff_hot the first stage loses its gain, because the right-branch PMOS cascode is in triode (Burvane plan review record, item R11), so gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom stay open there. The LVT output PMOS gives the fold stack too little voltage at 100 C. A budget of the device window (`make window`) and three attempts, one along each route of the output drive, found no design that meets these rows without breaking phase-margin or settling rows met today, so they stay in signoff/pending with their best figures and the three records (failure note Right-branch PMOS cascode in triode at ff_hot, sections 6 and 7, and the notes Right branch, attempt 1 to 3). The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low). The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own, with limits set at about 1.5 times the ff_hot figures. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
