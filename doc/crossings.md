@@ -99,4 +99,4 @@ The following rows were missed, or benches failed to give a figure.
 - pd_supply_current at fs_1v98_100: on the schematic: 16.6536 uA (at most 10) at fs_1v98_100
 - pd_output_current at fs_1v98_100: on the schematic: 12.3953 uA (at most 8) at fs_1v98_100
 
-Generated 2026-12-25 10:46 UTC on commit 1278ea5 from the run folders under build/crossings.
+Generated 2026-12-25 13:22 UTC on commit 4834b29 from the run folders under build/crossings.
