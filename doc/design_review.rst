@@ -165,7 +165,7 @@ The whole buffer, with its drawn stage, power-down, model and datasheet, was rev
      - Every corner: gate_p sits above top_l by 86 mV at tt, 65 mV at ss_cold and 109 mV at ff_hot, so XCPR has 0.26 V against XCPL's 0.35 V at tt, and at ff_hot the follower error is 6.8, 5.1 and 1.7 mV at 0.2 V, 0.99 V and 1.78 V.
      - serious
      - Rule 8 of the plan's section 11 needs a larger gate drive on the output PMOS, which is R22. No attempt was kept.
-     - Bench ``headroom`` prints gate_p - top_l, bot_l - gate_n and I_Q at every common mode. With the committed sizes gate_p sits 99.5, 86.5 and 56.1 mV above top_l at 0.2 V, 0.9 V and VDD - 0.2 V at tt, 76.3, 60.4 and 41.4 mV at ss_cold and 120.1, 110.1 and 64.6 mV at ff_hot, and I_Q at 0.9 V is 183, 293 and 448 uA at ss_cold, tt and ff_hot (``make results`` on 1278ea5, build/results/extracted-CORNER-headroom). Open with R22.
+     - Bench ``headroom`` prints gate_p - top_l, bot_l - gate_n and I_Q at every common mode. With the committed sizes gate_p sits 99.5, 86.5 and 56.1 mV above top_l at 0.2 V, 0.9 V and VDD - 0.2 V at tt, 76.3, 60.4 and 41.4 mV at ss_cold and 120.1, 110.1 and 64.6 mV at ff_hot, and I_Q at 0.9 V is 182, 293 and 448 uA at ss_cold, tt and ff_hot (``make results`` on da0ce58, build/results/extracted-CORNER-headroom). Open with R22.
    * - R24
      - Attempt 3 of the third round: a regular output device's diode copy works at a drain-source voltage equal to its source-gate voltage while the output device sits at mid-scale, so I_Q becomes 135, 353 and 983 uA at ss_cold, tt and ff_hot.
      - serious once the device changes
@@ -175,12 +175,12 @@ The whole buffer, with its drawn stage, power-down, model and datasheet, was rev
      - Each main-pair row runs A1 A2 B2 B1 B1 B2 A2 A1, so A1 owns both diffusion ends, and the dummies sit on islands of their own. With each finger's drawn sa and sb, pair A's halves differ by 2.3 mV (NMOS) and 2.5 mV (PMOS) and pair B's by 0.15 mV, about 2.4 mV of systematic offset at mid common mode that no row sees, because Magic writes no sa or sb.
      - serious
      - Section 8 of the plan: each main-pair row is one diffusion of sixteen-finger groups whose second half mirrors the first with the sides swapped, so both halves of each pair see one set of sa and sb. The row ends on pair A's tail, with a dummy gate on that diffusion held off by its rail. The layout script writes each finger's sa and sb beside the GDS and stops when the halves of a pair differ.
-     - Bench ``stress`` gives every finger its drawn sa and sb and prints the buffer's offset less that of the stage's schematic: 1.218, 2.474 and 1.669 mV at 0.2 V, 0.9 V and VDD - 0.2 V on the former layout (commit 3171960), and -0.068, -0.071 and -0.006 mV after the redraw (``make results`` on 1278ea5). Row stress_offset of the project's own (at most 0.3 mV at tt). The extraction writes no sa or sb, which stands in signoff/pending as a tool row with this bench as its check.
+     - Bench ``stress`` gives every finger its drawn sa and sb and prints the buffer's offset less that of the stage's schematic: 1.218, 2.474 and 1.669 mV at 0.2 V, 0.9 V and VDD - 0.2 V on the former layout (that of commit d1e4dc4, run on a commit that did not land), and -0.068, -0.071 and -0.006 mV after the redraw (``make results`` on da0ce58). Row stress_offset of the project's own (at most 0.3 mV at tt). The extraction writes no sa or sb, which stands in signoff/pending as a tool row with this bench as its check.
    * - R26
      - The control tails use 5.25 um and 21 um fingers against 5 um and 20 um, so their 1.05 is a ratio of widths.
      - minor
      - The PMOS control tail is twelve 10/1 fingers, equal to the NMOS tail it steals. The NMOS control tail keeps six fingers 1.05 times wider than the other NMOS tails', because twenty and twenty-one identical units of the other types cost 6 ns to 12 ns of settling at ss_cold and an equal NMOS control tail costs the model agreement at ff_hot (failure note Input stage layout: offset from diffusion stress, section 4).
-     - LVS of ``signoff/input_stage.toml`` and the layout script's finger table. Open for the NMOS control tail, as review_tail_units in signoff/pending. stage_gm_spread is 9.3%, 8.0% and 21.0% at tt, ss_cold and ff_hot (``signoff run signoff/input_stage.toml`` on the tree of 1278ea5), against 8.5%, 13.2% and 21.5% before.
+     - LVS of ``signoff/input_stage.toml`` and the layout script's finger table. Open for the NMOS control tail, as review_tail_units in signoff/pending. stage_gm_spread is 9.3%, 8.0% and 21.0% at tt, ss_cold and ff_hot (the input-stage sign-off of the CI run given in the README, section 2.2), against 8.5%, 13.2% and 21.5% before.
    * - R33
      - fs, 1.98 V, 100 C: the parked output puts 16.6 uA into the line held at VDD/2 and the supply draws 19.6 uA in power-down, with gate_p held 23 mV below vdd by its minimum switch.
      - serious
@@ -190,7 +190,7 @@ The whole buffer, with its drawn stage, power-down, model and datasheet, was rev
      - The gm benches close their DC loop through the loaded output, so at 0 V and VDD the pairs sit unbalanced by whatever the loop leaves, and the spread at ff_hot measures the output stage as much as the input stage.
      - minor
      - The gm benches print the largest differential input over the sweep and its common mode beside the spread.
-     - Benches ``gm`` and ``stage_gm``: 2.13 mV at 0 V at tt, 2.00 mV at VDD at ss_cold and 15.9 mV at 0 V at ff_hot, where the gm minimum of the 21.0% spread also sits (``make results`` on 1278ea5, build/results/extracted-CORNER-gm).
+     - Benches ``gm`` and ``stage_gm``: 2.13 mV at 0 V at tt, 2.00 mV at VDD at ss_cold and 15.9 mV at 0 V at ff_hot, where the gm minimum of the 21.0% spread also sits (``make results`` on da0ce58, build/results/extracted-CORNER-gm).
    * - R35
      - pfet_01v8 at L=0.15, ff_hot: the output's drain-source voltage moves 0.8 V between mid-scale and the 0.2 V row while its copy's does not, so its current moves by a factor of 5 or more, I_Q reaches about 1.3 mA and XON leaves saturation at 0.2 V.
      - serious
@@ -205,7 +205,7 @@ The whole buffer, with its drawn stage, power-down, model and datasheet, was rev
      - A PMOS cascode under the diode copy holds its source-drain voltage below its source-gate voltage less a saturation voltage, further from the output's 0.9 V to 0.99 V than the plain diode.
      - serious
      - The servo of R24 instead of a cascode.
-     - Attempt 1: the copy's drain sits at 0.901 V against a divider at 0.902 V at tt, with the copy at 0.769 V of source-gate voltage (operating point of the first servo drawing, whose DC point the mended one keeps, /tmp/drv/probe-tt).
+     - Attempt 1: the copy's drain sits at 0.901 V against a divider at 0.902 V at tt, with the copy at 0.769 V of source-gate voltage (operating point of the first servo drawing at tt, whose DC point the mended one keeps, failure note Right branch, attempt 1).
    * - R38
      - pfet_01v8 at L=0.18, ss at 1.62 V and -40 C, 0.3 uA/um: a source-gate voltage of 0.946 V against the 0.90 V that XON as committed allows; widening XON about six times costs 2 to 2.6 pF on gate_n.
      - serious
@@ -215,4 +215,49 @@ The whole buffer, with its drawn stage, power-down, model and datasheet, was rev
      - A dummy on the end finger's diffusion shares that finger's tail or drain, so its terminals are not all on one supply net and LVS counts it as an extra device, while tying its diffusion to a rail would short a tail.
      - serious
      - The rows end on pair A's tail, and each end dummy has its inner diffusion on that tail and its gate on the rail that holds it off. Its outer diffusion sits on the rail as well, because the extraction gives a dummy with both diffusions on the tail the whole tail node's junction area a second time (signoff/pending, tool_extraction_shorted_dummy). The four dummies (XMND1, XMND2, XMPD1, XMPD2) are listed in ip/input_stage.spice.
-     - LVS of ``signoff/input_stage.toml`` matches every device, and the planted layout fault is still caught (on the tree of 1278ea5). Bench ``stress`` gives the dummies their sa and sb as well.
+     - LVS of ``signoff/input_stage.toml`` matches every device, and the planted layout fault is still caught (the CI run given in the README, section 2.2). Bench ``stress`` gives the dummies their sa and sb as well.
+
+5 Model, measurement code and documents
+=======================================
+
+The model, the measurement code and the documents were reviewed by reading py/model.py, model/burvane.va and py/burvane/, by a transistor run of the 1 MHz sine at tt, by steps that no bench of the project uses on both views, by adversarial inputs given to the measurement functions, and by running the README's first command on a fresh clone. The table below gives each case with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R27
+     - py/model.py ran the whole buffer (load removed) on the two steps that model_agreement compares and set the slew currents from that slope. Slewing is about 27 of the 37 ns at tt, so the agreement figure was mostly copied.
+     - serious
+     - The slew currents come from a block run (deck model_slew) with the output held at the common mode, gate_p and gate_n held by sources at their quiescent levels and the inputs swept to a differential input of 0.5 V each way, at 0.2 V, 0.9 V and VDD - 0.2 V. The model carries the mean of the three, which agree within 5.2%. No parameter comes from the compared steps.
+     - Bench ``model`` prints slew_rise_ua and slew_fall_ua at each common mode beside two_tail_ua (2 I_T from the tail replica of summing_op). At tt 116.4 and 118.1 uA against 114.5 uA, at ss_cold 83.5 and 83.8 uA against 83.5 uA, at ff_hot 160.3 and 166.6 uA against 156.8 uA. model_agreement is 6.9%, 6.9%, 5.4% and 9.7% at tt, ss_cold, ff_hot and ss_cold_rc_low (limit 20%), and model_ugf_high 59.2, 49.1, 63.0 and 69.5 MHz (Burvane behavioural model, section 5, runs on 4182b85). tests/test_model.py covers the fit of the steered sweep.
+   * - R28
+     - tt, 1 MHz sine from 0.15 V to VDD - 0.15 V: the model gives HD2 -64.4 dBc, HD3 -74.4 dBc and SFDR 64.4 dB, the transistors HD2 -76.8 dBc, HD3 -71.4 dBc and SFDR 71.4 dB (one 68 s record). The model blended gmout, rout and r1 between three levels, and four constants set by hand (knee, gate_swing, gate_clamp, pd_width) were missing from its parameter table, which gave no equations.
+     - serious
+     - r1, gmout and rout are fitted on a grid of eleven output levels from 0.15 V to VDD - 0.15 V, and the output stage is driven through the gate level that holds the unloaded output at each level, so its output resistance is exact on the grid. ``make sine`` runs one transistor record of the sine at tt beside the model's. The model document writes out the equations and lists every constant set by hand with its reason.
+     - ``make sine`` on 4182b85: transistors HD2 -70.6 dBc, HD3 -72.7 dBc, THD -63.9 dBc, SFDR 69.6 dB, model -71.8, -98.9, -68.9 dBc and 71.8 dB (Burvane behavioural model, section 6). HD2 and SFDR follow within 1.3 dB and 2.2 dB. HD3 and THD do not, because the transistors' record steps by up to 1.4 mV, differently with the direction of travel, where the control pairs steer the tails, which the static gm table cannot carry. Open as review_model_hd3 in signoff/pending. tests/test_model.py checks HD2 and HD3 on a sine of known harmonics.
+   * - R29
+     - The settling detector passes tails that do not settle. In the settle bench's window a 5 ns step with an added 2 mV tail of 500 ns time constant (within 1 mV only at 347 ns) reads 41.2 ns, a creep of 15 uV/ns that never settles reads 230.8 ns, an output clipped at 1.1 V on the 0.2 V to 1.2 V step reads 11.46 ns, and an output moving against the input reads 34.5 ns.
+     - serious
+     - The detector fits a line over the quiet end of the record and fails a tail whose slope, carried over one more window, would move the output by more than half the band. A tail whose slope decays within the fit is carried over its own time constant instead, because the linear rule refused the wake-up record at ff, 1.62 V, 100 C, whose last 42 uV close with about 95 ns over a 1.2 us window. The final value must lie within 25 mV of the input's end level, about twice the largest follower error seen anywhere (12.6 mV at fs, 1.98 V, 100 C) and a quarter of the clipped case's 100 mV, and the output must cover at least half the step in the input's direction.
+     - tests/test_settling.py, one case for each of the four inputs, rising and mirrored as falling, each failing with its reason (no listed miss), and a decaying tail that the linear rule would refuse. On the committed records the settle, wake, function and loop figures read the same to the last printed digit at tt, ss_cold and ff_hot; the largest end-level error there is 5.5 mV and the largest drift 30 uV.
+   * - R30
+     - gm points beyond VDD are counted (400% from a sweep to 3.6 V with VDD 1.8 V), uneven point spacing hides a 50% dip, a vector shorter than its scale is cut silently, the phase margin read on a grid of one point a decade is 19 deg off, and NaN in a worst-case picker gives an answer that depends on the order.
+     - minor
+     - gm_figures refuses points outside 0 V to VDD, a falling sweep, a step longer than 1.6 times the median step and values that are not finite. loop_figures refuses a grid coarser than a tenth of a decade at the crossing and vectors of unequal length. The table reader refuses the subnormal numbers with which ngspice pads a short vector, and the pickers and the headroom reader refuse values that are not finite.
+     - tests/test_gm.py, test_loop.py, test_worst.py (both orders), test_headroom.py and test_wake.py. A zero-padded dv vector still cannot be told from data (gm.sp and stage_gm.sp write gm first, whose length ngspice checks). The model's gm table refuses uneven samples and samples beyond VDD in the same way (tests/test_model.py).
+   * - R31
+     - ``make function``, the README's first command, fails on a fresh clone with "layout of input_stage: there is no file build/gds/input_stage.gds", because only .ci/run installed gdstk and drew the stage.
+     - serious
+     - Every bench target depends on ``make site`` (the packages into .ci/site, once a clone, again when the requirements change), ``make layout`` and ``make model``. .ci/run calls ``make function`` first, on its clean checkout, before anything else builds.
+     - A fresh clone with an empty HOME (``env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT PDK=$PDK make function``) passed in 36.6 s, a second call in 24.5 s without the packages, and ``make -j2 function`` on another clone in 37.3 s, all on commit ab3ce66. .ci/run calls ``make function`` first on its clean checkout, and so did the CI run given in the README, section 2.2.
+   * - R32
+     - settle.png spans +-20 mV and 80 ns, so the 1 mV band and a late tail are invisible and no 60 ns mark stands, gm.png starts at 0 mS and shows 8.5% to 21% as flat, loop.png marks no UGF or phase margin, gm.png was drawn on a tree with uncommitted edits, and doc/model.md gives a speed-up of 232 where the bench printed 191.
+     - minor
+     - settle.png shows the error within +-2 mV over 300 ns with the 1 mV band and the 60 ns limit, gm.png each corner's gm over its own least with the 15% band, loop.png the UGF and phase margin of each common mode with the 40 MHz and 55 deg limits. Every number on a curve is worked out again from the run's data file and must match what the run printed. scripts/datasheet.py, scripts/results.py and scripts/crossings.py refuse a tree with uncommitted changes, and each PNG names the commit of its drawing and of every run. doc/model.md takes its figures as the bench printed them.
+     - tests/test_datasheet.py and ``make datasheet`` on commit da0ce58, which drew every curve of the datasheet's section 10 on the final design.

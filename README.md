@@ -101,6 +101,7 @@ The runs outside CI are listed below.
 | `make datasheet` | the datasheet's curves from fresh runs into `build/datasheet`, each PNG naming its commit and the command of every run (`DATASHEET="--only gm,loop --reuse"` redraws from the runs already there) |
 | `make offset200` | the offset bench with 200 samples at each corner |
 | `make model` | the Verilog-A model compiled to build/model/burvane.osdi |
+| `make sine` | one transistor record of the 1 MHz sine at tt beside the model's, with HD2, HD3, THD and SFDR of both |
 | `make tables`, `make budget` | gm/ID tables of the four devices, and the settling budget |
 | `make window` | the budget of the output PMOS's gate-drive window, its candidates and the routes of the output drive |
 

@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-Each main-pair row ran A1 A2 B2 B1 B1 B2 A2 A1, which put A1's fingers at both ends of the diffusion, with the dummy fingers on islands of their own. The kit's MOS models carry length-of-diffusion stress through the instance parameters sa and sb. Magic's extraction writes neither, so DRC, LVS and every extracted row passed. The stress bench (`signoff sim signoff/burvane.toml stress --corner tt`) gives each finger its drawn sa and sb and prints the buffer's offset less that of the stage's schematic. On commit 3171960, before the redraw, it gave the offsets in the table below.
+Each main-pair row ran A1 A2 B2 B1 B1 B2 A2 A1, which put A1's fingers at both ends of the diffusion, with the dummy fingers on islands of their own. The kit's MOS models carry length-of-diffusion stress through the instance parameters sa and sb. Magic's extraction writes neither, so DRC, LVS and every extracted row passed. The stress bench (`signoff sim signoff/burvane.toml stress --corner tt`) gives each finger its drawn sa and sb and prints the buffer's offset less that of the stage's schematic. On the layout of commit d1e4dc4, before the redraw (run on a commit that did not land), it gave the offsets in the table below.
 
 | common mode | offset from diffusion stress |
 |---|---|
@@ -26,7 +26,7 @@ The diffusion beyond each dummy gate sits on the rail, tied in li to the tap str
 
 The control-pair rows were left as they are. Their drains are tied together, so an imbalance between their halves moves no differential current, and the bench gives 0.5 uV from their stress.
 
-`make results` on commit 1278ea5 gives the offsets in the table below (row stress_offset, at most 0.3 mV, build/results/extracted-tt-stress).
+`make results` on commit da0ce58 gives the offsets in the table below (row stress_offset, at most 0.3 mV, build/results/extracted-tt-stress).
 
 | common mode | offset from diffusion stress |
 |---|---|
@@ -43,12 +43,12 @@ The tails are islands of two fingers that share a drain, in two rows facing one 
 | tails | cost | run |
 |---|---|---|
 | twenty 1.6/1 NMOS and 5.5/1 PMOS units, twenty-one for each control tail | stage_gm_spread 10.3%, 19.3% and 22.7% at tt, ss_cold and ff_hot, because a narrow unit moves further with the process corner than the bias's 5/1 and 20/1 devices (NMOS tails 7% low, PMOS tails 9.6% high at ss_cold) | `signoff run signoff/input_stage.toml` on an uncommitted tree |
-| twenty 2.19/1.8 NMOS and 8.69/1.33 PMOS units, twenty-one for each control tail, with an odd control unit beside a dummy | function at ss_cold 62.9 ns on the schematic and 69.1 ns extracted, settle_rise there 61.4 ns, model_agreement 19.9% at ff_hot | `make results` on 01231ef |
+| twenty 2.19/1.8 NMOS and 8.69/1.33 PMOS units, twenty-one for each control tail, with an odd control unit beside a dummy | function at ss_cold 62.9 ns on the schematic and 69.1 ns extracted, settle_rise there 61.4 ns, model_agreement 19.9% at ff_hot | `make results` on a commit that did not land |
 | both control tails equal to the tails they steal | model_agreement 24.2% at ff_hot, because PMOS pair B keeps some current near VDD and speeds the fall step, and offset_sigma 2.80 mV at tt | `signoff sim` of the model and offset benches on a scratch tree |
 
 The second plan's units with the former tails' junction areas, on the schematic, still took the function bench at ss_cold to 63.0 ns, so the longer units slowed it through their gates and not their drain junctions.
 
-The table below gives the rows that the redraw could move, before it (`make results` on 307f151) and after it (`make results` on 1278ea5), and the stage's own row (`signoff run signoff/input_stage.toml` on the tree of 1278ea5).
+The table below gives the rows that the redraw could move, before it (`make results` on 307f151) and after it (`make results` on da0ce58), and the stage's own row (the input-stage sign-off of the CI run given in the README, section 2.2). The model was fitted from block runs between the two, so its row moved for that reason as well (Burvane behavioural model, section 5).
 
 | row | before | after |
 |---|---|---|
@@ -56,7 +56,7 @@ The table below gives the rows that the redraw could move, before it (`make resu
 | offset_sigma, 50 samples, extracted | 2.46 mV | 2.72 mV |
 | settle_rise, settle_fall at ss_cold, extracted | 53.7 ns, 51.5 ns | 52.3 ns, 50.1 ns |
 | function at ss_cold, extracted | 57.0 ns | 56.2 ns |
-| model_agreement at tt / ss_cold / ff_hot, extracted | 5.0% / 5.3% / 3.9% | 6.6% / 7.0% / 11.5% |
+| model_agreement at tt / ss_cold / ff_hot, extracted | 5.0% / 5.3% / 3.9% | 6.9% / 6.9% / 5.4% |
 | headroom at tt, extracted | 47.3 mV | 47.2 mV |
 
 The 50-sample offset sigma moved by 0.26 mV, about the error of a 50-sample estimate. The stage's cell is 58.03 um by 114.72 um (6657 um2), against 59.15 um by 101.59 um before.
