@@ -159,11 +159,14 @@ The model's HD2 and SFDR now follow the transistors' within 1.3 dB and 2.2 dB, w
 
 ## 7 Planted fault
 
-The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. The fault check (`signoff run signoff/burvane.toml --only faults`) was not run on this model. The model bench was run at tt on a copy of the tree of commit 4182b85 with the fault's patch applied (`signoff sim signoff/burvane.toml model --corner tt`), and the row was missed there, as the table below shows. The other three corners were not run with the fault.
+The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. The fault check of the CI run on commit c5cb7f3 (`signoff run signoff/burvane.toml` within `bash .ci/run`, README section 2.2) found the row missed at tt and ss_cold and the fault caught. The table below gives the patched tree's figures from that run.
 
 | corner | fit_cc_pf_mid | model_ugf_mhz_high | transistor_ugf_mhz_high | settle_error_pct | model_ugf_high |
 |---|---|---|---|---|---|
 | tt | 5.04001 | 38.2911 | 34.9432 | 8.13071 | missed (at least 40) |
+| ss_cold | 5.37779 | 31.4288 | 28.1487 | 10.2586 | missed |
+| ff_hot | 4.69801 | 41.541 | 38.9296 | 1.03003 | met |
+| ss_cold_rc_low | 4.53488 | 44.622 | 42.6369 | 6.41318 | met |
 
 ## 8 Limits
 
