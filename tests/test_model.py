@@ -464,7 +464,7 @@ def dip(vcm):
 
 def test_gm_table_refuses_a_gap_over_a_dip():
     vcm = [0.025 * k for k in range(73) if not 0.6 < 0.025 * k < 0.9]
-    with pytest.raises(MeasurementError, match="uneven samples"):
+    with pytest.raises(MeasurementError, match="uneven sweep"):
         gm_table(vcm, [dip(level) for level in vcm], 1.8)
 
 

@@ -16,6 +16,23 @@ RANGE_SLACK    = 1e-3   # V, allowed gap or overrun at each end of 0 to VDD
 SPACING_RATIO  = 1.6    # of the median step, longest step allowed
 
 
+def check_even_sweep(vcm, label):
+    """Refuses a common-mode sweep that does not rise, or that has a gap."""
+    steps = [after - before for before, after in zip(vcm, vcm[1:])]
+    for index, step in enumerate(steps, start=1):
+        if step <= 0:
+            raise MeasurementError(f"{label}: common mode does not rise at point "
+                                   f"{index} ({vcm[index]:.4g} V)")
+    median = sorted(steps)[len(steps) // 2]
+    longest = max(steps)
+    if longest > SPACING_RATIO * median:
+        index = steps.index(longest)
+        raise MeasurementError(f"{label}: uneven sweep, {longest * 1e3:.4g} mV from "
+                               f"{vcm[index]:.4g} V to {vcm[index + 1]:.4g} V "
+                               f"against a median step of {median * 1e3:.4g} mV "
+                               f"(at most {SPACING_RATIO:g} times)")
+
+
 def gm_figures(vcm, gm, vdd, dv):
     """Spread in percent, the extreme points of gm over 0 to vdd, and the
     largest DC differential input that the loop leaves over the sweep."""
@@ -38,19 +55,7 @@ def gm_figures(vcm, gm, vdd, dv):
     if vcm[0] < -RANGE_SLACK or vcm[-1] > vdd + RANGE_SLACK:
         raise MeasurementError(f"gm: sweep {vcm[0]:.4g} V to {vcm[-1]:.4g} V "
                                f"runs beyond 0 V to VDD ({vdd:.4g} V)")
-    steps = [after - before for before, after in zip(vcm, vcm[1:])]
-    for index, step in enumerate(steps, start=1):
-        if step <= 0:
-            raise MeasurementError(f"gm: common mode does not rise at point "
-                                   f"{index} ({vcm[index]:.4g} V)")
-    median = sorted(steps)[len(steps) // 2]
-    longest = max(steps)
-    if longest > SPACING_RATIO * median:
-        index = steps.index(longest)
-        raise MeasurementError(f"gm: uneven sweep, {longest * 1e3:.4g} mV from "
-                               f"{vcm[index]:.4g} V to {vcm[index + 1]:.4g} V "
-                               f"against a median step of {median * 1e3:.4g} mV "
-                               f"(at most {SPACING_RATIO:g} times)")
+    check_even_sweep(vcm, "gm")
 
     for point, value in zip(vcm, gm):
         if value <= 0:

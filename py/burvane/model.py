@@ -6,7 +6,7 @@ import cmath
 import math
 
 from burvane.errors import MeasurementError
-from burvane.gm import SPACING_RATIO
+from burvane.gm import check_even_sweep
 from burvane.worst import worst_max
 
 # ---------------------------------------------------------------------------
@@ -35,10 +35,6 @@ def gm_table(vcm, gm, vdd, count=TABLE_POINTS):
                                f"{len(gm)} gm values")
     if len(vcm) < 2:
         raise MeasurementError(f"gm table: {len(vcm)} points, at least 2 needed")
-    for index in range(1, len(vcm)):
-        if vcm[index] <= vcm[index - 1]:
-            raise MeasurementError(f"gm table: common mode does not rise at "
-                                   f"{vcm[index]:.4g} V")
     slack = 1e-6
     if vcm[0] > slack or vcm[-1] < vdd - slack:
         raise MeasurementError(f"gm table: samples {vcm[0]:.4g} V to "
@@ -49,13 +45,9 @@ def gm_table(vcm, gm, vdd, count=TABLE_POINTS):
                                f"{vcm[-1]:.4g} V run beyond 0 V to {vdd:.4g} V")
 
     # A gap between samples would be bridged by a straight line over
-    # whatever gm does inside it, as the spread check refuses too.
-    steps = sorted(vcm[index] - vcm[index - 1] for index in range(1, len(vcm)))
-    median = steps[len(steps) // 2]
-    if steps[-1] > SPACING_RATIO * median:
-        raise MeasurementError(f"gm table: uneven samples, a step of "
-                               f"{steps[-1] * 1e3:.4g} mV against a median of "
-                               f"{median * 1e3:.4g} mV")
+    # whatever gm does inside it.
+    check_even_sweep(vcm, "gm table")
+
     for point, value in zip(vcm, gm):
         _finite("gm", value)
         if value <= 0:
