@@ -390,12 +390,12 @@ def _model_loop_deck(vdd, temp, card):
     return "\n".join(lines) + "\n"
 
 
-def _sine_lines(vdd, prefix):
+def _sine_lines(vdd, prefix, control):
     amplitude = (vdd - 2 * SINE_MARGIN) / 2
     stop = SINE_SKIP + SINE_SAMPLES / 128 / SINE_HZ
     return [f"Vsrc  src  0    sin({vdd / 2!r} {amplitude!r} {SINE_HZ!r})",
             "Rs    src  in   50", LOAD,
-            ".control", "set wr_singlescale", "set wr_vecnames",
+            *control, "set wr_singlescale", "set wr_vecnames",
             f"tran 1n {stop!r} 0 0.25n",
             "let out = v(out)", f"wrdata {prefix}_sine.txt out",
             "quit 0", ".endc", ".end"]
@@ -404,15 +404,15 @@ def _sine_lines(vdd, prefix):
 def _model_sine_deck(vdd, temp, card):
     lines = [*_model_head("model_sine: full-swing sine on the model", vdd,
                           temp, card),
-             SOURCE, MODEL, *_sine_lines(vdd, "model")]
-    lines.insert(lines.index(".control") + 1, f"pre_osdi {OSDI}")
+             SOURCE, MODEL, *_sine_lines(vdd, "model", _osdi_control())]
     return "\n".join(lines) + "\n"
 
 
 def _transistor_sine_deck(header, netlist, vdd):
     lines = ["model_transistor_sine: full-swing sine on the transistors",
              *_includes(header, netlist), SOURCE, BUFFER,
-             ".option reltol=1e-4 vntol=1e-7", *_sine_lines(vdd, "transistor")]
+             ".option reltol=1e-4 vntol=1e-7",
+             *_sine_lines(vdd, "transistor", [".control"])]
     return "\n".join(lines) + "\n"
 
 
