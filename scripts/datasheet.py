@@ -142,8 +142,8 @@ def row_limit(name, bound):
 
 # Every figure marked on a curve is computed again from the data file that
 # the row was judged on, and must agree with what the run printed.
-def printed(run, name, value):
-    path = run.file("post.log")
+def logged_figure(path, name):
+    """The one 'name = number' line of a run's log, as a finite number."""
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$",
@@ -154,8 +154,16 @@ def printed(run, name, value):
         figure = float(found[0])
     except ValueError:
         raise MeasurementError(f"{path}: {name} '{found[0]}' is not a number")
+    if not math.isfinite(figure):
+        raise MeasurementError(f"{path}: {name} '{found[0]}' is not finite")
+    return figure
+
+
+def printed(run, name, value):
+    path = run.file("post.log")
+    figure = logged_figure(path, name)
     if not math.isclose(value, figure, rel_tol=PRINTED):
-        raise MeasurementError(f"{path}: {name} = {found[0]} printed, "
+        raise MeasurementError(f"{path}: {name} = {figure:.6g} printed, "
                                f"{value:.6g} computed for the curve")
     return value
 
@@ -353,18 +361,7 @@ def offset_values(run):
     if len(logs) != run.samples:
         raise MeasurementError(f"{folder}: {len(logs)} sample logs, "
                                f"expected {run.samples}")
-    values = []
-    for log in logs:
-        found = re.findall(r"^vos_mv\s*=\s*(\S+)\s*$", log.read_text(errors="replace"),
-                           re.M)
-        if len(found) != 1:
-            raise MeasurementError(f"{log}: {len(found)} vos_mv lines, expected one")
-        try:
-            values.append(float(found[0]))
-        except ValueError:
-            raise MeasurementError(f"{log}: vos_mv '{found[0]}' is not a number")
-        if not math.isfinite(values[-1]):
-            raise MeasurementError(f"{log}: vos_mv '{found[0]}' is not finite")
+    values = [logged_figure(log, "vos_mv") for log in logs]
 
     table = ROOT / run.folder / "spec" / "values.csv"
     reported = re.search(r"^offset_sigma,\"[^\"]*\",([^,]+),", table.read_text(), re.M)
