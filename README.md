@@ -78,7 +78,7 @@ The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started a
 
 ### 2.2 Continuous integration
 
-`bash .ci/run`, run with an empty HOME on a clean clone of commit d8fbc9d, took 906 s of wall time and exited 0. `make function` ran first and built the packages, the drawn stage and the model, and pytest gave 404 passed and one listed miss. Both configurations ended in SIGNOFF OPEN, which is not a sign-off. For the buffer 25 of 31 row items passed, the six others being the ff_hot rows of the pending list, and both planted circuit faults were caught (startup_sense_gate by bias_startup, miller_capacitor_size by model_ugf_high at tt and ss_cold). For the input stage, DRC, LVS and extraction passed, the planted layout fault was caught, and stage_gm_spread was 9.3%, 8.0% and 21.0% at tt, ss_cold and ff_hot, open at ff_hot. The clone sat beside the plan's locked limits, and its lock check passed for both configurations.
+`bash .ci/run`, run with an empty HOME on a clean clone of commit c058ee8, took 854 s of wall time and exited 0. `make function` ran first and built the packages, the drawn stage and the model, and pytest gave 404 passed and one listed miss. Both configurations ended in SIGNOFF OPEN, which is not a sign-off. For the buffer 25 of 31 row items passed, the six others being the ff_hot rows of the pending list, and both planted circuit faults were caught (startup_sense_gate by bias_startup, miller_capacitor_size by model_ugf_high at tt and ss_cold). For the input stage, DRC, LVS and extraction passed, the planted layout fault was caught, and stage_gm_spread was 9.3%, 8.0% and 21.0% at tt, ss_cold and ff_hot, open at ff_hot. The clone sat beside the plan's locked limits, and its lock check passed for both configurations.
 
 ## 3 Use
 

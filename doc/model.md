@@ -159,7 +159,7 @@ The model's HD2 and SFDR now follow the transistors' within 1.3 dB and 2.2 dB, w
 
 ## 7 Planted fault
 
-The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. The fault check of the CI run on commit d8fbc9d (`signoff run signoff/burvane.toml` within `bash .ci/run`, README section 2.2) found the row missed at tt and ss_cold and the fault caught. The table below gives the patched tree's figures from that run.
+The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. The fault check of the CI run on commit c058ee8 (`signoff run signoff/burvane.toml` within `bash .ci/run`, README section 2.2) found the row missed at tt and ss_cold and the fault caught. The table below gives the patched tree's figures from that run.
 
 | corner | fit_cc_pf_mid | model_ugf_mhz_high | transistor_ugf_mhz_high | settle_error_pct | model_ugf_high |
 |---|---|---|---|---|---|
