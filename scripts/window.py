@@ -44,6 +44,13 @@ CURRENTS = {
     "ff_hot":  (446e-6, 29.5e-6, 28.0e-6, 237e-6,   0.259, 0.169),
     "fs_hot":  (412e-6, 26.4e-6, 24.4e-6, 211e-6,   0.218, 0.183),
 }
+# ss, 1.62 V, -40 C with resistors and capacitors low: the bias currents of
+# ss_cold scaled by the resistor corners, the devices at ss_cold's tables.
+RC_LOW = "ss_cold_rc_low"
+RC_LOW_BIAS = budget.R_HIGH / budget.R_LOW
+CORNERS_SKEWED = {RC_LOW: CORNERS["ss_cold"]}
+CURRENTS[RC_LOW] = tuple(value * RC_LOW_BIAS if index in (1, 2, 3) else value
+                         for index, value in enumerate(CURRENTS["ss_cold"]))
 I_T_TT       = 60e-6      # A, main pair tail at tt
 STACK_P_TT   = 21.3e-6    # A, class-AB stack current at tt, scales I_T with the corner
 
@@ -153,6 +160,11 @@ SPREAD_CORNERS = ["ss_cold", "tt", "ff_hot"]
 
 class TableError(Exception):
     pass
+
+
+def corner_of(name):
+    """(table corner, VDD, Ut) of a locked corner or of the skewed ss corner."""
+    return CORNERS[name] if name in CORNERS else CORNERS_SKEWED[name]
 
 
 def load_table(folder, device, corner):
@@ -300,7 +312,7 @@ def dibl_shift(eta_value):
 
 
 def dibl_limit(corner):
-    return SLOPE_N * CORNERS[corner][2]
+    return SLOPE_N * corner_of(corner)[2]
 
 
 def saturation(kit, size, corner, current, vds):
@@ -313,8 +325,8 @@ def saturation(kit, size, corner, current, vds):
 
 def upper_bounds(kit, sizes, corner="ss_cold"):
     """(class-AB sink bound, output stack bound) on |VSG(XOP)|, in V."""
-    _, vdd, _ = CORNERS[corner]
-    table = CORNERS[corner][0]
+    _, vdd, _ = corner_of(corner)
+    table = corner_of(corner)[0]
     quiescent, stack_p, _, class_ab, _, _ = CURRENTS[corner]
     half = class_ab / 2
     sink = saturation(kit, sizes["XSPB"], table, stack_p, 0.3)
@@ -335,7 +347,7 @@ def upper_bound(kit, sizes, corner="ss_cold"):
 
 def top_voltages(kit, sizes, corner, replica, level="low"):
     """(|VSD(XMPR)|, XMPR's current) of the top fold device."""
-    table = CORNERS[corner][0]
+    table = corner_of(corner)[0]
     current = top_current(corner, level)
     if replica:
         vsd = saturation(kit, sizes["XMPR"], table, current, 0.3) + REPLICA
@@ -355,7 +367,7 @@ def tail_current(corner):
 
 def lower_bound(kit, sizes, corner, replica):
     """Least |VSG(XOP)| that leaves the fold stack its margin, in V."""
-    table = CORNERS[corner][0]
+    table = corner_of(corner)[0]
     vsd_top, _ = top_voltages(kit, sizes, corner, replica)
     cascode = saturation(kit, sizes["XCPR"], table, CURRENTS[corner][3], 0.3)
     return vsd_top + cascode + (REPLICA if replica else MARGIN)
@@ -367,7 +379,7 @@ def lower_bound(kit, sizes, corner, replica):
 
 def loop_voltages(kit, sizes, corner, servo):
     """(|VSG(XOP)| + |VSG(XABP)|, VGS(XON) + VGS(XABN)) set by the bias stacks."""
-    table, vdd, _ = CORNERS[corner]
+    table, vdd, _ = corner_of(corner)
     _, stack_p, stack_n, _, _, _ = CURRENTS[corner]
     if servo:
         copy_p = gate_voltage(kit, sizes["XSP1"], table, stack_p, vdd / 2)
@@ -380,13 +392,13 @@ def loop_voltages(kit, sizes, corner, servo):
 
 
 def output_level(corner, level):
-    vdd = CORNERS[corner][1]
+    vdd = corner_of(corner)[1]
     return {"low": EDGE, "mid": vdd / 2, "high": vdd - EDGE}[level]
 
 
 def class_ab_point(kit, sizes, corner, level, servo):
     """Output pair at one output level: |VSG|, VGS and currents of XOP and XON."""
-    table, vdd, _ = CORNERS[corner]
+    table, vdd, _ = corner_of(corner)
     out = output_level(corner, level)
     load = (out - vdd / 2) / LOAD_R
     sum_p, sum_n = loop_voltages(kit, sizes, corner, servo)
@@ -422,11 +434,12 @@ def class_ab_point(kit, sizes, corner, level, servo):
 # Gains and poles
 # ---------------------------------------------------------------------------
 
-def cascode_resistance(cascode, source):
+def cascode_resistance(cascode, source, boost=1.0):
     """Output resistance of a cascode over a source resistance, body effect
-    included because each cascode's bulk sits on its rail."""
+    included because each cascode's bulk sits on its rail. boost is 1 + A of
+    a gain booster on the cascode's gate, which multiplies gm and not gmbs."""
     return (1 / cascode["gds"]
-            + (1 + (cascode["gm"] + cascode["gmbs"]) / cascode["gds"]) * source)
+            + (1 + (boost * cascode["gm"] + cascode["gmbs"]) / cascode["gds"]) * source)
 
 
 def parallel(*resistances):
@@ -464,9 +477,10 @@ def pair_drain(kit, pair, table, current):
     return dict(idle, gm=0.0, gds=max(idle["gds"] * current / idle["id"], 1e-15))
 
 
-def branch(kit, sizes, corner, level, servo, replica):
-    """Right-branch figures at one corner and output level."""
-    table, vdd, _ = CORNERS[corner]
+def branch(kit, sizes, corner, level, servo, replica, boost=1.0):
+    """Right-branch figures at one corner and output level, with both
+    right-branch cascodes boosted by 1 + A = boost."""
+    table, vdd, _ = corner_of(corner)
     output = class_ab_point(kit, sizes, corner, level, servo)
     class_ab = CURRENTS[corner][3]
     share_n, share_p = PAIR_SHARE[level]
@@ -485,7 +499,7 @@ def branch(kit, sizes, corner, level, servo, replica):
         cascode = biased(kit, sizes["XCPR"], table, class_ab, vsd_cascode)
         figures["margin_cascode"] = vsd_cascode - cascode["vdsat"]
         figures["up"] = cascode_resistance(cascode, parallel(1 / mirror["gds"],
-                                                             1 / pair_n["gds"]))
+                                                             1 / pair_n["gds"]), boost)
         figures["fold_pole"] = (cascode["gm"]
                                 / (2 * math.pi * fold_capacitance(mirror, cascode, pair_n)))
 
@@ -496,7 +510,7 @@ def branch(kit, sizes, corner, level, servo, replica):
     vds_cascode_n = output["gate_n"] - bottom_vds
     cascode_n = biased(kit, sizes["XCNR"], table, class_ab, max(vds_cascode_n, 0.05))
     figures["down"] = cascode_resistance(cascode_n, parallel(1 / bottom["gds"],
-                                                             1 / pair_p["gds"]))
+                                                             1 / pair_p["gds"]), boost)
 
     # stages
     gm_total = transconductance(corner)
@@ -545,7 +559,7 @@ POLE_CASES = [
 
 def pole_ratio(kit, size, corner, capacitor, output_n_size=COMMITTED["XON"]):
     """Output pole over UGF with today's I_Q at mid-scale."""
-    table, vdd, _ = CORNERS[corner]
+    table, vdd, _ = corner_of(corner)
     quiescent = CURRENTS[corner][0]
     output_p = biased(kit, size, table, quiescent, vdd / 2)
     output_n = biased(kit, output_n_size, table, quiescent, vdd / 2)
@@ -579,7 +593,7 @@ def candidate_figures(kit, size, upper, lower):
     width = size[1]
     figures = {"width": width, "vsg": {}}
     for corner in CORNERS:
-        table, vdd, _ = CORNERS[corner]
+        table, vdd, _ = corner_of(corner)
         quiescent = CURRENTS[corner][0]
         edge = vdd - EDGE if corner in lower else vdd / 2
         figures["vsg"][corner] = gate_voltage(kit, size, table, quiescent, edge)
@@ -594,6 +608,149 @@ def candidate_figures(kit, size, upper, lower):
                                  for corner, bound in lower.items())
     figures["slack"] = min(figures["upper_slack"], figures["lower_slack"])
     return figures
+
+
+# ---------------------------------------------------------------------------
+# Output device with boosted cascodes
+# ---------------------------------------------------------------------------
+
+SUPPLY_TT       = 0.988e-3  # A, supply bench at tt, make results on da0ce58
+SUPPLY_LIMIT    = 1.5e-3    # A
+SERVO_CURRENT   = 45e-6     # A, attempt 1's copy servo: sink, divider and tail
+BOOSTER_CURRENT = 80e-6     # A, both boosters, tail and folded branches each
+POLE_FLOOR      = 2.0       # output pole in UGF at every corner and level
+BOOST_CORNERS   = ["ss_cold", RC_LOW, "tt", "ff_hot"]
+LVT_CASCODE     = {"XCPR": ("pfet_01v8_lvt", 240, 0.5)}
+
+# name: (label, sizes, copy servo, replica fold bias, 1 + A of each booster)
+BOOSTED = {
+    "a+20":   ("pfet_01v8 L=0.18 output of attempt 1, boosters of 20 dB",
+               ATTEMPT_3, True, False, 11.0),
+    "lvt+40": ("LVT L=0.5 output, LVT XCPR on a replica-biased top mirror, boosters of 40 dB",
+               dict(COMMITTED, **LVT_CASCODE), False, True, 101.0),
+}
+
+
+def loop_ugf(corner):
+    """UGF of the settling budget; the skewed ss corner scales ss_cold's by
+    its bias current and Miller capacitors."""
+    if corner == RC_LOW:
+        return (budget.corner_budget("ss_cold")["ugf"] * RC_LOW_BIAS
+                * budget.MIM_HIGH / budget.MIM_LOW)
+    return budget.corner_budget(corner)["ugf"]
+
+
+def capacitor_factor(corner):
+    return budget.MIM_LOW if corner == RC_LOW else budget.CORNERS[corner][2]
+
+
+def pole_margin(ratio):
+    """Phase margin of a two-pole loop whose second pole sits ratio UGF out."""
+    return 90 - math.degrees(math.atan(1 / ratio))
+
+
+def settling_estimate(ratio, corner="ss_cold"):
+    """(settling time, phase margin) of the budget with the output pole alone."""
+    plan = budget.corner_budget(corner)
+    margin = pole_margin(ratio)
+    linear = (math.log(budget.LINEAR_RANGE / budget.TOLERANCE)
+              * budget.settling_factor(margin) / (2 * math.pi * plan["ugf"]))
+    return budget.EDGE_DELAY + plan["slewing"] + linear, margin
+
+
+def boosted_figures(kit, name):
+    label, sizes, servo, replica, boost = BOOSTED[name]
+    figures = {"label": label, "poles": {}, "stages": {}}
+    for corner in BOOST_CORNERS:
+        table, vdd, _ = corner_of(corner)
+        for level in LEVELS:
+            operating = class_ab_point(kit, sizes, corner, level, servo)
+            output_p = point(kit, sizes["XOP"], table, operating["vsg_p"],
+                             vdd - operating["out"])
+            output_n = point(kit, sizes["XON"], table, operating["vgs_n"], operating["out"])
+            figures["poles"][(corner, level)] = (
+                output_pole(output_p, output_n, capacitor_factor(corner)) / loop_ugf(corner))
+    for level in LEVELS:
+        figures["stages"][level] = branch(kit, sizes, "ff_hot", level, servo, replica, boost)
+
+    committed = class_ab_point(kit, COMMITTED, "tt", "mid", False)["i_p"]
+    figures["quiescent"] = class_ab_point(kit, sizes, "tt", "mid", servo)["i_p"]
+    figures["supply"] = (SUPPLY_TT - committed + figures["quiescent"] + BOOSTER_CURRENT
+                         + (SERVO_CURRENT if servo else 0.0))
+    figures["settle"], figures["margin"] = settling_estimate(
+        min(figures["poles"][("ss_cold", level)] for level in LEVELS))
+    figures["vsg_ss"] = class_ab_point(kit, sizes, "ss_cold", "mid", servo)["vsg_p"]
+    figures["upper"] = upper_bound(kit, sizes)[0]
+    return figures
+
+
+def boosted_open(figures):
+    """Rows and budget items that a candidate leaves open, one string each."""
+    missed = []
+    for level in LEVELS:
+        stage = figures["stages"][level]
+        if stage["first_db"] is None:
+            missed.append(f"gain_cm_{level} (XCPR cut off)")
+        elif stage["first_db"] + stage["second_db"] < GAIN_ROW:
+            missed.append(f"gain_cm_{level} {stage['first_db'] + stage['second_db']:.1f} dB")
+    headroom = min(min(stage["margin_top"], stage["margin_cascode"])
+                   for stage in figures["stages"].values())
+    if headroom < 0:
+        missed.append(f"headroom {headroom * 1e3:.0f} mV")
+    ratio, (corner, level) = min((value, key) for key, value in figures["poles"].items())
+    if ratio < POLE_FLOOR:
+        missed.append(f"output pole {ratio:.2f} UGF at {corner} {level}")
+    if figures["supply"] > SUPPLY_LIMIT:
+        missed.append(f"quiescent_current {figures['supply'] * 1e3:.2f} mA")
+    if figures["settle"] > budget.SETTLE_LIMIT:
+        missed.append(f"settling {figures['settle'] * 1e9:.1f} ns at ss_cold")
+    return missed
+
+
+def boosted_choice(opened):
+    """Name of the candidate that leaves the fewest items open, from
+    {name: [open items]}; a tie keeps the first named."""
+    return min(opened, key=lambda name: (len(opened[name]), list(opened).index(name)))
+
+
+def boosted_section(kit):
+    lines = ["4 Output device with boosted cascodes",
+             "Output pole over UGF from the class-AB operating point at each output level, "
+             "the UGF from the settling budget with the corner's resistors and capacitors. "
+             "Gains and margins at ff_hot with both cascodes boosted. Settling at ss_cold "
+             "from the budget, with the phase margin of the output pole alone.", ""]
+    opened = {}
+    for name in BOOSTED:
+        figures = boosted_figures(kit, name)
+        lines += [f"Candidate {name}: {figures['label']}",
+                  f"{'output pole / UGF':<18}" + "".join(f"{level:>8}" for level in LEVELS)]
+        for corner in BOOST_CORNERS:
+            lines.append(f"{corner:<18}" + "".join(f"{figures['poles'][(corner, level)]:8.2f}"
+                                                   for level in LEVELS))
+        lines.append(f"{'ff_hot':<8}{'level':<6}{'A1 dB':>7}{'A2 dB':>7}{'sum dB':>8}"
+                     f"{'XMPR mV':>9}{'XCPR mV':>9}")
+        for level in LEVELS:
+            stage = figures["stages"][level]
+            first = stage["first_db"]
+            lines.append(f"{'':<8}{level:<6}"
+                         + (f"{first:7.1f}" if first is not None else f"{'off':>7}")
+                         + f"{stage['second_db']:7.1f}"
+                         + (f"{first + stage['second_db']:8.1f}" if first is not None
+                            else f"{'-':>8}")
+                         + f"{stage['margin_top'] * 1e3:9.0f}"
+                         + f"{stage['margin_cascode'] * 1e3:9.0f}")
+        lines.append(f"I_Q {figures['quiescent'] * 1e6:.0f} uA and supply "
+                     f"{figures['supply'] * 1e3:.2f} mA at tt; |VSG(XOP)| "
+                     f"{figures['vsg_ss']:.3f} V at ss_cold against the upper bound "
+                     f"{figures['upper']:.3f} V; settling {figures['settle'] * 1e9:.1f} ns at "
+                     f"ss_cold ({figures['margin']:.1f} deg)")
+        opened[name] = boosted_open(figures)
+        lines.append("Open: " + (", ".join(opened[name]) if opened[name] else "none"))
+        lines.append("")
+    choice = boosted_choice(opened)
+    lines.append(f"Choice: {choice}, " + (f"{len(opened[choice])} item(s) open"
+                                          if opened[choice] else "every item closed"))
+    return lines
 
 
 # ---------------------------------------------------------------------------
@@ -709,7 +866,7 @@ def route_section(kit, name):
     capacitance_n = point(kit, sizes["XON"], "tt", typical["vgs_n"], vdd / 2)["cgg"]
     poles = []
     for corner, capacitor in POLE_CASES:
-        table, vdd, _ = CORNERS[corner]
+        table, vdd, _ = corner_of(corner)
         mid = class_ab_point(kit, sizes, corner, "mid", servo)
         output_p = point(kit, sizes["XOP"], table, mid["vsg_p"], vdd / 2)
         output_n = point(kit, sizes["XON"], table, mid["vgs_n"], vdd / 2)
@@ -778,6 +935,7 @@ def report(kit):
               "recorded.", ""]
     for name in ROUTES:
         lines += route_section(kit, name)
+    lines += boosted_section(kit)
     return "\n".join(lines)
 
 

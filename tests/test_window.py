@@ -210,3 +210,47 @@ def test_route_verdict_flags_costs():
     assert "I_Q spread 5.00 to 1 (over the committed 2.60)" in text
     assert "output pole 1.50 UGF (under 2.2)" in text
     assert "(under 8)" in text
+
+
+# ---------------------------------------------------------------------------
+# Output device with boosted cascodes
+# ---------------------------------------------------------------------------
+
+def test_boosted_cascode_multiplies_gm_only():
+    cascode = {"gm": 1e-3, "gmbs": 0.2e-3, "gds": 10e-6}
+    # ro + (1 + (11 gm + gmb) ro) Rs = 100k + 1121 * 50k
+    assert window.cascode_resistance(cascode, 50e3, 11.0) == pytest.approx(56.15e6)
+
+
+def test_pole_margin_known_answers():
+    assert window.pole_margin(1.0) == pytest.approx(45.0)
+    assert window.pole_margin(2.0) == pytest.approx(63.435, abs=1e-3)
+
+
+def test_skewed_corner_ugf_scales_ss_cold():
+    ratio = window.loop_ugf(window.RC_LOW) / window.loop_ugf("ss_cold")
+    expected = (window.budget.R_HIGH / window.budget.R_LOW
+                * window.budget.MIM_HIGH / window.budget.MIM_LOW)
+    assert ratio == pytest.approx(expected)
+    assert window.corner_of(window.RC_LOW) == window.CORNERS["ss_cold"]
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_choice_takes_fewest_open_items_in_either_order(order):
+    items = {"first": ["headroom -20 mV", "output pole 1.78 UGF"], "second": ["headroom"]}
+    opened = {name: items[name] for name in order}
+    assert window.boosted_choice(opened) == "second"
+
+
+def test_open_items_name_each_miss():
+    stage = {"first_db": 50.0, "second_db": 25.0, "margin_top": 0.03, "margin_cascode": 0.02}
+    short = dict(stage, first_db=40.0, margin_cascode=-0.011)
+    figures = {"stages": {"low": short, "mid": stage, "high": stage},
+               "poles": {("tt", "mid"): 3.0, ("ss_cold_rc_low", "high"): 1.5},
+               "supply": 1.6e-3, "settle": 61e-9}
+    assert window.boosted_open(figures) == [
+        "gain_cm_low 65.0 dB", "headroom -11 mV", "output pole 1.50 UGF at ss_cold_rc_low high",
+        "quiescent_current 1.60 mA", "settling 61.0 ns at ss_cold"]
+    closed = dict(figures, stages={level: stage for level in window.LEVELS},
+                  poles={("tt", "mid"): 2.5}, supply=1.0e-3, settle=50e-9)
+    assert window.boosted_open(closed) == []
