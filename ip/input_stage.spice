@@ -33,7 +33,7 @@ XMND2 tail_na  vss vss     vss     sky130_fd_pr__nfet_01v8_lvt W=10  L=1.5
 * ----------------------------------------------------------------------------
 
 XMPA1 source_l inn tail_pa vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=20
-+ ad=82.94  as=82.94  pd=583.6   ps=583.6     $ 100 um2 at minimum L for gm/ID near 18
++ ad=82.94  as=82.94  pd=583.6   ps=583.6     $ 100 um2 at minimum L, gm/ID 19.7 at tt, 16.7 at ff_hot
 XMPA2 source_r inp tail_pa vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=20
 + ad=82.94  as=82.94  pd=583.6   ps=583.6     $ matched to XMPA1
 XMPB1 source_l inn tail_pb vdd     sky130_fd_pr__pfet_01v8_lvt W=286 L=0.35 nf=20
