@@ -24,33 +24,77 @@ set wr_singlescale
 set wr_vecnames
 
 * rising step, 0.2 V to 1.2 V
-save v(src) v(out) @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8[id] @m.xbuf.xamp.xsumming.xcnr.msky130_fd_pr__nfet_01v8[id]
+save v(src) v(out) @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xamp.xsumming.xcnr.msky130_fd_pr__nfet_01v8[id]
+save v(xbuf.xamp.sink_l) v(xbuf.xamp.sink_r) v(xbuf.xamp.source_l) v(xbuf.xamp.source_r) v(xbuf.xamp.xsumming.boost_p) v(xbuf.xamp.xsumming.boost_n)
 tran 0.05n 320n 0 0.1n
 let src = v(src)
 let out = v(out)
 wrdata settle_rise.txt src out
-meas tran casc_p_rise min @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8[id] from=15n to=320n
+meas tran casc_p_rise min @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8_lvt[id] from=15n to=320n
 meas tran casc_n_rise min @m.xbuf.xamp.xsumming.xcnr.msky130_fd_pr__nfet_01v8[id] from=15n to=320n
 let rise_p = casc_p_rise*1e6
 let rise_n = casc_n_rise*1e6
 echo "cascode_p_rise_ua = $&rise_p"
 echo "cascode_n_rise_ua = $&rise_n"
 
+* booster state, 100 mV from the end level and 58 ns after the edge
+let sink_diff = (v(xbuf.xamp.sink_r) - v(xbuf.xamp.sink_l))*1e3
+let source_diff = (v(xbuf.xamp.source_r) - v(xbuf.xamp.source_l))*1e3
+let boost_p = v(xbuf.xamp.xsumming.boost_p)
+let boost_n = v(xbuf.xamp.xsumming.boost_n)
+meas tran slew_end_rise when out=1.1 rise=1
+let slew_end_rise_ns = slew_end_rise*1e9
+echo "slew_end_rise_ns = $&slew_end_rise_ns"
+meas tran sink_diff_rise_slew_mv find sink_diff at=$&slew_end_rise
+meas tran source_diff_rise_slew_mv find source_diff at=$&slew_end_rise
+meas tran boost_p_rise_slew_v find boost_p at=$&slew_end_rise
+meas tran boost_n_rise_slew_v find boost_n at=$&slew_end_rise
+meas tran sink_diff_rise_58ns_mv find sink_diff at=78n
+meas tran source_diff_rise_58ns_mv find source_diff at=78n
+meas tran boost_p_rise_58ns_v find boost_p at=78n
+meas tran boost_n_rise_58ns_v find boost_n at=78n
+meas tran boost_p_rise_min_v min boost_p from=15n to=320n
+meas tran boost_p_rise_max_v max boost_p from=15n to=320n
+meas tran boost_n_rise_min_v min boost_n from=15n to=320n
+meas tran boost_n_rise_max_v max boost_n from=15n to=320n
+
 * falling step, 1.4 V to 0.4 V
 alterparam v_start=1.4
 alterparam v_end=0.4
 reset
-save v(src) v(out) @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8[id] @m.xbuf.xamp.xsumming.xcnr.msky130_fd_pr__nfet_01v8[id]
+save v(src) v(out) @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xamp.xsumming.xcnr.msky130_fd_pr__nfet_01v8[id]
+save v(xbuf.xamp.sink_l) v(xbuf.xamp.sink_r) v(xbuf.xamp.source_l) v(xbuf.xamp.source_r) v(xbuf.xamp.xsumming.boost_p) v(xbuf.xamp.xsumming.boost_n)
 tran 0.05n 320n 0 0.1n
 let src = v(src)
 let out = v(out)
 wrdata settle_fall.txt src out
-meas tran casc_p_fall min @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8[id] from=15n to=320n
+meas tran casc_p_fall min @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8_lvt[id] from=15n to=320n
 meas tran casc_n_fall min @m.xbuf.xamp.xsumming.xcnr.msky130_fd_pr__nfet_01v8[id] from=15n to=320n
 let fall_p = casc_p_fall*1e6
 let fall_n = casc_n_fall*1e6
 echo "cascode_p_fall_ua = $&fall_p"
 echo "cascode_n_fall_ua = $&fall_n"
+
+* booster state, 100 mV from the end level and 58 ns after the edge
+let sink_diff = (v(xbuf.xamp.sink_r) - v(xbuf.xamp.sink_l))*1e3
+let source_diff = (v(xbuf.xamp.source_r) - v(xbuf.xamp.source_l))*1e3
+let boost_p = v(xbuf.xamp.xsumming.boost_p)
+let boost_n = v(xbuf.xamp.xsumming.boost_n)
+meas tran slew_end_fall when out=0.5 fall=1
+let slew_end_fall_ns = slew_end_fall*1e9
+echo "slew_end_fall_ns = $&slew_end_fall_ns"
+meas tran sink_diff_fall_slew_mv find sink_diff at=$&slew_end_fall
+meas tran source_diff_fall_slew_mv find source_diff at=$&slew_end_fall
+meas tran boost_p_fall_slew_v find boost_p at=$&slew_end_fall
+meas tran boost_n_fall_slew_v find boost_n at=$&slew_end_fall
+meas tran sink_diff_fall_58ns_mv find sink_diff at=78n
+meas tran source_diff_fall_58ns_mv find source_diff at=78n
+meas tran boost_p_fall_58ns_v find boost_p at=78n
+meas tran boost_n_fall_58ns_v find boost_n at=78n
+meas tran boost_p_fall_min_v min boost_p from=15n to=320n
+meas tran boost_p_fall_max_v max boost_p from=15n to=320n
+meas tran boost_n_fall_min_v min boost_n from=15n to=320n
+meas tran boost_n_fall_max_v max boost_n from=15n to=320n
 
 .endc
 .end

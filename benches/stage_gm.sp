@@ -22,7 +22,7 @@ Rs    src   inp   50
 
 xbias    vdd 0 pd vbn vbp vbnc vbpc pdb                                             bias
 xinput   vdd 0 inp inn vbn vbp sink_l_i sink_r_i source_l_i source_r_i              input_stage
-xsumming vdd 0 vbn vbp vbpc vbnc sink_l sink_r source_l source_r gate_p gate_n    summing_stage
+xsumming vdd 0 pd pdb vbn vbp vbpc vbnc sink_l sink_r source_l source_r sink_r source_r gate_p gate_n  summing_stage
 xoutput  vdd 0 pd pdb vbn vbp gate_p gate_n out                                     output_stage
 
 * fold current sense

@@ -46,7 +46,7 @@ let tail_ua = -i(vtail)*1e6
 let if_over_it = if_ua/tail_ua
 let float_n_ua = i_float_n*1e6
 let float_p_ua = i_float_p*1e6
-let cascode_p_ua = @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8[id]*1e6
+let cascode_p_ua = @m.xbuf.xamp.xsumming.xcpr.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let cascode_n_ua = @m.xbuf.xamp.xsumming.xcnr.msky130_fd_pr__nfet_01v8[id]*1e6
 let fold_top_v = v(xbuf.xamp.sink_r)
 let fold_bottom_v = v(xbuf.xamp.source_r)

@@ -64,7 +64,7 @@ XMP7   mirror_n  pg        vdd       vdd       sky130_fd_pr__pfet_01v8       W=2
 XMN8   mirror_n  mirror_n  vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=5.5   L=1            ad=1.595   as=1.595   pd=11.58   ps=11.58  $ XMNL copy at its density
 
 XMN6   vbpc      ng        vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=2            ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 5 uA copy of MN1
-XMP6   vbpc      vbpc      triode_p  vdd       sky130_fd_pr__pfet_01v8       W=1.25  L=0.5          ad=0.3625  as=0.3625  pd=3.08    ps=3.08   $ XCPL at six times its density
+XMP6   vbpc      vbpc      triode_p  vdd       sky130_fd_pr__pfet_01v8_lvt   W=5.4   L=0.5          ad=1.566   as=1.566   pd=11.38   ps=11.38  $ XCPL at 2.9 times its density
 XMP8   triode_p  mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=8.5   L=0.8          ad=2.465   as=2.465   pd=17.58   ps=17.58  $ XMPL copy at 0.87 of its density, triode
 XMN9   mirror_p  ng        vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=2            ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 5 uA copy of MN1
 XMP9   mirror_p  mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=7.4   L=0.8          ad=2.146   as=2.146   pd=15.38   ps=15.38  $ XMPL copy at its density

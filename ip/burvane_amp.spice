@@ -6,7 +6,7 @@
 
 xbias    vdd vss pd vbn vbp vbnc vbpc pdb                                   bias
 xinput   vdd vss inp inn vbn vbp sink_l sink_r source_l source_r            input_stage
-xsumming vdd vss vbn vbp vbpc vbnc sink_l sink_r source_l source_r gate_p gate_n summing_stage
+xsumming vdd vss pd pdb vbn vbp vbpc vbnc sink_l sink_r source_l source_r sink_r source_r gate_p gate_n summing_stage
 xoutput  vdd vss pd pdb vbn vbp gate_p gate_n out                           output_stage
 
 * ---------------------------------------------------------------------------

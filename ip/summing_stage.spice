@@ -2,7 +2,7 @@
 * summing_stage.spice    Folded-cascode summing circuit, floating current source
 * ---------------------------------------------------------------------------
 
-.subckt summing_stage vdd vss vbn vbp vbpc vbnc sink_l sink_r source_l source_r gate_p gate_n
+.subckt summing_stage vdd vss pd pdb vbn vbp vbpc vbnc sink_l sink_r source_l source_r sense_sink sense_source gate_p gate_n
 
 * ---------------------------------------------------------------------------
 * Top mirror
@@ -13,8 +13,8 @@
 * about 0.2 V at ss_cold, which keeps them near moderate inversion.
 XMPL   sink_l    top_l     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=240   L=0.8   nf=8   ad=34.8    as=43.5    pd=242.32  ps=302.9  $ 192 um2 for offset, |Vgs| 0.82 V at ss_cold
 XMPR   sink_r    top_l     vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=240   L=0.8   nf=8   ad=34.8    as=43.5    pd=242.32  ps=302.9  $ matched to XMPL
-XCPL   top_l     vbpc      sink_l    vdd       sky130_fd_pr__pfet_01v8       W=240   L=0.5   nf=8   ad=34.8    as=43.5    pd=242.32  ps=302.9  $ convention density at I_F
-XCPR   gate_p    vbpc      sink_r    vdd       sky130_fd_pr__pfet_01v8       W=240   L=0.5   nf=8   ad=34.8    as=43.5    pd=242.32  ps=302.9  $ matched to XCPL
+XCPL   top_l     vbpc      sink_l    vdd       sky130_fd_pr__pfet_01v8_lvt   W=480   L=0.5   nf=16  ad=69.6    as=78.3    pd=484.64  ps=545.22 $ LVT for the booster's range, half the density of XMPL
+XCPR   gate_p    boost_p   sink_r    vdd       sky130_fd_pr__pfet_01v8_lvt   W=480   L=0.5   nf=16  ad=69.6    as=78.3    pd=484.64  ps=545.22 $ matched to XCPL
 
 * ---------------------------------------------------------------------------
 * Bottom mirror
@@ -26,7 +26,38 @@ XCPR   gate_p    vbpc      sink_r    vdd       sky130_fd_pr__pfet_01v8       W=2
 XMNL   source_l  bot_l     vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=200   L=1     nf=10  ad=29      as=34.8    pd=202.9   ps=243.48 $ saturation voltage under 0.13 V at 100 C
 XMNR   source_r  bot_l     vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=200   L=1     nf=10  ad=29      as=34.8    pd=202.9   ps=243.48 $ matched to XMNL
 XCNL   bot_l     vbnc      source_l  vss       sky130_fd_pr__nfet_01v8       W=60    L=0.5   nf=4   ad=8.7     as=13.05   pd=61.16   ps=91.74  $ convention density at I_F
-XCNR   gate_n    vbnc      source_r  vss       sky130_fd_pr__nfet_01v8       W=60    L=0.5   nf=4   ad=8.7     as=13.05   pd=61.16   ps=91.74  $ matched to XCNL
+XCNR   gate_n    boost_n   source_r  vss       sky130_fd_pr__nfet_01v8       W=60    L=0.5   nf=4   ad=8.7     as=13.05   pd=61.16   ps=91.74  $ matched to XCNL
+
+* ---------------------------------------------------------------------------
+* Cascode boosters
+* ---------------------------------------------------------------------------
+
+* XCPR booster, NMOS input folded into LVT copies of XCPL
+XBPT   tail_bp   vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1     nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16  $ 20 uA, two unit sources
+XBP1   fold_pl   sink_l    tail_bp   vss       sky130_fd_pr__nfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16  $ weak inversion
+XBP2   fold_pr   sense_sink tail_bp   vss       sky130_fd_pr__nfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16  $ matched to XBP1
+XBPS1  fold_pl   vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=40    L=1     nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16  $ 20 uA, two unit sources
+XBPS2  fold_pr   vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=40    L=1     nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16  $ 20 uA, two unit sources
+XBPC1  mirror_bp vbpc      fold_pl   vdd       sky130_fd_pr__pfet_01v8_lvt   W=32    L=0.5   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16  $ XCPL density, fold at sink_l
+XBPC2  boost_p   vbpc      fold_pr   vdd       sky130_fd_pr__pfet_01v8_lvt   W=32    L=0.5   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16  $ matched to XBPC1
+XBPM1  mirror_bp mirror_bp vss       vss       sky130_fd_pr__nfet_01v8       W=2.5   L=2            ad=0.725   as=0.725   pd=5.58    ps=5.58   $ 10 uA
+XBPM2  boost_p   mirror_bp vss       vss       sky130_fd_pr__nfet_01v8       W=2.5   L=2            ad=0.725   as=0.725   pd=5.58    ps=5.58   $ matched to XBPM1
+
+* XCNR booster, PMOS LVT input folded into LVT cascodes
+XBNT   tail_bn   vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=40    L=1     nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16  $ 20 uA, two unit sources
+XBN1   fold_nl   source_l  tail_bn   vdd       sky130_fd_pr__pfet_01v8_lvt   W=20    L=0.5   nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16  $ weak inversion
+XBN2   fold_nr   sense_source tail_bn   vdd       sky130_fd_pr__pfet_01v8_lvt   W=20    L=0.5   nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16  $ matched to XBN1
+XBNS1  fold_nl   vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1     nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16  $ 20 uA, two unit sources
+XBNS2  fold_nr   vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1     nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16  $ 20 uA, two unit sources
+XBNC1  mirror_bn vbnc      fold_nl   vss       sky130_fd_pr__nfet_01v8_lvt   W=4     L=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58   $ LVT lifts the fold above XCNL's source
+XBNC2  boost_n   vbnc      fold_nr   vss       sky130_fd_pr__nfet_01v8_lvt   W=4     L=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58   $ matched to XBNC1
+XBNM1  mirror_bn mirror_bn vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=2.5   L=2            ad=0.725   as=0.725   pd=5.58    ps=5.58   $ 10 uA, short for a fast mirror pole
+XBNM2  boost_n   mirror_bn vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=2.5   L=2            ad=0.725   as=0.725   pd=5.58    ps=5.58   $ matched to XBNM1
+XBNCC  boost_n   vss                           sky130_fd_pr__cap_mim_m3_1    W=11   L=11                                                $ 0.25 pF, sets the loop's unity gain
+
+* Power-down
+XOFBP  boost_p   pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XCPR off, minimum for leakage
+XOFBN  boost_n   pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XCNR off, minimum for leakage
 
 * ---------------------------------------------------------------------------
 * Floating current source
@@ -64,5 +95,7 @@ CWOL  source_l vss  20f
 CWOR  source_r vss  20f
 CWGP  gate_p   vss  10f
 CWGN  gate_n   vss  10f
+CWBP  boost_p  vss  10f
+CWBN  boost_n  vss  10f
 
 .ends summing_stage

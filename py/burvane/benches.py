@@ -9,7 +9,7 @@ from burvane.gm import gm_figures
 from burvane.loop import loop_figures
 from burvane.settling import find_steps, settling_time
 from burvane.wake import check_second_cycle, wake_up
-from burvane.worst import worst_max
+from burvane.worst import worst_max, worst_min
 from burvane.wrdata import read_table
 
 
@@ -142,10 +142,38 @@ def wake(folder):
     return figures
 
 
+# ---------------------------------------------------------------------------
+# booster
+# ---------------------------------------------------------------------------
+
+BOOSTERS = ("p", "n")
+
+
+def booster(folder):
+    figures = []
+    for cascode in BOOSTERS:
+        for region in ("low", "mid", "high"):
+            name = f"booster_{cascode}_{region}.txt"
+            table = read_table(os.path.join(folder, name), "frequency")
+            gain_db, ugf, margin = loop_figures(table.real("frequency"),
+                                                table.complex("t"), label=name)
+            figures += [
+                (f"gain_{cascode}_{region}_db", gain_db),
+                (f"ugf_{cascode}_{region}_mhz", ugf * 1e-6),
+                (f"pm_{cascode}_{region}_deg",  margin),
+            ]
+    worst, _ = worst_min([(name, value) for name, value in figures
+                          if name.startswith("pm_")])
+    least_ugf, _ = worst_min([(name, value) for name, value in figures
+                              if name.startswith("ugf_")])
+    return [("pm_deg", worst), ("ugf_mhz", least_ugf)] + figures
+
+
 BENCHES = {
     "settle":   settle,
     "function": function,
     "loop":     loop,
     "gm":       gm,
     "wake":     wake,
+    "booster":  booster,
 }
