@@ -53,5 +53,28 @@ let out = v(out)
 wrdata function.txt src out
 meas tran out_powered find v(out) at=5.99u
 echo "out_at_step_v = $&out_powered"
+
+* The detector takes each step's final value from an operating point at
+* full supply with the input held at the step's end level.
+let supply = v(vdd)[length(v(vdd)) - 1]
+let high_low = supply - 1.15
+let high_top = supply - 0.15
+set supply = "$&supply"
+set high_low = "$&high_low"
+set high_top = "$&high_top"
+alter vdd dc = $supply
+echo "# name, input in V, out less input in uV" > function_dc.txt
+foreach level 0.2 1.2 1.4 0.4 0.15 1.15 $high_low $high_top
+  alter vsrc dc = $level
+  op
+  let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+  if iref < 2u
+    echo "error: DC level at $level V without bias current"
+    quit 1
+  end
+  let input = v(src)
+  let offset = (v(out) - v(src)) * 1e6
+  echo "level $&input $&offset" >> function_dc.txt
+end
 .endc
 .end

@@ -52,5 +52,34 @@ let fall_n = casc_n_fall*1e6
 echo "cascode_p_fall_ua = $&fall_p"
 echo "cascode_n_fall_ua = $&fall_n"
 
+* ---------------------------------------------------------------------------
+* DC levels
+* ---------------------------------------------------------------------------
+
+* The detector takes each step's final value from an operating point with
+* the input held at the step's end level, so the levels here follow v_end.
+alter vsrc dc = 1.2
+op
+let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+if iref < 2u
+  echo "error: DC level at 1.2 V without bias current"
+  quit 1
+end
+let level = v(src)
+let offset = (v(out) - v(src)) * 1e6
+echo "# name, input in V, out less input in uV" > settle_dc.txt
+echo "rise $&level $&offset" >> settle_dc.txt
+
+alter vsrc dc = 0.4
+op
+let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+if iref < 2u
+  echo "error: DC level at 0.4 V without bias current"
+  quit 1
+end
+let level = v(src)
+let offset = (v(out) - v(src)) * 1e6
+echo "fall $&level $&offset" >> settle_dc.txt
+
 .endc
 .end

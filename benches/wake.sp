@@ -154,5 +154,46 @@ let pd = v(pd)
 let out = v(out)
 let isupply = -i(vdd)
 wrdata wake_ramp.txt pd out isupply
+
+* ---------------------------------------------------------------------------
+* DC levels
+* ---------------------------------------------------------------------------
+
+* The detector takes each wake-up's final value from an operating point at
+* full supply with pd low and the input at its level. The second cycle and
+* the supply ramp end at 0.2 V as the first wake-up does.
+destroy all
+let supply = $top + 0.2
+let line = supply / 2
+set supply = "$&supply"
+set line = "$&line"
+alter vdd dc = $supply
+alter vmid dc = $line
+alter vpd dc = 0
+alter vsrc dc = 0.2
+save v(src) v(out)
+op
+let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+if iref < 2u
+  echo "error: DC level at 0.2 V without bias current"
+  quit 1
+end
+let level = v(src)
+let offset = (v(out) - v(src)) * 1e6
+echo "# name, input in V, out less input in uV" > wake_dc.txt
+echo "low $&level $&offset" >> wake_dc.txt
+echo "second $&level $&offset" >> wake_dc.txt
+echo "ramp $&level $&offset" >> wake_dc.txt
+
+alter vsrc dc = $top
+op
+let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+if iref < 2u
+  echo "error: DC level at $top V without bias current"
+  quit 1
+end
+let level = v(src)
+let offset = (v(out) - v(src)) * 1e6
+echo "high $&level $&offset" >> wake_dc.txt
 .endc
 .end

@@ -18,7 +18,8 @@ from burvane.model import (STEERED, TABLE_POINTS, distortion,       # noqa: E402
                            model_card, output_rails, output_stage,
                            settle_error, slew_currents, small_signal,
                            spectrum, transconductance_lag)
-from burvane.settling import find_steps, settling_time             # noqa: E402
+from burvane.settling import (find_steps, level_at, read_levels,   # noqa: E402
+                              settling_time)
 from burvane.wrdata import read_table, read_values                 # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -259,6 +260,15 @@ def _step_control(prefix, length):
         lines += [f"tran 0.05n {length} 0 0.1n",
                   "let src = v(src)", "let out = v(out)",
                   f"wrdata {prefix}_{name}.txt src out", "rusage"]
+
+    # DC levels at each step's end level, the detector's final values
+    lines.append(f"echo \"# name, input in V, out less input in uV\" > "
+                 f"{prefix}_dc.txt")
+    for name, _, end in STEPS:
+        lines += [f"alter vsrc dc = {end!r}", "op",
+                  "let level = v(src)",
+                  "let offset = (v(out) - v(src)) * 1e6",
+                  f"echo \"{name} $&level $&offset\" >> {prefix}_dc.txt"]
     return lines
 
 
@@ -436,18 +446,20 @@ def _model_power_down_deck(vdd, temp, card):
 # Figures
 # ---------------------------------------------------------------------------
 
-def _settling(folder, name, rising):
+def _settling(folder, name, rising, levels):
     table = read_table(folder / name, "time")
     time, src, out = table.real("time"), table.real("src"), table.real("out")
     steps = find_steps(time, src)
     if len(steps) != 1 or steps[0].rising != rising:
         raise MeasurementError(f"{name}: expected one "
                                f"{'rising' if rising else 'falling'} step")
-    return settling_time(time, out, steps[0])
+    final = level_at(levels, steps[0].end_level, name)
+    return settling_time(time, out, steps[0], final)
 
 
 def _settling_times(folder, prefix):
-    return {name: _settling(folder, f"{prefix}_{name}.txt", end > start)
+    levels = read_levels(folder / f"{prefix}_dc.txt")
+    return {name: _settling(folder, f"{prefix}_{name}.txt", end > start, levels)
             for name, start, end in STEPS}
 
 

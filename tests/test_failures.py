@@ -20,12 +20,20 @@ FILES = {
     "gm":       ("gm", ["gm.txt"]),
     "wake":     ("wake", ["wake.txt", "wake_high.txt", "wake_cycle.txt", "wake_ramp.txt"]),
 }
+
+# DC level files, copied beside the records and never cut or garbled here
+LEVELS = {
+    "settle":   "settle_dc.txt",
+    "function": "function_dc.txt",
+    "wake":     "wake_dc.txt",
+}
 FIGURE = re.compile(r"^\s*\S+\s*=\s*\S+", re.MULTILINE)
 
 
 def copy_case(bench, folder):
     case, names = FILES[bench]
-    for name in names:
+    levels = [LEVELS[bench]] if bench in LEVELS else []
+    for name in names + levels:
         shutil.copy(os.path.join(CASES, case, name), folder)
     return names
 

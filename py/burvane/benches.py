@@ -7,7 +7,8 @@ import os
 from burvane.errors import MeasurementError
 from burvane.gm import gm_figures
 from burvane.loop import loop_figures
-from burvane.settling import find_steps, settling_time
+from burvane.settling import (find_steps, level_at, level_named, read_levels,
+                              settling_time)
 from burvane.wake import check_second_cycle, wake_up
 from burvane.worst import worst_max
 from burvane.wrdata import read_table
@@ -22,7 +23,11 @@ def _waveform(folder, name):
 # settle
 # ---------------------------------------------------------------------------
 
-def _single_step(folder, name, rising):
+def _levels(folder, name):
+    return read_levels(os.path.join(folder, name))
+
+
+def _single_step(folder, name, rising, levels):
     time, src, out = _waveform(folder, name)
     steps = find_steps(time, src)
     if len(steps) != 1:
@@ -33,13 +38,15 @@ def _single_step(folder, name, rising):
         edge = "rising" if rising else "falling"
         raise MeasurementError(f"{name}: step {step.start_level:.4g} V to "
                                f"{step.end_level:.4g} V is not {edge}")
-    return settling_time(time, out, step) * 1e9
+    final = level_at(levels, step.end_level, name)
+    return settling_time(time, out, step, final) * 1e9
 
 
 def settle(folder):
+    levels = _levels(folder, "settle_dc.txt")
     return [
-        ("rise_ns", _single_step(folder, "settle_rise.txt", rising=True)),
-        ("fall_ns", _single_step(folder, "settle_fall.txt", rising=False)),
+        ("rise_ns", _single_step(folder, "settle_rise.txt", True, levels)),
+        ("fall_ns", _single_step(folder, "settle_fall.txt", False, levels)),
     ]
 
 
@@ -48,12 +55,16 @@ def settle(folder):
 # ---------------------------------------------------------------------------
 
 def function(folder):
+    levels = _levels(folder, "function_dc.txt")
     time, src, out = _waveform(folder, "function.txt")
     steps = find_steps(time, src)
     if not steps:
         raise MeasurementError("function.txt: no step found in src")
-    figures = [(f"step{number}_ns", settling_time(time, out, step) * 1e9)
-               for number, step in enumerate(steps, start=1)]
+    figures = []
+    for number, step in enumerate(steps, start=1):
+        final = level_at(levels, step.end_level, f"function.txt, step {number}")
+        figures.append((f"step{number}_ns",
+                        settling_time(time, out, step, final) * 1e9))
     worst, _ = worst_max(figures)
     return [("settle_ns", worst)] + figures
 
@@ -114,14 +125,19 @@ def _wake_record(folder, name):
 
 
 def wake(folder):
+    levels = _levels(folder, "wake_dc.txt")
     records = {name: _wake_record(folder, name) for _, name, _ in WAKE_RECORDS}
+    finals = {case: level_named(levels, case, "wake_dc.txt")
+              for case, _, _ in WAKE_RECORDS}
     results = {}
     for case, name, number in WAKE_RECORDS:
-        results[case] = wake_up(*records[name], number=number, label=name)
+        results[case] = wake_up(*records[name], finals[case], number=number,
+                                label=name)
 
     # The second power-down must follow the first wake-up of its own record.
     cycle = records["wake_cycle.txt"]
-    first = wake_up(*cycle, number=1, label="wake_cycle.txt")
+    first = wake_up(*cycle, finals["second"], number=1,
+                    label="wake_cycle.txt")
     gap = check_second_cycle(cycle[0], cycle[1], first["settle"])
 
     worst, _ = worst_max([(case, results[case]["settle"])

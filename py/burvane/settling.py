@@ -17,13 +17,15 @@ MINIMUM_STEP   = 50e-3   # V, smallest change of src counted as a step
 START_FRACTION = 0.01    # of the step, departure that marks t0
 FLAT_BAND      = 1e-4    # V, src spread allowed within a flat level
 MINIMUM_FLAT   = 1e-9    # s, shortest flat level
-AVERAGE_TIME   = 5e-9    # s, final value averaged over this
+END_TIME       = 5e-9    # s, end of the record held to the DC level
+END_BAND       = 0.5e-3  # V, allowed from the DC level over END_TIME
 MINIMUM_HOLD   = 100e-9  # s, record needed after t0
 QUIET_FRACTION = 0.1     # of the window, tail checked for quiet
 QUIET_BAND     = 0.5     # of the tolerance, allowed in the quiet tail
 DRIFT_BAND     = 0.5     # of the tolerance, drift allowed over one more window
 FIT_POINTS     = 200     # even samples of the quiet tail in the slope fit
 LEAST_MOVE     = 0.5     # of the step, least movement of out towards the step
+LEVEL_MATCH    = 1e-3    # V, DC input level against a step's end level
 
 # The buffer is a unity-gain follower, so out must end near src's end level.
 # Its largest static error is 12.6 mV (fs, 1.98 V, 100 C crossing) and an
@@ -127,9 +129,10 @@ def _mean(time, values, start, stop):
 
 
 def final_value(time, out, end):
-    """Mean of out over the last AVERAGE_TIME up to sample end."""
+    """Mean of out over the last END_TIME up to sample end. The curves use
+    it; the settling time never does."""
     stop = time[end]
-    return _mean(time, out, stop - AVERAGE_TIME, stop)
+    return _mean(time, out, stop - END_TIME, stop)
 
 
 def _value_at(time, values, moment):
@@ -170,11 +173,14 @@ def drift_horizon(time, out, start, end, window):
     return min(window, constant)
 
 
-def settling_time(time, out, step, tolerance=TOLERANCE):
-    """Settling time in seconds from t0 to the last exit from the band."""
+def settling_time(time, out, step, final, tolerance=TOLERANCE):
+    """Settling time in seconds from t0 to the last exit from the band about
+    final, the output's DC level at the step's end level."""
     if len(out) != len(time):
         raise MeasurementError(f"{len(out)} output samples against "
                                f"{len(time)} times")
+    if not math.isfinite(final):
+        raise MeasurementError(f"DC level {final!r} is not a number")
     at = f"step at {step.t0 * 1e9:.3f} ns"
     stop = time[step.end]
     window = stop - step.t0
@@ -182,7 +188,16 @@ def settling_time(time, out, step, tolerance=TOLERANCE):
         raise MeasurementError(f"{at}: only "
                                f"{window * 1e9:.1f} ns of record follow it, "
                                f"{MINIMUM_HOLD * 1e9:.0f} ns needed")
-    final = final_value(time, out, step.end)
+
+    # end of the record against the DC level
+    end_error = max((out[index] - final for index in range(step.end + 1)
+                     if time[index] >= stop - END_TIME), key=abs)
+    if abs(end_error) > END_BAND:
+        raise MeasurementError(f"{at} not settled: out sits "
+                               f"{end_error * 1e3:+.3f} mV from its DC level "
+                               f"{final:.6g} V in the last "
+                               f"{END_TIME * 1e9:g} ns of the record (at most "
+                               f"{END_BAND * 1e3:g} mV)")
 
     # quiet tail
     quiet_start = stop - QUIET_FRACTION * window
@@ -191,14 +206,13 @@ def settling_time(time, out, step, tolerance=TOLERANCE):
     if quiet_error > QUIET_BAND * tolerance:
         raise MeasurementError(f"{at} not settled: "
                                f"out moves {quiet_error * 1e3:.3f} mV from its "
-                               f"final value in the last "
+                               f"DC level in the last "
                                f"{QUIET_FRACTION * window * 1e9:.1f} ns")
 
-    # A slow tail can stay inside the quiet band while its final value is
-    # still far off, so its fitted slope is carried over one more window and
-    # held to the same half band as the quiet tail. A tail whose slope decays
-    # within the fit is carried over its own time constant instead, the rest
-    # of its exponential, so a long record is not held to a linear drift.
+    # A ring that crosses the DC level near the end of the record passes the
+    # level checks, so the tail's fitted slope is carried over one more
+    # window and held to the same half band. A tail whose slope decays within
+    # the fit is carried over its own time constant instead.
     slope = tail_slope(time, out, quiet_start, step.end)
     horizon = drift_horizon(time, out, quiet_start, step.end, window)
     drift = abs(slope) * horizon
@@ -209,7 +223,7 @@ def settling_time(time, out, step, tolerance=TOLERANCE):
                                f"{horizon * 1e9:.1f} ns (at most "
                                f"{DRIFT_BAND * tolerance * 1e3:g} mV)")
 
-    # final value against the input
+    # DC level against the input
     if abs(final - step.end_level) > FOLLOWER_SLACK:
         raise MeasurementError(f"{at}: out ends at {final:.4g} V, "
                                f"{(final - step.end_level) * 1e3:.1f} mV from "
@@ -236,3 +250,59 @@ def settling_time(time, out, step, tolerance=TOLERANCE):
     side = 1.0 if error[last_out] > 0 else -1.0
     exit_time = _crossing(time, error, last_out + 1, side * tolerance)
     return exit_time - step.t0
+
+
+# ---------------------------------------------------------------------------
+# DC levels
+# ---------------------------------------------------------------------------
+
+def read_levels(path):
+    """[(name, input, output)] in volts from a bench's DC level file, one
+    operating point a line: a name, the input level in volts and out less
+    the input in microvolts. ngspice echoes six digits, so the difference
+    keeps the output's microvolts."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"DC levels: {path}: file missing")
+    except OSError as error:
+        raise MeasurementError(f"DC levels: {path}: {error.strerror}")
+    levels = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if len(fields) != 3 or not fields[0].isidentifier():
+                raise ValueError
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unparsed DC level line "
+                                   f"{line.strip()!r}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: DC level that is not "
+                                   f"finite: {line.strip()!r}")
+        levels.append((fields[0], values[0], values[0] + values[1] * 1e-6))
+    if not levels:
+        raise MeasurementError(f"{path}: no DC level")
+    return levels
+
+
+def level_at(levels, level, label):
+    """out at the DC operating point whose input is level."""
+    found = {output for _, source, output in levels
+             if abs(source - level) <= LEVEL_MATCH}
+    if len(found) != 1:
+        raise MeasurementError(f"{label}: {len(found)} DC levels for an "
+                               f"input of {level:.4g} V, expected one")
+    return found.pop()
+
+
+def level_named(levels, name, label):
+    """out at the DC operating point called name."""
+    found = [output for key, _, output in levels if key == name]
+    if len(found) != 1:
+        raise MeasurementError(f"{label}: {len(found)} DC levels named "
+                               f"'{name}', expected one")
+    return found[0]

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from burvane.errors import MeasurementError
-from burvane.settling import Step, final_value, settling_time
+from burvane.settling import Step, settling_time
 
 MINIMUM_SWING = 0.5     # V, least pd swing read as a toggling pin
 EDGE_LEVEL    = 0.5     # of the pd swing, crossing that marks an edge
@@ -48,11 +48,12 @@ def rising_edges(time, pd):
 # One wake-up
 # ---------------------------------------------------------------------------
 
-def wake_up(time, pd, out, isupply, number=1, label="wake-up"):
+def wake_up(time, pd, out, isupply, final, number=1, label="wake-up"):
     """Figures of the number-th falling edge of pd, up to the next rising
-    edge or the end of the record: settle time in s, the output's least and
-    greatest value, its excursion beyond the span from its value at the edge
-    to its final value, the peak supply current and the edge time."""
+    edge or the end of the record, against final, the output's DC level with
+    pd low: settle time in s, the output's least and greatest value, its
+    excursion beyond the span from its value at the edge to final, the peak
+    supply current and the edge time."""
     if not len(time) == len(pd) == len(out) == len(isupply):
         raise MeasurementError(f"{label}: {len(time)} times against {len(pd)} "
                                f"pd, {len(out)} out and {len(isupply)} supply "
@@ -74,9 +75,9 @@ def wake_up(time, pd, out, isupply, number=1, label="wake-up"):
             end -= 1
     if end <= first:
         raise MeasurementError(f"{label}: no record after the edge of pd")
-    settle = settling_time(time, out, Step(start, out[first], out[end], end))
+    settle = settling_time(time, out, Step(start, out[first], final, end),
+                           final)
 
-    final = final_value(time, out, end)
     window = out[first:end + 1]
     least, greatest = min(window), max(window)
     lower, upper = sorted((out[first], final))

@@ -26,6 +26,16 @@ TAIL_TAU  = 500e-9     # s, its time constant
 CREEP     = 15e3       # V/s, steady creep that never settles
 CLIP      = 1.1        # V, output clip on the rising step
 
+# a tail and a ring that outlast the record (review item R48)
+LONG_TAIL_SIZE = 1.5e-3   # V, tail left below the final value
+LONG_TAIL_TAU  = 1e-6     # s, its time constant
+RING_SIZE      = 3e-3     # V, ring amplitude at the step
+RING_HZ        = 2e6      # Hz
+RING_TAU       = 400e-9   # s, decay of the ring
+RING_PHASES    = 12       # phases of the ring over one period
+LONG_HOLD      = 2e-6     # s, record that outlasts both
+TRUTH_STEP     = 0.01e-9  # s, grid of the reference settling time
+
 # function record: supply ramp, then (level, tau) of each step
 FUNCTION_START = 0.9
 FUNCTION_RAMP  = 0.5e-6
@@ -154,12 +164,61 @@ def against(t, start, level_from, level_to):
     return 2 * level_from - first_order(t, start, level_from, level_to, TAU)
 
 
-def single_step(level_from, level_to, response):
-    stop = STEP_AT + HOLD
+def long_tail(t, start, level_from, level_to):
+    """First-order step whose last LONG_TAIL_SIZE closes over a microsecond."""
+    if t <= start:
+        return level_from
+    sign = 1.0 if level_to > level_from else -1.0
+    return (first_order(t, start, level_from, level_to, TAU)
+            - sign * LONG_TAIL_SIZE * math.exp(-(t - start) / LONG_TAIL_TAU))
+
+
+def slow_ring(phase):
+    """First-order step with a decaying RING_HZ ring starting at phase."""
+    def response(t, start, level_from, level_to):
+        if t <= start:
+            return level_from
+        x = t - start
+        return (first_order(t, start, level_from, level_to, TAU)
+                + RING_SIZE * math.exp(-x / RING_TAU)
+                * math.cos(2 * math.pi * RING_HZ * x + phase))
+    return response
+
+
+def ring_phase(number):
+    return 2 * math.pi * number / RING_PHASES
+
+
+def single_step(level_from, level_to, response, hold=HOLD):
+    stop = STEP_AT + hold
     times = grid((0.0, STEP_AT, 1e-9), (STEP_AT, STEP_AT + EDGE, 0.05e-9),
                  (STEP_AT, STEP_AT + 80e-9, 0.05e-9), (STEP_AT + 80e-9, stop, 1e-9))
     return [(t, ramp(t, STEP_AT, STEP_AT + EDGE, level_from, level_to),
              response(t, STEP_AT, level_from, level_to)) for t in times]
+
+
+def true_settling(response, level_from, level_to, horizon=10e-6, tolerance=1e-3):
+    """Settling time in s from the edge's 1% point to the last exit from the
+    band about level_to, read on a fine grid far beyond any record."""
+    t0 = STEP_AT + 0.01 * EDGE
+    last = None
+    count = round(horizon / TRUTH_STEP)
+    for k in range(count + 1):
+        t = STEP_AT + k * TRUTH_STEP
+        if abs(response(t, STEP_AT, level_from, level_to) - level_to) > tolerance:
+            last = t
+    if last is None or last >= STEP_AT + horizon:
+        raise ValueError("response does not settle within the horizon")
+
+    # bisect the exit between the last outside point and the next
+    low, high = last, last + TRUTH_STEP
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if abs(response(middle, STEP_AT, level_from, level_to) - level_to) > tolerance:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high) - t0
 
 
 def mirror(rows, axis=0.8):
@@ -321,6 +380,22 @@ def ramp_record(rest, target, tau):
     return rows
 
 
+def write_levels(path, levels):
+    """DC level file as the benches write it: name, input in V and out less
+    the input in uV."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(STAMP + "\n")
+        for name, level, offset in levels:
+            handle.write(f"{name} {level:.10g} {offset * 1e6:.10g}\n")
+
+
+def settle_levels(rise=1.2, fall=0.4):
+    """DC levels of a rise to 1.2 V and its mirror about 0.8 V, each the
+    level that the response reaches at its end."""
+    return [("rise", 1.2, rise - 1.2), ("fall", 0.4, fall - 0.4)]
+
+
 def write_wake(folder):
     names = ["time", "pd", "out", "isupply"]
     low, high = WAKE_CASES["low"], WAKE_CASES["high"]
@@ -328,6 +403,9 @@ def write_wake(folder):
     write_table(os.path.join(folder, "wake_high.txt"), names, wake_record(*high))
     write_table(os.path.join(folder, "wake_cycle.txt"), names, cycle_record(*low))
     write_table(os.path.join(folder, "wake_ramp.txt"), names, ramp_record(*low))
+    write_levels(os.path.join(folder, "wake_dc.txt"),
+                 [("low", low[1], 0.0), ("high", high[1], 0.0),
+                  ("second", low[1], 0.0), ("ramp", low[1], 0.0)])
 
 
 # ---------------------------------------------------------------------------
@@ -340,12 +418,26 @@ def write_cases(root=HERE):
     rise = single_step(0.2, 1.2, lambda t, s, a, b: first_order(t, s, a, b, TAU))
     write_table(os.path.join(root, "first_order", "settle_rise.txt"), wave, rise)
     write_table(os.path.join(root, "first_order", "settle_fall.txt"), wave, mirror(rise))
+    write_levels(os.path.join(root, "first_order", "settle_dc.txt"), settle_levels())
 
     ringing = single_step(0.2, 1.2, second_order)
     write_table(os.path.join(root, "mirrored", "settle_rise.txt"), wave, ringing)
     write_table(os.path.join(root, "mirrored", "settle_fall.txt"), wave, mirror(ringing))
+    write_levels(os.path.join(root, "mirrored", "settle_dc.txt"), settle_levels())
+
+    tail = single_step(0.2, 1.2, long_tail)
+    write_table(os.path.join(root, "long_tail", "settle_rise.txt"), wave, tail)
+    write_table(os.path.join(root, "long_tail", "settle_fall.txt"), wave, mirror(tail))
+    write_levels(os.path.join(root, "long_tail", "settle_dc.txt"), settle_levels())
+
+    ring = single_step(0.2, 1.2, slow_ring(0.0))
+    write_table(os.path.join(root, "slow_ring", "settle_rise.txt"), wave, ring)
+    write_table(os.path.join(root, "slow_ring", "settle_fall.txt"), wave, mirror(ring))
+    write_levels(os.path.join(root, "slow_ring", "settle_dc.txt"), settle_levels())
 
     write_table(os.path.join(root, "function", "function.txt"), wave, function_record())
+    write_levels(os.path.join(root, "function", "function_dc.txt"),
+                 [("level", level, 0.0) for level, _ in FUNCTION_STEPS])
 
     for region, (gain, pole_1, pole_2) in LOOP_CASES.items():
         write_table(os.path.join(root, "loop", f"loop_{region}.txt"),
