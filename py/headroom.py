@@ -12,9 +12,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from burvane.config import command_bench                          # noqa: E402
 from burvane.errors import MeasurementError                       # noqa: E402
 from burvane.headroom import (drain_current, gate_net,           # noqa: E402
-                              largest_currents, least_margin, node_difference,
-                              output_devices, read_nodes, read_points,
-                              read_subcircuits, transistors)
+                              largest_currents, least_margin, least_of,
+                              loop_split, node_difference, output_devices,
+                              read_nodes, read_points, read_subcircuits,
+                              read_tails, split, transistors)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -26,6 +27,9 @@ MIRRORS = ["xsumming.xmpl", "xsumming.xmpr", "xsumming.xmnl", "xsumming.xmnr"]
 # Right-branch mirror devices whose gates are top_l and bot_l
 TOP_MIRROR    = "xsumming.xmpr"
 BOTTOM_MIRROR = "xsumming.xmnr"
+
+# Floating current source of the left branch
+FLOATING = {"p": "xsumming.xfp", "n": "xsumming.xfn"}
 
 # Input common modes in volts, as expressions of vdd
 POINTS = [
@@ -46,6 +50,12 @@ Rpd   pdsrc  pd   50
 Cl    out  0    5p
 Rl    out  mid  10k
 Vmid  mid  0    {{vdd/2}}
+
+* Tail replica on vbn, because the drawn stage's devices lose their names
+* in extraction
+Etail   gtail  0  xbuf.xamp.vbn 0  1
+Vtail   dtail  0  0.3
+XMTAIL  dtail gtail 0 0  sky130_fd_pr__nfet_01v8  W=30 L=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 """
 
 
@@ -82,6 +92,8 @@ def _deck(header, netlist, devices, nets):
         for net in nets:
             lines += [f"let node_value = v({net})",
                       f"echo \"node {point} {net} $&node_value\""]
+        lines += ["let tail_value = -i(vtail)",
+                  f"echo \"tail {point} replica $&tail_value\""]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -132,6 +144,13 @@ def run():
               if path.startswith(amplifier + BOTTOM_MIRROR + ".")]
     nets = {"gate_p": gate_net(found, pair["p"]), "gate_n": gate_net(found, pair["n"]),
             "top_l": gate_net(found, top), "bot_l": gate_net(found, bottom)}
+    floating = {kind: [path for path in devices
+                       if path.startswith(amplifier + name + ".")]
+                for kind, name in FLOATING.items()}
+    for kind, paths in floating.items():
+        if len(paths) != 1:
+            raise MeasurementError(f"{len(paths)} devices found for "
+                                   f"{FLOATING[kind]}, expected one")
 
     deck = folder / "headroom.sp"
     deck.write_text(_deck(header, netlist, list(devices), sorted(set(nets.values())))
@@ -145,6 +164,7 @@ def run():
 
     points = read_points(result.stdout.splitlines())
     voltages = read_nodes(result.stdout.splitlines())
+    tails = read_tails(result.stdout.splitlines())
     largest = largest_currents(points)
 
     margins, branch = [], []
@@ -161,7 +181,32 @@ def run():
             (f"bot_l_over_gate_n_mv_{point}",
              node_difference(voltages[point], nets["bot_l"], nets["gate_n"]) * 1e3),
             (f"iq_ua_{point}", drain_current(points[point], pair["p"]) * 1e6),
+            (f"xop_vsg_mv_{point}",
+             (vdd - voltages[point][nets["gate_p"]]) * 1e3),
         ]
+        if group != "signal":
+            continue
+
+        # floating source against one input-pair tail
+        if point not in tails:
+            raise MeasurementError(f"no tail replica current at {point}")
+        upper = drain_current(points[point], floating["p"])
+        lower = drain_current(points[point], floating["n"])
+        ratio = (upper + lower) / tails[point]
+        branch += [
+            (f"if_over_it_{point}", ratio),
+            (f"xfp_ua_{point}", upper * 1e6),
+            (f"xfn_ua_{point}", lower * 1e6),
+            (f"float_split_pct_{point}", split(upper, lower) * 100),
+            (f"loop_split_pct_{point}", loop_split(ratio) * 100),
+            (f"tail_ua_{point}", tails[point] * 1e6),
+        ]
+        if point == "low":
+            branch += [
+                ("xop_ua_low", drain_current(points[point], pair["p"]) * 1e6),
+                ("xon_ua_low", drain_current(points[point], pair["n"]) * 1e6),
+                ("xon_margin_mv_low", least_of(points[point], pair["n"]) * 1e3),
+            ]
     return margins, branch
 
 

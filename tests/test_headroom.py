@@ -12,9 +12,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(
 
 from burvane.errors import MeasurementError                   # noqa: E402
 from burvane.headroom import (drain_current, gate_net,        # noqa: E402
-                              largest_currents, least_margin, node_difference,
-                              output_devices, read_nodes, read_points,
-                              read_subcircuits, transistors)
+                              largest_currents, least_margin, least_of,
+                              loop_split, node_difference, output_devices,
+                              read_nodes, read_points, read_subcircuits,
+                              read_tails, split, transistors)
 
 NETLIST = """\
 .subckt pair vdd vss inp out
@@ -157,6 +158,50 @@ def test_drain_current_sums_magnitudes():
     assert drain_current(point, ["a", "b"]) == pytest.approx(180e-6)
     with pytest.raises(MeasurementError, match="no operating point for d"):
         drain_current(point, ["a", "d"])
+
+
+# ---------------------------------------------------------------------------
+# Floating source and output devices
+# ---------------------------------------------------------------------------
+
+def test_tail_replica_read_per_point():
+    tails = read_tails(["tail low replica 5.7e-05", "tail mid replica 5.8e-05",
+                        "node mid xs.gp 1.2"])
+    assert tails == {"low": pytest.approx(57e-6), "mid": pytest.approx(58e-6)}
+
+
+@pytest.mark.parametrize("line", ["tail mid replica", "tail mid replica nan",
+                                  "tail mid replica 0", "tail mid replica -1e-6"])
+def test_bad_tail_line_fails(line):
+    with pytest.raises(MeasurementError):
+        read_tails([line])
+
+
+def test_least_of_a_group():
+    point = {"a": (-120e-6, -0.9, -0.1), "b": (60e-6, 0.20, 0.15)}
+    assert least_of(point, ["a", "b"]) == pytest.approx(0.05)
+    with pytest.raises(MeasurementError, match="no operating point for c"):
+        least_of(point, ["c"])
+    with pytest.raises(MeasurementError, match="empty group"):
+        least_of(point, [])
+
+
+def test_split_of_the_floating_source():
+    assert split(90e-6, 60e-6) == pytest.approx(0.2)
+    assert split(60e-6, 90e-6) == pytest.approx(-0.2)
+    with pytest.raises(MeasurementError, match="no current"):
+        split(0.0, 0.0)
+
+
+def test_loop_split_at_two_tails():
+    # XFN (I_F + I_T) = XFP I_F with XFN + XFP = I_F, in units of I_T
+    ratio = 2.1
+    lower = ratio * ratio / (2 * ratio + 1)
+    upper = ratio - lower
+    assert loop_split(ratio) == pytest.approx(split(upper, lower))
+    assert loop_split(ratio) == pytest.approx(0.1923, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        loop_split(0.0)
 
 
 # ---------------------------------------------------------------------------

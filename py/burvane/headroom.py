@@ -128,6 +128,7 @@ def gate_net(found, paths):
 
 LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
 NODE = re.compile(r"^node (\S+) (\S+) (\S+)$")
+TAIL = re.compile(r"^tail (\S+) (\S+) (\S+)$")
 
 
 def _tagged(log_lines, tag, pattern):
@@ -166,6 +167,17 @@ def read_nodes(log_lines):
     return nodes
 
 
+def read_tails(log_lines):
+    """{point: A} of the tail replica from the deck's 'tail' lines."""
+    tails = {}
+    for point, _, (current,) in _tagged(log_lines, "tail", TAIL):
+        if current <= 0:
+            raise MeasurementError(f"tail replica carries {current!r} A at "
+                                   f"{point}")
+        tails[point] = current
+    return tails
+
+
 def node_difference(voltages, upper, lower):
     """upper - lower in volts at one point."""
     for net in (upper, lower):
@@ -180,6 +192,31 @@ def drain_current(point, paths):
     if missing:
         raise MeasurementError(f"no operating point for {', '.join(missing)}")
     return sum(abs(point[path][0]) for path in paths)
+
+
+def least_of(point, paths):
+    """Least drain-source over saturation voltage in V among paths."""
+    missing = [path for path in paths if path not in point]
+    if missing or not paths:
+        raise MeasurementError(f"no operating point for "
+                               f"{', '.join(missing) or 'an empty group'}")
+    return min(abs(point[path][1]) - abs(point[path][2]) for path in paths)
+
+
+def split(upper, lower):
+    """(upper - lower) over their sum, the share each moves from half."""
+    if upper + lower <= 0:
+        raise MeasurementError("floating source carries no current")
+    return (upper - lower) / (upper + lower)
+
+
+def loop_split(ratio):
+    """Split that the translinear loop itself gives in weak inversion with
+    one pair type at a rail, I_F at ratio times I_T: one mirror device
+    carries I_F and the other I_F + I_T, so the split is 1 / (2 ratio + 1)."""
+    if ratio <= 0:
+        raise MeasurementError(f"I_F over I_T of {ratio!r}")
+    return 1.0 / (2.0 * ratio + 1.0)
 
 
 def largest_currents(points):
