@@ -32,25 +32,32 @@ XCNR   gate_n    vbnc      source_r  vss       sky130_fd_pr__nfet_01v8       W=6
 * Floating current source
 * ---------------------------------------------------------------------------
 
-XFN    top_l     float_n   bot_l     vss       sky130_fd_pr__nfet_01v8_lvt   W=40    L=0.5   nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16  $ half of I_F, weak inversion for low Vdsat
-XFP    bot_l     float_p   top_l     top_l     sky130_fd_pr__pfet_01v8_lvt   W=240   L=0.5   nf=12  ad=34.8    as=40.6    pd=243.48  ps=284.06 $ half of I_F, own well and low density for the stack sink
+* XFN and XFP see 0.25 V (ss_cold_rc_low) to 1.04 V (ff_hot) across them,
+* while their stack copies sit at their own gate voltage. At these lengths
+* XFN's copy moves by at most 8% and XFP's by up to 12% at the cold
+* corners. Longer devices couple top_l and bot_l into the gate nodes, which
+* slows the step at ff_hot, and a longer XFP also takes the sink XSPB out
+* of saturation at ss_cold_rc_low.
+XFN    top_l     float_n   bot_l     vss       sky130_fd_pr__nfet_01v8_lvt     W=60    L=1     nf=2   ad=8.7     as=17.4    pd=60.58   ps=121.2   $ copy within 8%, gate area as small as that allows
+XFP    bot_l     float_p   top_l     top_l     sky130_fd_pr__pfet_01v8_lvt     W=264   L=1.1   nf=12  ad=38.28   as=44.66   pd=267.5   ps=312.1   $ own well, |Vgs| 0.72 V at ss_cold leaves XSPB 48 mV
 
 * ---------------------------------------------------------------------------
 * Floating source bias stacks
 * ---------------------------------------------------------------------------
 
-* Each stack copies the bottom or top mirror device and its floating device at
-* 20 uA, so the translinear loop sets about 75 uA in XFN and in XFP at tt.
-* I_F is 2.7 I_T at tt so that it stays above 2.1 I_T at the cold corners,
-* because the tail nodes discharge into the pairs at the start of a step and
-* would cut off a right-branch cascode.
-XSNB   float_n   vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=40    L=1     nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16  $ 20 uA, two unit sources
-XSN2   float_n   float_n   stack_n   vss       sky130_fd_pr__nfet_01v8_lvt   W=7.5   L=0.5          ad=2.175   as=2.175   pd=15.58   ps=15.58  $ XFN at 20 of its 75 uA, trimmed in simulation
-XSN1   stack_n   stack_n   vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=26.7  L=1     nf=2   ad=3.8715  as=7.743   pd=27.28   ps=54.56  $ XMNL at 150 uA scaled to 20 uA
+* Each stack copies a mirror input device and a floating device at 20 uA,
+* which sets I_F at 2.1 I_T to 2.6 I_T over the corners. The mirror copies
+* sit under copies of the cascodes, so they work at the drain voltage of
+* XMNL and XMPL; keep all four at 1/7.5 of the device they copy.
+XSNB   float_n   vbp       vdd       vdd       sky130_fd_pr__pfet_01v8         W=40    L=1     nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16   $ 20 uA, two unit sources
+XSN2   float_n   float_n   stack_n   vss       sky130_fd_pr__nfet_01v8_lvt     W=15    L=1            ad=4.35    as=4.35    pd=30.58   ps=30.58   $ XFN/4, ratio trimmed in simulation
+XSNC   stack_n   vbnc      copy_n    vss       sky130_fd_pr__nfet_01v8         W=8     L=0.5          ad=2.32    as=2.32    pd=16.58   ps=16.58   $ XCNL/7.5
+XSN1   copy_n    stack_n   vss       vss       sky130_fd_pr__nfet_01v8_lvt     W=26.7  L=1     nf=2   ad=3.871   as=7.743   pd=27.28   ps=54.56   $ XMNL/7.5
 
-XSPB   float_p   vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 20 uA, two unit sources
-XSP2   float_p   float_p   stack_p   stack_p   sky130_fd_pr__pfet_01v8_lvt   W=52    L=0.5   nf=4   ad=7.54    as=11.31   pd=53.16   ps=79.74  $ XFP scaled to 20 uA, own well as XFP
-XSP1   stack_p   stack_p   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=32    L=0.8   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16  $ XMPL at 150 uA scaled to 20 uA
+XSPB   float_p   vbn       vss       vss       sky130_fd_pr__nfet_01v8         W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 20 uA, two unit sources, 3 mV margin at ss_cold_rc_low
+XSP2   float_p   float_p   stack_p   stack_p   sky130_fd_pr__pfet_01v8_lvt     W=71.9  L=1.1   nf=4   ad=10.43   as=15.64   pd=73.06   ps=109.6   $ XFP/3.67, own well as XFP
+XSP1   copy_p    stack_p   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt     W=32    L=0.8   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16   $ XMPL/7.5
+XSPC   stack_p   vbpc      copy_p    vdd       sky130_fd_pr__pfet_01v8         W=32    L=0.5   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16   $ XCPL/7.5
 
 * ---------------------------------------------------------------------------
 * Estimated wire load
