@@ -40,3 +40,7 @@ XSPB keeps 48 mV over its saturation voltage at ss_cold and 3 mV at ss_cold_rc_l
 ## 5 Model agreement at ff_hot
 
 The model bench at ff_hot (`signoff sim signoff/burvane.toml model --corner ff_hot`) gives a settling error of 26.96% on this stage, over the 20% of row model_agreement, against 5.42% with the committed stage. The transistors' fall now settles in 21.08 ns and the fitted model's in 26.76 ns. A run with the committed XFN and XFP lengths and I_F trimmed to the same 2.61 I_T at ff_hot (scratch tree) gave 25.95 ns on the transistors, 26.61 ns on the model and 6.90%. The lower I_F therefore slows the model and the transistors alike, and the shorter fall comes from the longer floating devices, whose effect on the loop the block fit does not carry. At tt and ss_cold the error is 9.71% and 4.12% (6.93% and 6.92% before). The model and its fit are outside this change and are left as they are.
+
+## 6 Cold crossing sf, 1.62 V, -40 C
+
+The longer XFP costs most at sf with 1.62 V and -40 C. The headroom bench there (`signoff sim` with a scratch configuration that adds the crossing, not committed) gives XSPB 35.5 mV into triode and I_F at 1.94 I_T, XFP carrying 29.0 uA against XFN's 57.8 uA at mid-scale. The committed stage gave a least margin of 10.1 mV there, in the output stage's own sink. A scratch attempt that fed XSPB from a low-density NMOS diode (a vbn copy mirrored through two PMOS devices, 20 uA more supply current) still left XSPB 5.7 mV into triode and I_F at 2.00 I_T at that crossing, and widened the I_F span at the four corners to 2.11 to 2.67 I_T, so it was not kept. The crossing is not run in CI, and it is left open here.
