@@ -25,7 +25,8 @@ sys.path.insert(0, str(ROOT / "py"))
 from burvane.config import bench_names, clean_commit, spec_rows   # noqa: E402
 from burvane.errors import MeasurementError                       # noqa: E402
 from burvane.loop import loop_figures, unwrap                     # noqa: E402
-from burvane.settling import TOLERANCE, final_value, find_steps, settling_time  # noqa: E402
+from burvane.settling import (TOLERANCE, find_steps, level_at, read_levels,  # noqa: E402
+                              settling_time)
 from burvane.wake import falling_edges                            # noqa: E402
 from burvane.wrdata import read_table                             # noqa: E402
 
@@ -265,8 +266,9 @@ def loop_plot(runs, commit):
 
 
 def step_error(path, rising):
-    """Time after the step in ns, error against the final value in mV and
-    settling time in ns of a record that holds one step."""
+    """Time after the step in ns, error against the DC level in mV and
+    settling time in ns of a record that holds one step, with the bench's
+    DC levels (settle_dc.txt) beside it."""
     table = read_table(path, "time")
     time, source, output = (table.real(name) for name in ("time", "src", "out"))
     steps = find_steps(time, source)
@@ -278,12 +280,13 @@ def step_error(path, rising):
                                f"{step.end_level:.4g} V is not "
                                f"{'rising' if rising else 'falling'}")
 
-    final = final_value(time, output, step.end)
+    levels = read_levels(Path(path).parent / "settle_dc.txt")
+    final = level_at(levels, step.end_level, str(path))
     first = next(index for index, value in enumerate(time) if value >= step.t0)
     span = range(first, step.end + 1)
     return ([(time[index] - step.t0) * 1e9 for index in span],
             [(output[index] - final) * 1e3 for index in span],
-            settling_time(time, output, step) * 1e9)
+            settling_time(time, output, step, final) * 1e9)
 
 
 def settle_plot(runs, commit):

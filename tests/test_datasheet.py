@@ -216,15 +216,6 @@ def test_loop_marks_on_the_curve(region):
     assert interpolated(frequency, phase, ugf) == pytest.approx(margin - 180, abs=0.5)
 
 
-# Listed miss: the settling detector now takes its final value from the
-# bench's DC levels (settle_dc.txt), and step_error in scripts/datasheet.py
-# still calls it without one.
-DETECTOR_WITHOUT_LEVEL = pytest.mark.xfail(
-    reason="scripts/datasheet.py step_error passes no DC level to the settling "
-           "detector", raises=TypeError, strict=True)
-
-
-@DETECTOR_WITHOUT_LEVEL
 @pytest.mark.parametrize("edge, rising, sign", [("rise", True, -1), ("fall", False, 1)])
 def test_settling_error_of_first_order_step(edge, rising, sign):
     time, error, settle = datasheet.step_error(
@@ -241,8 +232,7 @@ def test_settling_error_of_first_order_step(edge, rising, sign):
     assert settle == pytest.approx(tau * math.log(1e3) - lag, rel=1e-4)
 
 
-@DETECTOR_WITHOUT_LEVEL
-def test_settling_error_against_the_final_value(tmp_path):
+def test_settling_error_against_the_dc_level(tmp_path):
     lines = [" time src out"]
     for k in range(6401):
         time = k * 0.05e-9
@@ -251,6 +241,7 @@ def test_settling_error_against_the_final_value(tmp_path):
         lines.append(f" {time:.6e} {source:.6e} {output:.9e}")
     path = tmp_path / "settle_rise.txt"
     path.write_text("\n".join(lines) + "\n")
+    (tmp_path / "settle_dc.txt").write_text("rise 1.2 300\n")
     time, error, _ = datasheet.step_error(path, True)
     assert error[-1] == pytest.approx(0, abs=1e-6)
     assert error[len(error) // 2] == pytest.approx(0, abs=1e-6)
@@ -260,6 +251,17 @@ def test_step_without_a_step_fails(tmp_path):
     path = tmp_path / "settle_rise.txt"
     path.write_text(" time src out\n 0 0.2 0.2\n 1e-9 0.2 0.2\n 2e-9 0.2 0.2\n")
     with pytest.raises(MeasurementError, match="0 steps found"):
+        datasheet.step_error(path, True)
+
+
+def test_step_without_its_dc_level_fails(tmp_path):
+    record = (CASES / "first_order" / "settle_rise.txt").read_text()
+    path = tmp_path / "settle_rise.txt"
+    path.write_text(record)
+    with pytest.raises(MeasurementError, match="settle_dc.txt: file missing"):
+        datasheet.step_error(path, True)
+    (tmp_path / "settle_dc.txt").write_text("fall 0.4 0\n")
+    with pytest.raises(MeasurementError, match="0 DC levels for an input of 1.2 V"):
         datasheet.step_error(path, True)
 
 
