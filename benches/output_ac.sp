@@ -26,7 +26,9 @@ Vmid  mid   0     {vdd/2}
 
 .control
 * The output pole is read where the open-loop phase has fallen 45 degrees
-* past the dominant pole's 90.
+* past the dominant pole's 90. The unity-gain frequency comes from the same
+* response. With inn held here rather than loading out, it reads up to 8%
+* above the loop bench's, so the printed ratio errs low.
 set names = ( low mid high )
 let region = 0
 foreach name $names
@@ -38,9 +40,15 @@ foreach name $names
   ac dec 50 1 10g
   let gain = v(out)/(v(inp) - v(inn))
   let phase = unwrap(ph(gain))*180/pi
+  let magnitude = mag(gain)
   meas ac pole_hz when phase=-135
+  meas ac ugf_hz when magnitude=1 fall=1
   let pole_mhz = pole_hz*1e-6
+  let ugf_mhz = ugf_hz*1e-6
+  let ratio = pole_hz/ugf_hz
   echo "output_pole_{$name}_mhz = $&pole_mhz"
+  echo "ugf_{$name}_mhz = $&ugf_mhz"
+  echo "pole_over_ugf_{$name} = $&ratio"
   let region = region + 1
 end
 .endc
