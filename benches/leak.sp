@@ -31,9 +31,9 @@ set out = xbuf.xamp.xoutput
 set sum = xbuf.xamp.xsumming
 set nfet = msky130_fd_pr__nfet_01v8
 set pfet = msky130_fd_pr__pfet_01v8
-set switches = ( {$bias}.xofpg.{$pfet} {$bias}.xofng.{$nfet} {$bias}.xofsu.{$nfet} {$bias}.xofbn.{$nfet} {$bias}.xofnc.{$nfet} {$bias}.xofbp.{$pfet} {$bias}.xofpc.{$pfet} {$out}.xofgp.{$pfet} {$out}.xofgn.{$nfet} {$out}.xofan.{$nfet} {$out}.xofap.{$pfet} )
-set branches = ( {$bias}.xmp2.{$pfet} {$bias}.xmn1.{$nfet} {$bias}.xms1.{$pfet} {$bias}.xmn3.{$nfet} {$bias}.xmn5.{$nfet} {$bias}.xmp4.{$pfet} {$bias}.xmp6.{$pfet} {$sum}.xcpr.{$pfet} {$sum}.xcnr.{$nfet} {$out}.xsnb.{$pfet} {$out}.xspb.{$nfet} )
-set names = ( pg ng su vbn vbnc vbp vbpc gate_p gate_n ab_n ab_p )
+set switches = ( {$bias}.xofpg.{$pfet} {$bias}.xofng.{$nfet} {$bias}.xofsu.{$nfet} {$bias}.xofbn.{$nfet} {$bias}.xofnc.{$nfet} {$bias}.xofbp.{$pfet} {$bias}.xofpc.{$pfet} {$out}.xofgp.{$pfet} {$out}.xofgn.{$nfet} {$out}.xofan.{$nfet} {$out}.xofap.{$pfet} {$out}.xofcp.{$pfet} {$out}.xofdp.{$nfet} )
+set branches = ( {$bias}.xmp2.{$pfet} {$bias}.xmn1.{$nfet} {$bias}.xms1.{$pfet} {$bias}.xmn3.{$nfet} {$bias}.xmn5.{$nfet} {$bias}.xmp4.{$pfet} {$bias}.xmp6.{$pfet} {$sum}.xcpr.{$pfet} {$sum}.xcnr.{$nfet} {$out}.xsnb.{$pfet} {$out}.xspb.{$nfet} {$out}.xsp2.msky130_fd_pr__pfet_01v8_lvt {$out}.xsps.{$nfet} )
+set names = ( pg ng su vbn vbnc vbp vbpc gate_p gate_n ab_n ab_p copy_p drain_p )
 
 op
 let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -43,7 +43,7 @@ if iref < 2u
 end
 
 * drain-side current of each switch
-let count = 11
+let count = 13
 let leak = vector(count)
 let branch = vector(count)
 let k = 0

@@ -8,31 +8,70 @@
 * Output pair
 * ---------------------------------------------------------------------------
 
-* I_Q of about 300 uA at tt and 450 uA at ff_hot keeps the output pole near
-* 2 UGF with 5 pF and the gate capacitance.
-XOP    out       gate_p    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=280   L=0.5   nf=14  ad=40.6    as=46.4    pd=284.06  ps=324.64 $ half the first-cut width to raise its gate drive
-XON    out       gate_n    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=160   L=0.5   nf=16  ad=23.2    as=26.1    pd=164.64  ps=185.22 $ Vdsat under 0.15 V at 100 C, L for gain
+* XOP stays at L=0.5 um because at 0.45 um its leakage in power-down exceeds
+* the parked-output limit at ff_hot. XON has no such bound and is shorter,
+* which trims the gate capacitance behind the output pole.
+XOP    out       gate_p    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=400   L=0.5   nf=20  ad=58      as=63.8    pd=405.8   ps=446.38  $ Vdsat 0.151 V at tt with the output at VDD - 0.2 V
+XON    out       gate_n    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=216   L=0.45  nf=24  ad=31.32   as=33.93   pd=222.96  ps=241.54  $ Vdsat under 0.13 V at ff_hot
 
 * ---------------------------------------------------------------------------
 * Floating class-AB control
 * ---------------------------------------------------------------------------
 
-XABN   gate_p    ab_n      gate_n    vss       sky130_fd_pr__nfet_01v8_lvt   W=20    L=0.5   nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16  $ half of I_F, LVT for the ss_cold stack
-XABP   gate_n    ab_p      gate_p    gate_p    sky130_fd_pr__pfet_01v8_lvt   W=60    L=0.5   nf=4   ad=8.7     as=13.05   pd=61.16   ps=91.74  $ half of I_F, own well against body effect
+* Both devices see gate_p - gate_n, 0.26 V at ss_cold_rc_low and 1.13 V at
+* ff_hot, while their diode copies stay between 0.38 V and 0.75 V. The
+* lengths keep the copy error from that difference near 10%.
+XABN   gate_p    ab_n      gate_n    vss       sky130_fd_pr__nfet_01v8_lvt   W=32    L=0.8   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16   $ half of I_F
+XABP   gate_n    ab_p      gate_p    gate_p    sky130_fd_pr__pfet_01v8_lvt   W=240   L=1.25  nf=12  ad=34.8    as=40.6    pd=243.48  ps=284.06  $ half of I_F, own well, wide for the XSPB headroom at ss_cold
 
 * ---------------------------------------------------------------------------
 * Class-AB bias stacks
 * ---------------------------------------------------------------------------
 
-* Each stack copies an output device and its class-AB device at 20 uA, so the
-* translinear loop sets I_Q when the class-AB branch carries I_F.
-XSNB   ab_n      vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=40    L=1     nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16  $ 20 uA, two unit sources
-XSN2   ab_n      ab_n      stack_n   vss       sky130_fd_pr__nfet_01v8_lvt   W=6.6   L=0.5          ad=1.914   as=1.914   pd=13.78   ps=13.78  $ XABN at one third of its current
-XSN1   stack_n   stack_n   vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=10.6  L=0.5          ad=3.074   as=3.074   pd=21.78   ps=21.78  $ XON scaled to 20 uA, trimmed for I_Q
+* Each stack copies an output device and its class-AB device, so the
+* translinear loop sets I_Q when the class-AB branch carries I_F. The widths
+* of XSN1 and XSP1 set I_Q and also how XABP and XABN share I_F at mid-scale.
+XSNB   ab_n      vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=40    L=1     nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16   $ 20 uA, two unit sources
+XSN2   ab_n      ab_n      stack_n   vss       sky130_fd_pr__nfet_01v8_lvt   W=10.56 L=0.8          ad=3.0624  as=3.0624  pd=21.7     ps=21.7    $ XABN at one third of its width
+XSN1   stack_n   stack_n   vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=8.4   L=0.45         ad=2.436   as=2.436   pd=17.38   ps=17.38   $ XON copy, a diode within 8% of XON at mid-scale
 
-XSPB   ab_p      vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 20 uA, two unit sources
-XSP2   ab_p      ab_p      stack_p   stack_p   sky130_fd_pr__pfet_01v8_lvt   W=20    L=0.5   nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16  $ XABP at one third of its current, own well
-XSP1   stack_p   stack_p   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=19    L=0.5   nf=2   ad=2.755   as=5.51    pd=19.58   ps=39.16  $ XOP scaled to 20 uA, trimmed for I_Q
+XSPB   ab_p      vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 20 uA, two unit sources
+XSP2   ab_p      ab_p      copy_p    copy_p    sky130_fd_pr__pfet_01v8_lvt   W=80    L=1.25  nf=4   ad=11.6    as=17.4    pd=81.16   ps=121.74  $ XABP at one third of its width, own well
+XSP1   drain_p   copy_p    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=17.6  L=0.5   nf=2   ad=2.552   as=5.104   pd=18.18   ps=36.36   $ XOP copy, drain held at vmid
+XSPS   drain_p   vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 20 uA
+
+* ---------------------------------------------------------------------------
+* Servo of the output PMOS copy
+* ---------------------------------------------------------------------------
+
+* As a diode, XSP1 sat at 0.37 V against 1.07 V for XOP at ff_hot and read
+* about 30% low. The servo drives copy_p until drain_p sits at vmid, the
+* output's mid-scale level, and also sources the current of XSP2, which
+* hangs from copy_p so that the class-AB loop still reads VSG(XSP1). The
+* 1:3 mirror balances the pair with both unit sources at 20 uA.
+
+* mid-scale reference
+* The divider opens at its top, so that vmid, drain_p and XCSD park at vss.
+* Parked at vdd, XCSD took about 0.4 us to discharge through XSPS at wake-up.
+XOFRM  mid_top   pd        vdd       vdd       sky130_fd_pr__pfet_01v8       W=1     L=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58    $ opens the divider in power-down
+XRM1   mid_top   vmid      vss                 sky130_fd_pr__res_high_po_0p35 L=200                                              $ vdd/2 at about 5 uA
+XRM2   vmid      vss       vss                 sky130_fd_pr__res_high_po_0p35 L=200
+
+* error amplifier
+XSV1   servo_m   drain_p   servo_t   vss       sky130_fd_pr__nfet_01v8_lvt   W=10    L=1     nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16
+XSV2   copy_p    vmid      servo_t   vss       sky130_fd_pr__nfet_01v8_lvt   W=10    L=1     nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16
+XSVT   servo_t   vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 20 uA
+XSV3   servo_m   servo_m   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ short, so the mirror pole sits far above the crossover
+XSV4   copy_p    servo_m   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=30    L=0.5   nf=2   ad=4.35    as=8.7     pd=30.58   ps=61.16   $ three times XSV3
+
+* loop compensation
+* The dominant pole is XCSV on copy_p. XRSV and XCSD put a zero near 4 MHz
+* and hold drain_p at a low impedance above it, which gives 64 deg to 68 deg
+* at a crossover of 16 MHz to 24 MHz. A resistor from drain_p straight to
+* vmid would carry the pair's offset into the divider and move vmid.
+XCSV   vdd       copy_p                        sky130_fd_pr__cap_mim_m3_1    W=35    L=35                                        $ 2.45 pF
+XRSV   drain_p   damp_p    vss                 sky130_fd_pr__res_high_po_0p69 L=10                                               $ 5.2 kohm
+XCSD   damp_p    vss                           sky130_fd_pr__cap_mim_m3_1    W=64    L=64                                        $ 8.2 pF
 
 * ---------------------------------------------------------------------------
 * Miller compensation
@@ -43,11 +82,13 @@ XSP1   stack_p   stack_p   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=1
 * temperature and bias current instead of the poly corner, and the zero stays
 * in the left half plane near the UGF. The device turns off when its output
 * gate is driven to a rail, so a poly resistor in parallel holds the zero.
-XCCP   out       comp_p                        sky130_fd_pr__cap_mim_m3_1    W=25.4 L=25.4                                      $ 1.29 pF, UGF = GM / (2 pi 2.6 pF)
-XRZP   comp_p    ab_p      gate_p    gate_p    sky130_fd_pr__pfet_01v8_lvt   W=46    L=0.5   nf=2   ad=6.67    as=13.34   pd=46.58   ps=93.16  $ 2 kohm at tt with the XABP gate drive
+* A larger capacitor slows the settling at ss_cold, and a smaller one takes
+* the output pole under 2 UGF at ss_cold_rc_low.
+XCCP   out       comp_p                        sky130_fd_pr__cap_mim_m3_1    W=26.4  L=26.4                                      $ 1.39 pF
+XRZP   comp_p    ab_p      gate_p    gate_p    sky130_fd_pr__pfet_01v8_lvt   W=50    L=0.5   nf=2   ad=7.25    as=14.5    pd=50.58   ps=101.16
 XRBP   comp_p    gate_p    vss                 sky130_fd_pr__res_high_po_0p69 L=10                                               $ 5.2 kohm
-XCCN   out       comp_n                        sky130_fd_pr__cap_mim_m3_1    W=25.4 L=25.4                                      $ 1.29 pF, UGF = GM / (2 pi 2.6 pF)
-XRZN   comp_n    ab_n      gate_n    vss       sky130_fd_pr__nfet_01v8_lvt   W=11.5  L=0.5   nf=2   ad=1.6675  as=3.335   pd=12.08   ps=24.16  $ 2 kohm at tt with the XABN gate drive
+XCCN   out       comp_n                        sky130_fd_pr__cap_mim_m3_1    W=26.4  L=26.4                                      $ 1.39 pF
+XRZN   comp_n    ab_n      gate_n    vss       sky130_fd_pr__nfet_01v8_lvt   W=28    L=0.5   nf=2   ad=4.06    as=8.12    pd=28.58   ps=57.16
 XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=10                                               $ 5.2 kohm
 
 * ---------------------------------------------------------------------------
@@ -55,13 +96,15 @@ XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=
 * ---------------------------------------------------------------------------
 
 XOFGP  gate_p    pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=4     L=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58    $ holds gate_p 3 mV from vdd at fs, 1.98 V, 100 C
-XOFGN  gate_n    pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ output NMOS off, minimum for leakage
+XOFGN  gate_n    pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ output NMOS off, minimum for leakage
 
 * The class-AB bias nodes are parked too. Left floating, ab_n can keep its charge
 * through a short power-down, and XABN then pulls gate_p down as soon as the
 * gate switches let go, driving the line towards vdd.
-XOFAN  ab_n      pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XABN and XRZN off, minimum for leakage
-XOFAP  ab_p      pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XABP and XRZP off, minimum for leakage
+XOFAN  ab_n      pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ XABN and XRZN off, minimum for leakage
+XOFAP  ab_p      pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ XABP and XRZP off, minimum for leakage
+XOFCP  copy_p    pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ XSP1 off, minimum for leakage
+XOFDP  drain_p   pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ servo input and XCSD low, as vmid is
 
 * ---------------------------------------------------------------------------
 * Estimated wire load
@@ -69,6 +112,8 @@ XOFAP  ab_p      pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0
 
 CWAN  ab_n     vss  5f
 CWAP  ab_p     vss  5f
+CWCO  copy_p   vss  5f
+CWDP  drain_p  vss  5f
 CWCP  comp_p   vss  10f
 CWCN  comp_n   vss  10f
 CWOT  out      vss  30f
