@@ -27,6 +27,10 @@ Vdd   vdd    0    pwl(0 {ramp ? 0 : vdd} {t_ramp} {vdd})
 Vsrc  src    0    {v_in}
 Rs    src    in   50
 xbuf  vdd    0    in out pd  burvane
+
+* Operating points can settle on the bias core's zero-current state. A
+* nodeset near its running state steers them to the working one.
+.nodeset v(xbuf.xamp.xbias.ng)=0.7 v(xbuf.xamp.xbias.pg)={vdd-1.1}
 Vpd   pdsrc  0    pwl(0 {ramp ? 0 : vdd} {t_ramp} {vdd}
 +                     {t_fall} {vdd} {t_fall + t_edge} 0
 +                     {t_rise} 0 {t_rise + t_edge} {vdd}
