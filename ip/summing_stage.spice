@@ -64,6 +64,14 @@ XBNCC  boost_n   vss                           sky130_fd_pr__cap_mim_m3_1    W=8
 XOFBP  boost_p   pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XCPR off, minimum for leakage
 XOFBN  boost_n   pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XCNR off, minimum for leakage
 
+* The mirror gates and the floating source are parked too. Left free, float_p
+* falls, XFP lifts bot_l to vdd, and the bottom mirror sinks the leakage of
+* the off PMOS pairs' end dummies (7.6 uA at ff_hot).
+XOFTL  top_l     pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ top mirror off, minimum for leakage
+XOFBL  bot_l     pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ bottom mirror off, minimum for leakage
+XOFFP  float_p   pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XFP off, minimum for leakage
+XOFFN  float_n   pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XFN off, minimum for leakage
+
 * ---------------------------------------------------------------------------
 * Floating current source
 * ---------------------------------------------------------------------------
@@ -93,7 +101,7 @@ XSN1   copy_n    stack_n   vss       vss       sky130_fd_pr__nfet_01v8_lvt     W
 XSPB   float_p   vbn       vss       vss       sky130_fd_pr__nfet_01v8         W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 20 uA, two unit sources, 3 mV margin at ss_cold_rc_low
 XSP2   float_p   float_p   stack_p   stack_p   sky130_fd_pr__pfet_01v8_lvt     W=71.9  L=1.1   nf=4   ad=10.43   as=15.64   pd=73.06   ps=109.6   $ XFP/3.67, own well as XFP
 XSP1   copy_p    stack_p   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt     W=32    L=0.8   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16   $ XMPL/7.5
-XSPC   stack_p   vbpc      copy_p    vdd       sky130_fd_pr__pfet_01v8         W=32    L=0.5   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16   $ XCPL/7.5
+XSPC   stack_p   vbpc      copy_p    vdd       sky130_fd_pr__pfet_01v8_lvt     W=64    L=0.5   nf=2   ad=9.28    as=18.56   pd=64.58   ps=129.16  $ XCPL/7.5
 
 * ---------------------------------------------------------------------------
 * Estimated wire load
