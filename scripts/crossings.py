@@ -31,14 +31,15 @@ CROSSINGS = [
 ]
 
 # The shortest bench of each block, then the buffer's own
-BENCHES = ["bias", "gm", "summing_op", "output_ac", "headroom", "loop",
-           "settle", "follower", "function", "leak", "wake"]
+BENCHES = ["bias", "gm", "summing_op", "output_ac", "booster", "headroom",
+           "loop", "settle", "follower", "function", "leak", "wake"]
 
 # Figures of the printed-only benches that the table shows
 SHOWN = {
     "bias":       r"iref_ua|injector\w*|startup\w*",
-    "summing_op": r"if_ua|class_ab_ua|gate_p_v|gate_n_v",
-    "output_ac":  r"output_pole\w*",
+    "summing_op": r"if_ua|if_over_it|class_ab_ua|gate_p_v|gate_n_v",
+    "output_ac":  r"output_pole\w*|pole_over_ugf\w*",
+    "booster":    r"ugf_mhz",
 }
 
 CONFIG = ROOT / "signoff" / "burvane.toml"
