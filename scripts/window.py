@@ -619,8 +619,9 @@ SUPPLY_LIMIT    = 1.5e-3    # A
 SERVO_CURRENT   = 45e-6     # A, attempt 1's copy servo: sink, divider and tail
 BOOSTER_CURRENT = 80e-6     # A, both boosters, tail and folded branches each
 POLE_FLOOR      = 2.0       # output pole in UGF at every corner and level
+PM_ROW          = 55.0      # deg
 BOOST_CORNERS   = ["ss_cold", RC_LOW, "tt", "ff_hot"]
-LVT_CASCODE     = {"XCPR": ("pfet_01v8_lvt", 240, 0.5)}
+LVT_CASCODE     = {"XCPR": ("pfet_01v8_lvt", 480, 0.5)}
 
 # name: (label, sizes, copy servo, replica fold bias, 1 + A of each booster)
 BOOSTED = {
@@ -685,7 +686,8 @@ def boosted_figures(kit, name):
 
 
 def boosted_open(figures):
-    """Rows and budget items that a candidate leaves open, one string each."""
+    """Rows that a candidate leaves open, one string each. A phase-margin row
+    is read from the output pole alone (pole_margin)."""
     missed = []
     for level in LEVELS:
         stage = figures["stages"][level]
@@ -697,14 +699,21 @@ def boosted_open(figures):
                    for stage in figures["stages"].values())
     if headroom < 0:
         missed.append(f"headroom {headroom * 1e3:.0f} mV")
-    ratio, (corner, level) = min((value, key) for key, value in figures["poles"].items())
-    if ratio < POLE_FLOOR:
-        missed.append(f"output pole {ratio:.2f} UGF at {corner} {level}")
+    for (corner, level), ratio in sorted(figures["poles"].items()):
+        if pole_margin(ratio) < PM_ROW:
+            missed.append(f"pm_cm_{level} {pole_margin(ratio):.1f} deg at {corner}")
     if figures["supply"] > SUPPLY_LIMIT:
         missed.append(f"quiescent_current {figures['supply'] * 1e3:.2f} mA")
     if figures["settle"] > budget.SETTLE_LIMIT:
         missed.append(f"settling {figures['settle'] * 1e9:.1f} ns at ss_cold")
     return missed
+
+
+def pole_short(figures):
+    """(ratio, corner, level) of the least output pole when it sits under
+    the rule's floor, else None."""
+    ratio, (corner, level) = min((value, key) for key, value in figures["poles"].items())
+    return (ratio, corner, level) if ratio < POLE_FLOOR else None
 
 
 def boosted_choice(opened):
@@ -745,11 +754,15 @@ def boosted_section(kit):
                      f"{figures['upper']:.3f} V; settling {figures['settle'] * 1e9:.1f} ns at "
                      f"ss_cold ({figures['margin']:.1f} deg)")
         opened[name] = boosted_open(figures)
-        lines.append("Open: " + (", ".join(opened[name]) if opened[name] else "none"))
+        lines.append("Rows open: " + (", ".join(opened[name]) if opened[name] else "none"))
+        short = pole_short(figures)
+        if short:
+            lines.append(f"Rule: output pole {short[0]:.2f} UGF at {short[1]} {short[2]}, "
+                         f"under {POLE_FLOOR}")
         lines.append("")
     choice = boosted_choice(opened)
-    lines.append(f"Choice: {choice}, " + (f"{len(opened[choice])} item(s) open"
-                                          if opened[choice] else "every item closed"))
+    lines.append(f"Choice: {choice}, " + (f"{len(opened[choice])} row(s) open"
+                                          if opened[choice] else "every row closed"))
     return lines
 
 

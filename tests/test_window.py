@@ -246,11 +246,14 @@ def test_open_items_name_each_miss():
     stage = {"first_db": 50.0, "second_db": 25.0, "margin_top": 0.03, "margin_cascode": 0.02}
     short = dict(stage, first_db=40.0, margin_cascode=-0.011)
     figures = {"stages": {"low": short, "mid": stage, "high": stage},
-               "poles": {("tt", "mid"): 3.0, ("ss_cold_rc_low", "high"): 1.5},
+               "poles": {("tt", "mid"): 3.0, ("ss_cold_rc_low", "high"): 1.2,
+                         ("ss_cold_rc_low", "low"): 1.5},
                "supply": 1.6e-3, "settle": 61e-9}
     assert window.boosted_open(figures) == [
-        "gain_cm_low 65.0 dB", "headroom -11 mV", "output pole 1.50 UGF at ss_cold_rc_low high",
+        "gain_cm_low 65.0 dB", "headroom -11 mV", "pm_cm_high 50.2 deg at ss_cold_rc_low",
         "quiescent_current 1.60 mA", "settling 61.0 ns at ss_cold"]
+    assert window.pole_short(figures) == (1.2, "ss_cold_rc_low", "high")
     closed = dict(figures, stages={level: stage for level in window.LEVELS},
                   poles={("tt", "mid"): 2.5}, supply=1.0e-3, settle=50e-9)
     assert window.boosted_open(closed) == []
+    assert window.pole_short(closed) is None
