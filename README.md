@@ -23,10 +23,10 @@ The buffer is built from the four blocks below, each a hand-written SPICE subcir
 |---|---|---|
 | bias | `ip/bias.spice` | constant-gm reference, cascode bias replicas, start-up, power-down inverter and switches |
 | input_stage | `ip/input_stage.spice` | four LVT main pairs and two control pairs, drawn in `layout/input_stage.py` |
-| summing_stage | `ip/summing_stage.spice` | folded cascoded mirrors and the floating current source |
-| output_stage | `ip/output_stage.spice` | class-AB LVT output devices, Miller capacitors with tracking nulling devices, gate switches for power-down |
+| summing_stage | `ip/summing_stage.spice` | folded cascoded mirrors with gain-boosted right-branch cascodes, and the floating current source |
+| output_stage | `ip/output_stage.spice` | class-AB LVT output devices, a servo that holds the output PMOS's copy at mid-scale, Miller capacitors with tracking nulling devices, gate switches for power-down |
 
-The stacks follow the devices they protect. Every cascode bias takes its drop from copies of the mirror device under it, the bottom mirror works near weak inversion, the floating-source stacks sit in wells of their own, and each nulling resistor is an LVT device in triode with a poly resistor in parallel.
+The stacks follow the devices they protect. Every cascode bias takes its drop from copies of the mirror device under it, the bottom mirror works near weak inversion, and each nulling resistor is an LVT device in triode with a poly resistor in parallel. Each right-branch cascode is held by a small folded amplifier that compares its fold node with the left branch's, so both mirrors see one drain voltage and the first stage keeps its gain when the output PMOS leaves the top stack little room. Every copy in a translinear loop works at the drain voltage of the device it copies: the floating source's mirror copies sit under cascode copies, the floating and class-AB devices are made long so that their diode copies follow them more closely (within 12.3%, against the 10% asked, an open item of `signoff/pending`), and the output PMOS's copy has its drain held at mid-scale by a servo.
 
 ## 2 Results
 
