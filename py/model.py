@@ -2,6 +2,7 @@
 # model.py    Model fit and agreement bench of the buffer
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -86,10 +87,11 @@ SINE_SAMPLES    = 1024     # eight periods of 128 samples
 # variable is 1 (make sine), outside CI.
 TRANSISTOR_SINE = "BURVANE_TRANSISTOR_SINE"
 
-LOAD = """\
-Cl    out  0    5p
-Rl    out  mid  10k
-Vmid  mid  0    {vdd/2}
+LOAD_C, LOAD_R  = 5e-12, 10e3
+LOAD = f"""\
+Cl    out  0    {LOAD_C!r}
+Rl    out  mid  {LOAD_R!r}
+Vmid  mid  0    {{vdd/2}}
 """
 
 SOURCE = """\
@@ -226,7 +228,9 @@ def _fit_deck(header, netlist, vdd):
             lines += _echo_phasor(f"{name}_lag_{phasor}", expression)
 
         # output driven
-        lines += ["alter vinn acmag = 0", "alter vhold acmag = 1"]
+        lines += ["alter vinn acmag = 0", "alter vhold acmag = 1",
+                  f"ac lin 1 {LAG_HZ!r} {LAG_HZ!r}",
+                  *_echo_phasor(f"{name}_lag_driven", "i(vhold)")]
         for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ)):
             lines.append(f"ac lin 1 {frequency!r} {frequency!r}")
             for phasor, expression in PHASORS[1:3] + PHASORS[-1:]:
@@ -539,10 +543,12 @@ def fit(folder, header, netlist, vdd):
             phasors(f"{name}_low", held), phasors(f"{name}_high", held),
             phasors(f"{name}_driven_low", driven),
             phasors(f"{name}_driven_high", driven), LOW_HZ, HIGH_HZ)
-        lag = phasors(f"{name}_lag", ["iout", "vd", "iin", "vin"])
+        lag = phasors(f"{name}_lag", ["iout", "vd", "iin", "vin", "driven"])
         gm = _table_gm(table, level, vdd)
-        fitted["delay"] = transconductance_lag(lag, fitted, gm, LAG_HZ)
         fitted["cin"] = input_capacitance(lag["iin"], lag["vin"], LAG_HZ)
+        omega = 2 * math.pi * LAG_HZ
+        load = 1 / LOAD_R + 1j * omega * (LOAD_C + fitted["cin"])
+        fitted["delay"] = transconductance_lag(lag, fitted, gm, LAG_HZ, load)
         parameters.update({f"{key}_{name}": value
                            for key, value in fitted.items()})
 

@@ -2,6 +2,7 @@
 # test_model.py    Model fit and model figures on known inputs
 # ---------------------------------------------------------------------------
 
+import cmath
 import math
 import os
 import re
@@ -98,8 +99,13 @@ def test_small_signal_refuses_swapped_frequencies():
                      HIGH_HZ, LOW_HZ)
 
 
-def lag_run(frequency, parameters, gm=1e-3, first_lag=0.0):
-    """Output current and input difference with the inverting input driven."""
+LAG_LOAD = 1e-4 + 2j * math.pi * 60e6 * 6.5e-12
+
+
+def lag_run(frequency, parameters, gm=1e-3, first_lag=0.0, output_phase=0.0):
+    """Output current and input difference with the inverting input driven,
+    and the output current with the output driven. output_phase turns the
+    output-driven current, as a second output gate would."""
     omega = 2 * math.pi * frequency
     branch = 1j * omega * parameters["cc"] / (
         1 + 1j * omega * parameters["rz"] * parameters["cc"])
@@ -107,24 +113,30 @@ def lag_run(frequency, parameters, gm=1e-3, first_lag=0.0):
     vd = -1.0
     iout = (gm * vd / (1 + 1j * omega * first_lag)
             * (parameters["gmout"] - branch) / gate)
-    return {"iout": iout, "vd": vd}
+    driven = driven_run(frequency, parameters)["iout"] * cmath.exp(
+        1j * math.radians(output_phase))
+    return {"iout": iout, "vd": vd, "driven": driven}
+
+
+def open_loop(run):
+    return run["iout"] / run["vd"] / (LAG_LOAD - run["driven"])
 
 
 def test_transconductance_lag_of_a_known_pole():
     run = lag_run(60e6, KNOWN, first_lag=0.8e-9)
-    assert transconductance_lag(run, KNOWN, 1e-3, 60e6) == pytest.approx(
+    assert transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD) == pytest.approx(
         0.8e-9, rel=0.01)
 
 
 def test_transconductance_lag_follows_a_doubled_pole():
     run = lag_run(60e6, KNOWN, first_lag=1.6e-9)
-    assert transconductance_lag(run, KNOWN, 1e-3, 60e6) == pytest.approx(
+    assert transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD) == pytest.approx(
         1.6e-9, rel=0.01)
 
 
 def test_transconductance_lag_is_zero_without_a_pole():
     run = lag_run(60e6, KNOWN)
-    assert transconductance_lag(run, KNOWN, 1e-3, 60e6) == pytest.approx(
+    assert transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD) == pytest.approx(
         0.0, abs=1e-13)
 
 
@@ -132,20 +144,36 @@ def test_transconductance_lag_refuses_a_swapped_output_sign():
     run = lag_run(60e6, KNOWN, first_lag=0.8e-9)
     run["iout"] = -run["iout"]
     with pytest.raises(MeasurementError, match="outside"):
-        transconductance_lag(run, KNOWN, 1e-3, 60e6)
+        transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
 
 
 def test_transconductance_lag_refuses_a_lead():
     run = lag_run(60e6, KNOWN, first_lag=-0.8e-9)
     with pytest.raises(MeasurementError, match="outside"):
-        transconductance_lag(run, KNOWN, 1e-3, 60e6)
+        transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
+
+
+def test_transconductance_lag_follows_the_output_gates():
+    # The output-driven current turned by 20 deg takes the open-loop phase
+    # down by a known amount, which the pole must then carry.
+    run = lag_run(60e6, KNOWN, output_phase=20.0)
+    lag = cmath.phase(open_loop(lag_run(60e6, KNOWN)) / open_loop(run))
+    assert lag > 0
+    assert transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD) == (
+        pytest.approx(math.tan(lag) / (2 * math.pi * 60e6), rel=1e-6))
+
+
+def test_transconductance_lag_refuses_a_lead_of_the_output_gates():
+    run = lag_run(60e6, KNOWN, output_phase=-20.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
 
 
 def test_transconductance_lag_refuses_a_missing_phasor():
     run = lag_run(60e6, KNOWN)
     del run["vd"]
     with pytest.raises(MeasurementError, match="vd"):
-        transconductance_lag(run, KNOWN, 1e-3, 60e6)
+        transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
 
 
 def test_input_capacitance_of_a_known_capacitor():

@@ -210,19 +210,24 @@ def gate_levels(levels, gmout, rout, reference):
     return gates
 
 
-def transconductance_lag(run, parameters, gm, frequency):
+def transconductance_lag(run, parameters, gm, frequency, load):
     """Time constant of one first-stage pole that the fitted stages lack.
 
-    run holds iout and vd at frequency with the inverting input driven and
-    the output held: the current that the amplifier pushes into its output
-    and the input difference. The phase of iout/vd against the phase of the
-    fitted stages without the pole gives the lag, which the model places on
-    the first-stage current.
+    run holds, at frequency, iout and vd with the inverting input driven and
+    the output held (the current that the amplifier pushes into its output
+    and the input difference), and driven, the current it pushes with the
+    inputs held and the output driven with 1 V. load is the admittance on
+    the output besides the amplifier. The phase of the open-loop gain
+    iout/vd / (load - driven) against that of the fitted stages without the
+    pole gives the lag, which the model places on the first-stage current.
+    The output-driven current takes part because the model's single gate
+    node does not carry the phase that the two output gates add to it.
     """
-    for key in ("iout", "vd"):
+    for key in ("iout", "vd", "driven"):
         if key not in run:
             raise MeasurementError(f"transconductance lag: '{key}' missing")
         _finite(f"transconductance lag {key}", run[key])
+    _finite("transconductance lag load", load)
     if frequency <= 0:
         raise MeasurementError(f"transconductance lag: frequency "
                                f"{frequency:g} Hz")
@@ -235,8 +240,15 @@ def transconductance_lag(run, parameters, gm, frequency):
     time_constant = parameters["rz"] * parameters["cc"]
     branch = 1j * omega * parameters["cc"] / (1 + 1j * omega * time_constant)
     gate = 1 / parameters["r1"] + 1j * omega * parameters["c1"] + branch
-    predicted = gm * (parameters["gmout"] - branch) / gate
-    lag = cmath.phase(predicted / (run["iout"] / run["vd"]))
+    forward = gm * (parameters["gmout"] - branch) / gate
+    output = (parameters["gmout"] * branch / gate + branch * (1 - branch / gate)
+              + 1 / parameters["rout"])
+    predicted = forward / (load + output)
+    measured = run["iout"] / run["vd"] / (load - run["driven"])
+    if measured == 0 or not cmath.isfinite(measured):
+        raise MeasurementError("transconductance lag: the open-loop gain "
+                               "is not finite")
+    lag = cmath.phase(predicted / measured)
     if not 0 <= lag < 0.45 * math.pi:
         raise MeasurementError(f"transconductance lag: phase lag of "
                                f"{math.degrees(lag):.1f} deg at "
