@@ -77,13 +77,12 @@ XOFFN  float_n   pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0
 * ---------------------------------------------------------------------------
 
 * XFN and XFP see 0.25 V (ss_cold_rc_low) to 1.04 V (ff_hot) across them,
-* while their stack copies sit at their own gate voltage. At these lengths
-* XFN's copy moves by at most 8% and XFP's by up to 12% at the cold
-* corners. Longer devices couple top_l and bot_l into the gate nodes, which
-* slows the step at ff_hot, and a longer XFP also takes the sink XSPB out
-* of saturation at ss_cold_rc_low.
+* while their stack copies sit at their own gate voltage. XFN at L=1 keeps
+* its copy within 8%. XFP stays at L=0.5 and its copy is off by up to 48%
+* at ff_hot, because a longer XFP carries top_l's movement into float_p and
+* took the rising step at ff_hot 26% away from the model.
 XFN    top_l     float_n   bot_l     vss       sky130_fd_pr__nfet_01v8_lvt     W=60    L=1     nf=2   ad=8.7     as=17.4    pd=60.58   ps=121.2   $ copy within 8%, gate area as small as that allows
-XFP    bot_l     float_p   top_l     top_l     sky130_fd_pr__pfet_01v8_lvt     W=264   L=1.1   nf=12  ad=38.28   as=44.66   pd=267.5   ps=312.1   $ own well, |Vgs| 0.72 V at ss_cold leaves XSPB 48 mV
+XFP    bot_l     float_p   top_l     top_l     sky130_fd_pr__pfet_01v8_lvt     W=240   L=0.5   nf=12  ad=34.8    as=40.6    pd=243.48  ps=284.06  $ half of I_F, own well and low density for the stack sink
 
 * ---------------------------------------------------------------------------
 * Floating source bias stacks
@@ -98,8 +97,8 @@ XSN2   float_n   float_n   stack_n   vss       sky130_fd_pr__nfet_01v8_lvt     W
 XSNC   stack_n   vbnc      copy_n    vss       sky130_fd_pr__nfet_01v8         W=8     L=0.5          ad=2.32    as=2.32    pd=16.58   ps=16.58   $ XCNL/7.5
 XSN1   copy_n    stack_n   vss       vss       sky130_fd_pr__nfet_01v8_lvt     W=26.7  L=1     nf=2   ad=3.871   as=7.743   pd=27.28   ps=54.56   $ XMNL/7.5
 
-XSPB   float_p   vbn       vss       vss       sky130_fd_pr__nfet_01v8         W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 20 uA, two unit sources, 3 mV margin at ss_cold_rc_low
-XSP2   float_p   float_p   stack_p   stack_p   sky130_fd_pr__pfet_01v8_lvt     W=71.9  L=1.1   nf=4   ad=10.43   as=15.64   pd=73.06   ps=109.6   $ XFP/3.67, own well as XFP
+XSPB   float_p   vbn       vss       vss       sky130_fd_pr__nfet_01v8         W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 20 uA, two unit sources
+XSP2   float_p   float_p   stack_p   stack_p   sky130_fd_pr__pfet_01v8_lvt     W=52    L=0.5   nf=4   ad=7.54    as=11.31   pd=53.16   ps=79.74   $ XFP/4.6, own well as XFP
 XSP1   copy_p    stack_p   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt     W=32    L=0.8   nf=2   ad=4.64    as=9.28    pd=32.58   ps=65.16   $ XMPL/7.5
 XSPC   stack_p   vbpc      copy_p    vdd       sky130_fd_pr__pfet_01v8_lvt     W=64    L=0.5   nf=2   ad=9.28    as=18.56   pd=64.58   ps=129.16  $ XCPL/7.5
 
