@@ -32,9 +32,9 @@ set sum = xbuf.xamp.xsumming
 set nfet = msky130_fd_pr__nfet_01v8
 set pfet = msky130_fd_pr__pfet_01v8
 set plvt = msky130_fd_pr__pfet_01v8_lvt
-set switches = ( {$bias}.xofpg.{$pfet} {$bias}.xofng.{$nfet} {$bias}.xofsu.{$nfet} {$bias}.xofbn.{$nfet} {$bias}.xofnc.{$nfet} {$bias}.xofbp.{$pfet} {$bias}.xofpc.{$pfet} {$out}.xofgp.{$pfet} {$out}.xofgn.{$nfet} {$out}.xofan.{$nfet} {$out}.xofap.{$pfet} {$sum}.xofbp.{$pfet} {$sum}.xofbn.{$nfet} {$out}.xofcp.{$pfet} {$out}.xofdp.{$nfet} {$sum}.xoftl.{$pfet} {$sum}.xofbl.{$nfet} {$sum}.xoffp.{$pfet} {$sum}.xoffn.{$nfet} )
-set branches = ( {$bias}.xmp2.{$pfet} {$bias}.xmn1.{$nfet} {$bias}.xms1.{$pfet} {$bias}.xmn3.{$nfet} {$bias}.xmn5.{$nfet} {$bias}.xmp4.{$pfet} {$bias}.xmp6.{$plvt} {$sum}.xcpr.{$plvt} {$sum}.xcnr.{$nfet} {$out}.xsnb.{$pfet} {$out}.xspb.{$nfet} {$sum}.xbpm2.{$nfet} {$sum}.xbnm2.{$pfet} {$out}.xsp2.{$plvt} {$out}.xsps.{$nfet} {$sum}.xcpl.{$plvt} {$sum}.xcnl.{$nfet} {$sum}.xspb.{$nfet} {$sum}.xsnb.{$pfet} )
-set names = ( pg ng su vbn vbnc vbp vbpc gate_p gate_n ab_n ab_p boost_p boost_n copy_p drain_p top_l bot_l float_p float_n )
+set switches = ( {$bias}.xofpg.{$pfet} {$bias}.xofng.{$nfet} {$bias}.xofsu.{$nfet} {$bias}.xofbn.{$nfet} {$bias}.xofnc.{$nfet} {$bias}.xofbp.{$pfet} {$bias}.xofpc.{$pfet} {$out}.xofgp.{$pfet} {$out}.xofgn.{$nfet} {$out}.xofan.{$nfet} {$out}.xofap.{$pfet} {$sum}.xofbp.{$pfet} {$sum}.xofbn.{$nfet} {$out}.xofcp.{$pfet} {$out}.xofdp.{$nfet} {$sum}.xofbl.{$nfet} {$sum}.xoffp.{$pfet} {$sum}.xoffn.{$nfet} )
+set branches = ( {$bias}.xmp2.{$pfet} {$bias}.xmn1.{$nfet} {$bias}.xms1.{$pfet} {$bias}.xmn3.{$nfet} {$bias}.xmn5.{$nfet} {$bias}.xmp4.{$pfet} {$bias}.xmp6.{$plvt} {$sum}.xcpr.{$plvt} {$sum}.xcnr.{$nfet} {$out}.xsnb.{$pfet} {$out}.xspb.{$nfet} {$sum}.xbpm2.{$nfet} {$sum}.xbnm2.{$pfet} {$out}.xsp2.{$plvt} {$out}.xsps.{$nfet} {$sum}.xcnl.{$nfet} {$sum}.xspb.{$nfet} {$sum}.xsnb.{$pfet} )
+set names = ( pg ng su vbn vbnc vbp vbpc gate_p gate_n ab_n ab_p boost_p boost_n copy_p drain_p bot_l float_p float_n )
 
 op
 let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -44,7 +44,7 @@ if iref < 2u
 end
 
 * drain-side current of each switch
-let count = 19
+let count = 18
 let leak = vector(count)
 let branch = vector(count)
 let k = 0

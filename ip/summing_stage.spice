@@ -64,10 +64,10 @@ XBNCC  boost_n   vss                           sky130_fd_pr__cap_mim_m3_1    W=8
 XOFBP  boost_p   pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XCPR off, minimum for leakage
 XOFBN  boost_n   pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XCNR off, minimum for leakage
 
-* The mirror gates and the floating source are parked too. Left free, float_p
-* falls, XFP lifts bot_l to vdd, and the bottom mirror sinks the leakage of
-* the off PMOS pairs' end dummies (7.6 uA at ff_hot).
-XOFTL  top_l     pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ top mirror off, minimum for leakage
+* The bottom mirror and the floating source are parked too. Left free,
+* float_p falls, XFP lifts bot_l to vdd, and the bottom mirror sinks the
+* leakage of the off PMOS pairs' end dummies (7.6 uA at ff_hot). top_l stays
+* free, because a parked top_l puts the whole supply across the off XFP.
 XOFBL  bot_l     pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ bottom mirror off, minimum for leakage
 XOFFP  float_p   pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XFP off, minimum for leakage
 XOFFN  float_n   pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ XFN off, minimum for leakage
