@@ -31,6 +31,10 @@ OSDI = ROOT / "build" / "model" / "burvane.osdi"
 # ---------------------------------------------------------------------------
 
 BUFFER    = "xbuf  vdd  0  in out pd  burvane"
+
+# The DC levels of the steps come from operating points, which can settle on
+# the bias core's zero-current state, as in the settle bench.
+BIAS_NODESET = ".nodeset v(xbuf.xamp.xbias.ng)=0.7 v(xbuf.xamp.xbias.pg)={vdd-1.1}"
 AMPLIFIER = "xamp  vdd  0  in inn out pd  burvane_amp"
 BLOCKS = """\
 xbias    vdd 0 pd vbn vbp vbnc vbpc pdb                                         bias
@@ -334,7 +338,7 @@ def _rails_deck(header, netlist, vdd):
 def _transistor_step_deck(header, netlist):
     lines = ["model_transistor_step: binding steps on the transistors",
              *_includes(header, netlist), SOURCE, *_step_source(),
-             BUFFER, LOAD, ".option reltol=1e-4 vntol=1e-7",
+             BUFFER, BIAS_NODESET, LOAD, ".option reltol=1e-4 vntol=1e-7",
              ".control", *_step_control("transistor", "320n"),
              "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
