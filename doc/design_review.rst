@@ -261,3 +261,78 @@ The model, the measurement code and the documents were reviewed by reading py/mo
      - minor
      - settle.png shows the error within +-2 mV over 300 ns with the 1 mV band and the 60 ns limit, gm.png each corner's gm over its own least with the 15% band, loop.png the UGF and phase margin of each common mode with the 40 MHz and 55 deg limits. Every number on a curve is worked out again from the run's data file and must match what the run printed. scripts/datasheet.py, scripts/results.py and scripts/crossings.py refuse a tree with uncommitted changes, and each PNG names the commit of its drawing and of every run. doc/model.md takes its figures as the bench printed them.
      - tests/test_datasheet.py and ``make datasheet`` on commit da0ce58, which drew every curve of the datasheet's section 10 on the final design.
+
+5 Boosted right branch, copies at their drain voltage and the settling detector
+===============================================================================
+
+The request to mark the seven ff_hot rows out of reach was reviewed by rebuilding attempt 1, running ideal boosters on its cascodes and on the committed output, listing the operating points at the three corners, and running synthetic records through the settling detector. R53 to R57 come from a reading of the plan's new section on the boosted right branch before any work on it. The table below gives each case with its fix and the run that covers it. Rows at tt, ss_cold and ff_hot are those of the extracted runs of ``make results`` on 2372a66, and ss_cold_rc_low figures come from ``signoff sim signoff/burvane.toml BENCH --corner ss_cold_rc_low`` on be8a88c, which differs by one power-down switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R40
+     - ff_hot: the recorded attempts never tried the booster that the plan names. Attempt 1 rebuilt gives 63.6, 70.7 and 68.1 dB, and ideal boosters of 10 dB on XCPR and XCNR give 74.7, 81.7 and 78.9 dB. On the committed LVT output, ideal boosters of 40 dB give 76.9, 81.9 and 75.8 dB.
+     - serious
+     - XCPR and XCNR are gain-boosted, each by a folded amplifier that compares its fold node with the left branch's. XCPL and XCPR are LVT devices at W=480. The budget of the output device (``make window``, section 4) keeps the LVT output.
+     - Benches ``loop``, ``follower``, ``gm`` and ``headroom`` at every corner, stage_gm in the input stage's configuration, and the crossings. With the input stage extracted the gain is 79.6, 88.3 and 83.0 dB at ff_hot, the follower error 0.26 mV and the gm spread 12.8%, and stage_gm_spread is 12.8% there (``signoff sim signoff/input_stage.toml stage_gm --corner ff_hot`` on 2372a66). The headroom row stays open at ff_hot (-202 mV, XCPR in triode at 0.2 V), with four records (failure note Right branch, attempt 4).
+   * - R41
+     - ff_hot: the class-AB copy XSP2 is a diode at 0.37 V while XABP works at 0.9 V to 1.1 V, so XABP and XABN carry 174 uA and 64 uA at 0.2 V instead of half of I_F each.
+     - serious
+     - XABP and XSP2 at L=1.25, XABN and XSN2 at L=0.8, and the output PMOS's copy XSP1 held at mid-scale by a servo that drives its gate (failure notes Output PMOS copy servo and Class-AB copies).
+     - Single-device sweeps at the operating points give each copy's current at the copied device's drain voltage over its own: XSP2 0.894 to 1.097, XSN2 0.901 to 1.062, XSP1 0.947 to 1.031, XSN1 1.070 to 1.081 over the four corners, so XSP2 misses the 10% by 0.6% at ss_cold_rc_low (pending item review_copy_drain). At 0.9 V XABP and XABN carry 117 uA and 118 uA at ff_hot. The servo's loop has 64.8 deg to 68.1 deg of phase margin.
+   * - R42
+     - ff_hot: the floating source's copy XSP2 sits at 0.27 V against XFP's 1.01 V, so I_F is 2.2, 2.7 and 3.0 I_T over ss_cold, tt and ff_hot and XFP and XFN carry 163 uA and 84 uA at 0.2 V.
+     - serious
+     - The mirror copies XSN1 and XSP1 sit under cascode copies and work within 7 mV of XMNL and XMPL, and XFN and its copy are 1 um long (copy within 8%). XFP at 1.1 um brought its copy within 12% and I_F within 2.1 I_T to 2.6 I_T, and took model_agreement at ff_hot to 26.4%, so XFP stays at L=0.5.
+     - Benches ``summing_op`` and ``headroom`` print I_F over I_T and the XFP and XFN currents. I_F is 2.23, 2.72 and 3.00 I_T at ss_cold, tt and ff_hot, outside the plan's 2.1 to 2.6 at tt and ff_hot. Open as review_copy_drain in signoff/pending.
+   * - R43
+     - ss_cold: vbpc sits at 0.158 V, where its sink XMN6 keeps 93 mV over saturation and carries 10% less than its twin XMN9.
+     - minor
+     - The cascodes and their replica XMP6 are LVT, so vbpc sits at 0.58 V at ss_cold and 1.39 V at ff_hot.
+     - Bench ``headroom`` at ss_cold, whose least margin is not a bias device (row headroom at ss_cold in the README's results table).
+   * - R44
+     - Size comments that the operating point contradicts: XMPL, XMNL, XMPA1, XMN7 and XMP8.
+     - minor
+     - Each comment of a changed device states what its operating point shows, and XMPA1's gives its gm/ID at VDD/2 (19.7 at tt, 16.7 at ff_hot, from an operating point of the supply bench's netlist, schematic view).
+     - Read against the headroom bench's device listing. XMN7 and XMP8 in the bias block keep their word "triode" (pending item review_size_comments).
+   * - R48
+     - The settling detector reads a 1.5 mV tail decaying over about 1 us as settled at 36.8 ns, and a 3 mV, 2 MHz ring decaying over 400 ns as settled at 221 ns at some phases.
+     - serious
+     - The final value comes from the same netlist's DC operating point at the step's end level (each bench writes its levels beside its records), and a record whose last 5 ns sit more than 0.5 mV from it is refused. A nodeset on the bias core steers these operating points away from its zero-current state.
+     - tests/test_settling.py: both records refused in a 300 ns window at twelve ring phases and timed to within 10 ps of their true settling in a 2 us record. The settle, function, wake and model benches read their DC levels, and the datasheet curves read the settle bench's.
+   * - R49
+     - test_mirrored_ringing_step asserts only that the rise exceeds 40 ns and that the fall equals it, so it passed with the band doubled.
+     - minor
+     - The case asserts its exact answer.
+     - tests/test_settling.py asserts 50.533 ns within 2 ps.
+   * - R53
+     - ss_cold, 0.2 V to 1.2 V step: a booster of 5 MHz holds 60% of its 10 mV to 25 mV gate shift at 31 ns, and the output keeps 0.5 mV to 1 mV of error at 58 ns.
+     - serious
+     - Each booster's loop crosses above 30 MHz at ss_cold with at least 60 deg. The XCNR booster's crossing is set by a 0.13 pF capacitor (failure note NMOS cascode booster with too little phase margin).
+     - Bench ``booster`` (row booster_pm of the project's own, at least 60 deg at every corner) gives 70.3, 72.3, 67.4 and 69.3 deg at tt, ss_cold, ff_hot and ss_cold_rc_low, with the XCPR booster's loop crossing at 47.5 MHz or more at ss_cold and at 5.2 MHz at ff_hot, 0.2 V, where XCPR works in triode. The settle bench prints sink_r - sink_l, source_r - source_l and both booster outputs at the end of slewing and 58 ns after the edge. The fold-node pole is not printed by a bench, so the bound at half of it is not shown (pending item booster_fold_pole).
+   * - R54
+     - The ss, 1.62 V, -40 C bound fixes XOP's current per width, so an I_Q spread of 2.5 to 1 caps I_Q at ff_hot near 355 uA.
+     - serious
+     - The spread is dropped. The output pole at 2.0 UGF sets I_Q instead.
+     - Bench ``headroom`` prints I_Q and XOP's source-gate voltage at every common mode and corner. At 0.9 V I_Q is 314, 422 and 569 uA at ss_cold, tt and ff_hot, with XOP's source-gate voltage at 709, 516 and 328 mV.
+   * - R55
+     - An output pole of 1.8 UGF is too low, and the regular output device may not reach 2.0 UGF at ss_cold_rc_low.
+     - serious
+     - The budget of rule 15 compares both candidates. The regular device leaves pm_cm_mid and pm_cm_high at ss_cold_rc_low open and the LVT output the headroom row, so the LVT output is kept, with XOP at W=400 and Miller capacitors of 1.39 pF.
+     - ``make window`` section 4, and bench ``output_ac``, which prints the output pole over the UGF. The ratio is 2.16 or more at tt and ss_cold, but 1.62 and 1.94 at 0.2 V and 0.9 V at ff_hot and 1.88 and 1.92 at ss_cold_rc_low, where the phase-margin rows still hold with 6.7 deg or more to spare (pending item output_pole_floor).
+   * - R56
+     - ff_hot: XOP's copy cannot follow its drain to the 0.2 V row, where eta gives a 58 mV shift and four times the current.
+     - minor
+     - The output copies are held at mid-scale, and the headroom row bounds XOP and XON at 0.2 V and VDD - 0.2 V.
+     - Bench ``headroom`` prints XOP and XON currents and XON's margin at 0.2 V. At 0.2 V at ff_hot XOP carries 551 uA and XON 630 uA, with XON 74.6 mV over its saturation voltage.
+   * - R57
+     - A 20% limit on the floating source's split is tighter than its own translinear loop, about 19% at 2.1 I_T.
+     - minor
+     - The limit is the loop's own split plus 10%.
+     - Bench ``headroom`` prints the XFP and XFN currents at 0.2 V and VDD - 0.2 V. At 0.2 V XFP and XFN carry 60 and 35 uA at ss_cold, 112 and 49 uA at tt and 176 and 67 uA at ff_hot, beyond the loop's own split plus 10%, because XFP's copy stays at L=0.5 (pending item review_copy_drain).

@@ -24,29 +24,30 @@ Each row of the sign-off configuration is judged at every crossing against its l
 
 | Row | ss_1v62_100 | ff_1v62_100 | ff_1v98_m40 | sf_1v62_m40 | sf_1v98_100 | fs_1v62_m40 | fs_1v98_100 | ss_1v62_m40_rc_low | ff_1v98_100_rc_high |
 |---|---|---|---|---|---|---|---|---|---|
-| bias_startup | 0.486859 us | 0.378719 us | 0.278469 us | 0.45309 us | 0.322767 us | 0.430655 us | 0.314059 us | 0.483932 us | 0.304002 us |
+| bias_startup | 0.491204 us | 0.390472 us | 0.2786 us | 0.449205 us | 0.319234 us | 0.434262 us | 0.313925 us | 0.475519 us | 0.313087 us |
 | startup_margin | 79.5907 | 54.4377 | 16.9869 | 54.0568 | 35.5858 | 40.3686 | 29.7602 | 64.1996 | 23.8583 |
-| gm_spread | **15.0042 %** missed | **26.6352 %** missed | 8.18148 % | 8.38247 % | **18.449 %** missed | 9.791 % | **33.4021 %** missed | 7.54033 % | **16.3721 %** missed |
-| headroom | 16.125 mV | **-90.2539 mV** missed | 53.2368 mV | 10.0722 mV | 15.324 mV | 56.065 mV | **-135.498 mV** missed | 58.526 mV | **-88.5427 mV** missed |
-| gain_cm_low | **69.0883 dB** missed | **46.1464 dB** missed | 78.6759 dB | 83.0829 dB | **69.5181 dB** missed | 79.063 dB | **41.6957 dB** missed | 83.8465 dB | **46.2942 dB** missed |
-| gain_cm_mid | 74.2589 dB | **48.5856 dB** missed | 81.9612 dB | 85.8695 dB | 75.4305 dB | 80.6026 dB | **44.0893 dB** missed | 86.4611 dB | **48.9743 dB** missed |
-| gain_cm_high | **66.4646 dB** missed | **41.7397 dB** missed | 75.584 dB | 81.7857 dB | **66.8453 dB** missed | 74.6638 dB | **33.4415 dB** missed | 81.1331 dB | **42.598 dB** missed |
-| ugf_cm_low | 70.98 MHz | 65.3178 MHz | 82.1179 MHz | 65.6026 MHz | 77.4182 MHz | 69.8173 MHz | 85.263 MHz | 85.9193 MHz | 68.3245 MHz |
-| ugf_cm_mid | 64.869 MHz | 58.1631 MHz | 69.8433 MHz | 59.8884 MHz | 71.7465 MHz | 59.1197 MHz | 65.808 MHz | 75.3227 MHz | 56.925 MHz |
-| ugf_cm_high | 54.4234 MHz | 48.869 MHz | 64.4764 MHz | 61.7219 MHz | 58.8494 MHz | 54.759 MHz | 48.905 MHz | 70.9509 MHz | 44.4863 MHz |
-| pm_cm_low | 69.8043 deg | 73.6625 deg | 81.0203 deg | 74.0322 deg | 71.2414 deg | 80.3018 deg | 74.1904 deg | 67.5225 deg | 81.5783 deg |
-| pm_cm_mid | 63.759 deg | 65.0276 deg | 71.8899 deg | 63.4849 deg | 66.0911 deg | 68.7351 deg | 66.5551 deg | 56.7724 deg | 72.334 deg |
-| pm_cm_high | 59.0915 deg | 63.296 deg | 63.4329 deg | 66.2094 deg | 61.0663 deg | 61.085 deg | 66.8069 deg | 55.9698 deg | 70.8446 deg |
-| settle_rise | 32.2333 ns | 35.2588 ns | 42.7721 ns | 41.9952 ns | 32.6846 ns | 42.2831 ns | 31.3494 ns | 34.4285 ns | 41.1449 ns |
-| settle_fall | 29.2973 ns | 33.315 ns | 40.2348 ns | 38.9892 ns | 30.0243 ns | 41.7662 ns | 30.0957 ns | 27.8134 ns | 40.4154 ns |
-| follower_error | 0.313675 mV | **5.67176 mV** missed | 0.166564 mV | 0.0712798 mV | 0.28428 mV | 0.17133 mV | **12.5672 mV** missed | 0.0770107 mV | **6.2749 mV** missed |
-| function | 40.1267 ns | 35.5039 ns | 46.6 ns | 48.4639 ns | 38.4735 ns | 49.6081 ns | 32.3945 ns | 36.0044 ns | 44.5009 ns |
-| switch_leakage | 0.00178627 % | 0.06341 % | 4.36445e-05 % | 4.50559e-05 % | 0.000663517 % | 7.71235e-05 % | 0.105051 % | 3.6682e-05 % | 0.0679194 % |
-| wake_up | 0.895547 us | 0.719266 us | 0.831533 us | 1.03303 us | 0.66604 us | 1.05185 us | 0.75729 us | 0.912748 us | 0.69455 us |
-| wake_up_second | 0.689752 us | 0.652716 us | 0.742911 us | 0.837971 us | 0.500511 us | 0.972052 us | 0.714006 us | 0.745127 us | 0.693103 us |
-| wake_up_ramp | 0.692216 us | 0.662912 us | 0.738118 us | 0.978565 us | 0.528686 us | 0.96516 us | 0.717174 us | 0.865931 us | 0.693202 us |
-| pd_supply_current | 0.138526 uA | 5.54143 uA | 0.00373132 uA | 0.000325112 uA | 0.0853756 uA | 0.00447997 uA | **16.6536 uA** missed | 0.000329128 uA | 6.42943 uA |
-| pd_output_current | 0.0850721 uA | 4.03821 uA | 0.000270471 uA | 1.74583e-06 uA | 0.0196654 uA | 0.00210828 uA | **12.3953 uA** missed | 9.1721e-08 uA | 4.57265 uA |
+| gm_spread | **17.4949 %** missed | 14.5497 % | 7.61705 % | 8.42131 % | **20.4023 %** missed | 8.47051 % | **21.9547 %** missed | **18147.8 %** missed | 12.8989 % |
+| booster_pm | 68.5175 deg | 71.6316 deg | 72.1595 deg | 72.0157 deg | 68.7378 deg | 71.4315 deg | 70.9465 deg | 69.773 deg | 73.282 deg |
+| headroom | 7 mV | **-121.998 mV** missed | 57.0837 mV | **-33.9961 mV** missed | 9.832 mV | 72.236 mV | **-470.416 mV** missed | 4.512 mV | **-152.417 mV** missed |
+| gain_cm_low | 110.738 dB | 86.7573 dB | 120.789 dB | 122.845 dB | 112.683 dB | 118.88 dB | **62.2958 dB** missed | 123.32 dB | 84.063 dB |
+| gain_cm_mid | 114.786 dB | 92.4789 dB | 122.108 dB | 123.081 dB | 117.291 dB | 119.589 dB | 78.5521 dB | 124.722 dB | 90.9694 dB |
+| gain_cm_high | 104.249 dB | 85.9991 dB | 113.844 dB | 116.052 dB | 105.816 dB | 112.769 dB | 76.7446 dB | 117.392 dB | 86.4255 dB |
+| ugf_cm_low | 74.3195 MHz | 67.3043 MHz | 73.5239 MHz | 73.062 MHz | 79.8972 MHz | 67.5143 MHz | 81.868 MHz | 98.9061 MHz | 62.2355 MHz |
+| ugf_cm_mid | 58.7703 MHz | 50.4262 MHz | 59.2467 MHz | 57.5551 MHz | 64.4155 MHz | 52.9345 MHz | 56.6191 MHz | 73.698 MHz | 46.2137 MHz |
+| ugf_cm_high | 47.3359 MHz | 43.5178 MHz | 54.8906 MHz | 51.6657 MHz | 50.7328 MHz | 48.9783 MHz | 42.6542 MHz | 63.8835 MHz | **39.5244 MHz** missed |
+| pm_cm_low | 74.95 deg | 73.3808 deg | 81.4292 deg | 80.0174 deg | 72.6557 deg | 82.977 deg | 72.9575 deg | 73.8184 deg | 79.3419 deg |
+| pm_cm_mid | 69.6119 deg | 69.726 deg | 73.6814 deg | 72.3745 deg | 69.9007 deg | 72.5319 deg | 73.2548 deg | 67.0617 deg | 74.4148 deg |
+| pm_cm_high | 63.1857 deg | 68.1527 deg | 66.4978 deg | 71.7481 deg | 63.3944 deg | 64.9207 deg | 73.2545 deg | 62.5642 deg | 72.7046 deg |
+| settle_rise | 27.9709 ns | 37.7988 ns | 40.0722 ns | 41.7975 ns | 28.6468 ns | 40.4371 ns | **140.178 ns** missed | 31.4491 ns | 45.2819 ns |
+| settle_fall | 32.88 ns | 41.4754 ns | 40.8267 ns | 38.8249 ns | 29.3327 ns | 43.6948 ns | **123.908 ns** missed | 31.018 ns | 37.0302 ns |
+| follower_error | 0.542634 mV | 0.667592 mV | 0.14265 mV | 0.392522 mV | 0.116636 mV | 0.600324 mV | 0.318086 mV | 0.458841 mV | 0.213501 mV |
+| function | 37.1851 ns | 45.0667 ns | 46.0788 ns | 49.3094 ns | 37.0196 ns | 47.9611 ns | n/a | n/a | 54.6395 ns |
+| switch_leakage | 0.00118788 % | 0.0301525 % | 2.12899e-05 % | 2.8858e-05 % | 0.000392032 % | 3.42787e-05 % | 0.0603008 % | 2.12807e-05 % | 0.0324366 % |
+| wake_up | 1.02881 us | 1.1376 us | 1.04753 us | 1.19635 us | 0.798359 us | 1.26849 us | n/a | 1.03861 us | 1.30386 us |
+| wake_up_second | 1.00771 us | 1.12912 us | 1.01154 us | 1.16747 us | 0.793972 us | 1.21829 us | n/a | 1.02043 us | 1.30339 us |
+| wake_up_ramp | 1.02676 us | 1.13843 us | 1.01803 us | 1.1843 us | 0.79751 us | 1.23648 us | n/a | 1.03668 us | 1.30584 us |
+| pd_supply_current | 0.167345 uA | 6.88527 uA | 0.000786638 uA | 9.18642e-05 uA | 0.0904348 uA | 0.00373581 uA | n/a | 8.88665e-05 uA | 7.85055 uA |
+| pd_output_current | 0.121544 uA | 5.60564 uA | 0.000386282 uA | 2.46423e-06 uA | 0.0279776 uA | 0.00300959 uA | n/a | 1.45319e-07 uA | 6.34833 uA |
 
 ## 3 Block figures
 
@@ -54,49 +55,43 @@ The block benches print figures with no row of their own.
 
 | Figure | ss_1v62_100 | ff_1v62_100 | ff_1v98_m40 | sf_1v62_m40 | sf_1v98_100 | fs_1v62_m40 | fs_1v98_100 | ss_1v62_m40_rc_low | ff_1v98_100_rc_high |
 |---|---|---|---|---|---|---|---|---|---|
-| bias.startup_held_us | 0.48686 | 0.37872 | 0.27847 | 0.45309 | 0.32277 | 0.43066 | 0.31406 | 0.48393 | 0.304 |
+| bias.startup_held_us | 0.4912 | 0.39047 | 0.2786 | 0.44921 | 0.31923 | 0.43426 | 0.31393 | 0.47552 | 0.31309 |
 | bias.startup_margin | 79.591 | 54.438 | 16.987 | 54.057 | 35.586 | 40.369 | 29.76 | 64.2 | 23.858 |
 | bias.injector_pct | 9.1808e-06 | 2.9353e-05 | 1.6886e-09 | 2.3972e-09 | 4.1401e-05 | 1.5534e-10 | 7.5082e-06 | 2.0385e-10 | 3.6704e-05 |
 | bias.startup_fast_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias.iref_ua | 12.06 | 11.168 | 8.1175 | 8.0219 | 11.898 | 8.1429 | 11.994 | 10.076 | 9.9533 |
 | bias.injector_na | 0.0011072 | 0.0032781 | 1.3707e-07 | 1.923e-07 | 0.004926 | 1.2649e-08 | 0.00090056 | 2.0541e-08 | 0.0036533 |
-| summing_op.if_ua | 182.96 | 182.21 | 130.72 | 94.473 | 194.62 | 117.62 | 216.4 | 123.87 | 178.85 |
-| summing_op.class_ab_ua | 182.86 | 179.9 | 130.69 | 94.463 | 194.54 | 117.58 | 209.68 | 123.85 | 176.57 |
-| summing_op.gate_p_v | 1.1253 | 1.3 | 1.4474 | 0.8737 | 1.4335 | 1.1462 | 1.6948 | 0.90859 | 1.6652 |
-| summing_op.gate_n_v | 0.55816 | 0.51114 | 0.56996 | 0.54502 | 0.50391 | 0.62335 | 0.58225 | 0.61483 | 0.51043 |
-| output_ac.output_pole_low_mhz | 150.38 | 149.87 | 181.71 | 141.61 | 159.18 | 167 | 173.61 | 163.49 | 154.6 |
-| output_ac.output_pole_mid_mhz | 117.89 | 114.14 | 143.97 | 109.79 | 132.13 | 122.41 | 143.35 | 120.57 | 126.82 |
-| output_ac.output_pole_high_mhz | 106.91 | 97.247 | 128.14 | 120.36 | 116.38 | 110.84 | 109.94 | 119.64 | 102.1 |
+| summing_op.if_ua | 167.14 | 158.43 | 118.89 | 87.353 | 172.76 | 111.83 | 180.98 | 122.25 | 149.79 |
+| summing_op.class_ab_ua | 167 | 158.38 | 118.93 | 87.195 | 172.87 | 111.7 | 181.22 | 122.05 | 150.06 |
+| summing_op.gate_p_v | 1.1085 | 1.2937 | 1.4459 | 0.85358 | 1.423 | 1.1396 | 1.6976 | 0.89019 | 1.6665 |
+| summing_op.gate_n_v | 0.57073 | 0.51507 | 0.5709 | 0.55925 | 0.51055 | 0.62956 | 0.58262 | 0.62952 | 0.50959 |
+| summing_op.if_over_it | 2.3906 | 2.4859 | 2.6069 | 1.9559 | 2.5599 | 2.3644 | 2.5855 | 2.1075 | 2.6357 |
+| output_ac.output_pole_low_mhz | 158.61 | 145.34 | 177.44 | 155.99 | 160.3 | 169.94 | 163.61 | 181.2 | 150.26 |
+| output_ac.pole_over_ugf_low | 2.0252 | 1.9936 | 2.3384 | 2.13 | 1.8891 | 2.4498 | 1.8104 | 1.8181 | 2.2398 |
+| output_ac.output_pole_mid_mhz | 133.5 | 126.09 | 150.68 | 132.66 | 139.04 | 136.56 | 151.89 | 149.45 | 134.05 |
+| output_ac.pole_over_ugf_mid | 2.2264 | 2.4245 | 2.5048 | 2.2489 | 2.1154 | 2.5437 | 2.5303 | 1.9738 | 2.7924 |
+| output_ac.output_pole_high_mhz | 116.27 | 110.25 | 134.85 | 139.29 | 116.81 | 123.32 | 128.1 | 139.87 | 108.95 |
+| output_ac.pole_over_ugf_high | 2.33 | 2.4463 | 2.2989 | 2.6256 | 2.1743 | 2.3819 | 2.8881 | 2.1244 | 2.6746 |
+| booster.ugf_mhz | 48.867 | 9.9782 | 52.99 | 52.011 | 51.828 | 49.909 | 0.42214 | 62.458 | 5.8004 |
 
 ## 4 Misses and errors
 
 The following rows were missed, or benches failed to give a figure.
 
-- gm_spread at ss_1v62_100: on the schematic: 15.0042 % (at most 15) at ss_1v62_100
-- gm_spread at ff_1v62_100: on the schematic: 26.6352 % (at most 15) at ff_1v62_100
-- gm_spread at sf_1v98_100: on the schematic: 18.449 % (at most 15) at sf_1v98_100
-- gm_spread at fs_1v98_100: on the schematic: 33.4021 % (at most 15) at fs_1v98_100
-- gm_spread at ff_1v98_100_rc_high: on the schematic: 16.3721 % (at most 15) at ff_1v98_100_rc_high
-- headroom at ff_1v62_100: on the schematic: -90.2539 mV (at least 0) at ff_1v62_100
-- headroom at fs_1v98_100: on the schematic: -135.498 mV (at least 0) at fs_1v98_100
-- headroom at ff_1v98_100_rc_high: on the schematic: -88.5427 mV (at least 0) at ff_1v98_100_rc_high
-- gain_cm_low at ss_1v62_100: on the schematic: 69.0883 dB (at least 70) at ss_1v62_100
-- gain_cm_low at ff_1v62_100: on the schematic: 46.1464 dB (at least 70) at ff_1v62_100
-- gain_cm_low at sf_1v98_100: on the schematic: 69.5181 dB (at least 70) at sf_1v98_100
-- gain_cm_low at fs_1v98_100: on the schematic: 41.6957 dB (at least 70) at fs_1v98_100
-- gain_cm_low at ff_1v98_100_rc_high: on the schematic: 46.2942 dB (at least 70) at ff_1v98_100_rc_high
-- gain_cm_mid at ff_1v62_100: on the schematic: 48.5856 dB (at least 70) at ff_1v62_100
-- gain_cm_mid at fs_1v98_100: on the schematic: 44.0893 dB (at least 70) at fs_1v98_100
-- gain_cm_mid at ff_1v98_100_rc_high: on the schematic: 48.9743 dB (at least 70) at ff_1v98_100_rc_high
-- gain_cm_high at ss_1v62_100: on the schematic: 66.4646 dB (at least 70) at ss_1v62_100
-- gain_cm_high at ff_1v62_100: on the schematic: 41.7397 dB (at least 70) at ff_1v62_100
-- gain_cm_high at sf_1v98_100: on the schematic: 66.8453 dB (at least 70) at sf_1v98_100
-- gain_cm_high at fs_1v98_100: on the schematic: 33.4415 dB (at least 70) at fs_1v98_100
-- gain_cm_high at ff_1v98_100_rc_high: on the schematic: 42.598 dB (at least 70) at ff_1v98_100_rc_high
-- follower_error at ff_1v62_100: on the schematic: 5.67176 mV (at most 5) at ff_1v62_100
-- follower_error at fs_1v98_100: on the schematic: 12.5672 mV (at most 5) at fs_1v98_100
-- follower_error at ff_1v98_100_rc_high: on the schematic: 6.2749 mV (at most 5) at ff_1v98_100_rc_high
-- pd_supply_current at fs_1v98_100: on the schematic: 16.6536 uA (at most 10) at fs_1v98_100
-- pd_output_current at fs_1v98_100: on the schematic: 12.3953 uA (at most 8) at fs_1v98_100
+- gm_spread at ss_1v62_100: on the schematic: 17.4949 % (at most 15) at ss_1v62_100
+- gm_spread at sf_1v98_100: on the schematic: 20.4023 % (at most 15) at sf_1v98_100
+- gm_spread at fs_1v98_100: on the schematic: 21.9547 % (at most 15) at fs_1v98_100
+- gm_spread at ss_1v62_m40_rc_low: on the schematic: 18147.8 % (at most 15) at ss_1v62_m40_rc_low
+- headroom at ff_1v62_100: on the schematic: -121.998 mV (at least 0) at ff_1v62_100
+- headroom at sf_1v62_m40: on the schematic: -33.9961 mV (at least 0) at sf_1v62_m40
+- headroom at fs_1v98_100: on the schematic: -470.416 mV (at least 0) at fs_1v98_100
+- headroom at ff_1v98_100_rc_high: on the schematic: -152.417 mV (at least 0) at ff_1v98_100_rc_high
+- gain_cm_low at fs_1v98_100: on the schematic: 62.2958 dB (at least 70) at fs_1v98_100
+- ugf_cm_high at ff_1v98_100_rc_high: on the schematic: 39.5244 MHz (at least 40) at ff_1v98_100_rc_high
+- settle_rise at fs_1v98_100: on the schematic: 140.178 ns (at most 60) at fs_1v98_100
+- settle_fall at fs_1v98_100: on the schematic: 123.908 ns (at most 60) at fs_1v98_100
+- function at fs_1v98_100: error: the post of bench function exited with 1: post.py function: error: step at 6750.005 ns not settled: out sits +1.012 mV from its DC level 0.150122 V in the last 5 ns of the record (at most 0.5 mV); see build/crossings/function-fs_1v98_100/spec/function/fs_1v98_100/post.log
+- wake at fs_1v98_100: error: the post of bench wake exited with 1: post.py wake: error: step at 500.502 ns not settled: out moves 0.631 mV from its DC level in the last 206.4 ns; see build/crossings/wake-fs_1v98_100/spec/wake/fs_1v98_100/post.log
+- function at ss_1v62_m40_rc_low: error: ngspice: error: DC level at 1.15 V without bias current; see build/crossings/function-ss_1v62_m40_rc_low/spec/function/ss_1v62_m40_rc_low/run.log
 
-Generated 2026-12-25 13:22 UTC on commit 4834b29 from the run folders under build/crossings.
+Generated 2026-12-25 18:19 UTC on commit 523a06d from the run folders under build/crossings.

@@ -44,3 +44,7 @@ The model bench at ff_hot (`signoff sim signoff/burvane.toml model --corner ff_h
 ## 6 Cold crossing sf, 1.62 V, -40 C
 
 The longer XFP costs most at sf with 1.62 V and -40 C. The headroom bench there (`signoff sim` with a scratch configuration that adds the crossing, not committed) gives XSPB 35.5 mV into triode and I_F at 1.94 I_T, XFP carrying 29.0 uA against XFN's 57.8 uA at mid-scale. The committed stage gave a least margin of 10.1 mV there, in the output stage's own sink. A scratch attempt that fed XSPB from a low-density NMOS diode (a vbn copy mirrored through two PMOS devices, 20 uA more supply current) still left XSPB 5.7 mV into triode and I_F at 2.00 I_T at that crossing, and widened the I_F span at the four corners to 2.11 to 2.67 I_T, so it was not kept. The crossing is not run in CI, and it is left open here.
+
+## 7 XFP back at L=0.5
+
+With the boosters and the new output stage merged, this stage's XFP at L=1.1 took model_agreement at ff_hot to 26.4% (failure note Model bench: lag fit blind to the output gates at ff_hot). XFP and its copy XSP2 are back at W=240 and W=52, L=0.5, and XFN stays at L=1. The row is then met at ff_hot (19.72%, `signoff sim signoff/burvane.toml model --corner ff_hot` on be8a88c), and I_F over I_T is 2.23, 2.72 and 3.00 at ss_cold, tt and ff_hot (bench summing_op, same tree), outside the 2.1 to 2.6 that the plan asks at tt and ff_hot. The item stays open in signoff/pending as review_copy_drain.

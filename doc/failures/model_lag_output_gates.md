@@ -17,3 +17,7 @@ The lag is now fitted on the open-loop gain into the specification's load (5 pF 
 ## 4 Still missed
 
 model_agreement at ff_hot stays at 26.4%, because the model's steps settle in 24.0 ns and 22.5 ns against 29.0 ns and 30.6 ns on the transistors (same ff_hot run). The difference is now in the large-signal part of the records. On the rising step the transistors slew at 54 V/us against 63 V/us on the model, and they overshoot by 14 mV where the model does not. On the falling step their output stays 1.2 mV to 1.6 mV below its final level from 46 ns to 50 ns. In that record boost_p falls by 97 mV during the slew and recovers over about 20 ns. The model carries neither the booster's kick nor the lower rising slew, and no run has yet split these two.
+
+## 5 Floating PMOS back at its first length
+
+The 1.1 um XFP of the floating source's fix was the larger part of the gap. With XFP and its copy back at L=0.5 and XFN kept at L=1, the same command on the tree of be8a88c gives 19.72% at ff_hot, the rising step 24.7 ns on the model against 30.8 ns on the transistors and the falling step 23.1 ns against 25.4 ns. The row is met there with 0.3% to spare, and the rising step's lower slew rate stays the open part of the difference.

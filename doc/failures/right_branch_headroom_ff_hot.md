@@ -118,6 +118,10 @@ The table below gives each attempt with its record. Every figure there comes fro
 | 2, route (b) | Right branch, attempt 2: LVT output with a low-density fold stack | 57.1/63.2/53.2 | follower_error | gain_cm_high and pm_cm_high at tt, pm_cm_mid and pm_cm_high at ff_hot and ss_cold_rc_low |
 | 3, route (c) | Right branch, attempt 3: longer mirror supply devices for the first-stage gain | 62.4/69.5/67.3 | headroom (follower and gm not run) | ugf_cm_* at ss_cold, pm_cm_* at tt, ss_cold and ss_cold_rc_low |
 
-## 7 Open point
+## 7 Open point after three attempts
 
 The committed sizes stay, and with them the rows gain_cm_low, gain_cm_mid, gain_cm_high, follower_error, gm_spread and headroom at ff_hot and the input stage's stage_gm_spread. None of the three recorded attempts along the routes of rule 6 meets gain_cm_low or gain_cm_high at ff_hot (best 63.4 dB and 67.9 dB, attempt 1), and each of them breaks phase-margin or settling rows that the committed sizes meet. Attempt 1 meets the other ff_hot rows, and only at that cost. Two limits sit in the devices. The fold nodes must stay within a few tens of millivolts of their mirror devices' saturation voltage, so at 100 C their mirror devices give a gm ro of 10 to 16 and the first stage stays near 43 dB whatever the output device. And no output PMOS of the kit gives both the source-gate voltage that the fold stack needs at ff_hot and the output pole that ss with capacitors low needs under the 1.62 V of ss_cold. As far as these runs show, the rows are out of reach in this architecture.
+
+## 8 Fifth round: boosted cascodes and the output device by budget
+
+The plan's review found the gain rows reachable by the boosters that rule 9 names, which none of the three attempts tried. The budget of rule 15 (`make window`, section 4) puts both candidates at the four corners with boosters of 20 dB (regular output at L=0.18) and 40 dB (LVT output). The regular device leaves pm_cm_mid and pm_cm_high at ss_cold_rc_low open, with its output pole at 1.36 and 1.22 UGF there, and the LVT output leaves the headroom row open, with XCPR 126 mV into triode at 0.2 V at ff_hot. The LVT output was kept, with both cascodes boosted (failure note Right branch, attempt 4). The gain, follower and gm rows at ff_hot and the input stage's stage_gm_spread are met since, and headroom stays open, because the boosted XCPR still works in triode at ff_hot.
