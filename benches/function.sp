@@ -39,7 +39,7 @@ xbuf  vdd  0    in out pd  burvane
 
 * Operating points can settle on the bias core's zero-current state. A
 * nodeset near its running state steers them to the working one.
-.nodeset v(xbuf.xamp.xbias.ng)=0.7 v(xbuf.xamp.xbias.pg)={vdd-1.1}
+.nodeset v(xbuf.xamp.xbias.ng)=0.75 v(xbuf.xamp.xbias.pg)={vdd-1.15} v(xbuf.xamp.vbn)=0.78
 Vpd   pdsrc  0    0
 Rpd   pdsrc  pd   50
 Cl    out  0    5p
