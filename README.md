@@ -81,7 +81,7 @@ The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started a
 
 ### 2.2 Continuous integration
 
-`bash .ci/run` was run with an empty HOME on a clean clone of commit 5adaa14 and ended in SIGNOFF FAIL for the buffer: the function bench's operating point at 1.15 V fell on the bias core's zero-current state at ss_cold_rc_low, and the planted Miller fault's patch no longer applied to the resized capacitors. pytest gave 476 passed and one listed miss. Commit 6323842 mends both (the function bench at the four corners and the patch checked by hand), and its clean-clone run was still going when this was written, so no CI figure of the final commit stands here. The earlier run on c058ee8 took 854 s.
+`bash .ci/run` was run with an empty HOME on a clean clone of commit 5adaa14 and ended in SIGNOFF FAIL for the buffer: the function bench's operating point at 1.15 V fell on the bias core's zero-current state at ss_cold_rc_low, and the planted Miller fault's patch no longer applied to the resized capacitors. pytest gave 476 passed and one listed miss. Commit 6323842 mends both. Its clean-clone run (empty HOME) took 1490 s: pytest 476 passed and one listed miss, and the buffer ended in SIGNOFF OPEN with 31 of 32 row items (headroom at ff_hot, listed in signoff/pending) and both planted faults caught. The input stage's configuration ended in SIGNOFF ERROR, because the run of 5adaa14, still going in the same folder, wrote into build/signoff/input_stage while the clone was replaced, so that configuration was not judged on 6323842.
 
 ## 3 Use
 
