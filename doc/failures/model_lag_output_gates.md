@@ -12,7 +12,7 @@ The slow P booster is not the cause of the phase gap. With a fast ideal gain of 
 
 ## 3 Fix
 
-The lag is now fitted on the open-loop gain into the specification's load (5 pF and 10 kohm, with the fitted input capacitance), built from the output-held run and a new output-driven run at 60 MHz. The lead is still refused, and a test case with a known turn of the output-driven current checks each side. At ff_hot the fitted delays are 0.234 ns, 0.482 ns and 0.636 ns, and the model's phase margins are 67.3 deg, 60.7 deg and 63.5 deg against 66.3 deg, 65.3 deg and 65.2 deg (`signoff sim signoff/burvane.toml model --corner ff_hot` on commit ed73657). The row stays met at tt (7.92%), ss_cold (4.12%) and ss_cold_rc_low (13.2%) with the same command.
+The lag is now fitted on the open-loop gain into the specification's load (5 pF and 10 kohm, with the fitted input capacitance), built from the output-held run and a new output-driven run at 60 MHz. A negative lag is still refused, and a test case with a known turn of the output-driven current checks each side. At ff_hot the fitted delays are 0.234 ns, 0.482 ns and 0.636 ns, and the model's phase margins are 67.3 deg, 60.7 deg and 63.5 deg against 66.3 deg, 65.3 deg and 65.2 deg (`signoff sim signoff/burvane.toml model --corner ff_hot` on commit ed73657). The row stays met at tt (7.92%), ss_cold (4.12%) and ss_cold_rc_low (13.2%) with the same command.
 
 ## 4 Still missed
 
