@@ -7,7 +7,7 @@ CONFIG  := signoff/burvane.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 SITE    := .ci/site
-BENCHES := bias gm loop settle follower offset supply function wake leak headroom input_dc summing_op output_ac stress booster
+BENCHES := bias gm loop settle follower offset supply function rail wake leak headroom input_dc summing_op output_ac stress booster
 OFFSET_CORNERS := tt ss_cold ff_hot
 
 .PHONY: all tables budget window site layout model benches crossings offset200 results datasheet tests check signoff ci lock $(BENCHES)

@@ -16,6 +16,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 FILES = {
     "settle":   ("first_order", ["settle_rise.txt", "settle_fall.txt"]),
     "function": ("function", ["function.txt"]),
+    "rail":     ("rail", ["rail_low.txt", "rail_high.txt"]),
     "loop":     ("loop", ["loop_low.txt", "loop_mid.txt", "loop_high.txt"]),
     "gm":       ("gm", ["gm.txt"]),
     "wake":     ("wake", ["wake.txt", "wake_high.txt", "wake_cycle.txt", "wake_ramp.txt"]),
@@ -25,6 +26,7 @@ FILES = {
 LEVELS = {
     "settle":   "settle_dc.txt",
     "function": "function_dc.txt",
+    "rail":     "rail_dc.txt",
     "wake":     "wake_dc.txt",
 }
 FIGURE = re.compile(r"^\s*\S+\s*=\s*\S+", re.MULTILINE)

@@ -115,6 +115,42 @@ def test_function_worst_in_both_orders(tmp_path, steps):
     assert figures["settle_ns"] > 1.5 * min(expected)
 
 
+# ---------------------------------------------------------------------------
+# Steps off a rail
+# ---------------------------------------------------------------------------
+
+def test_rail_steps():
+    code, figures, _ = post("rail", os.path.join(CASES, "rail"))
+    rise = make_cases.expected_rail(*make_cases.RAIL_RISE)
+    fall = make_cases.expected_rail(*make_cases.RAIL_FALL)
+    assert code == 0
+    assert figures["rise_ns"] == pytest.approx(rise, rel=1e-4)
+    assert figures["fall_ns"] == pytest.approx(fall, rel=1e-4)
+    assert figures["settle_ns"] == pytest.approx(max(rise, fall), rel=1e-4)
+
+
+@pytest.mark.parametrize("taus", [(8e-9, 2e-9), (2e-9, 8e-9)])
+def test_rail_worst_in_both_orders(tmp_path, taus):
+    rise = make_cases.RAIL_RISE[:2] + (taus[0],)
+    fall = make_cases.RAIL_FALL[:2] + (taus[1],)
+    make_cases.write_rail(str(tmp_path), rise, fall)
+    code, figures, _ = post("rail", tmp_path)
+    expected = [make_cases.expected_rail(*rise), make_cases.expected_rail(*fall)]
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(max(expected), rel=1e-4)
+    assert figures["settle_ns"] > 1.5 * min(expected)
+
+
+def test_rail_swapped_records_fail(tmp_path):
+    make_cases.write_rail(str(tmp_path))
+    os.rename(tmp_path / "rail_low.txt", tmp_path / "swap.txt")
+    os.rename(tmp_path / "rail_high.txt", tmp_path / "rail_low.txt")
+    os.rename(tmp_path / "swap.txt", tmp_path / "rail_high.txt")
+    code, _, error = post("rail", tmp_path)
+    assert code != 0
+    assert "is not rising" in error
+
+
 def test_small_change_is_not_a_step():
     time = [k * 1e-9 for k in range(400)]
     src = [0.5 if t < 100e-9 else 0.53 for t in time]

@@ -70,6 +70,18 @@ def function(folder):
 
 
 # ---------------------------------------------------------------------------
+# rail
+# ---------------------------------------------------------------------------
+
+def rail(folder):
+    levels = _levels(folder, "rail_dc.txt")
+    figures = [("rise_ns", _single_step(folder, "rail_low.txt", True, levels)),
+               ("fall_ns", _single_step(folder, "rail_high.txt", False, levels))]
+    worst, _ = worst_max(figures)
+    return [("settle_ns", worst)] + figures
+
+
+# ---------------------------------------------------------------------------
 # loop
 # ---------------------------------------------------------------------------
 
@@ -188,6 +200,7 @@ def booster(folder):
 BENCHES = {
     "settle":   settle,
     "function": function,
+    "rail":     rail,
     "loop":     loop,
     "gm":       gm,
     "wake":     wake,

@@ -43,6 +43,10 @@ FUNCTION_FIRST = 1.0e-6
 FUNCTION_HOLD  = 200e-9
 FUNCTION_STEPS = [(0.2, 4e-9), (1.2, 6e-9), (0.7, 3e-9), (1.6, 5e-9)]
 
+# steps off either rail: (start, end, tau) of the rise and the fall
+RAIL_RISE = (0.0, 1.0, 4e-9)
+RAIL_FALL = (1.8, 0.8, 6e-9)
+
 # two-pole return ratios: DC gain, first and second pole in Hz
 LOOP_CASES = {
     "low":  (1.0e4,  8e3,  200e6),
@@ -223,6 +227,25 @@ def true_settling(response, level_from, level_to, horizon=10e-6, tolerance=1e-3)
 
 def mirror(rows, axis=0.8):
     return [(t, 2 * axis - src, 2 * axis - out) for t, src, out in rows]
+
+
+def rail_record(level_from, level_to, tau):
+    return single_step(level_from, level_to,
+                       lambda t, s, a, b: first_order(t, s, a, b, tau))
+
+
+def expected_rail(level_from, level_to, tau, tolerance=1e-3):
+    """Settling time in ns from the edge's 1% point."""
+    return (tau * math.log(abs(level_to - level_from) / tolerance)
+            - 0.01 * EDGE) * 1e9
+
+
+def write_rail(folder, rise=RAIL_RISE, fall=RAIL_FALL):
+    wave = ["time", "src", "out"]
+    write_table(os.path.join(folder, "rail_low.txt"), wave, rail_record(*rise))
+    write_table(os.path.join(folder, "rail_high.txt"), wave, rail_record(*fall))
+    write_levels(os.path.join(folder, "rail_dc.txt"),
+                 [("level", rise[1], 0.0), ("level", fall[1], 0.0)])
 
 
 def function_record(steps=FUNCTION_STEPS):
@@ -438,6 +461,8 @@ def write_cases(root=HERE):
     write_table(os.path.join(root, "function", "function.txt"), wave, function_record())
     write_levels(os.path.join(root, "function", "function_dc.txt"),
                  [("level", level, 0.0) for level, _ in FUNCTION_STEPS])
+
+    write_rail(os.path.join(root, "rail"))
 
     for region, (gain, pole_1, pole_2) in LOOP_CASES.items():
         write_table(os.path.join(root, "loop", f"loop_{region}.txt"),
