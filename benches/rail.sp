@@ -91,22 +91,31 @@ echo "boost_n_high_v = $&boost_n"
 * ---------------------------------------------------------------------------
 
 * The detector takes each step's final value from an operating point at
-* full supply with the input held at the step's end level. A reset clears
-* the record's last state, from which the operating point at 1 V fell on the
-* bias core's zero-current state at ss_cold_rc_low.
+* full supply with the input held at the step's end level.
+* A failed operating point falls back to a transient one at the sources'
+* time-zero values, and a tight Newton tolerance fails at some levels at
+* ss_cold_rc_low. Each level is tried again with reltol 1e-3 and vntol
+* 1e-6, which gave the same levels to the microvolt where both converged.
 let supply = v(vdd)[length(v(vdd)) - 1]
 let high_end = supply - 1
 set supply = "$&supply"
 set high_end = "$&high_end"
-reset
 alter vdd dc = $supply
 echo "# name, input in V, out less input in uV" > rail_dc.txt
 foreach level 1 $high_end
   alter vsrc dc = $level
   op
   let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-  if iref < 2u
-    echo "error: DC level at $level V without bias current"
+  let missed = abs(v(src) - $level)
+  if iref < 2u | missed > 1u
+    option reltol=1e-3 vntol=1e-6
+    op
+    option reltol=1e-4 vntol=1e-7
+    let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+    let missed = abs(v(src) - $level)
+  end
+  if iref < 2u | missed > 1u
+    echo "error: no operating point at $level V with bias current"
     quit 1
   end
   let input = v(src)

@@ -106,11 +106,23 @@ meas tran boost_n_fall_max_v max boost_n from=15n to=320n
 
 * The detector takes each step's final value from an operating point with
 * the input held at the step's end level, so the levels here follow v_end.
+* A failed operating point falls back to a transient one at the sources'
+* time-zero values, and a tight Newton tolerance fails at some levels at
+* ss_cold_rc_low. Each level is tried again with reltol 1e-3 and vntol
+* 1e-6, which gave the same levels to the microvolt where both converged.
 alter vsrc dc = 1.2
 op
 let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-if iref < 2u
-  echo "error: DC level at 1.2 V without bias current"
+let missed = abs(v(src) - 1.2)
+if iref < 2u | missed > 1u
+  option reltol=1e-3 vntol=1e-6
+  op
+  option reltol=1e-4 vntol=1e-7
+  let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let missed = abs(v(src) - 1.2)
+end
+if iref < 2u | missed > 1u
+  echo "error: no operating point at 1.2 V with bias current"
   quit 1
 end
 let level = v(src)
@@ -121,8 +133,16 @@ echo "rise $&level $&offset" >> settle_dc.txt
 alter vsrc dc = 0.4
 op
 let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-if iref < 2u
-  echo "error: DC level at 0.4 V without bias current"
+let missed = abs(v(src) - 0.4)
+if iref < 2u | missed > 1u
+  option reltol=1e-3 vntol=1e-6
+  op
+  option reltol=1e-4 vntol=1e-7
+  let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let missed = abs(v(src) - 0.4)
+end
+if iref < 2u | missed > 1u
+  echo "error: no operating point at 0.4 V with bias current"
   quit 1
 end
 let level = v(src)

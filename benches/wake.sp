@@ -166,6 +166,10 @@ wrdata wake_ramp.txt pd out isupply
 * The detector takes each wake-up's final value from an operating point at
 * full supply with pd low and the input at its level. The second cycle and
 * the supply ramp end at 0.2 V as the first wake-up does.
+* A failed operating point falls back to a transient one at the sources'
+* time-zero values, and a tight Newton tolerance fails at some levels at
+* ss_cold_rc_low. Each level is tried again with reltol 1e-3 and vntol
+* 1e-6, which gave the same levels to the microvolt where both converged.
 destroy all
 let supply = $top + 0.2
 let line = supply / 2
@@ -178,8 +182,16 @@ alter vsrc dc = 0.2
 save v(src) v(out)
 op
 let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-if iref < 2u
-  echo "error: DC level at 0.2 V without bias current"
+let missed = abs(v(src) - 0.2)
+if iref < 2u | missed > 1u
+  option reltol=1e-3 vntol=1e-6
+  op
+  option reltol=1e-4 vntol=1e-7
+  let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let missed = abs(v(src) - 0.2)
+end
+if iref < 2u | missed > 1u
+  echo "error: no operating point at 0.2 V with bias current"
   quit 1
 end
 let level = v(src)
@@ -192,8 +204,16 @@ echo "ramp $&level $&offset" >> wake_dc.txt
 alter vsrc dc = $top
 op
 let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-if iref < 2u
-  echo "error: DC level at $top V without bias current"
+let missed = abs(v(src) - $top)
+if iref < 2u | missed > 1u
+  option reltol=1e-3 vntol=1e-6
+  op
+  option reltol=1e-4 vntol=1e-7
+  let iref = @m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let missed = abs(v(src) - $top)
+end
+if iref < 2u | missed > 1u
+  echo "error: no operating point at $top V with bias current"
   quit 1
 end
 let level = v(src)

@@ -336,3 +336,8 @@ The request to mark the seven ff_hot rows out of reach was reviewed by rebuildin
      - minor
      - The limit is the loop's own split plus 10%.
      - Bench ``headroom`` prints the XFP and XFN currents at 0.2 V and VDD - 0.2 V. At 0.2 V XFP and XFN carry 60 and 35 uA at ss_cold, 112 and 49 uA at tt and 176 and 67 uA at ff_hot, beyond the loop's own split plus 10%, because XFP's copy stays at L=0.5 (pending item review_copy_drain).
+   * - R58
+     - Input held on a rail: both output gates and a booster are driven to their rails, and 0 V to 1 V settles in 95.3 ns at tt.
+     - serious
+     - Output current limits bound each gate.
+     - Row rail_step, open at ss_cold and ff_hot.

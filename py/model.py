@@ -259,7 +259,23 @@ def _fit_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def _step_control(prefix, length):
+# A failed operating point falls back to a transient one at the sources'
+# time-zero values, and a tight Newton tolerance fails at some levels at
+# ss_cold_rc_low, so the transistors' levels are tried again with looser
+# tolerances, as in the settle bench.
+IREF = "@m.xbuf.xamp.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]"
+RETRY = ["option reltol=1e-3 vntol=1e-6", "op", "option reltol=1e-4 vntol=1e-7"]
+
+
+def _level_check(end):
+    found = [f"let iref = {IREF}", f"let missed = abs(v(src) - {end!r})"]
+    return [*found, "if iref < 2u | missed > 1u", *RETRY, *found, "end",
+            "if iref < 2u | missed > 1u",
+            f"echo \"error: no operating point at {end!r} V with bias current\"",
+            "quit 1", "end"]
+
+
+def _step_control(prefix, length, transistors=False):
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for number, (name, start, end) in enumerate(STEPS):
         if number:
@@ -273,8 +289,10 @@ def _step_control(prefix, length):
     lines.append(f"echo \"# name, input in V, out less input in uV\" > "
                  f"{prefix}_dc.txt")
     for name, _, end in STEPS:
-        lines += [f"alter vsrc dc = {end!r}", "op",
-                  "let level = v(src)",
+        lines += [f"alter vsrc dc = {end!r}", "op"]
+        if transistors:
+            lines += _level_check(end)
+        lines += ["let level = v(src)",
                   "let offset = (v(out) - v(src)) * 1e6",
                   f"echo \"{name} $&level $&offset\" >> {prefix}_dc.txt"]
     return lines
@@ -339,7 +357,7 @@ def _transistor_step_deck(header, netlist):
     lines = ["model_transistor_step: binding steps on the transistors",
              *_includes(header, netlist), SOURCE, *_step_source(),
              BUFFER, BIAS_NODESET, LOAD, ".option reltol=1e-4 vntol=1e-7",
-             ".control", *_step_control("transistor", "320n"),
+             ".control", *_step_control("transistor", "320n", transistors=True),
              "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

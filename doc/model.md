@@ -187,4 +187,4 @@ The planted fault miller_capacitor_size draws each Miller capacitor at the whole
 
 ## 8 Limits
 
-The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The model's rising step is faster than the transistors' (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors.
+The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The model's rising step is faster than the transistors' (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors. The model carries no output current limit, so its output current in overload, and its recovery from an input held on a rail, are not those of the transistors (failure note Steps off a rail after the input has sat on it).
