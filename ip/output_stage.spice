@@ -98,25 +98,26 @@ XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=
 * With the input on a rail the output device works in triode and the loop
 * drives its gate as far as the first stage reaches, from where it must
 * return before the output can leave the rail. Each limit copies its output
-* device at 1/100 and compares the copy's current with 40 uA, so the gate
+* device at 1/400 and compares the copy's current with 10 uA, so the gate
 * stops where the output device would carry 4 mA in saturation at tt, and
 * sinks or sources twice the excess there. Below that the excess node sits
 * on its rail and the limit draws nothing from the gate. A lower limit keeps
 * the output farther from the rail, and the gm sweep's loop then leaves the
-* pairs off balance at 0 V and VDD (15.8% spread at tt at 1.3 mA).
-XKN1   sense_n   gate_n    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=2.16  L=0.45         ad=0.6264  as=0.6264  pd=5.74    ps=5.74    $ XON/100
-XKN2   sense_n   sense_n   vdd       vdd       sky130_fd_pr__pfet_01v8       W=8     L=0.5          ad=2.32    as=2.32    pd=16.58   ps=16.58
-XKN3   excess_n  sense_n   vdd       vdd       sky130_fd_pr__pfet_01v8       W=8     L=0.5          ad=2.32    as=2.32    pd=16.58   ps=16.58
-XKN4   excess_n  vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=20    L=1     nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16   $ 40 uA, four unit sources
-XKN5   excess_n  excess_n  vss       vss       sky130_fd_pr__nfet_01v8       W=2     L=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58
-XKN6   gate_n    excess_n  vss       vss       sky130_fd_pr__nfet_01v8       W=4     L=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58    $ twice XKN5
+* pairs off balance at 0 V and VDD (15.8% spread at tt at 1.3 mA). The
+* copies are small, because their gates slow the binding steps.
+XKN1   sense_n   gate_n    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=0.54  L=0.45         ad=0.1566  as=0.1566  pd=1.66    ps=1.66    $ XON/400, small against gate_n
+XKN2   sense_n   sense_n   vdd       vdd       sky130_fd_pr__pfet_01v8       W=2     L=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58
+XKN3   excess_n  sense_n   vdd       vdd       sky130_fd_pr__pfet_01v8       W=2     L=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58
+XKN4   excess_n  vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=5     L=1            ad=1.45    as=1.45    pd=10.58   ps=10.58   $ 10 uA, one unit source
+XKN5   excess_n  excess_n  vss       vss       sky130_fd_pr__nfet_01v8       W=0.5   L=0.5          ad=0.145   as=0.145   pd=1.58    ps=1.58
+XKN6   gate_n    excess_n  vss       vss       sky130_fd_pr__nfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ twice XKN5
 
-XKP1   sense_p   gate_p    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=4     L=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58    $ XOP/100
-XKP2   sense_p   sense_p   vss       vss       sky130_fd_pr__nfet_01v8       W=4     L=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58
-XKP3   excess_p  sense_p   vss       vss       sky130_fd_pr__nfet_01v8       W=4     L=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58
-XKP4   excess_p  vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=80    L=1     nf=4   ad=11.6    as=17.4    pd=81.16   ps=121.74  $ 40 uA, four unit sources
-XKP5   excess_p  excess_p  vdd       vdd       sky130_fd_pr__pfet_01v8       W=4     L=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58
-XKP6   gate_p    excess_p  vdd       vdd       sky130_fd_pr__pfet_01v8       W=8     L=0.5          ad=2.32    as=2.32    pd=16.58   ps=16.58   $ twice XKP5
+XKP1   sense_p   gate_p    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ XOP/400, small against gate_p
+XKP2   sense_p   sense_p   vss       vss       sky130_fd_pr__nfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XKP3   excess_p  sense_p   vss       vss       sky130_fd_pr__nfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XKP4   excess_p  vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=20    L=1            ad=5.8     as=5.8     pd=40.58   ps=40.58   $ 10 uA, one unit source
+XKP5   excess_p  excess_p  vdd       vdd       sky130_fd_pr__pfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XKP6   gate_p    excess_p  vdd       vdd       sky130_fd_pr__pfet_01v8       W=2     L=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ twice XKP5
 
 * ---------------------------------------------------------------------------
 * Power-down
