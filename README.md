@@ -81,7 +81,7 @@ The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started a
 
 ### 2.2 Continuous integration
 
-`bash .ci/run` was run with an empty HOME on a clean clone of commit 5adaa14 and ended in SIGNOFF FAIL for the buffer: the function bench's operating point at 1.15 V fell on the bias core's zero-current state at ss_cold_rc_low, and the planted Miller fault's patch no longer applied to the resized capacitors. pytest gave 476 passed and one listed miss. Commit 6323842 mends both. Its clean-clone run (empty HOME) took 1490 s: pytest 476 passed and one listed miss, and the buffer ended in SIGNOFF OPEN with 31 of 32 row items (headroom at ff_hot, listed in signoff/pending) and both planted faults caught. The input stage's configuration ended in SIGNOFF ERROR, because the run of 5adaa14, still going in the same folder, wrote into build/signoff/input_stage while the clone was replaced, so that configuration was not judged on 6323842.
+`bash .ci/run` was run with an empty HOME on a clean clone of commit 4631df4 and exited 0 after 2392 s, above the 30 minutes that CI aims at. pytest gave 492 passed and one listed miss. The buffer ended in SIGNOFF OPEN with 31 of 33 row items met, the two others (headroom at ff_hot, rail_step at ss_cold and ff_hot) listed in signoff/pending, and both planted faults caught. The input stage's configuration ended in SIGNOFF PASS. The run notes that an operating point in the gm, settle, function and rail benches converged only by ngspice's transient fallback; in the last three that is the first try at a DC level, which the bench then solves again with looser Newton tolerances and checks for bias current and the asked input level. The run of 8c3614e, with larger copies in the output current limits, missed model_agreement at ff_hot (20.1%), which 4631df4 mends.
 
 ## 3 Use
 
