@@ -51,7 +51,6 @@ wrdata rail_low.txt src out
 
 * internal nodes on the rail, 10 ns before the step
 meas tran out_rail find v(out) at=5.99u
-meas tran supply find v(vdd) at=5.99u
 meas tran gate_p find v(xbuf.xamp.gate_p) at=5.99u
 meas tran gate_n find v(xbuf.xamp.gate_n) at=5.99u
 meas tran boost_p find v(xbuf.xamp.xsumming.boost_p) at=5.99u

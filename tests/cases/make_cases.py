@@ -235,7 +235,7 @@ def rail_record(level_from, level_to, tau):
 
 
 def expected_rail(level_from, level_to, tau, tolerance=1e-3):
-    """Settling time in ns from the edge's 1% point."""
+    """Settling time in ns of a first-order step from the edge's 1% point."""
     return (tau * math.log(abs(level_to - level_from) / tolerance)
             - 0.01 * EDGE) * 1e9
 
@@ -275,8 +275,7 @@ def expected_function(steps=FUNCTION_STEPS, tolerance=1e-3):
     """Settling times in ns, from each edge's 1% point."""
     level, result = FUNCTION_START, []
     for target, tau in steps:
-        result.append((tau * math.log(abs(target - level) / tolerance)
-                       - 0.01 * EDGE) * 1e9)
+        result.append(expected_rail(level, target, tau, tolerance))
         level = target
     return result
 
