@@ -19,7 +19,7 @@ With the input at 0 V the output must sink the line's 90 uA at 0 V, so XON works
 
 ## 3 Fix
 
-The output stage limits how far each output gate is driven. A copy of XON at 1/400 of its width sits on gate_n, its current is mirrored against 10 uA from vbn, and twice the excess is sunk from gate_n, so gate_n stops where XON would carry about 4 mA in saturation at tt. XOP has the same limit on gate_p. Below the limit the excess node sits on its rail and the limit draws no current from the gate, so gain, loop and settling rows see nothing of it. In the binding steps the limits carried 0.07 nA or less at tt, ss_cold and ff_hot, in scratch runs of the settle stimulus with a limit of 1.9 mA. The devices on the gates still add capacitance. With copies at 1/100 the rising step at ff_hot took 30.95 ns (CI run of 8c3614e) against 30.77 ns without the limits (a scratch copy of that settle run with the output stage of 394b909), which took model_agreement there from 19.7% to 20.1%. The copies at 1/400 and their small mirrors give 30.82 ns and 19.8% (`signoff sim signoff/burvane.toml model settle --corner ff_hot`).
+The output stage limits how far each output gate is driven. A copy of XON at 1/400 of its width sits on gate_n, its current is mirrored against 10 uA from vbn, and twice the excess is sunk from gate_n, so gate_n stops where XON would carry about 4 mA in saturation at tt. XOP has the same limit on gate_p. Below the limit the excess node sits on its rail and the limit draws no current from the gate, so gain, loop and settling rows see nothing of it. In the binding steps the limits carried 0.07 nA or less at tt, ss_cold and ff_hot, in scratch runs of the settle stimulus with a limit of 1.9 mA. The devices on the gates still add capacitance. With copies at 1/100 the rising step at ff_hot took 30.95 ns (CI run of 8c3614e) against 30.77 ns without the limits (a scratch copy of that settle run with the output stage of 394b909), which took model_agreement there from 19.7% to 20.1%. The copies at 1/400 and their small mirrors give 30.82 ns and 19.8% (`signoff sim signoff/burvane.toml model settle --corner ff_hot` on 4631df4, input stage extracted).
 
 The level of the limit is a trade. The output sits where the limited gate leaves the output device in triode, 8.3 mV above vss and 11.2 mV below vdd at tt with the final limit. The gm bench closes its DC loop through the output, so at 0 V and VDD the pairs see that distance as a differential input. With the limit at 1.3 mA the output sat 21.6 mV and 30.2 mV from the rails at tt, and the gm spread there rose to 15.8% (`signoff sim` of gm, all corners, on the working copy), against the specification's 15%. With copies at 1/100 and 40 uA the gm bench gives 11.4% at tt and 12.1% at ff_hot, from scratch copies of the gm runs with the limited output stage. At ss_cold the step off the rail grows with the limit instead: 58.6 ns at 1.3 mA (the same run), 63.0 ns with copies at 1/100 and 40 uA, 68.4 ns at 1/200 and 40 uA (scratch copies of the rail runs), and 64.8 ns with the final copies at 1/400 and 10 uA.
 
@@ -35,7 +35,7 @@ At ff_hot XCPR works in triode at every level (headroom row, signoff/pending), b
 | the XCPR booster's currents doubled | 100.4 ns | boost_p still starts from 0.2 V and returns at 12 mV/ns, and the booster's loop moves with it |
 | part of the limit's excess sourced into ab_n, which keeps XABN on | 72.0 ns with the output 31 mV from vss; 47.2 ns with 1.5 times that part, but the output then rests 133 mV from vss | the rest level turns over between the two sizes, so it cannot hold over corners and mismatch |
 
-With the final limits the bench gives the figures below (`signoff sim signoff/burvane.toml rail` on the committed netlists, input stage extracted).
+With the final limits the bench gives the figures below (`signoff sim signoff/burvane.toml rail` on 4631df4, input stage extracted).
 
 | corner | 0 V to 1 V | VDD to VDD - 1 V | output from the rail, 0 V / VDD |
 |---|---|---|---|
