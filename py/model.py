@@ -14,11 +14,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from burvane.config import command_bench, environment              # noqa: E402
 from burvane.errors import MeasurementError                        # noqa: E402
 from burvane.loop import loop_figures                              # noqa: E402
-from burvane.model import (STEERED, TABLE_POINTS, distortion,       # noqa: E402
-                           gate_levels, gm_table, input_capacitance,
-                           model_card, output_rails, output_stage,
-                           settle_error, slew_currents, small_signal,
-                           spectrum, transconductance_lag)
+from burvane.model import (STEERED, TABLE_POINTS, crossover_fit,    # noqa: E402
+                           distortion, gate_levels, gm_table,
+                           input_capacitance, model_card, output_rails,
+                           output_stage, settle_error, slew_currents,
+                           small_signal, spectrum)
 from burvane.settling import (find_steps, level_at, read_levels,   # noqa: E402
                               settling_time)
 from burvane.wrdata import read_table, read_values                 # noqa: E402
@@ -570,7 +570,8 @@ def fit(folder, header, netlist, vdd):
         fitted["cin"] = input_capacitance(lag["iin"], lag["vin"], LAG_HZ)
         omega = 2 * math.pi * LAG_HZ
         load = 1 / LOAD_R + 1j * omega * (LOAD_C + fitted["cin"])
-        fitted["delay"] = transconductance_lag(lag, fitted, gm, LAG_HZ, load)
+        fitted["cc_held"] = fitted["cc"]
+        fitted.update(crossover_fit(lag, fitted, gm, LAG_HZ, load))
         parameters.update({f"{key}_{name}": value
                            for key, value in fitted.items()})
 
@@ -686,7 +687,7 @@ def run():
 
 # Fitted parameters as printed, with the scale to their unit
 SCALES = {"r1": ("kohm", 1e-3), "c1": ("pf", 1e12), "cc": ("pf", 1e12),
-          "rz": ("ohm", 1.0), "gmout": ("ms", 1e3), "rout": ("kohm", 1e-3),
+          "cc_held": ("pf", 1e12), "rz": ("ohm", 1.0), "gmout": ("ms", 1e3), "rout": ("kohm", 1e-3),
           "delay": ("ns", 1e9), "cin": ("pf", 1e12)}
 GRID_PRINTED = [("grid", "", "v", 1.0), ("r1", "_", "kohm", 1e-3),
                 ("gmout", "_", "ms", 1e3), ("rout", "_", "kohm", 1e-3),

@@ -15,10 +15,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
 from burvane.errors import MeasurementError                  # noqa: E402
-from burvane.model import (distortion, gate_levels, gm_table,     # noqa: E402
-                           input_capacitance, model_card, output_rails,
-                           output_stage, settle_error, slew_currents,
-                           small_signal, spectrum, transconductance_lag)
+from burvane.model import (crossover_fit, distortion, gate_levels,  # noqa: E402
+                           gm_table, input_capacitance, model_card,
+                           output_rails, output_stage, settle_error,
+                           slew_currents, small_signal, spectrum)
 
 # ---------------------------------------------------------------------------
 # Two-stage amplifier with known parameters
@@ -122,58 +122,90 @@ def open_loop(run):
     return run["iout"] / run["vd"] / (LAG_LOAD - run["driven"])
 
 
-def test_transconductance_lag_of_a_known_pole():
-    run = lag_run(60e6, KNOWN, first_lag=0.8e-9)
-    assert transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD) == pytest.approx(
-        0.8e-9, rel=0.01)
+def model_gain(parameters, fitted, gm=1e-3, frequency=60e6):
+    """Open-loop gain of the model with the fitted Miller capacitance and
+    lag, written out apart from the fit."""
+    omega = 2 * math.pi * frequency
+    miller = fitted["cc"]
+    branch = 1j * omega * miller / (1 + 1j * omega * parameters["rz"] * miller)
+    gate = 1 / parameters["r1"] + 1j * omega * parameters["c1"] + branch
+    forward = gm * (parameters["gmout"] - branch) / gate
+    output = (parameters["gmout"] * branch / gate + branch * (1 - branch / gate)
+              + 1 / parameters["rout"])
+    return forward / (LAG_LOAD + output) / (1 + 1j * omega * fitted["delay"])
 
 
-def test_transconductance_lag_follows_a_doubled_pole():
-    run = lag_run(60e6, KNOWN, first_lag=1.6e-9)
-    assert transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD) == pytest.approx(
-        1.6e-9, rel=0.01)
+def test_crossover_fit_of_a_known_pole():
+    fitted = crossover_fit(lag_run(60e6, KNOWN, first_lag=0.8e-9), KNOWN,
+                           1e-3, 60e6, LAG_LOAD)
+    assert fitted["delay"] == pytest.approx(0.8e-9, rel=0.01)
+    assert fitted["cc"] == pytest.approx(KNOWN["cc"], rel=0.01)
 
 
-def test_transconductance_lag_is_zero_without_a_pole():
-    run = lag_run(60e6, KNOWN)
-    assert transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD) == pytest.approx(
-        0.0, abs=1e-13)
+def test_crossover_fit_follows_a_doubled_pole():
+    fitted = crossover_fit(lag_run(60e6, KNOWN, first_lag=1.6e-9), KNOWN,
+                           1e-3, 60e6, LAG_LOAD)
+    assert fitted["delay"] == pytest.approx(1.6e-9, rel=0.01)
 
 
-def test_transconductance_lag_refuses_a_swapped_output_sign():
+@pytest.mark.parametrize("factor", [1.3, 0.8])
+def test_crossover_fit_finds_the_miller_capacitance_of_the_loop(factor):
+    # The held-output value is KNOWN's, and the loop's own capacitance
+    # differs from it in either direction.
+    loop = dict(KNOWN, cc=factor * KNOWN["cc"])
+    fitted = crossover_fit(lag_run(60e6, loop, first_lag=0.8e-9), KNOWN,
+                           1e-3, 60e6, LAG_LOAD)
+    assert fitted["cc"] == pytest.approx(loop["cc"], rel=0.01)
+    assert fitted["delay"] == pytest.approx(0.8e-9, rel=0.02)
+
+
+def test_crossover_fit_has_no_lag_without_a_pole():
+    fitted = crossover_fit(lag_run(60e6, KNOWN), KNOWN, 1e-3, 60e6, LAG_LOAD)
+    assert fitted["delay"] == pytest.approx(0.0, abs=1e-13)
+    assert fitted["cc"] == pytest.approx(KNOWN["cc"], rel=1e-3)
+
+
+def test_crossover_fit_refuses_a_swapped_output_sign():
     run = lag_run(60e6, KNOWN, first_lag=0.8e-9)
     run["iout"] = -run["iout"]
-    with pytest.raises(MeasurementError, match="outside"):
-        transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
+    with pytest.raises(MeasurementError, match="crossover fit"):
+        crossover_fit(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
 
 
-def test_transconductance_lag_refuses_a_lead():
+def test_crossover_fit_refuses_a_lead():
     run = lag_run(60e6, KNOWN, first_lag=-0.8e-9)
     with pytest.raises(MeasurementError, match="outside"):
-        transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
+        crossover_fit(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
 
 
-def test_transconductance_lag_follows_the_output_gates():
-    # The output-driven current turned by 20 deg takes the open-loop phase
-    # down by a known amount, which the pole must then carry.
+def test_crossover_fit_follows_the_output_gates():
+    # An output-driven current turned by 20 deg moves both the phase and
+    # the magnitude of the open-loop gain, and the fitted model must give
+    # the measured gain exactly.
     run = lag_run(60e6, KNOWN, output_phase=20.0)
-    lag = cmath.phase(open_loop(lag_run(60e6, KNOWN)) / open_loop(run))
-    assert lag > 0
-    assert transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD) == (
-        pytest.approx(math.tan(lag) / (2 * math.pi * 60e6), rel=1e-6))
+    fitted = crossover_fit(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
+    assert fitted["delay"] > 0
+    assert model_gain(KNOWN, fitted) == pytest.approx(open_loop(run), rel=1e-6)
 
 
-def test_transconductance_lag_refuses_a_lead_of_the_output_gates():
+def test_crossover_fit_refuses_a_lead_of_the_output_gates():
     run = lag_run(60e6, KNOWN, output_phase=-20.0)
     with pytest.raises(MeasurementError, match="outside"):
-        transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
+        crossover_fit(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
 
 
-def test_transconductance_lag_refuses_a_missing_phasor():
+def test_crossover_fit_refuses_a_gain_out_of_reach():
+    run = lag_run(60e6, KNOWN)
+    run["iout"] = 10 * run["iout"]
+    with pytest.raises(MeasurementError, match="no Miller capacitance"):
+        crossover_fit(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
+
+
+def test_crossover_fit_refuses_a_missing_phasor():
     run = lag_run(60e6, KNOWN)
     del run["vd"]
     with pytest.raises(MeasurementError, match="vd"):
-        transconductance_lag(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
+        crossover_fit(run, KNOWN, 1e-3, 60e6, LAG_LOAD)
 
 
 def test_input_capacitance_of_a_known_capacitor():

@@ -13,9 +13,10 @@ from burvane.worst import worst_max
 # Fit settings
 # ---------------------------------------------------------------------------
 
-TABLE_POINTS  = 17       # gm table entries from 0 V to VDD
-STEERED       = 0.5      # V, differential input that steers every pair
-HARMONICS     = 9        # highest harmonic counted in the THD
+TABLE_POINTS   = 17          # gm table entries from 0 V to VDD
+STEERED        = 0.5         # V, differential input that steers every pair
+CROSSOVER_SPAN = (0.5, 3.0)  # Miller capacitance searched, times the divider's
+HARMONICS      = 9           # highest harmonic counted in the THD
 
 
 def _finite(name, value):
@@ -210,50 +211,82 @@ def gate_levels(levels, gmout, rout, reference):
     return gates
 
 
-def transconductance_lag(run, parameters, gm, frequency, load):
-    """Time constant of one first-stage pole that the fitted stages lack.
-
-    run holds, at frequency, iout and vd with the inverting input driven and
-    the output held (the current that the amplifier pushes into its output
-    and the input difference), and driven, the current it pushes with the
-    inputs held and the output driven with 1 V. load is the admittance on
-    the output besides the amplifier. The phase of the open-loop gain
-    iout/vd / (load - driven) against that of the fitted stages without the
-    pole gives the lag, which the model places on the first-stage current.
-    The output-driven current takes part because the model's single gate
-    node does not carry the phase that the two output gates add to it.
-    """
-    for key in ("iout", "vd", "driven"):
-        if key not in run:
-            raise MeasurementError(f"transconductance lag: '{key}' missing")
-        _finite(f"transconductance lag {key}", run[key])
-    _finite("transconductance lag load", load)
-    if frequency <= 0:
-        raise MeasurementError(f"transconductance lag: frequency "
-                               f"{frequency:g} Hz")
-    if gm <= 0:
-        raise MeasurementError(f"transconductance lag: gm = {gm:.4g} S")
-    if run["vd"] == 0 or run["iout"] == 0:
-        raise MeasurementError("transconductance lag: the input or the "
-                               "output current does not move")
-    omega = 2 * math.pi * frequency
+def _open_loop(parameters, gm, omega, load):
+    """Open-loop gain of the fitted stages into load, without the lag pole."""
     time_constant = parameters["rz"] * parameters["cc"]
     branch = 1j * omega * parameters["cc"] / (1 + 1j * omega * time_constant)
     gate = 1 / parameters["r1"] + 1j * omega * parameters["c1"] + branch
     forward = gm * (parameters["gmout"] - branch) / gate
     output = (parameters["gmout"] * branch / gate + branch * (1 - branch / gate)
               + 1 / parameters["rout"])
-    predicted = forward / (load + output)
+    return forward / (load + output)
+
+
+def crossover_fit(run, parameters, gm, frequency, load):
+    """Miller capacitance and lag that give the measured open-loop gain.
+
+    run holds, at frequency, iout and vd with the inverting input driven and
+    the output held (the current that the amplifier pushes into its output
+    and the input difference), and driven, the current it pushes with the
+    inputs held and the output driven with 1 V. load is the admittance on
+    the output besides the amplifier. The open-loop gain is
+    iout/vd / (load - driven). The lag pole on the first-stage current takes
+    the phase that the fitted stages lack, and the Miller capacitance is
+    then chosen so that the gain with the pole has the measured magnitude.
+    The divider of small_signal reads the Miller capacitors alone, while the
+    loop near its crossover also sees the admittance that the cascode
+    boosters add at the gates, which the single gate node cannot carry.
+    Returns {"cc": F, "delay": s}.
+    """
+    for key in ("iout", "vd", "driven"):
+        if key not in run:
+            raise MeasurementError(f"crossover fit: '{key}' missing")
+        _finite(f"crossover fit {key}", run[key])
+    _finite("crossover fit load", load)
+    if frequency <= 0:
+        raise MeasurementError(f"crossover fit: frequency {frequency:g} Hz")
+    if gm <= 0:
+        raise MeasurementError(f"crossover fit: gm = {gm:.4g} S")
+    if run["vd"] == 0 or run["iout"] == 0:
+        raise MeasurementError("crossover fit: the input or the output "
+                               "current does not move")
+    omega = 2 * math.pi * frequency
     measured = run["iout"] / run["vd"] / (load - run["driven"])
     if measured == 0 or not cmath.isfinite(measured):
-        raise MeasurementError("transconductance lag: the open-loop gain "
-                               "is not finite")
-    lag = cmath.phase(predicted / measured)
+        raise MeasurementError("crossover fit: the open-loop gain is not "
+                               "finite")
+
+    def with_lag(miller):
+        predicted = _open_loop(dict(parameters, cc=miller), gm, omega, load)
+        lag = cmath.phase(predicted / measured)
+        return abs(predicted) * math.cos(lag) / abs(measured) - 1.0, lag
+
+    # The gain falls as the capacitance grows, so the root is bracketed on
+    # a span about the divider's value and halved on a log scale.
+    low, high = (factor * parameters["cc"] for factor in CROSSOVER_SPAN)
+    if with_lag(low)[0] < 0 or with_lag(high)[0] > 0:
+        raise MeasurementError(f"crossover fit: no Miller capacitance from "
+                               f"{low:.4g} F to {high:.4g} F gives the "
+                               f"measured gain of {abs(measured):.4g} at "
+                               f"{frequency:g} Hz")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if with_lag(middle)[0] > 0:
+            low = middle
+        else:
+            high = middle
+    miller = math.sqrt(low * high)
+    lag = with_lag(miller)[1]
+
+    # The search ends far closer to the root than any real lag, so a lead
+    # below 0.01 deg is its rounding and is taken as no lag.
+    if -math.radians(0.01) < lag < 0:
+        lag = 0.0
     if not 0 <= lag < 0.45 * math.pi:
-        raise MeasurementError(f"transconductance lag: phase lag of "
+        raise MeasurementError(f"crossover fit: phase lag of "
                                f"{math.degrees(lag):.1f} deg at "
                                f"{frequency:g} Hz is outside 0 to 81 deg")
-    return math.tan(lag) / omega
+    return {"cc": miller, "delay": math.tan(lag) / omega}
 
 
 def input_capacitance(current, voltage, frequency):
