@@ -56,25 +56,31 @@ Input capacitance. The output carries the time derivative of Q_cin(x), the integ
 
 Every fitted parameter comes from a block run at the corner being judged and is written on the model card of the bench's decks. No parameter comes from the whole buffer's response to the two steps that the agreement row compares.
 
-The small-signal parameters come from held-output runs. The output is held at AC ground by 1 F and the loop is closed at DC only, so the load is not in the fit. The table below lists the fitted parameters with the run that sets each and the values at tt from the run named in section 5, where the bench prints each as fit_NAME_UNIT_LEVEL.
+The small-signal parameters come from held-output runs. The output is held at AC ground by 1 F and the loop is closed at DC only, so the load is not in the fit. The table below lists the fitted parameters with the run that sets each and their values at tt, where the bench prints each as fit_NAME_UNIT_LEVEL. The values come from `signoff sim signoff/burvane.toml model --corner tt` on commit 4c55174, with the input stage extracted.
 
 | parameter | meaning | block run | 0.2 V | 0.9 V | 1.6 V |
 |---|---|---|---|---|---|
-| c1 | gate capacitance | gate admittance at 30 MHz less the Miller branch | 1.47586 pF | 1.50761 pF | 1.53904 pF |
-| cc | Miller capacitance | gates' divider with the output driven, 30 MHz | 2.70568 pF | 2.66856 pF | 2.68064 pF |
-| rz | nulling resistance | gate to compensation node, 30 MHz | 740.991 ohm | 735.599 ohm | 741.968 ohm |
-| delay | lag pole | open-loop phase into the load at 60 MHz, from the inverting-input and output-driven runs (section 3.1) | 0.680493 ns | 0.901123 ns | 1.1977 ns |
-| cin | inverting-input capacitance | inverting-input current at 60 MHz | 1.79277 pF | 1.25457 pF | 1.6685 pF |
+| c1 | gate capacitance | gate admittance at 30 MHz less the Miller branch of the divider | 2.37277 pF | 2.50117 pF | 2.5886 pF |
+| cc | Miller capacitance | open-loop gain into the load at 60 MHz, its magnitude with the lag in place (section 3.1) | 2.76537 pF | 2.9094 pF | 2.95985 pF |
+| rz | nulling resistance | gate to compensation node, 30 MHz | 528.616 ohm | 525.91 ohm | 550.865 ohm |
+| delay | lag pole | open-loop gain into the load at 60 MHz, its phase (section 3.1) | 0.581962 ns | 0.990956 ns | 1.4818 ns |
+| cin | inverting-input capacitance | inverting-input current at 60 MHz | 1.8032 pF | 1.26501 pF | 1.67862 pF |
 
-The delay values in this table come from the earlier fit on the forward transadmittance alone, in the run named in section 5.
+The divider of the gates with the output driven at 30 MHz splits the gate load from the Miller branch. Its Miller capacitance, 2.77977 pF, 2.79415 pF and 2.79719 pF in the same run, is printed as fit_cc_held_pf_LEVEL and sets the span of the crossover fit.
 
-### 3.1 Lag fit
+### 3.1 Crossover fit
 
-The lag is fitted on the open-loop gain into the specification's load at 60 MHz. Two runs of the fit deck give it: iout/vd with the inverting input driven and the output held, and the output-driven admittance Yo = -iout with the inputs held and the output driven with 1 V. With the load admittance Y_L = 1/(10 kohm) + jw(5 pF + cin), the transistors' open-loop gain is
+The Miller capacitance and the lag are fitted together on the open-loop gain into the specification's load at 60 MHz. Two runs of the fit deck give that gain: iout/vd with the inverting input driven and the output held, and the output-driven admittance Yo = -iout with the inputs held and the output driven with 1 V. With the load admittance Y_L = 1/(10 kohm) + jw(5 pF + cin), the transistors' open-loop gain is
 
     A = (iout/vd) / (Y_L + Yo)
 
-and the model's, without the lag pole, follows from the same expression with the fitted stages. The delay is tan(phi)/w, with phi the model's phase lead over A. It must lie between 0 deg and 81 deg, so a lead is refused. The output-driven run is part of the fit because the model's single gate node does not carry the phase that gate_p and gate_n add when the output moves. At ff_hot the forward transadmittance alone led the fitted stages by up to 10.3 deg, while the transistors' loop lagged the model's. The fitted delays are 0.589809 ns, 0.95318 ns and 1.43203 ns at tt and 0.233788 ns, 0.48226 ns and 0.636341 ns at ff_hot (`signoff sim signoff/burvane.toml model` at each corner, commit ed73657).
+The model's gain without the lag pole, A_m(cc), follows from the same expression with the fitted stages and a trial Miller capacitance. The lag takes the phase difference phi = arg(A_m/A), and the Miller capacitance is the one for which
+
+    |A_m(cc)| cos(phi) = |A|,    delay = tan(phi)/w
+
+so that the model's gain with the pole, A_m/(1 + jw delay), equals A in magnitude and phase. phi must lie between 0 deg and 81 deg, so a lead is refused. The capacitance is searched from 0.5 to 3 times the divider's value, over which the gain falls as the capacitance grows, and a gain that no capacitance in that span gives is refused.
+
+The output-driven run is part of the fit because the model's single gate node does not carry the phase that gate_p and gate_n add when the output moves (failure note Model bench: lag fit blind to the output gates at ff_hot). The magnitude is part of it because the gain boosters add an admittance at the gates that falls through the crossover region, which the divider at 30 MHz does not see and the single gate node cannot carry (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). The divider's value still splits the gate load c1 from the Miller branch, and the bench prints it as fit_cc_held_pf_LEVEL beside the fitted fit_cc_pf_LEVEL. At tt the fitted capacitance lies within 6% of the divider's, and at ff_1v98_100 it is 18% to 24% above it, where the boosters' admittance is largest (section 5).
 
 The grid parameters come from the same held-output run at 10 Hz, with the input driven (r1 and gmout) and with the output driven (rout). The gate level is the trapezoid integral of -1/(gmout rout) from 0.9 V, where it is zero. Their tt values are given below.
 
@@ -112,7 +118,8 @@ Every constant set by hand is listed below with its reason. None was chosen by c
 | grid ends | 0.15 V from each rail | the sine's extremes |
 | grid steps | 4 between 0.2 V and 0.9 V, 4 between 0.9 V and VDD - 0.2 V | puts the three common modes on the grid |
 | gm table | 17 points | a point every VDD/16 (0.1125 V at 1.8 V), unchanged from the earlier model |
-| fit frequencies | 10 Hz, 30 MHz, 60 MHz, gm at 1 MHz | DC for r1, gmout and rout; near the crossover for the Miller split and the lag |
+| fit frequencies | 10 Hz, 30 MHz, 60 MHz, gm at 1 MHz | DC for r1, gmout and rout; near the crossover for the divider, the Miller capacitance and the lag |
+| crossover span | 0.5 to 3 times the divider's Miller capacitance | search span of the crossover fit, wide against the 0.95 to 1.27 times that the six corners of section 5 give |
 
 A pd level above VDD/2 turns every stage off through the smooth factor and leaves the output high impedance, loaded by the input capacitance alone.
 
@@ -124,7 +131,22 @@ With BURVANE_TRANSISTOR_SINE=1 in its environment the bench also runs the same s
 
 ## 5 Results
 
-The tables below give the figures of one run at each corner on the tree of commit 4182b85, with the input stage extracted from its layout (the configuration's input_stage cell names build/gds/input_stage.gds, and each run printed "Schematic of bias, summing_stage, output_stage", the other three blocks). The tt run is `make sine` (`signoff sim signoff/burvane.toml model --corner tt` with BURVANE_TRANSISTOR_SINE=1), and the others are `signoff sim signoff/burvane.toml model --corner CORNER`. Each figure is as the bench printed it in command.log. Settling times are in ns, UGF in MHz and phase margin in degrees, model first and transistors second.
+The table below gives the figures of one run at each of the six corners of `signoff/burvane.toml` with the crossover fit of section 3.1, each from `signoff sim signoff/burvane.toml model --corner CORNER` on commit 4c55174 with the input stage extracted. Settling times are in ns, UGF in MHz, phase margin in degrees and capacitances in pF, model first and transistors second. The Miller capacitance is given as the divider's value and as fitted.
+
+| corner | settle_error_pct | rise | fall | UGF at 0.2 / 0.9 / VDD - 0.2 V | PM at 0.2 / 0.9 / VDD - 0.2 V | cc, divider | cc, fitted | delay (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.8 | 30.8 / 31.8 | 33.7 / 37.4 | 67.9 / 58.5 / 50.8 against 70.3 / 58.5 / 51.4 | 75.1 / 70.0 / 61.3 against 75.8 / 69.4 / 61.9 | 2.78 / 2.79 / 2.80 | 2.77 / 2.91 / 2.96 | 0.582 / 0.991 / 1.482 |
+| ss_cold | 6.1 | 50.1 / 53.4 | 52.0 / 54.0 | 55.5 / 47.2 / 41.4 against 57.5 / 46.2 / 43.1 | 85.8 / 77.9 / 74.0 against 89.2 / 77.8 / 75.2 | 3.07 / 3.08 / 3.13 | 2.92 / 3.12 / 3.44 | 0.669 / 1.104 / 1.481 |
+| ff_hot | 11.8 | 27.2 / 30.8 | 26.1 / 25.4 | 82.3 / 66.1 / 53.4 against 85.0 / 65.9 / 54.1 | 64.4 / 63.2 / 65.0 against 63.7 / 62.9 / 62.7 | 2.32 / 2.51 / 2.51 | 2.66 / 3.04 / 3.02 | 0.428 / 0.632 / 0.715 |
+| ss_cold_rc_low | 11.0 | 27.6 / 31.0 | 29.9 / 31.6 | 86.2 / 72.8 / 63.9 against 96.6 / 74.0 / 64.7 | 76.8 / 67.1 / 60.0 against 73.2 / 66.0 / 61.7 | 2.49 / 2.50 / 2.52 | 2.43 / 2.54 / 2.63 | 0.456 / 0.825 / 1.165 |
+| ff_1v98_100 | 14.1 | 34.9 / 40.1 | 33.8 / 29.6 | 66.3 / 53.0 / 43.7 against 68.5 / 53.3 / 45.2 | 69.3 / 69.3 / 69.6 against 70.0 / 67.6 / 66.3 | 2.57 / 2.80 / 2.80 | 3.03 / 3.47 / 3.44 | 0.671 / 0.847 / 0.913 |
+| ff_1v98_100_rc_high | 8.0 | 45.9 / 49.9 | 44.7 / 42.0 | 53.6 / 42.8 / 36.0 against 56.6 / 44.2 / 38.3 | 74.6 / 74.9 / 74.2 against 75.4 / 71.8 / 69.8 | 2.84 / 3.10 / 3.08 | 3.45 / 3.95 / 3.93 | 0.912 / 1.078 / 1.153 |
+
+The row model_agreement (at most 20%) is met at every corner. The model's UGF lies within 6% of the transistors' at each common mode and corner but 0.2 V at ss_cold_rc_low, where it lies 11% below (13% with the earlier fit), and its phase margin lies within 4.4 deg everywhere. The row model_ugf_high (at least 40 MHz) is met at five corners and missed at ff_1v98_100_rc_high, where the model gives 36.0 MHz because the transistors give 38.3 MHz at VDD - 0.2 V in the same run. The earlier fit, which took only the phase at 60 MHz, met it there with 43.7 MHz. Its figures at the six corners are those of commit 2b4469d in the failure note Model bench: Miller capacitance of the loop at fast devices and 100 C, where model_agreement stood at 26.8% at ff_1v98_100 and 27.8% at ff_1v98_100_rc_high.
+
+The falling step sets the figure at tt and ff_1v98_100 and the rising step at the other corners. The model overshoots neither step by more than 0.5 mV, while the transistors overshoot the rising step by 20.1 mV at ff_hot, 10.9 mV at ff_1v98_100 and 5.5 mV at ff_1v98_100_rc_high. Between 0.45 V and 0.95 V of the rising step the model slews 5% to 15% above the transistors (41.2 V/us against 38.7 V/us at ff_1v98_100). The model's 1 MHz sine at tt gives HD2 -62.2427 dBc, THD -61.2086 dBc and SFDR 62.2427 dB in the same run, against -66.4802 dBc, -64.7371 dBc and 66.4802 dB with the earlier fit on commit 2b4469d, and no transistor sine was run on either commit.
+
+The tables below give the earlier runs of the model. They show the figures of one run at each corner on the tree of commit 4182b85, with the input stage extracted from its layout (the configuration's input_stage cell names build/gds/input_stage.gds, and each run printed "Schematic of bias, summing_stage, output_stage", the other three blocks). The tt run is `make sine` (`signoff sim signoff/burvane.toml model --corner tt` with BURVANE_TRANSISTOR_SINE=1), and the others are `signoff sim signoff/burvane.toml model --corner CORNER`. Each figure is as the bench printed it in command.log. Settling times are in ns, UGF in MHz and phase margin in degrees, model first and transistors second.
 
 | corner | settle_error_pct | rise | fall | UGF at 0.2 / 0.9 / VDD - 0.2 V | PM at 0.2 / 0.9 / VDD - 0.2 V |
 |---|---|---|---|---|---|
@@ -133,7 +155,7 @@ The tables below give the figures of one run at each corner on the tree of commi
 | ff_hot | 5.36383 | 26.1679 / 27.6511 | 24.2693 / 23.0681 | 85.4442 / 80.1538 / 62.9631 against 84.2033 / 76.8347 / 60.8735 | 65.7595 / 59.1229 / 60.2752 against 67.1688 / 56.8042 / 57.5499 |
 | ss_cold_rc_low | 9.72318 | 31.081 / 34.4285 | 29.0477 / 27.8134 | 83.1441 / 75.5791 / 69.4732 against 85.9193 / 75.3227 / 70.9509 | 68.0997 / 60.2265 / 55.7549 against 67.5225 / 56.7724 / 55.9698 |
 
-The row model_agreement (at most 20%) is met at every corner, and the project's row model_ugf_high (the model's UGF at VDD - 0.2 V, at least 40 MHz) too. The table below gives the same figures on the tree with the gain boosters, the output-stage servo and the lag fit of section 3.1 (`signoff sim signoff/burvane.toml model --corner CORNER` on commit ed73657, input stage extracted). The row is missed at ff_hot, where the failure note on the lag fit and the output gates gives the part of the records that the model does not follow.
+In those runs the row model_agreement was met at every corner, and the project's row model_ugf_high (the model's UGF at VDD - 0.2 V, at least 40 MHz) too. The table below gives the same figures on the tree with the gain boosters, the output-stage servo and the phase-only lag fit that preceded the crossover fit (`signoff sim signoff/burvane.toml model --corner CORNER` on commit ed73657, input stage extracted). The row is missed at ff_hot, where the failure note on the lag fit and the output gates gives the part of the records that the model does not follow.
 
 | corner | settle_error_pct | rise | fall | UGF at 0.2 / 0.9 / VDD - 0.2 V | PM at 0.2 / 0.9 / VDD - 0.2 V |
 |---|---|---|---|---|---|
@@ -176,7 +198,14 @@ The model's HD2 and SFDR now follow the transistors' within 1.3 dB and 2.2 dB, w
 
 ## 7 Planted fault
 
-The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. The fault check of the CI run on commit c058ee8 (`signoff run signoff/burvane.toml` within `bash .ci/run`, README section 2.2) found the row missed at tt and ss_cold and the fault caught. The table below gives the patched tree's figures from that run.
+The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. With the crossover fit the doubled capacitors lower the open-loop gain of the block runs at 60 MHz, and the fit raises cc until the model's gain matches, so the model's UGF follows the transistors' down. The table below gives the patched tree's figures with the crossover fit, each from `signoff sim signoff/burvane.toml model --corner CORNER` on a copy of commit 4c55174 with the patch applied. The row is missed at tt and ss_cold, as in the earlier check that caught the fault. The fault check of `signoff run` itself was not run on this commit.
+
+| corner | fit_cc_held_pf_mid | fit_cc_pf_mid | model_ugf_mhz_high | transistor_ugf_mhz_high | settle_error_pct | model_ugf_high |
+|---|---|---|---|---|---|---|
+| tt | 5.28456 | 5.73975 | 29.3775 | 30.0579 | 6.34736 | missed (at least 40) |
+| ss_cold | 5.77781 | 6.31113 | 22.1528 | 23.8689 | 2.11781 | missed |
+
+The earlier fault check of the CI run on commit c058ee8 (`signoff run signoff/burvane.toml` within `bash .ci/run`, README section 2.2) found the row missed at tt and ss_cold and the fault caught, with the phase-only lag fit. The table below gives the patched tree's figures from that run.
 
 | corner | fit_cc_pf_mid | model_ugf_mhz_high | transistor_ugf_mhz_high | settle_error_pct | model_ugf_high |
 |---|---|---|---|---|---|
@@ -187,4 +216,4 @@ The planted fault miller_capacitor_size draws each Miller capacitor at the whole
 
 ## 8 Limits
 
-The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The model's rising step is faster than the transistors' (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors. The model carries no output current limit, so its output current in overload, and its recovery from an input held on a rail, are not those of the transistors (failure note Steps off a rail after the input has sat on it).
+The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The Miller capacitance is fitted at 60 MHz and carries there the admittance that the gain boosters add at the gates, which is larger below the crossover. At 1 MHz and 10 MHz the model's loop gain at ff_1v98_100 lies 10% to 13% under the transistors' at 0.9 V and VDD - 0.2 V, and at 1 MHz 16% over it at 0.2 V (run of section 5). The earlier fit lay 6% to 35% over it at 1 MHz. The model's slew rate is set by the steered-pair current and the fitted cc, and the transistors' slewing current lies below the steered-pair run's by an amount that no block run measures (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). The model does not overshoot the rising step as the transistors do at the fast corners (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors. The model carries no output current limit, so its output current in overload, and its recovery from an input held on a rail, are not those of the transistors (failure note Steps off a rail after the input has sat on it).
