@@ -10,23 +10,23 @@
 * NMOS main pairs
 * ----------------------------------------------------------------------------
 
-XMNA1 sink_l   inn tail_na vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
-+ ad=11.6   as=11.6   pd=82.32   ps=82.32     $ 60 um2 for offset, gm close to PMOS
-XMNA2 sink_r   inp tail_na vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
-+ ad=11.6   as=11.6   pd=82.32   ps=82.32     $ matched to XMNA1
-XMNB1 sink_l   inn tail_nb vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
-+ ad=11.6   as=11.6   pd=82.32   ps=82.32     $ copy of pair A
-XMNB2 sink_r   inp tail_nb vss     sky130_fd_pr__nfet_01v8_lvt W=40  L=1.5  nf=4
-+ ad=11.6   as=11.6   pd=82.32   ps=82.32     $ copy of pair A
+XMNA1 sink_l   inn tail_na vss     sky130_fd_pr__nfet_01v8_lvt W=46  L=1.3  nf=4
++ ad=13.34  as=13.34  pd=94.32   ps=94.32     $ 60 um2 for offset, W/L 35 for PMOS gm/ID when hot
+XMNA2 sink_r   inp tail_na vss     sky130_fd_pr__nfet_01v8_lvt W=46  L=1.3  nf=4
++ ad=13.34  as=13.34  pd=94.32   ps=94.32     $ matched to XMNA1
+XMNB1 sink_l   inn tail_nb vss     sky130_fd_pr__nfet_01v8_lvt W=46  L=1.3  nf=4
++ ad=13.34  as=13.34  pd=94.32   ps=94.32     $ copy of pair A
+XMNB2 sink_r   inp tail_nb vss     sky130_fd_pr__nfet_01v8_lvt W=46  L=1.3  nf=4
++ ad=13.34  as=13.34  pd=94.32   ps=94.32     $ copy of pair A
 
 * The row ends on pair A's tail at both sides, each end followed by a dummy
 * gate on the same diffusion, with the diffusion beyond it on the rail. A
 * dummy with both diffusions on the tail is extracted with the whole tail
 * node's junction area on it a second time, about 105 um2 on tail_pa.
-XMND1 tail_na  vss vss     vss     sky130_fd_pr__nfet_01v8_lvt W=10  L=1.5
-+ ad=2.9    as=2.9    pd=20.58   ps=20.58     $ one main finger, held off by vss
-XMND2 tail_na  vss vss     vss     sky130_fd_pr__nfet_01v8_lvt W=10  L=1.5
-+ ad=2.9    as=2.9    pd=20.58   ps=20.58     $ one main finger, held off by vss
+XMND1 tail_na  vss vss     vss     sky130_fd_pr__nfet_01v8_lvt W=11.5 L=1.3
++ ad=3.335  as=3.335  pd=23.58   ps=23.58     $ one main finger, held off by vss
+XMND2 tail_na  vss vss     vss     sky130_fd_pr__nfet_01v8_lvt W=11.5 L=1.3
++ ad=3.335  as=3.335  pd=23.58   ps=23.58     $ one main finger, held off by vss
 
 * ----------------------------------------------------------------------------
 * PMOS main pairs
@@ -52,10 +52,10 @@ XMPD2 tail_pa  vdd vdd     vdd     sky130_fd_pr__pfet_01v8_lvt W=14.3 L=0.35
 * ----------------------------------------------------------------------------
 
 * NMOS control pair in deep n-well, p-well tied to tail_nc
-XMNC1 tail_pb  inn tail_nc tail_nc sky130_fd_pr__nfet_01v8_lvt W=56  L=1.5  nf=6
-+ ad=16.24  as=16.24  pd=115.48  ps=115.48    $ 1.4 W of main, tuned on gm spread
-XMNC2 tail_pb  inp tail_nc tail_nc sky130_fd_pr__nfet_01v8_lvt W=56  L=1.5  nf=6
-+ ad=16.24  as=16.24  pd=115.48  ps=115.48    $ matched to XMNC1
+XMNC1 tail_pb  inn tail_nc tail_nc sky130_fd_pr__nfet_01v8_lvt W=64.5 L=1.3 nf=6
++ ad=18.705 as=18.705 pd=132.48  ps=132.48    $ 1.4 W of main at its L, tuned on gm spread
+XMNC2 tail_pb  inp tail_nc tail_nc sky130_fd_pr__nfet_01v8_lvt W=64.5 L=1.3 nf=6
++ ad=18.705 as=18.705 pd=132.48  ps=132.48    $ matched to XMNC1
 
 * PMOS control pair in its own n-well, tied to tail_pc
 XMPC1 tail_nb  inn tail_pc tail_pc sky130_fd_pr__pfet_01v8_lvt W=572 L=0.35 nf=40

@@ -13,9 +13,9 @@ import gdstk
 
 # Total width and length in um, and fingers, as in the stage's schematic.
 SIZES = {
-    "nmos_main":    (40.0,   1.5,   4),     # XMNA1 XMNA2 XMNB1 XMNB2, each
+    "nmos_main":    (46.0,   1.3,   4),     # XMNA1 XMNA2 XMNB1 XMNB2, each
     "pmos_main":    (286.0,  0.35,  20),    # XMPA1 XMPA2 XMPB1 XMPB2, each
-    "nmos_control": (56.0,   1.5,   6),     # XMNC1 XMNC2, each
+    "nmos_control": (64.5,   1.3,   6),     # XMNC1 XMNC2, each
     "pmos_control": (572.0,  0.35,  40),    # XMPC1 XMPC2, each
     "XMTNA":        (30.0,   1.0,   6),
     "XMTNB":        (30.0,   1.0,   6),
