@@ -20,6 +20,7 @@ from burvane.errors import MeasurementError                       # noqa: E402
 # name, process, vdd, temp, resistors and capacitors
 CROSSINGS = [
     ("ss_1v62_100",        "ss", 1.62,  100, None),
+    ("ss_1v98_100",        "ss", 1.98,  100, None),
     ("ff_1v62_100",        "ff", 1.62,  100, None),
     ("ff_1v98_m40",        "ff", 1.98,  -40, None),
     ("sf_1v62_m40",        "sf", 1.62,  -40, None),
@@ -27,7 +28,6 @@ CROSSINGS = [
     ("fs_1v62_m40",        "fs", 1.62,  -40, None),
     ("fs_1v98_100",        "fs", 1.98,  100, None),
     ("ss_1v62_m40_rc_low", "ss", 1.62,  -40, "low"),
-    ("ff_1v98_100_rc_high", "ff", 1.98, 100, "high"),
 ]
 
 # The shortest bench of each block, then the buffer's own

@@ -34,9 +34,9 @@ The integrated error on vbn is the kick's charge over the diode's gm, whatever C
 
 XMN3 is now four unit devices (W=20 L=1 nf=4) at 40 uA. At the same density vbn keeps its level, and the line recovers four times faster. The extra 30 uA comes from XMPH, three copies of MP3, through the LVT switch XMNH. The switch's gate, ready, is driven high by XMPR, a copy of the vbp source device XMP4, against a 5 uA copy of MN1 (XMNR), so it closes only when vbp is within a few tens of millivolts of its operating point. Until then C1 charges from MP3 alone, as before, and vbn still arrives after vbp and vbpc. XOFRD parks ready at vss in power-down. The switch is LVT because at ss_cold a minimum nfet_01v8 left the helper current in XMPH, with the helper node at 1.60 V, and the function bench took 119.9 ns there (scratch run). The LVT switch drops 15 mV at ss_cold. The branch adds 35 uA at tt, and the quiescent current rises from 1.248 mA to 1.283 mA.
 
-The wake bench's record of the lines (wake_lines.txt) shows the order kept. The table below gives the instant at which each line reached 90% of its swing after pd fell, from `signoff sim signoff/burvane.toml wake --corner tt,ss_cold` on 2b4469d and on 6f7d5bf.
+The wake bench's record of the lines (wake_lines.txt) shows the order kept. The table below gives the instant at which each line reached 90% of its swing after pd fell, from `signoff sim signoff/burvane.toml wake --corner tt,ss_cold` on 2b4469d and on 5cd6fdb.
 
-| line | tt, 2b4469d | tt, 6f7d5bf | ss_cold, 2b4469d | ss_cold, 6f7d5bf |
+| line | tt, 2b4469d | tt, 5cd6fdb | ss_cold, 2b4469d | ss_cold, 5cd6fdb |
 |---|---|---|---|---|
 | vbpc | 405 ns | 354 ns | 720 ns | 691 ns |
 | vbp | 535 ns | 518 ns | 856 ns | 843 ns |
@@ -62,9 +62,9 @@ The run at ff_1v98_100_rc_high of the last row had the minimum switch, which giv
 
 ### 4.1 Wake-up without the switch
 
-With XMN3 at 40 uA fed straight from four copies of MP1, vbn arrives before both vbp and vbpc. The table below gives `signoff sim signoff/burvane.toml wake --corner tt` on 2b4469d, on the working copy without the switch and on 6f7d5bf.
+With XMN3 at 40 uA fed straight from four copies of MP1, vbn arrives before both vbp and vbpc. The table below gives `signoff sim signoff/burvane.toml wake --corner tt` on 2b4469d, on the working copy without the switch and on 5cd6fdb.
 
-| figure | 2b4469d | no switch | 6f7d5bf |
+| figure | 2b4469d | no switch | 5cd6fdb |
 |---|---|---|---|
 | vbpc at 90% of its swing | 405 ns | 321 ns | 354 ns |
 | vbp at 90% of its swing | 535 ns | 513 ns | 518 ns |
@@ -79,19 +79,19 @@ Note that on 2b4469d the output also falls to 1.7 mV before it rises, with the i
 
 ## 5 What stays open
 
-The row stays missed at ff_1v98_100_rc_high, at 77.6 ns on step 6, 61.5 ns on step 4 and 62.9 ns on step 9 (`signoff sim signoff/burvane.toml function --corner ff_1v98_100,ff_1v98_100_rc_high -j 3` on 6f7d5bf). Even with both lines ideal (section 2) it gave 75.3 ns, so the kicks no longer set it. At this corner the output is still about 210 mV from its level 20 ns after the edge of step 6, against 26 mV with passives typical, with the reference lowered by the high resistors and the Miller capacitors enlarged by the high capacitors. After that a tail of about 1 mV decays over some 100 ns at the 0.15 V level, on step 4 as on step 6. In the run with both lines ideal, step 4 left sink_r 8.5 mV above its final level 20 ns after the edge and 2.8 mV at 60 ns, while boost_p sat 59 mV and 29 mV from its final level. That is the XCPR booster returning with XCPR in triode at 0.2 V and below (pending item crossing_headroom_hot), whose loop crosses at 5.8 MHz at this corner (pending item crossing_ugf_rc_high). It is the cause of the open headroom row at ff_hot, and no change to the bias lines reaches it.
+The row stays missed at ff_1v98_100_rc_high, at 77.6 ns on step 6, 61.5 ns on step 4 and 62.9 ns on step 9 (`signoff sim signoff/burvane.toml function --corner ff_1v98_100,ff_1v98_100_rc_high -j 3` on 5cd6fdb). Even with both lines ideal (section 2) it gave 75.3 ns, so the kicks no longer set it. At this corner the output is still about 210 mV from its level 20 ns after the edge of step 6, against 26 mV with passives typical, with the reference lowered by the high resistors and the Miller capacitors enlarged by the high capacitors. After that a tail of about 1 mV decays over some 100 ns at the 0.15 V level, on step 4 as on step 6. In the run with both lines ideal, step 4 left sink_r 8.5 mV above its final level 20 ns after the edge and 2.8 mV at 60 ns, while boost_p sat 59 mV and 29 mV from its final level. That is the XCPR booster returning with XCPR in triode at 0.2 V and below (pending item crossing_headroom_hot), whose loop crosses at 5.8 MHz at this corner (pending item crossing_ugf_rc_high). It is the cause of the open headroom row at ff_hot, and no change to the bias lines reaches it.
 
 Three attempts at this corner, each with its figure there:
 
 | attempt | ff_1v98_100_rc_high |
 |---|---|
-| the fix (`signoff sim`, 6f7d5bf) | 77.6 ns |
+| the fix (`signoff sim`, 5cd6fdb) | 77.6 ns |
 | XMN3 at 80 uA, no switch (scratch) | 73.9 ns |
 | the fix with vbp's diode at 40 uA (scratch) | 73.6 ns |
 
 ## 6 Figures after the fix
 
-The table below gives each row as before / after at every corner run, each from `signoff sim signoff/burvane.toml BENCH --corner CORNERS -j 3` with the input stage extracted. The figures before come from 2b4469d, or from 6f7d5bf with the bias block of 2b4469d in the working copy, which is the same netlist. The figures after come from 6f7d5bf. bias_startup_ff_cold and function_ff_cold are the runs of each corner at -40 C. Empty cells were not run.
+The table below gives each row as before / after at every corner run, each from `signoff sim signoff/burvane.toml BENCH --corner CORNERS -j 3` with the input stage extracted. The figures before come from 2b4469d, or from 5cd6fdb with the bias block of 2b4469d in the working copy, which is the same netlist. The figures after come from 5cd6fdb. bias_startup_ff_cold and function_ff_cold are the runs of each corner at -40 C. Empty cells were not run.
 
 | row | unit | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_1v98_100 | ff_1v98_100_rc_high |
 |---|---|---|---|---|---|---|---|

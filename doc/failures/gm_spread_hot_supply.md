@@ -31,13 +31,13 @@ The table below gives the spread before and after, with the input stage extracte
 | ff_hot | 12.8% | 8.4% |
 | ss_1v98_100 | 19.8% | 10.8% |
 
-The figures after come from `signoff run signoff/input_stage.toml -j 3` on c20bfb0, which ended in SIGNOFF PASS with DRC and LVS clean and the planted layout fault caught. The before figure at ss_1v98_100 is the run of section 1, and the other three are the gm bench of `make results` on be8a88c (README, section 2.1).
+The figures after come from `signoff run signoff/input_stage.toml -j 3` on a working copy of 085c95f with the input stage of 6282dae, which ended in SIGNOFF PASS with DRC and LVS clean and the planted layout fault caught. The before figure at ss_1v98_100 is the run of section 1, and the other three are the gm bench of `make results` on be8a88c (README, section 2.1).
 
 The spread at ss_cold rises from 8.1% to 11.1%. Its least gm (0.927 mS at 0.73 V) sits just after the low transition, where the NMOS tail is not yet in saturation, and its greatest (1.030 mS at 1.61 V) at the top. The overlap peak at ss_1v98_100 is unchanged (1.343 mS at 0.415 V) and now sets the greatest gm there, against 1.212 mS at VDD.
 
 ## 4 Other rows
 
-The larger NMOS gm raises the UGF where the NMOS pairs conduct and leaves the offset, whose area is kept, where it was. The table below gives the rows that the pairs' size can move, with the input stage extracted, each from `signoff sim signoff/burvane.toml BENCH --corner CORNER` on c20bfb0 (offset with the row's 50 samples). The figures before are those of the README, section 2.1 (`make results` on be8a88c).
+The larger NMOS gm raises the UGF where the NMOS pairs conduct and leaves the offset, whose area is kept, where it was. The table below gives the rows that the pairs' size can move, with the input stage extracted, each from `signoff sim signoff/burvane.toml BENCH --corner CORNER` on a working copy of 085c95f with the input stage of 6282dae (offset with the row's 50 samples). The figures before are those of the README, section 2.1 (`make results` on be8a88c).
 
 | row | corner | before | after |
 |---|---|---|---|
@@ -52,9 +52,9 @@ The larger NMOS gm raises the UGF where the NMOS pairs conduct and leaves the of
 | function | ss_cold | 55.7 ns | 55.6 ns |
 | model_agreement | tt, ss_cold, ff_hot | 12.0%, 7.3%, 19.7% | 11.5%, 7.4%, 17.9% |
 
-At the corners ff_1v98_100 and ff_1v98_100_rc_high the function row misses before and after (71.4 ns and 101.4 ns on 085c95f, 70.8 ns and 100.7 ns on c20bfb0), and so does ugf_cm_high with passives high (38.3 MHz before, 39.5 MHz after).
+At the corners ff_1v98_100 and ff_1v98_100_rc_high the function row misses before and after (71.4 ns and 101.4 ns on 085c95f, 70.8 ns and 100.7 ns on a working copy of 085c95f with the input stage of 6282dae), and so does ugf_cm_high with passives high (38.3 MHz before, 39.5 MHz after).
 
-The headroom bench gives -113.9 mV at tt on 085c95f and on c20bfb0, with the least margin in XKN4 and XKP4, the unit sources of the output current limits, and -82.3 mV, -93.7 mV and -201.7 mV at ss_cold, ss_cold_rc_low and ff_hot on c20bfb0. Its input-pair and tail margins are not the least at any corner.
+The headroom bench gives -113.9 mV at tt on 085c95f and on a working copy of 085c95f with the input stage of 6282dae, with the least margin in XKN4 and XKP4, the unit sources of the output current limits, and -82.3 mV, -93.7 mV and -201.7 mV at ss_cold, ss_cold_rc_low and ff_hot on a working copy of 085c95f with the input stage of 6282dae. Its input-pair and tail margins are not the least at any corner.
 
 ## 5 Attempts not kept
 
@@ -80,7 +80,7 @@ A single-device scan of both LVT types at equal tail currents found no pair of s
 
 The table below gives the buffer's gm bench at the hot crossings, with the input stage extracted, from `signoff sim build/crossings/crossings.toml gm --corner CROSSING` with the scratch configuration that scripts/crossings.py writes. The figures of the table of Corner crossings came from an older tree, and `make crossings` was not run again.
 
-| crossing | Corner crossings | 085c95f | c20bfb0 |
+| crossing | Corner crossings | 085c95f | 6282dae on 085c95f |
 |---|---|---|---|
 | ss, 1.62 V, 100 C | 17.5% | 16.4% | 8.8% |
 | sf, 1.98 V, 100 C | 20.4% | 20.6% | 11.5% |

@@ -38,7 +38,7 @@ The slewing is a separate difference. In a scratch record of the transistors' ri
 
 The Miller capacitance is now fitted on the open-loop gain at 60 MHz together with the lag. The lag pole takes the phase that the fitted stages lack, and the Miller capacitance is the one that then gives the measured magnitude (Burvane behavioural model, section 3.1). The divider's value still splits the gate load from the Miller branch and is printed as fit_cc_held_pf_LEVEL. Every parameter still comes from block runs at the corner being judged.
 
-The table below gives the same figures with the crossover fit (`signoff sim signoff/burvane.toml model --corner CORNER` on commit 4c55174, input stage extracted). model_agreement is met at every corner, and the UGF of the model now lies within 6% of the transistors' except at 0.2 V at ss_cold_rc_low (11% below, 13% before).
+The table below gives the same figures with the crossover fit (`signoff sim signoff/burvane.toml model --corner CORNER` on a working copy of 2b4469d with the fit of bfe9ad6, input stage extracted). model_agreement is met at every corner, and the UGF of the model now lies within 6% of the transistors' except at 0.2 V at ss_cold_rc_low (11% below, 13% before).
 
 | corner | settle_error_pct | rise | fall | UGF at 0.2 / 0.9 / VDD - 0.2 V |
 |---|---|---|---|---|
