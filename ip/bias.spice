@@ -33,27 +33,17 @@ XMS3  pg    su    vss   vss   sky130_fd_pr__nfet_01v8  W=1    L=1           ad=0
 * Mirror outputs
 * ---------------------------------------------------------------------------
 
-XMP3  vbn   pg    vdd   vdd   sky130_fd_pr__pfet_01v8  W=40   L=2    nf=4   ad=11.6   as=11.6   pd=82.32   ps=82.32    $ 10 uA copy of MP1
-XMN3  vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8  W=20   L=1    nf=4   ad=5.8    as=5.8    pd=42.32   ps=42.32    $ four unit NMOS source devices at 40 uA
-
-* The NMOS tails pull vbn down by about 4 mV through their gate-drain
-* capacitance when the input leaves the NMOS pairs' range, and C1 lets the
-* line recover only at the diode's gm. The diode therefore runs at 40 uA,
-* which recovers four times faster at the same density. The extra 30 uA
-* passes XMNH only once vbp is within a few tens of millivolts of its
-* operating point, so vbn still arrives last at wake-up.
-XMPH  helper pg    vdd   vdd   sky130_fd_pr__pfet_01v8     W=120  L=2    nf=12  ad=34.8   as=34.8   pd=246.96  ps=246.96   $ 30 uA, three copies of MP3
-XMNH  helper ready vbn   vss   sky130_fd_pr__nfet_01v8_lvt W=10   L=0.15        ad=2.9    as=2.9    pd=20.58   ps=20.58    $ switch, LVT to drop 15 mV at ss_cold
-XMPR  ready vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     W=20   L=1           ad=5.8    as=5.8    pd=40.58   ps=40.58    $ copy of XMP4, 10 uA once vbp has arrived
-XMNR  ready ng    vss   vss   sky130_fd_pr__nfet_01v8     W=10   L=2           ad=2.9    as=2.9    pd=20.58   ps=20.58    $ 5 uA copy of MN1, holds the switch off until then
+* The NMOS tails pull vbn down through their gate-drain capacitance when the
+* input leaves the NMOS pairs' range, and the line recovers at C1 over the
+* diode's gm. The diode runs at 40 uA to recover four times faster than a
+* unit source at the same density.
+XMP3  vbn   pg    vdd   vdd   sky130_fd_pr__pfet_01v8  W=160  L=2    nf=16  ad=46.4   as=46.4   pd=329.28  ps=329.28   $ 40 uA, four copies of MP1
+XMN3  vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8  W=20   L=1    nf=4   ad=5.8    as=5.8    pd=42.32   ps=42.32    $ four unit NMOS source devices
 
 XMN4  vbp   ng    vss   vss   sky130_fd_pr__nfet_01v8  W=20   L=2    nf=2   ad=5.8    as=5.8    pd=41.16   ps=41.16    $ 10 uA copy of MN1
 XMP4  vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  W=20   L=1           ad=5.8    as=5.8    pd=40.58   ps=40.58    $ unit PMOS source device
 
-* C1 is sized for the order of the bias lines at wake-up. If vbn arrives
-* before vbp and vbpc, the class-AB PMOS dumps gate_p into gate_n and the
-* output NMOS pulls the line towards vss, so vbn must come up last.
-XC1   vbn   vss               sky130_fd_pr__cap_mim_m3_1  W=70 L=70                                                      $ about 10 pF, sets the wake-up order
+XC1   vbn   vss               sky130_fd_pr__cap_mim_m3_1  W=70 L=70                                                      $ about 10 pF, holds vbn against the tails' kick
 XC2   vdd   vbp               sky130_fd_pr__cap_mim_m3_1  W=30 L=30                                                      $ 1.8 pF, holds vbp while loads slew
 
 * ---------------------------------------------------------------------------
@@ -91,7 +81,6 @@ XOFPG  pg        pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0
 XOFNG  ng        pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ core NMOS gates off, minimum for leakage
 XOFSU  su        pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ injector off, sees only the start-up node
 XOFBN  vbn       pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage
-XOFRD  ready     pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ helper off, minimum for leakage
 XOFNC  vbnc      pd        vss       vss       sky130_fd_pr__nfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage on a 5 uA branch
 XOFBP  vbp       pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage
 XOFPC  vbpc      pdb       vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42  L=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ minimum for leakage on a 5 uA branch
