@@ -341,3 +341,18 @@ The request to mark the seven ff_hot rows out of reach was reviewed by rebuildin
      - serious
      - Output current limits bound each gate.
      - Row rail_step, open at ss_cold and ff_hot.
+   * - R59
+     - ff, 1.98 V, 100 C: the NMOS tails kick vbn, which recovers over 75 ns, so function takes 71.4 ns.
+     - serious
+     - vbn's diode at 40 uA, four copies of MP1.
+     - Row function at ff_1v98_100, open with passives high.
+   * - R60
+     - ss, 1.98 V, 100 C: the PMOS pairs' gm stands 18% above the NMOS pairs' when hot, and the stage's gm spread is 19.8%.
+     - serious
+     - NMOS pairs at W=46 L=1.3, control pair at W=64.5.
+     - Row stage_gm_spread at ss_1v98_100.
+   * - R61
+     - ff, 1.98 V, 100 C: the lag fit took only the phase at 60 MHz, so model_agreement was 26.8%.
+     - serious
+     - Miller capacitance and lag fitted on the gain at 60 MHz.
+     - Row model_agreement, six corners.

@@ -73,9 +73,21 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 Run by `make results` on commit be8a88c, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
 <!-- end of results -->
 
-The table was generated on be8a88c. Two later commits change what it shows. 2372a66 leaves top_l free in power-down, after which the wake bench gives 8.49 uA from the supply at ff_hot (`signoff sim signoff/burvane.toml wake --corner ff_hot` on 2372a66), against the 11.3 uA in the table that missed the row's 10 uA. 6323842 gives the function bench's operating points a closer nodeset, after which the function bench gives 40.5, 55.7, 49.8 and 36.0 ns at tt, ss_cold, ff_hot and ss_cold_rc_low with the same command. A make results run on the final commit was not completed, and the CI run of section 2.2 judges every row there.
+The table was generated on be8a88c and predates the output current limits, the vbn diode at 40 uA, the resized NMOS input pairs and the model's crossover fit, which move most of its figures. `make results` was not run again on the final commit. The figures of the current design are those below and the CI run of section 2.2, which judges every row.
 
-Every locked row is met at tt, ss_cold and ss_cold_rc_low, and every locked row but headroom at ff_hot. The project's row rail_step, a 1 V step off either rail after the input has sat on it since power-up, is met at tt (43.6 ns) and ss_cold_rc_low (38.9 ns) and missed at ss_cold (64.8 ns) and ff_hot (207.1 ns), so it stands in signoff/pending (failure note Steps off a rail after the input has sat on it). Current limits in the output stage stop each output gate where its device would carry about 4 mA at tt, so the output rests 8.3 mV above vss and 11.2 mV below vdd at tt with the input on a rail. The figures of this paragraph come from `signoff sim signoff/burvane.toml rail` on commit 4631df4 with the input stage extracted, and the table above predates the limits. Both right-branch cascodes are gain-boosted, so the first stage keeps its gain at ff_hot although the right-branch PMOS cascode XCPR works in triode there (Burvane plan review record, items R11, R22 and R40). The headroom row stays open at ff_hot, because the top mirror and XCPR share the LVT output PMOS's source-gate voltage of about 0.32 V, so it stays in signoff/pending with its best figure and four records (failure notes Right branch, attempt 1 to 4, and Right-branch PMOS cascode still in triode at ff_hot with its booster). The output device was chosen by the budget of `make window`, section 4, which leaves that one row open for the LVT output and two phase-margin rows at ss_cold_rc_low for the regular device. Some margins in the table are thin: gm_spread at ff_hot, model_agreement at ff_hot and the UGF at ss_cold, VDD - 0.2 V. Commit c20bfb0 resized the NMOS input pairs for the stage's corner ss_1v98_100 (failure note gm spread at ss with 1.98 V and 100 C). After it the gm spread is 6.3%, 11.1%, 8.4% and 10.8% at tt, ss_cold, ff_hot and ss_1v98_100 (`signoff run signoff/input_stage.toml`), model_agreement at ff_hot is 17.9% and the UGF at ss_cold, VDD - 0.2 V is 45.5 MHz (`signoff sim signoff/burvane.toml model` and `loop`). The stretch rows ugf_cm_mid_stretch at tt (58.5 MHz) and ugf_cm_high_stretch at ff_hot (54.2 MHz), which gate nothing, were met before the output pole was raised and are missed now. The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The sign-off also judges every row at the project's corner ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low). The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own, with limits set at about 1.5 times the ff_hot figures. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
+The sign-off judges every row at the three locked corners and at three corners of the project's own: ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), ff_1v98_100 (ff, 1.98 V, 100 C, typical) and ff_1v98_100_rc_high (the same with resistors and capacitors high). The input stage's own configuration adds ss_1v98_100 (ss, 1.98 V, 100 C, typical) to its gm spread row. Every locked row is met at every corner but the following, which stand in signoff/pending with their reasons. The figures come from `signoff sim signoff/burvane.toml BENCH` with the input stage extracted, on commit fcf62b1 for function, loop and model and on c907b21, which differs from it only in the vbn diode's feed, for headroom and rail.
+
+| row | corner | figure | limit |
+|---|---|---|---|
+| headroom | every corner | -113.9 mV at tt, -223.2 mV at ff_1v98_100_rc_high | at least 0 mV |
+| function | ff_1v98_100_rc_high | 77.0 ns | at most 60 ns |
+| ugf_cm_high | ff_1v98_100_rc_high | 39.7 MHz | at least 40 MHz |
+| rail_step (project's own) | ss_cold, ff_hot, ff_1v98_100, ff_1v98_100_rc_high | 64.8 ns at ss_cold (4631df4), 328.4 ns at ff_1v98_100_rc_high | at most 60 ns |
+| model_ugf_high (project's own) | ff_1v98_100_rc_high | 37.3 MHz | at least 40 MHz |
+
+At ff_hot and both ff_1v98_100 corners the right-branch PMOS cascode XCPR works in triode at 0.2 V, because the top mirror and XCPR share the LVT output PMOS's source-gate voltage of about 0.32 V. Both right-branch cascodes are gain-boosted, so the first stage keeps its gain there (Burvane plan review record, items R11, R22 and R40), but the headroom row stays open with its best figure and four records (failure notes Right branch, attempt 1 to 4, and Right-branch PMOS cascode still in triode at ff_hot with its booster). The output device was chosen by the budget of `make window`, section 4. At the other corners the least headroom is in the 10 uA unit sources of the output current limits, which sit in triode whenever the limit is idle. The slow return of XCPR's booster also sets the function row at ff_1v98_100_rc_high (failure note Kick of the NMOS tails on vbn, section 5) and the steps off a rail at the fast corners (failure note Steps off a rail after the input has sat on it). Current limits in the output stage stop each output gate where its device would carry about 4 mA at tt, so the output rests 8.3 mV above vss and 11.2 mV below vdd at tt with the input on a rail (`signoff sim signoff/burvane.toml rail` on 4631df4).
+
+The vbn diode runs at 40 uA, so vbn recovers from the kick of the NMOS tails within the step, and vbn now arrives before vbp at wake-up (failure note Kick of the NMOS tails on vbn). The NMOS input pairs are W=46 L=1.3, so the gm spread is 6.3%, 11.1%, 8.4% and 10.8% at tt, ss_cold, ff_hot and ss_1v98_100 (`signoff run signoff/input_stage.toml` on the input stage of 6282dae, failure note gm spread at ss with 1.98 V and 100 C). The model's Miller capacitance and lag are fitted together on the open-loop gain at 60 MHz (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). Some margins are thin: model_agreement at ss_cold_rc_low (19.0%), settle_rise at ss_cold (55.7 ns) and function at ss_cold (56.2 ns), all on fcf62b1. The stretch rows, which gate nothing, are missed at several corners. The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
 
 The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started at full supply with its core off. The function bench powers the buffer up from a 2 us supply ramp with every node at zero and pd low, then runs the two binding steps and 1 V steps that end 0.15 V from either rail.
 

@@ -9,6 +9,7 @@ The crossings are the following corners.
 | Crossing | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
 | ss_1v62_100 | ss | 1.62 | 100 | typical |
+| ss_1v98_100 | ss | 1.98 | 100 | typical |
 | ff_1v62_100 | ff | 1.62 | 100 | typical |
 | ff_1v98_m40 | ff | 1.98 | -40 | typical |
 | sf_1v62_m40 | sf | 1.62 | -40 | typical |
@@ -16,82 +17,81 @@ The crossings are the following corners.
 | fs_1v62_m40 | fs | 1.62 | -40 | typical |
 | fs_1v98_100 | fs | 1.98 | 100 | typical |
 | ss_1v62_m40_rc_low | ss | 1.62 | -40 | low |
-| ff_1v98_100_rc_high | ff | 1.98 | 100 | high |
 
 ## 2 Rows
 
 Each row of the sign-off configuration is judged at every crossing against its limit. The stretch rows, which gate nothing, and the rows bound to corners of their own are left out.
 
-| Row | ss_1v62_100 | ff_1v62_100 | ff_1v98_m40 | sf_1v62_m40 | sf_1v98_100 | fs_1v62_m40 | fs_1v98_100 | ss_1v62_m40_rc_low | ff_1v98_100_rc_high |
+| Row | ss_1v62_100 | ss_1v98_100 | ff_1v62_100 | ff_1v98_m40 | sf_1v62_m40 | sf_1v98_100 | fs_1v62_m40 | fs_1v98_100 | ss_1v62_m40_rc_low |
 |---|---|---|---|---|---|---|---|---|---|
-| bias_startup | 0.491204 us | 0.390472 us | 0.2786 us | 0.449205 us | 0.319234 us | 0.434262 us | 0.313925 us | 0.475519 us | 0.313087 us |
-| startup_margin | 79.5907 | 54.4377 | 16.9869 | 54.0568 | 35.5858 | 40.3686 | 29.7602 | 64.1996 | 23.8583 |
-| gm_spread | **17.4949 %** missed | 14.5497 % | 7.61705 % | 8.42131 % | **20.4023 %** missed | 8.47051 % | **21.9547 %** missed | **18147.8 %** missed | 12.8989 % |
-| booster_pm | 68.5175 deg | 71.6316 deg | 72.1595 deg | 72.0157 deg | 68.7378 deg | 71.4315 deg | 70.9465 deg | 69.773 deg | 73.282 deg |
-| headroom | 7 mV | **-121.998 mV** missed | 57.0837 mV | **-33.9961 mV** missed | 9.832 mV | 72.236 mV | **-470.416 mV** missed | 4.512 mV | **-152.417 mV** missed |
-| gain_cm_low | 110.738 dB | 86.7573 dB | 120.789 dB | 122.845 dB | 112.683 dB | 118.88 dB | **62.2958 dB** missed | 123.32 dB | 84.063 dB |
-| gain_cm_mid | 114.786 dB | 92.4789 dB | 122.108 dB | 123.081 dB | 117.291 dB | 119.589 dB | 78.5521 dB | 124.722 dB | 90.9694 dB |
-| gain_cm_high | 104.249 dB | 85.9991 dB | 113.844 dB | 116.052 dB | 105.816 dB | 112.769 dB | 76.7446 dB | 117.392 dB | 86.4255 dB |
-| ugf_cm_low | 74.3195 MHz | 67.3043 MHz | 73.5239 MHz | 73.062 MHz | 79.8972 MHz | 67.5143 MHz | 81.868 MHz | 98.9061 MHz | 62.2355 MHz |
-| ugf_cm_mid | 58.7703 MHz | 50.4262 MHz | 59.2467 MHz | 57.5551 MHz | 64.4155 MHz | 52.9345 MHz | 56.6191 MHz | 73.698 MHz | 46.2137 MHz |
-| ugf_cm_high | 47.3359 MHz | 43.5178 MHz | 54.8906 MHz | 51.6657 MHz | 50.7328 MHz | 48.9783 MHz | 42.6542 MHz | 63.8835 MHz | **39.5244 MHz** missed |
-| pm_cm_low | 74.95 deg | 73.3808 deg | 81.4292 deg | 80.0174 deg | 72.6557 deg | 82.977 deg | 72.9575 deg | 73.8184 deg | 79.3419 deg |
-| pm_cm_mid | 69.6119 deg | 69.726 deg | 73.6814 deg | 72.3745 deg | 69.9007 deg | 72.5319 deg | 73.2548 deg | 67.0617 deg | 74.4148 deg |
-| pm_cm_high | 63.1857 deg | 68.1527 deg | 66.4978 deg | 71.7481 deg | 63.3944 deg | 64.9207 deg | 73.2545 deg | 62.5642 deg | 72.7046 deg |
-| settle_rise | 27.9709 ns | 37.7988 ns | 40.0722 ns | 41.7975 ns | 28.6468 ns | 40.4371 ns | **140.178 ns** missed | 31.4491 ns | 45.2819 ns |
-| settle_fall | 32.88 ns | 41.4754 ns | 40.8267 ns | 38.8249 ns | 29.3327 ns | 43.6948 ns | **123.908 ns** missed | 31.018 ns | 37.0302 ns |
-| follower_error | 0.542634 mV | 0.667592 mV | 0.14265 mV | 0.392522 mV | 0.116636 mV | 0.600324 mV | 0.318086 mV | 0.458841 mV | 0.213501 mV |
-| function | 37.1851 ns | 45.0667 ns | 46.0788 ns | 49.3094 ns | 37.0196 ns | 47.9611 ns | n/a | n/a | 54.6395 ns |
-| switch_leakage | 0.00118788 % | 0.0301525 % | 2.12899e-05 % | 2.8858e-05 % | 0.000392032 % | 3.42787e-05 % | 0.0603008 % | 2.12807e-05 % | 0.0324366 % |
-| wake_up | 1.02881 us | 1.1376 us | 1.04753 us | 1.19635 us | 0.798359 us | 1.26849 us | n/a | 1.03861 us | 1.30386 us |
-| wake_up_second | 1.00771 us | 1.12912 us | 1.01154 us | 1.16747 us | 0.793972 us | 1.21829 us | n/a | 1.02043 us | 1.30339 us |
-| wake_up_ramp | 1.02676 us | 1.13843 us | 1.01803 us | 1.1843 us | 0.79751 us | 1.23648 us | n/a | 1.03668 us | 1.30584 us |
-| pd_supply_current | 0.167345 uA | 6.88527 uA | 0.000786638 uA | 9.18642e-05 uA | 0.0904348 uA | 0.00373581 uA | n/a | 8.88665e-05 uA | 7.85055 uA |
-| pd_output_current | 0.121544 uA | 5.60564 uA | 0.000386282 uA | 2.46423e-06 uA | 0.0279776 uA | 0.00300959 uA | n/a | 1.45319e-07 uA | 6.34833 uA |
+| bias_startup | 0.988348 us | 0.782234 us | 0.868423 us | 1.07474 us | 1.42831 us | 0.773042 us | 1.24918 us | 0.710221 us | 1.22832 us |
+| startup_margin | 79.5907 | 38.9522 | 54.4377 | 16.9869 | 54.0568 | 35.5858 | 40.3686 | 29.7602 | 64.1996 |
+| gm_spread | 8.66981 % | 11.446 % | 6.69424 % | 10.6002 % | 14.5841 % | 10.2306 % | 8.59674 % | 10.9764 % | **15887.8 %** missed |
+| booster_pm | 68.9711 deg | 68.8044 deg | 71.4209 deg | 72.0395 deg | 72.0084 deg | 68.7062 deg | 72.16 deg | n/a | 69.1828 deg |
+| headroom | **-149.182 mV** missed | **-150.752 mV** missed | **-160.354 mV** missed | **-83.3254 mV** missed | **-84.3578 mV** missed | **-145.287 mV** missed | **-84.6595 mV** missed | **-1024.41 mV** missed | **-93.2319 mV** missed |
+| gain_cm_low | 109.501 dB | 110.3 dB | 81.3616 dB | 119.109 dB | 121.782 dB | 110.658 dB | 117.894 dB | **40.9821 dB** missed | 123.055 dB |
+| gain_cm_mid | 113.669 dB | 114.923 dB | 88.8228 dB | 120.742 dB | 122.793 dB | 115.595 dB | 118.613 dB | **67.284 dB** missed | 124.518 dB |
+| gain_cm_high | 103.804 dB | 104.101 dB | 83.5399 dB | 113.446 dB | 116.479 dB | 105.394 dB | 112.035 dB | 71.7875 dB | 117.521 dB |
+| ugf_cm_low | 71.5973 MHz | 77.5056 MHz | 62.9509 MHz | 68.7022 MHz | 69.0972 MHz | 75.4618 MHz | 64.263 MHz | 73.9846 MHz | 96.1978 MHz |
+| ugf_cm_mid | 60.6955 MHz | 65.748 MHz | 50.474 MHz | 59.3209 MHz | 59.6829 MHz | 65.273 MHz | 54.3672 MHz | 56.5703 MHz | 76.0136 MHz |
+| ugf_cm_high | 50.1559 MHz | 53.639 MHz | 44.5814 MHz | 57.3019 MHz | 55.0803 MHz | 54.6615 MHz | 49.9948 MHz | 42.9165 MHz | 68.015 MHz |
+| pm_cm_low | 72.7745 deg | 72.2487 deg | 70.6031 deg | 78.9397 deg | 78.8779 deg | 70.3284 deg | 80.4643 deg | 70.3944 deg | 72.7744 deg |
+| pm_cm_mid | 66.8875 deg | 66.0688 deg | 66.8883 deg | 70.5363 deg | 69.0947 deg | 66.6016 deg | 70.0114 deg | 69.2145 deg | 65.8114 deg |
+| pm_cm_high | 60.825 deg | 60.7676 deg | 64.9534 deg | 63.208 deg | 69.3138 deg | 59.6285 deg | 63.2771 deg | 72.2644 deg | 60.6879 deg |
+| settle_rise | 27.0058 ns | 27.5576 ns | 38.7177 ns | 38.0004 ns | 40.8291 ns | 27.3008 ns | 40.7001 ns | n/a | 34.4464 ns |
+| settle_fall | 33.8085 ns | 31.997 ns | 48.6585 ns | 41.4609 ns | 39.7107 ns | 30.885 ns | 43.737 ns | n/a | 31.6781 ns |
+| follower_error | 0.579913 mV | 0.17115 mV | 0.805189 mV | 0.173479 mV | 0.463869 mV | 0.12006 mV | 0.610418 mV | 2.38839 mV | 0.557243 mV |
+| function | 36.5691 ns | 35.8087 ns | 52.6273 ns | 44.3813 ns | 42.2801 ns | 34.3788 ns | 49.8054 ns | n/a | 39.3461 ns |
+| switch_leakage | 0.00118788 % | 0.0011339 % | 0.0301525 % | 2.12899e-05 % | 2.8858e-05 % | 0.000392032 % | 3.42787e-05 % | 0.0603008 % | 2.12807e-05 % |
+| wake_up | 0.863016 us | 0.653379 us | 0.823659 us | 0.715676 us | 0.968203 us | 0.612801 us | 0.967607 us | n/a | 0.869591 us |
+| wake_up_second | 0.826749 us | 0.640154 us | 0.816746 us | 0.732749 us | 0.95442 us | 0.587348 us | 0.968565 us | n/a | 0.8519 us |
+| wake_up_ramp | 0.842317 us | 0.644496 us | 0.823338 us | 0.729501 us | 0.968227 us | 0.60589 us | 0.976611 us | n/a | 0.866308 us |
+| pd_supply_current | 0.181763 uA | 0.205815 uA | 7.65048 uA | 0.000891678 uA | 0.000141737 uA | 0.0938497 uA | 0.00448732 uA | n/a | 0.000136628 uA |
+| pd_output_current | 0.121544 uA | 0.137883 uA | 5.60518 uA | 0.000386281 uA | 2.46441e-06 uA | 0.0279773 uA | 0.00300958 uA | n/a | 1.45319e-07 uA |
 
 ## 3 Block figures
 
 The block benches print figures with no row of their own.
 
-| Figure | ss_1v62_100 | ff_1v62_100 | ff_1v98_m40 | sf_1v62_m40 | sf_1v98_100 | fs_1v62_m40 | fs_1v98_100 | ss_1v62_m40_rc_low | ff_1v98_100_rc_high |
+| Figure | ss_1v62_100 | ss_1v98_100 | ff_1v62_100 | ff_1v98_m40 | sf_1v62_m40 | sf_1v98_100 | fs_1v62_m40 | fs_1v98_100 | ss_1v62_m40_rc_low |
 |---|---|---|---|---|---|---|---|---|---|
-| bias.startup_held_us | 0.4912 | 0.39047 | 0.2786 | 0.44921 | 0.31923 | 0.43426 | 0.31393 | 0.47552 | 0.31309 |
-| bias.startup_margin | 79.591 | 54.438 | 16.987 | 54.057 | 35.586 | 40.369 | 29.76 | 64.2 | 23.858 |
-| bias.injector_pct | 9.1808e-06 | 2.9353e-05 | 1.6886e-09 | 2.3972e-09 | 4.1401e-05 | 1.5534e-10 | 7.5082e-06 | 2.0385e-10 | 3.6704e-05 |
+| bias.startup_held_us | 0.98835 | 0.78223 | 0.86842 | 1.0747 | 1.4283 | 0.77304 | 1.2492 | 0.71022 | 1.2283 |
+| bias.startup_margin | 79.591 | 38.952 | 54.438 | 16.987 | 54.057 | 35.586 | 40.369 | 29.76 | 64.2 |
+| bias.injector_pct | 9.1808e-06 | 9.8127e-06 | 2.9353e-05 | 1.6886e-09 | 2.3972e-09 | 4.1401e-05 | 1.5534e-10 | 7.5082e-06 | 2.0385e-10 |
 | bias.startup_fast_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bias.iref_ua | 12.06 | 11.168 | 8.1175 | 8.0219 | 11.898 | 8.1429 | 11.994 | 10.076 | 9.9533 |
-| bias.injector_na | 0.0011072 | 0.0032781 | 1.3707e-07 | 1.923e-07 | 0.004926 | 1.2649e-08 | 0.00090056 | 2.0541e-08 | 0.0036533 |
-| summing_op.if_ua | 167.14 | 158.43 | 118.89 | 87.353 | 172.76 | 111.83 | 180.98 | 122.25 | 149.79 |
-| summing_op.class_ab_ua | 167 | 158.38 | 118.93 | 87.195 | 172.87 | 111.7 | 181.22 | 122.05 | 150.06 |
-| summing_op.gate_p_v | 1.1085 | 1.2937 | 1.4459 | 0.85358 | 1.423 | 1.1396 | 1.6976 | 0.89019 | 1.6665 |
-| summing_op.gate_n_v | 0.57073 | 0.51507 | 0.5709 | 0.55925 | 0.51055 | 0.62956 | 0.58262 | 0.62952 | 0.50959 |
-| summing_op.if_over_it | 2.3906 | 2.4859 | 2.6069 | 1.9559 | 2.5599 | 2.3644 | 2.5855 | 2.1075 | 2.6357 |
-| output_ac.output_pole_low_mhz | 158.61 | 145.34 | 177.44 | 155.99 | 160.3 | 169.94 | 163.61 | 181.2 | 150.26 |
-| output_ac.pole_over_ugf_low | 2.0252 | 1.9936 | 2.3384 | 2.13 | 1.8891 | 2.4498 | 1.8104 | 1.8181 | 2.2398 |
-| output_ac.output_pole_mid_mhz | 133.5 | 126.09 | 150.68 | 132.66 | 139.04 | 136.56 | 151.89 | 149.45 | 134.05 |
-| output_ac.pole_over_ugf_mid | 2.2264 | 2.4245 | 2.5048 | 2.2489 | 2.1154 | 2.5437 | 2.5303 | 1.9738 | 2.7924 |
-| output_ac.output_pole_high_mhz | 116.27 | 110.25 | 134.85 | 139.29 | 116.81 | 123.32 | 128.1 | 139.87 | 108.95 |
-| output_ac.pole_over_ugf_high | 2.33 | 2.4463 | 2.2989 | 2.6256 | 2.1743 | 2.3819 | 2.8881 | 2.1244 | 2.6746 |
-| booster.ugf_mhz | 48.867 | 9.9782 | 52.99 | 52.011 | 51.828 | 49.909 | 0.42214 | 62.458 | 5.8004 |
+| bias.iref_ua | 12.06 | 12.41 | 11.168 | 8.1175 | 8.0219 | 11.898 | 8.1429 | 11.994 | 10.076 |
+| bias.injector_na | 0.0011072 | 0.0012177 | 0.0032781 | 1.3707e-07 | 1.923e-07 | 0.004926 | 1.2649e-08 | 0.00090056 | 2.0541e-08 |
+| summing_op.if_ua | 179.26 | 201.75 | 180.45 | 135.3 | 96.905 | 193.12 | 119.72 | 210.52 | 125.97 |
+| summing_op.class_ab_ua | 179.1 | 201.86 | 180.36 | 135.33 | 96.715 | 193.25 | 119.58 | 210.76 | 125.76 |
+| summing_op.gate_p_v | 1.1163 | 1.4776 | 1.3062 | 1.4541 | 0.85877 | 1.4325 | 1.1462 | 1.7164 | 0.89283 |
+| summing_op.gate_n_v | 0.56578 | 0.56727 | 0.50753 | 0.56572 | 0.55569 | 0.50439 | 0.62553 | 0.5717 | 0.62774 |
+| summing_op.if_over_it | 2.5846 | 2.8262 | 2.8086 | 2.9322 | 2.1194 | 2.8164 | 2.5919 | 3.0558 | 2.1959 |
+| output_ac.output_pole_low_mhz | 153.55 | 163.39 | 137.16 | 172.04 | 153.54 | 153.61 | 164.97 | 153.94 | 178.3 |
+| output_ac.pole_over_ugf_low | 2.0304 | 1.9814 | 2.0093 | 2.4181 | 2.2066 | 1.9208 | 2.4848 | 1.8867 | 1.8295 |
+| output_ac.output_pole_mid_mhz | 127.52 | 138.7 | 116.23 | 141.84 | 129.09 | 131.25 | 129.85 | 138.35 | 148.08 |
+| output_ac.pole_over_ugf_mid | 2.0581 | 2.0458 | 2.2094 | 2.3451 | 2.0972 | 1.9678 | 2.3432 | 2.2882 | 1.9001 |
+| output_ac.output_pole_high_mhz | 110.95 | 115.88 | 101.16 | 130.14 | 138.42 | 111.52 | 116.07 | 116.61 | 137.73 |
+| output_ac.pole_over_ugf_high | 2.1029 | 2.0461 | 2.1734 | 2.1306 | 2.4069 | 1.9306 | 2.1827 | 2.5819 | 1.9537 |
+| booster.ugf_mhz | 47.903 | 49.613 | 6.1633 | 53.261 | 52.976 | 51.752 | 48.836 | n/a | 61.993 |
 
 ## 4 Misses and errors
 
 The following rows were missed, or benches failed to give a figure.
 
-- gm_spread at ss_1v62_100: on the schematic: 17.4949 % (at most 15) at ss_1v62_100
-- gm_spread at sf_1v98_100: on the schematic: 20.4023 % (at most 15) at sf_1v98_100
-- gm_spread at fs_1v98_100: on the schematic: 21.9547 % (at most 15) at fs_1v98_100
-- gm_spread at ss_1v62_m40_rc_low: on the schematic: 18147.8 % (at most 15) at ss_1v62_m40_rc_low
-- headroom at ff_1v62_100: on the schematic: -121.998 mV (at least 0) at ff_1v62_100
-- headroom at sf_1v62_m40: on the schematic: -33.9961 mV (at least 0) at sf_1v62_m40
-- headroom at fs_1v98_100: on the schematic: -470.416 mV (at least 0) at fs_1v98_100
-- headroom at ff_1v98_100_rc_high: on the schematic: -152.417 mV (at least 0) at ff_1v98_100_rc_high
-- gain_cm_low at fs_1v98_100: on the schematic: 62.2958 dB (at least 70) at fs_1v98_100
-- ugf_cm_high at ff_1v98_100_rc_high: on the schematic: 39.5244 MHz (at least 40) at ff_1v98_100_rc_high
-- settle_rise at fs_1v98_100: on the schematic: 140.178 ns (at most 60) at fs_1v98_100
-- settle_fall at fs_1v98_100: on the schematic: 123.908 ns (at most 60) at fs_1v98_100
-- function at fs_1v98_100: error: the post of bench function exited with 1: post.py function: error: step at 6750.005 ns not settled: out sits +1.012 mV from its DC level 0.150122 V in the last 5 ns of the record (at most 0.5 mV); see build/crossings/function-fs_1v98_100/spec/function/fs_1v98_100/post.log
-- wake at fs_1v98_100: error: the post of bench wake exited with 1: post.py wake: error: step at 500.502 ns not settled: out moves 0.631 mV from its DC level in the last 206.4 ns; see build/crossings/wake-fs_1v98_100/spec/wake/fs_1v98_100/post.log
-- function at ss_1v62_m40_rc_low: error: ngspice: error: DC level at 1.15 V without bias current; see build/crossings/function-ss_1v62_m40_rc_low/spec/function/ss_1v62_m40_rc_low/run.log
+- gm_spread at ss_1v62_m40_rc_low: on the schematic: 15887.8 % (at most 15) at ss_1v62_m40_rc_low
+- headroom at ss_1v62_100: on the schematic: -149.182 mV (at least 0) at ss_1v62_100
+- headroom at ss_1v98_100: on the schematic: -150.752 mV (at least 0) at ss_1v98_100
+- headroom at ff_1v62_100: on the schematic: -160.354 mV (at least 0) at ff_1v62_100
+- headroom at ff_1v98_m40: on the schematic: -83.3254 mV (at least 0) at ff_1v98_m40
+- headroom at sf_1v62_m40: on the schematic: -84.3578 mV (at least 0) at sf_1v62_m40
+- headroom at sf_1v98_100: on the schematic: -145.287 mV (at least 0) at sf_1v98_100
+- headroom at fs_1v62_m40: on the schematic: -84.6595 mV (at least 0) at fs_1v62_m40
+- headroom at fs_1v98_100: on the schematic: -1024.41 mV (at least 0) at fs_1v98_100
+- headroom at ss_1v62_m40_rc_low: on the schematic: -93.2319 mV (at least 0) at ss_1v62_m40_rc_low
+- gain_cm_low at fs_1v98_100: on the schematic: 40.9821 dB (at least 70) at fs_1v98_100
+- gain_cm_mid at fs_1v98_100: on the schematic: 67.284 dB (at least 70) at fs_1v98_100
+- settle at fs_1v98_100: error: the post of bench settle exited with 1: post.py settle: error: step at 20.005 ns not settled: out sits -6.468 mV from its DC level 1.19975 V in the last 5 ns of the record (at most 0.5 mV); see build/crossings/settle-fs_1v98_100/spec/settle/fs_1v98_100/post.log
+- function at fs_1v98_100: error: the post of bench function exited with 1: post.py function: error: step at 6000.005 ns not settled: out sits -7.021 mV from its DC level 1.19975 V in the last 5 ns of the record (at most 0.5 mV); see build/crossings/function-fs_1v98_100/spec/function/fs_1v98_100/post.log
+- wake at fs_1v98_100: error: the post of bench wake exited with 1: post.py wake: error: step at 500.502 ns not settled: out still moves -1.67 uV/ns at the end of the record, 0.723 mV in a further 432.5 ns (at most 0.5 mV); see build/crossings/wake-fs_1v98_100/spec/wake/fs_1v98_100/post.log
 
-Generated 2026-12-25 18:19 UTC on commit 523a06d from the run folders under build/crossings.
+Generated 2026-12-26 09:28 UTC on commit c907b21 from the run folders under build/crossings.

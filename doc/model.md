@@ -56,17 +56,17 @@ Input capacitance. The output carries the time derivative of Q_cin(x), the integ
 
 Every fitted parameter comes from a block run at the corner being judged and is written on the model card of the bench's decks. No parameter comes from the whole buffer's response to the two steps that the agreement row compares.
 
-The small-signal parameters come from held-output runs. The output is held at AC ground by 1 F and the loop is closed at DC only, so the load is not in the fit. The table below lists the fitted parameters with the run that sets each and their values at tt, where the bench prints each as fit_NAME_UNIT_LEVEL. The values come from `signoff sim signoff/burvane.toml model --corner tt` on commit 4c55174, with the input stage extracted.
+The small-signal parameters come from held-output runs. The output is held at AC ground by 1 F and the loop is closed at DC only, so the load is not in the fit. The table below lists the fitted parameters with the run that sets each and their values at tt, where the bench prints each as fit_NAME_UNIT_LEVEL. The values come from `signoff sim signoff/burvane.toml model --corner tt` on commit fcf62b1, with the input stage extracted.
 
 | parameter | meaning | block run | 0.2 V | 0.9 V | 1.6 V |
 |---|---|---|---|---|---|
-| c1 | gate capacitance | gate admittance at 30 MHz less the Miller branch of the divider | 2.37277 pF | 2.50117 pF | 2.5886 pF |
-| cc | Miller capacitance | open-loop gain into the load at 60 MHz, its magnitude with the lag in place (section 3.1) | 2.76537 pF | 2.9094 pF | 2.95985 pF |
-| rz | nulling resistance | gate to compensation node, 30 MHz | 528.616 ohm | 525.91 ohm | 550.865 ohm |
-| delay | lag pole | open-loop gain into the load at 60 MHz, its phase (section 3.1) | 0.581962 ns | 0.990956 ns | 1.4818 ns |
-| cin | inverting-input capacitance | inverting-input current at 60 MHz | 1.8032 pF | 1.26501 pF | 1.67862 pF |
+| c1 | gate capacitance | gate admittance at 30 MHz less the Miller branch of the divider | 2.37573 pF | 2.50343 pF | 2.59184 pF |
+| cc | Miller capacitance | open-loop gain into the load at 60 MHz, its magnitude with the lag in place (section 3.1) | 2.7878 pF | 2.9141 pF | 2.96592 pF |
+| rz | nulling resistance | gate to compensation node, 30 MHz | 527.348 ohm | 525.724 ohm | 550.689 ohm |
+| delay | lag pole | open-loop gain into the load at 60 MHz, its phase (section 3.1) | 0.591169 ns | 1.00487 ns | 1.47872 ns |
+| cin | inverting-input capacitance | inverting-input current at 60 MHz | 1.80779 pF | 1.26422 pF | 1.67403 pF |
 
-The divider of the gates with the output driven at 30 MHz splits the gate load from the Miller branch. Its Miller capacitance, 2.77977 pF, 2.79415 pF and 2.79719 pF in the same run, is printed as fit_cc_held_pf_LEVEL and sets the span of the crossover fit.
+The divider of the gates with the output driven at 30 MHz splits the gate load from the Miller branch. Its Miller capacitance, 2.7871 pF, 2.79527 pF and 2.79848 pF in the same run, is printed as fit_cc_held_pf_LEVEL and sets the span of the crossover fit.
 
 ### 3.1 Crossover fit
 
@@ -131,20 +131,20 @@ With BURVANE_TRANSISTOR_SINE=1 in its environment the bench also runs the same s
 
 ## 5 Results
 
-The table below gives the figures of one run at each of the six corners of `signoff/burvane.toml` with the crossover fit of section 3.1, each from `signoff sim signoff/burvane.toml model --corner CORNER` on commit 4c55174 with the input stage extracted. Settling times are in ns, UGF in MHz, phase margin in degrees and capacitances in pF, model first and transistors second. The Miller capacitance is given as the divider's value and as fitted.
+The table below gives the figures of one run at each of the six corners of `signoff/burvane.toml` with the crossover fit of section 3.1, each from `signoff sim signoff/burvane.toml model --corner CORNER` on commit fcf62b1 with the input stage extracted. Settling times are in ns, UGF in MHz, phase margin in degrees and capacitances in pF, model first and transistors second. The Miller capacitance is given as the divider's value and as fitted.
 
 | corner | settle_error_pct | rise | fall | UGF at 0.2 / 0.9 / VDD - 0.2 V | PM at 0.2 / 0.9 / VDD - 0.2 V | cc, divider | cc, fitted | delay (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.8 | 30.8 / 31.8 | 33.7 / 37.4 | 67.9 / 58.5 / 50.8 against 70.3 / 58.5 / 51.4 | 75.1 / 70.0 / 61.3 against 75.8 / 69.4 / 61.9 | 2.78 / 2.79 / 2.80 | 2.77 / 2.91 / 2.96 | 0.582 / 0.991 / 1.482 |
-| ss_cold | 6.1 | 50.1 / 53.4 | 52.0 / 54.0 | 55.5 / 47.2 / 41.4 against 57.5 / 46.2 / 43.1 | 85.8 / 77.9 / 74.0 against 89.2 / 77.8 / 75.2 | 3.07 / 3.08 / 3.13 | 2.92 / 3.12 / 3.44 | 0.669 / 1.104 / 1.481 |
-| ff_hot | 11.8 | 27.2 / 30.8 | 26.1 / 25.4 | 82.3 / 66.1 / 53.4 against 85.0 / 65.9 / 54.1 | 64.4 / 63.2 / 65.0 against 63.7 / 62.9 / 62.7 | 2.32 / 2.51 / 2.51 | 2.66 / 3.04 / 3.02 | 0.428 / 0.632 / 0.715 |
-| ss_cold_rc_low | 11.0 | 27.6 / 31.0 | 29.9 / 31.6 | 86.2 / 72.8 / 63.9 against 96.6 / 74.0 / 64.7 | 76.8 / 67.1 / 60.0 against 73.2 / 66.0 / 61.7 | 2.49 / 2.50 / 2.52 | 2.43 / 2.54 / 2.63 | 0.456 / 0.825 / 1.165 |
-| ff_1v98_100 | 14.1 | 34.9 / 40.1 | 33.8 / 29.6 | 66.3 / 53.0 / 43.7 against 68.5 / 53.3 / 45.2 | 69.3 / 69.3 / 69.6 against 70.0 / 67.6 / 66.3 | 2.57 / 2.80 / 2.80 | 3.03 / 3.47 / 3.44 | 0.671 / 0.847 / 0.913 |
-| ff_1v98_100_rc_high | 8.0 | 45.9 / 49.9 | 44.7 / 42.0 | 53.6 / 42.8 / 36.0 against 56.6 / 44.2 / 38.3 | 74.6 / 74.9 / 74.2 against 75.4 / 71.8 / 69.8 | 2.84 / 3.10 / 3.08 | 3.45 / 3.95 / 3.93 | 0.912 / 1.078 / 1.153 |
+| tt | 8.2 | 30.0 / 31.6 | 33.8 / 36.8 | 67.3 / 60.3 / 53.1 against 70.2 / 60.2 / 53.8 | 75.2 / 69.1 / 60.1 against 75.7 / 68.5 / 60.8 | 2.79 / 2.80 / 2.80 | 2.79 / 2.91 / 2.97 | 0.591 / 1.005 / 1.479 |
+| ss_cold | 9.8 | 50.2 / 55.7 | 52.4 / 53.8 | 55.0 / 48.3 / 43.2 against 58.0 / 47.4 / 45.1 | 85.5 / 78.0 / 73.5 against 88.5 / 77.9 / 74.8 | 3.08 / 3.08 / 3.13 | 2.94 / 3.12 / 3.45 | 0.686 / 1.090 / 1.476 |
+| ff_hot | 10.9 | 27.3 / 30.6 | 26.2 / 27.5 | 82.3 / 67.6 / 55.4 against 85.0 / 67.3 / 56.2 | 64.4 / 62.1 / 63.4 against 63.7 / 62.1 / 61.3 | 2.32 / 2.52 / 2.52 | 2.66 / 3.07 / 3.04 | 0.427 / 0.656 / 0.750 |
+| ss_cold_rc_low | 19.0 | 27.7 / 34.2 | 30.0 / 31.6 | 86.6 / 74.6 / 67.1 against 95.1 / 76.0 / 68.0 | 76.4 / 66.9 / 58.7 against 73.3 / 65.8 / 60.7 | 2.49 / 2.50 / 2.52 | 2.42 / 2.54 / 2.64 | 0.453 / 0.815 / 1.157 |
+| ff_1v98_100 | 13.9 | 34.7 / 39.9 | 33.8 / 29.7 | 66.3 / 54.1 / 45.3 against 68.5 / 54.4 / 46.9 | 69.3 / 68.6 / 68.4 against 70.0 / 67.0 / 65.0 | 2.57 / 2.81 / 2.80 | 3.03 / 3.49 / 3.46 | 0.671 / 0.867 / 0.942 |
+| ff_1v98_100_rc_high | 11.8 | 45.4 / 49.8 | 44.8 / 40.1 | 53.7 / 43.7 / 37.3 against 56.6 / 45.1 / 39.7 | 74.6 / 74.4 / 73.2 against 75.5 / 71.3 / 68.8 | 2.84 / 3.11 / 3.09 | 3.45 / 3.97 / 3.95 | 0.912 / 1.094 / 1.177 |
 
-The row model_agreement (at most 20%) is met at every corner. The model's UGF lies within 6% of the transistors' at each common mode and corner but 0.2 V at ss_cold_rc_low, where it lies 11% below (13% with the earlier fit), and its phase margin lies within 4.4 deg everywhere. The row model_ugf_high (at least 40 MHz) is met at five corners and missed at ff_1v98_100_rc_high, where the model gives 36.0 MHz because the transistors give 38.3 MHz at VDD - 0.2 V in the same run. The earlier fit, which took only the phase at 60 MHz, met it there with 43.7 MHz. Its figures at the six corners are those of commit 2b4469d in the failure note Model bench: Miller capacitance of the loop at fast devices and 100 C, where model_agreement stood at 26.8% at ff_1v98_100 and 27.8% at ff_1v98_100_rc_high.
+The row model_agreement (at most 20%) is met at every corner. The model's UGF lies within 6% of the transistors' at each common mode and corner but 0.2 V at ss_cold_rc_low, where it lies 9% below, and its phase margin within 4.4 deg. The row is thinnest at ss_cold_rc_low (19.0%), where the transistors' rising step takes 34.2 ns. The row model_ugf_high (at least 40 MHz) is met at five corners and missed at ff_1v98_100_rc_high, where the model gives 37.3 MHz because the transistors give 39.7 MHz at VDD - 0.2 V in the same run, below the same floor (signoff/pending). The earlier fit, which took only the phase at 60 MHz, stood at 26.8% at ff_1v98_100 and 27.8% at ff_1v98_100_rc_high (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C).
 
-The falling step sets the figure at tt and ff_1v98_100 and the rising step at the other corners. The model overshoots neither step by more than 0.5 mV, while the transistors overshoot the rising step by 20.1 mV at ff_hot, 10.9 mV at ff_1v98_100 and 5.5 mV at ff_1v98_100_rc_high. Between 0.45 V and 0.95 V of the rising step the model slews 5% to 15% above the transistors (41.2 V/us against 38.7 V/us at ff_1v98_100). The model's 1 MHz sine at tt gives HD2 -62.2427 dBc, THD -61.2086 dBc and SFDR 62.2427 dB in the same run, against -66.4802 dBc, -64.7371 dBc and 66.4802 dB with the earlier fit on commit 2b4469d, and no transistor sine was run on either commit.
+The falling step sets the figure at tt, ff_1v98_100 and ff_1v98_100_rc_high, and the rising step at the other corners. The model does not follow the transistors' overshoot on the rising step at the fast corners, and between 0.45 V and 0.95 V of the rising step it slews 5% to 15% above the transistors. The model's 1 MHz sine at tt gives HD2 -65.4 dBc, THD -64.2 dBc and SFDR 65.4 dB in the tt run above, and section 6 compares it with the transistors.
 
 The tables below give the earlier runs of the model. They show the figures of one run at each corner on the tree of commit 4182b85, with the input stage extracted from its layout (the configuration's input_stage cell names build/gds/input_stage.gds, and each run printed "Schematic of bias, summing_stage, output_stage", the other three blocks). The tt run is `make sine` (`signoff sim signoff/burvane.toml model --corner tt` with BURVANE_TRANSISTOR_SINE=1), and the others are `signoff sim signoff/burvane.toml model --corner CORNER`. Each figure is as the bench printed it in command.log. Settling times are in ns, UGF in MHz and phase margin in degrees, model first and transistors second.
 
@@ -186,19 +186,20 @@ The model figures of the same runs are given below. The speed-up compares analys
 
 ## 6 Sine against the transistors
 
-The table below compares the model with one transistor record of the same 1 MHz sine at tt, both from the `make sine` run on commit 4182b85. The earlier model (three-level blend, slew currents from the steps) is given from the run of the parent commit f3efbf8 (`signoff sim signoff/burvane.toml model --corner tt`), which printed THD and SFDR only. HD2, HD3 and THD are in dBc and SFDR in dB.
+The table below compares the model with one transistor record of the same 1 MHz sine at tt, both from the `make sine` run on commit fcf62b1 (`signoff sim signoff/burvane.toml model --corner tt` with BURVANE_TRANSISTOR_SINE=1), and gives the model of commit 4182b85, whose lag fit took only the phase at 60 MHz, from the `make sine` run on that commit. HD2, HD3 and THD are in dBc and SFDR in dB.
 
 | run | HD2 | HD3 | THD | SFDR |
 |---|---|---|---|---|
+| transistors, fcf62b1 | -71.0438 | -73.1762 | -64.509 | 70.6542 |
+| model, fcf62b1 | -65.3523 | -79.5103 | -64.2096 | 65.3523 |
 | transistors, 4182b85 | -70.5684 | -72.7106 | -63.859 | 69.6024 |
 | model, 4182b85 | -71.7811 | -98.9404 | -68.8518 | 71.7811 |
-| earlier model, f3efbf8 | | | -62.2464 | 63.216 |
 
-The model's HD2 and SFDR now follow the transistors' within 1.3 dB and 2.2 dB, where the earlier model's SFDR was 6.4 dB low. Its HD3 does not. The transistors' spectrum holds every harmonic from the second to the eighth between -69.6 dBc and -76.3 dBc (except the seventh, at -84.4 dBc), and its largest spur is the fifth. The residual of the transistor record after the fundamental, averaged over the eight periods, steps by 1.41 mV within one sample (7.8 ns) where the output falls through 0.63 V to 0.59 V, by 0.7 mV over two samples where it rises through 0.57 V to 0.64 V, and by 0.43 mV where it rises through 1.42 V to 1.45 V. These are the common modes where the gm table of the same run moves fastest (from 1176.45 uS at 0.45 V to 1099.28 uS at 0.675 V, and from 1134.06 uS at 1.575 V to 1108.99 uS at 1.6875 V), where the control pairs steer the tails. Steps that differ with the direction of travel point to a dynamic effect of the steering, and the model's static gm table, taken at each common mode with the input held, does not carry it. The model's THD is therefore 5 dB below the transistors' and its HD3 26 dB below. No run has separated the cause further.
+The model's THD now lies within 0.3 dB of the transistors', but its HD2 lies 5.7 dB above theirs and its SFDR 5.3 dB below, where the model of 4182b85 followed both within 1.3 dB and 2.2 dB. The crossover fit raises the Miller capacitance at 0.2 V, 0.9 V and VDD - 0.2 V by different amounts (section 5), and the model blends the loop parameters between the three levels, which is the likely source of the added second harmonic; no run has separated it. The transistors' spectrum holds every harmonic from the second to the eighth between about -69 dBc and -77 dBc on 4182b85. Their record steps by up to 1.4 mV within one sample where the control pairs steer the tails, differently with the direction of travel, which the model's static gm table, taken at each common mode with the input held, does not carry.
 
 ## 7 Planted fault
 
-The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. With the crossover fit the doubled capacitors lower the open-loop gain of the block runs at 60 MHz, and the fit raises cc until the model's gain matches, so the model's UGF follows the transistors' down. The table below gives the patched tree's figures with the crossover fit, each from `signoff sim signoff/burvane.toml model --corner CORNER` on a copy of commit 4c55174 with the patch applied. The row is missed at tt and ss_cold, as in the earlier check that caught the fault. The fault check of `signoff run` itself was not run on this commit.
+The planted fault miller_capacitor_size draws each Miller capacitor at the whole 2.6 pF, so the Miller capacitance doubles and the model follows it through its fitted cc. It is aimed at the row model_ugf_high. With the crossover fit the doubled capacitors lower the open-loop gain of the block runs at 60 MHz, and the fit raises cc until the model's gain matches, so the model's UGF follows the transistors' down. The table below gives the patched tree's figures with the crossover fit, each from `signoff sim signoff/burvane.toml model --corner CORNER` on a working copy of 2b4469d with the crossover fit of bfe9ad6 and the patch applied. The row is missed at tt and ss_cold, as in the earlier check that caught the fault. The row now misses without the fault at ff_1v98_100_rc_high (section 5), and the fault check of `signoff run` judges a row over all corners, so it cannot see the row go from pass to fail, and the fault stands in signoff/pending.
 
 | corner | fit_cc_held_pf_mid | fit_cc_pf_mid | model_ugf_mhz_high | transistor_ugf_mhz_high | settle_error_pct | model_ugf_high |
 |---|---|---|---|---|---|---|

@@ -41,3 +41,7 @@ The table below gives the wake bench's figures of the fixed design, each from `s
 | isupply_peak_ma | 0.95 mA | 0.61 mA | 1.42 mA | 0.82 mA |
 
 With the input at VDD - 0.2 V the output no longer dips below its rest by more than a few millivolts at any corner.
+
+## 5 Later change
+
+The vbn diode now runs at 40 uA from four copies of MP1, so that vbn recovers from the kick of the NMOS tails within a step (failure note Kick of the NMOS tails on vbn). vbn then charges four times faster at wake-up and arrives before vbp, and C1 no longer sets the order. The wake-up rows hold, and with the input at VDD - 0.2 V the line falls to 100.3 mV and then overshoots to 1.749 V at tt before it settles (`signoff sim signoff/burvane.toml wake --corner tt` on the working copy of fcf62b1). The order of section 3 had already stopped holding the line before that change, which fell to 1.7 mV in the same case on 2b4469d.
