@@ -87,13 +87,13 @@ The sign-off judges every row at the three locked corners and at three corners o
 
 At ff_hot and both ff_1v98_100 corners the right-branch PMOS cascode XCPR works in triode at 0.2 V, because the top mirror and XCPR share the LVT output PMOS's source-gate voltage of about 0.32 V. Both right-branch cascodes are gain-boosted, so the first stage keeps its gain there (Burvane plan review record, items R11, R22 and R40), but the headroom row stays open with its best figure and four records (failure notes Right branch, attempt 1 to 4, and Right-branch PMOS cascode still in triode at ff_hot with its booster). The output device was chosen by the budget of `make window`, section 4. At the other corners the least headroom is in the 10 uA unit sources of the output current limits, which sit in triode whenever the limit is idle. The slow return of XCPR's booster also sets the function row at ff_1v98_100_rc_high (failure note Kick of the NMOS tails on vbn, section 5) and the steps off a rail at the fast corners (failure note Steps off a rail after the input has sat on it). Current limits in the output stage stop each output gate where its device would carry about 4 mA at tt, so the output rests 8.3 mV above vss and 11.2 mV below vdd at tt with the input on a rail (`signoff sim signoff/burvane.toml rail` on 4631df4).
 
-The vbn diode runs at 40 uA, so vbn recovers from the kick of the NMOS tails within the step, and vbn now arrives before vbp at wake-up (failure note Kick of the NMOS tails on vbn). The NMOS input pairs are W=46 L=1.3, so the gm spread is 6.3%, 11.1%, 8.4% and 10.8% at tt, ss_cold, ff_hot and ss_1v98_100 (`signoff run signoff/input_stage.toml` on the input stage of 6282dae, failure note gm spread at ss with 1.98 V and 100 C). The model's Miller capacitance and lag are fitted together on the open-loop gain at 60 MHz (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). Some margins are thin: model_agreement at ss_cold_rc_low (19.0%), settle_rise at ss_cold (55.7 ns) and function at ss_cold (56.2 ns), all on fcf62b1. The stretch rows, which gate nothing, are missed at several corners. The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
+The vbn diode runs at 40 uA, so vbn recovers from the kick of the NMOS tails within the step, and vbn now arrives before vbp at wake-up (failure note Kick of the NMOS tails on vbn). The NMOS input pairs are W=46 L=1.3, so the stage's gm spread is 6.3%, 9.9%, 8.4% and 11.4% at tt, ss_cold, ff_hot and ss_1v98_100 (CI run of section 2.2, failure note gm spread at ss with 1.98 V and 100 C). The model's Miller capacitance and lag are fitted together on the open-loop gain at 60 MHz (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). Some margins are thin: model_agreement at ss_cold_rc_low (19.0%), settle_rise at ss_cold (55.7 ns) and function at ss_cold (56.2 ns), all on fcf62b1. The stretch rows, which gate nothing, are missed at several corners. The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
 
 The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started at full supply with its core off. The function bench powers the buffer up from a 2 us supply ramp with every node at zero and pd low, then runs the two binding steps and 1 V steps that end 0.15 V from either rail.
 
 ### 2.2 Continuous integration
 
-`bash .ci/run` was run with an empty HOME on a clean clone of commit 61506ce and exited 0 after 2461 s, above the 30 minutes that CI aims at (a run on 4631df4 took 2392 s with the same verdicts). pytest gave 492 passed and one listed miss. The buffer ended in SIGNOFF OPEN with 31 of 33 row items met, the two others (headroom at ff_hot, rail_step at ss_cold and ff_hot) listed in signoff/pending, and both planted faults caught. The input stage's configuration ended in SIGNOFF PASS. The run notes that an operating point in the gm, settle, function and rail benches converged only by ngspice's transient fallback; in the last three that is the first try at a DC level, which the bench then solves again with looser Newton tolerances and checks for bias current and the asked input level. The run of 8c3614e, with larger copies in the output current limits, missed model_agreement at ff_hot (20.1%), which 4631df4 mends.
+`bash .ci/run` was run with an empty HOME on a clean clone of commit a8cb63b and exited 0 after 2502 s, above the 30 minutes that CI aims at, because the configuration now judges every row at six corners. pytest gave 495 passed and one listed miss. The buffer ended in SIGNOFF OPEN with 28 of 33 row items met, the five others (headroom, function, ugf_cm_high, rail_step and model_ugf_high) listed in signoff/pending, and one of the two planted faults caught. The other, miller_capacitor_size, is listed as well, because the row it is aimed at, model_ugf_high, already fails at ff_1v98_100_rc_high without it. The input stage's configuration ended in SIGNOFF PASS, with its gm spread met at ss_1v98_100. The run notes that an operating point in the function bench converged only by ngspice's transient fallback, which is the first try at a DC level that the bench then solves again with looser Newton tolerances and checks for bias current and the asked input level.
 
 ## 3 Use
 
