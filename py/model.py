@@ -687,8 +687,8 @@ def run():
 
 # Fitted parameters as printed, with the scale to their unit
 SCALES = {"r1": ("kohm", 1e-3), "c1": ("pf", 1e12), "cc": ("pf", 1e12),
-          "cc_held": ("pf", 1e12), "rz": ("ohm", 1.0), "gmout": ("ms", 1e3), "rout": ("kohm", 1e-3),
-          "delay": ("ns", 1e9), "cin": ("pf", 1e12)}
+          "cc_held": ("pf", 1e12), "rz": ("ohm", 1.0), "gmout": ("ms", 1e3),
+          "rout": ("kohm", 1e-3), "delay": ("ns", 1e9), "cin": ("pf", 1e12)}
 GRID_PRINTED = [("grid", "", "v", 1.0), ("r1", "_", "kohm", 1e-3),
                 ("gmout", "_", "ms", 1e3), ("rout", "_", "kohm", 1e-3),
                 ("gate", "_", "mv", 1e3)]
