@@ -92,32 +92,47 @@ XRZN   comp_n    ab_n      gate_n    vss       sky130_fd_pr__nfet_01v8_lvt   W=2
 XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=10                                               $ 5.2 kohm
 
 * ---------------------------------------------------------------------------
-* Output current limits
+* Output gate clamps
 * ---------------------------------------------------------------------------
 
 * With the input on a rail the output device works in triode and the loop
 * drives its gate as far as the first stage reaches, from where it must
-* return before the output can leave the rail. Each limit copies its output
-* device at 1/400 and compares the copy's current with 10 uA, so the gate
-* stops where the output device would carry 4 mA in saturation at tt, and
-* sinks or sources twice the excess there. Below that the excess node sits
-* on its rail and the limit draws nothing from the gate. A lower limit keeps
-* the output farther from the rail, and the gm sweep's loop then leaves the
-* pairs off balance at 0 V and VDD (15.8% spread at tt at 1.3 mA). The
-* copies are small, because their gates slow the binding steps.
-XKN1   sense_n   gate_n    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=0.54  L=0.45         ad=0.1566  as=0.1566  pd=1.66    ps=1.66    $ XON/400, small against gate_n
-XKN2   sense_n   sense_n   vdd       vdd       sky130_fd_pr__pfet_01v8       W=2     L=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58
-XKN3   excess_n  sense_n   vdd       vdd       sky130_fd_pr__pfet_01v8       W=2     L=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58
-XKN4   excess_n  vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=5     L=1            ad=1.45    as=1.45    pd=10.58   ps=10.58   $ 10 uA, one unit source
-XKN5   excess_n  excess_n  vss       vss       sky130_fd_pr__nfet_01v8       W=0.5   L=0.5          ad=0.145   as=0.145   pd=1.58    ps=1.58
-XKN6   gate_n    excess_n  vss       vss       sky130_fd_pr__nfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ twice XKN5
+* return before the output can leave the rail. Each clamp holds its gate
+* about 0.17 V beyond its mid-scale level at tt (gate_n at 0.73 V against
+* 0.56 V, gate_p at 1.05 V against 1.28 V). The reference is a diode
+* copy of the output device at its quiescent density and 10 uA, offset by
+* 10 uA in 12 kohm, a drop that follows the bias current's n Ut ln(K) / R
+* and so grows with temperature. A pair of the other type compares the gate
+* with the reference. In normal operation the pair's gate-side device
+* carries most of the tail, and the 100 kohm resistor takes the 1 uA to
+* 3 uA that the other side carries, so the mirror and the clamp device stay
+* within tens of nanoamperes and no conducting device leaves saturation.
+* Past the reference the tail moves across and the mirror draws up to five
+* times the tail less the resistor's share, about 75 uA at tt, against the
+* 10 uA to 41 uA that the first stage pushes into the gate with the input
+* on a rail.
+* The resistor also empties the mirror within nanoseconds of the release.
+* Without the offset the clamps conduct in normal operation, and a clamp set
+* lower holds the opposite gate back when the output leaves a rail.
+XKN1   diode_n   diode_n   vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=5     L=0.45         ad=1.45    as=1.45    pd=10.58   ps=10.58   $ XON's quiescent density at 10 uA
+XRKN1  ref_n     diode_n   vss                 sky130_fd_pr__res_high_po_0p35 L=10.7                                             $ 12 kohm, 0.12 V over the copy at tt
+XKN2   ref_n     vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=20    L=1            ad=5.8     as=5.8     pd=40.58   ps=40.58   $ 10 uA, one unit source
+XKN3   vss       gate_n    tail_kn   tail_kn   sky130_fd_pr__pfet_01v8_lvt   W=20    L=0.5   nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16   $ carries the tail in normal operation, well on the tail
+XKN4   mirror_n  ref_n     tail_kn   tail_kn   sky130_fd_pr__pfet_01v8_lvt   W=20    L=0.5   nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16   $ matched to XKN3, well shared with it on the tail
+XKN5   tail_kn   vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=40    L=1     nf=2   ad=5.8     as=11.6    pd=40.58   ps=81.16   $ 20 uA, two unit sources
+XKN6   mirror_n  mirror_n  vss       vss       sky130_fd_pr__nfet_01v8       W=2     L=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58
+XKN7   gate_n    mirror_n  vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ five times XKN6
+XRKN2  mirror_n  vss       vss                 sky130_fd_pr__res_high_po_0p35 L=89                                               $ 100 kohm, takes the first 5 uA
 
-XKP1   sense_p   gate_p    vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ XOP/400, small against gate_p
-XKP2   sense_p   sense_p   vss       vss       sky130_fd_pr__nfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
-XKP3   excess_p  sense_p   vss       vss       sky130_fd_pr__nfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
-XKP4   excess_p  vbp       vdd       vdd       sky130_fd_pr__pfet_01v8       W=20    L=1            ad=5.8     as=5.8     pd=40.58   ps=40.58   $ 10 uA, one unit source
-XKP5   excess_p  excess_p  vdd       vdd       sky130_fd_pr__pfet_01v8       W=1     L=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
-XKP6   gate_p    excess_p  vdd       vdd       sky130_fd_pr__pfet_01v8       W=2     L=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ twice XKP5
+XKP1   diode_p   diode_p   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ XOP's quiescent density at 10 uA
+XRKP1  diode_p   ref_p     vss                 sky130_fd_pr__res_high_po_0p35 L=10.7                                             $ 12 kohm, 0.12 V under the copy at tt
+XKP2   ref_p     vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=5     L=1            ad=1.45    as=1.45    pd=10.58   ps=10.58   $ 10 uA, one unit source
+XKP3   vdd       gate_p    tail_kp   vss       sky130_fd_pr__nfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ carries the tail in normal operation
+XKP4   mirror_p  ref_p     tail_kp   vss       sky130_fd_pr__nfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ matched to XKP3
+XKP5   tail_kp   vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=10    L=1            ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 20 uA, two unit sources
+XKP6   mirror_p  mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8       W=4     L=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58
+XKP7   gate_p    mirror_p  vdd       vdd       sky130_fd_pr__pfet_01v8       W=20    L=0.5   nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16   $ five times XKP6
+XRKP2  vdd       mirror_p  vss                 sky130_fd_pr__res_high_po_0p35 L=89                                               $ 100 kohm, takes the first 5 uA
 
 * ---------------------------------------------------------------------------
 * Power-down
@@ -145,9 +160,13 @@ CWDP  drain_p  vss  5f
 CWCP  comp_p   vss  10f
 CWCN  comp_n   vss  10f
 CWOT  out      vss  30f
-CWSN  sense_n  vss  5f
-CWEN  excess_n vss  5f
-CWSP  sense_p  vss  5f
-CWEP  excess_p vss  5f
+CWRN  ref_n    vss  5f
+CWDN  diode_n  vss  5f
+CWTN  tail_kn  vss  5f
+CWMN  mirror_n vss  5f
+CWRP  ref_p    vss  5f
+CWDP2 diode_p  vss  5f
+CWTP  tail_kp  vss  5f
+CWMP  mirror_p vss  5f
 
 .ends output_stage
