@@ -339,8 +339,8 @@ The request to mark the seven ff_hot rows out of reach was reviewed by rebuildin
    * - R58
      - Input held on a rail: both output gates and a booster are driven to their rails, and 0 V to 1 V settles in 95.3 ns at tt.
      - serious
-     - Output current limits bound each gate.
-     - Row rail_step, open at ss_cold and ff_hot.
+     - Gate clamps bound each gate.
+     - Row rail_step, open at ss_cold and fast hot corners.
    * - R59
      - ff, 1.98 V, 100 C: the NMOS tails kick vbn, which recovers over 75 ns, so function takes 71.4 ns.
      - serious

@@ -98,8 +98,8 @@ XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=
 * With the input on a rail the output device works in triode and the loop
 * drives its gate as far as the first stage reaches, from where it must
 * return before the output can leave the rail. Each clamp holds its gate
-* about 0.17 V beyond its mid-scale level at tt (gate_n at 0.73 V against
-* 0.56 V, gate_p at 1.05 V against 1.28 V). The reference is a diode
+* 0.17 V to 0.23 V beyond its mid-scale level at tt (gate_n at 0.73 V
+* against 0.56 V, gate_p at 1.05 V against 1.28 V). The reference is a diode
 * copy of the output device at its quiescent density and 10 uA, offset by
 * 10 uA in 12 kohm, a drop that follows the bias current's n Ut ln(K) / R
 * and so grows with temperature. A pair of the other type compares the gate

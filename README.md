@@ -24,7 +24,7 @@ The buffer is built from the four blocks below, each a hand-written SPICE subcir
 | bias | `ip/bias.spice` | constant-gm reference, cascode bias replicas, start-up, power-down inverter and switches |
 | input_stage | `ip/input_stage.spice` | four LVT main pairs and two control pairs, drawn in `layout/input_stage.py` |
 | summing_stage | `ip/summing_stage.spice` | folded cascoded mirrors with gain-boosted right-branch cascodes, and the floating current source |
-| output_stage | `ip/output_stage.spice` | class-AB LVT output devices, a servo that holds the output PMOS's copy at mid-scale, Miller capacitors with tracking nulling devices, current limits on both output gates, gate switches for power-down |
+| output_stage | `ip/output_stage.spice` | class-AB LVT output devices, a servo that holds the output PMOS's copy at mid-scale, Miller capacitors with tracking nulling devices, clamps on both output gates, gate switches for power-down |
 
 The stacks follow the devices they protect. Every cascode bias takes its drop from copies of the mirror device under it, the bottom mirror works near weak inversion, and each nulling resistor is an LVT device in triode with a poly resistor in parallel. Each right-branch cascode is held by a small folded amplifier that compares its fold node with the left branch's, so both mirrors see one drain voltage and the first stage keeps its gain when the output PMOS leaves the top stack little room. Every copy in a translinear loop works at the drain voltage of the device it copies: the floating source's mirror copies sit under cascode copies, the floating and class-AB devices are made long so that their diode copies follow them more closely (within 12.3%, against the 10% asked, an open item of `signoff/pending`), and the output PMOS's copy has its drain held at mid-scale by a servo.
 
@@ -73,21 +73,21 @@ The table below gives every row of `signoff/burvane.toml` at the three locked co
 Run by `make results` on commit be8a88c, each cell from `signoff sim signoff/burvane.toml BENCH --corner CORNER` (with `--schematic` for the schematic columns), whose folders are build/results/VIEW-CORNER-BENCH.
 <!-- end of results -->
 
-The table was generated on be8a88c and predates the output current limits, the vbn diode at 40 uA, the resized NMOS input pairs and the model's crossover fit, which move most of its figures. `make results` was not run again on the final commit. The figures of the current design are those below and the CI run of section 2.2, which judges every row.
+The table was generated on be8a88c and predates the output gate clamps, the vbn diode at 40 uA, the resized NMOS input pairs and the model's crossover fit, which move most of its figures. `make results` was not run again on the final commit. The figures of the current design are those below and the CI run of section 2.2, which judges every row.
 
-The sign-off judges every row at the three locked corners and at three corners of the project's own: ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), ff_1v98_100 (ff, 1.98 V, 100 C, typical) and ff_1v98_100_rc_high (the same with resistors and capacitors high). The input stage's own configuration adds ss_1v98_100 (ss, 1.98 V, 100 C, typical) to its gm spread row. Every locked row is met at every corner but the following, which stand in signoff/pending with their reasons. The figures come from `signoff sim signoff/burvane.toml BENCH` with the input stage extracted, on commit fcf62b1 for function, loop and model and on c907b21, which differs from it only in the vbn diode's feed, for headroom and rail.
+The sign-off judges every row at the three locked corners and at three corners of the project's own: ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), ff_1v98_100 (ff, 1.98 V, 100 C, typical) and ff_1v98_100_rc_high (the same with resistors and capacitors high). The input stage's own configuration adds ss_1v98_100 (ss, 1.98 V, 100 C, typical) to its gm spread row. Every locked row is met at every corner but the following, which stand in signoff/pending with their reasons. The figures come from `signoff sim signoff/burvane.toml BENCH` with the input stage extracted, on the working copy of commit 2880c34, which adds the output gate clamps.
 
 | row | corner | figure | limit |
 |---|---|---|---|
-| headroom | every corner | -113.9 mV at tt, -223.2 mV at ff_1v98_100_rc_high | at least 0 mV |
-| function | ff_1v98_100_rc_high | 77.0 ns | at most 60 ns |
+| headroom | ff_hot, ff_1v98_100, ff_1v98_100_rc_high | -199.5 mV at ff_hot, -223.3 mV at ff_1v98_100_rc_high | at least 0 mV |
+| function | ff_1v98_100_rc_high | 76.6 ns | at most 60 ns |
 | ugf_cm_high | ff_1v98_100_rc_high | 39.7 MHz | at least 40 MHz |
-| rail_step (project's own) | ss_cold, ff_hot, ff_1v98_100, ff_1v98_100_rc_high | 64.8 ns at ss_cold (4631df4), 328.4 ns at ff_1v98_100_rc_high | at most 60 ns |
+| rail_step (project's own) | ss_cold, ff_hot, ff_1v98_100, ff_1v98_100_rc_high | 61.8 ns at ss_cold, 325.4 ns at ff_1v98_100_rc_high | at most 60 ns |
 | model_ugf_high (project's own) | ff_1v98_100_rc_high | 37.3 MHz | at least 40 MHz |
 
-At ff_hot and both ff_1v98_100 corners the right-branch PMOS cascode XCPR works in triode at 0.2 V, because the top mirror and XCPR share the LVT output PMOS's source-gate voltage of about 0.32 V. Both right-branch cascodes are gain-boosted, so the first stage keeps its gain there (Burvane plan review record, items R11, R22 and R40), but the headroom row stays open with its best figure and four records (failure notes Right branch, attempt 1 to 4, and Right-branch PMOS cascode still in triode at ff_hot with its booster). The output device was chosen by the budget of `make window`, section 4. At the other corners the least headroom is in the 10 uA unit sources of the output current limits, which sit in triode whenever the limit is idle. The slow return of XCPR's booster also sets the function row at ff_1v98_100_rc_high (failure note Kick of the NMOS tails on vbn, section 5) and the steps off a rail at the fast corners (failure note Steps off a rail after the input has sat on it). Current limits in the output stage stop each output gate where its device would carry about 4 mA at tt, so the output rests 8.3 mV above vss and 11.2 mV below vdd at tt with the input on a rail (`signoff sim signoff/burvane.toml rail` on 4631df4).
+At ff_hot and both ff_1v98_100 corners the right-branch PMOS cascode XCPR works in triode at 0.2 V, because the top mirror and XCPR share the LVT output PMOS's source-gate voltage of about 0.32 V. Both right-branch cascodes are gain-boosted, so the first stage keeps its gain there (Burvane plan review record, items R11, R22 and R40), but the headroom row stays open with its best figure and four records (failure notes Right branch, attempt 1 to 4, and Right-branch PMOS cascode still in triode at ff_hot with its booster). The output device was chosen by the budget of `make window`, section 4. The row is met at tt (48.3 mV), ss_cold (79.3 mV) and ss_cold_rc_low (31.1 mV). The slow return of XCPR's booster also sets the function row at ff_1v98_100_rc_high (failure note Kick of the NMOS tails on vbn, section 5) and the steps off a rail at the fast hot corners (failure note Steps off a rail after the input has sat on it). With the input on a rail a clamp on each output gate holds gate_n at 0.73 V or gate_p at 1.05 V at tt, against 0.56 V and 1.28 V at mid-scale, with every clamp device saturated or off in normal operation, so the output rests 14.5 mV above vss and 22.6 mV below vdd at tt and a 1 V step off either rail settles in 36.8 ns there. At ss_cold the step off 0 V takes 61.8 ns, where a settled step from 0 V takes 61.1 ns.
 
-The vbn diode runs at 40 uA, so vbn recovers from the kick of the NMOS tails within the step, and vbn now arrives before vbp at wake-up (failure note Kick of the NMOS tails on vbn). The NMOS input pairs are W=46 L=1.3, so the stage's gm spread is 6.3%, 9.9%, 8.4% and 11.4% at tt, ss_cold, ff_hot and ss_1v98_100 (CI run of section 2.2, failure note gm spread at ss with 1.98 V and 100 C). The model's Miller capacitance and lag are fitted together on the open-loop gain at 60 MHz (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). Some margins are thin: model_agreement at ss_cold_rc_low (19.0%), settle_rise at ss_cold (55.7 ns) and function at ss_cold (56.2 ns), all on fcf62b1. The stretch rows, which gate nothing, are missed at several corners. The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
+The vbn diode runs at 40 uA, so vbn recovers from the kick of the NMOS tails within the step, and vbn now arrives before vbp at wake-up (failure note Kick of the NMOS tails on vbn). The NMOS input pairs are W=46 L=1.3, so the stage's gm spread is 6.3%, 9.9%, 8.4% and 11.4% at tt, ss_cold, ff_hot and ss_1v98_100 (CI run of section 2.2, failure note gm spread at ss with 1.98 V and 100 C). The model's Miller capacitance and lag are fitted together on the open-loop gain at 60 MHz (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). Some margins are thin: model_agreement at ss_cold_rc_low (19.1%), settle_rise at ss_cold (55.7 ns) and function at ss_cold (56.2 ns), all on the working copy of 2880c34. The stretch rows, which gate nothing, are missed at several corners. The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
 
 The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started at full supply with its core off. The function bench powers the buffer up from a 2 us supply ramp with every node at zero and pd low, then runs the two binding steps and 1 V steps that end 0.15 V from either rail.
 

@@ -217,4 +217,4 @@ The earlier fault check of the CI run on commit c058ee8 (`signoff run signoff/bu
 
 ## 8 Limits
 
-The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The Miller capacitance is fitted at 60 MHz and carries there the admittance that the gain boosters add at the gates, which is larger below the crossover. At 1 MHz and 10 MHz the model's loop gain at ff_1v98_100 lies 10% to 13% under the transistors' at 0.9 V and VDD - 0.2 V, and at 1 MHz 16% over it at 0.2 V (run of section 5). The earlier fit lay 6% to 35% over it at 1 MHz. The model's slew rate is set by the steered-pair current and the fitted cc, and the transistors' slewing current lies below the steered-pair run's by an amount that no block run measures (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). The model does not overshoot the rising step as the transistors do at the fast corners (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors. The model carries no output current limit, so its output current in overload, and its recovery from an input held on a rail, are not those of the transistors (failure note Steps off a rail after the input has sat on it).
+The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The Miller capacitance is fitted at 60 MHz and carries there the admittance that the gain boosters add at the gates, which is larger below the crossover. At 1 MHz and 10 MHz the model's loop gain at ff_1v98_100 lies 10% to 13% under the transistors' at 0.9 V and VDD - 0.2 V, and at 1 MHz 16% over it at 0.2 V (run of section 5). The earlier fit lay 6% to 35% over it at 1 MHz. The model's slew rate is set by the steered-pair current and the fitted cc, and the transistors' slewing current lies below the steered-pair run's by an amount that no block run measures (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). The model does not overshoot the rising step as the transistors do at the fast corners (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors. The model carries no clamp of the output gates, only the soft clamp of its gate node at V_swing, so its output current in overload, and its recovery from an input held on a rail, are not those of the transistors (failure note Steps off a rail after the input has sat on it).
