@@ -356,3 +356,8 @@ The request to mark the seven ff_hot rows out of reach was reviewed by rebuildin
      - serious
      - Miller capacitance and lag fitted on the gain at 60 MHz.
      - Row model_agreement, six corners.
+   * - R62
+     - ff, 1.62 V, 100 C: the transistors' falling step creeps back at the slow XCPR booster's rate, and model_agreement is 26.2%.
+     - serious
+     - Three attempts recorded, none kept.
+     - Row model_agreement_ff_1v62_100, open.

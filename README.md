@@ -84,6 +84,7 @@ The sign-off judges every row at the three locked corners and at three corners o
 | ugf_cm_high | ff_1v98_100_rc_high | 39.7 MHz | at least 40 MHz |
 | rail_step (project's own) | ss_cold, ff_hot, ff_1v98_100, ff_1v98_100_rc_high | 61.8 ns at ss_cold, 325.4 ns at ff_1v98_100_rc_high | at most 60 ns |
 | model_ugf_high (project's own) | ff_1v98_100_rc_high | 37.3 MHz | at least 40 MHz |
+| model_agreement_ff_1v62_100 (project's own) | ff, 1.62 V, 100 C | 26.2% | at most 20% |
 
 At ff_hot and both ff_1v98_100 corners the right-branch PMOS cascode XCPR works in triode at 0.2 V, because the top mirror and XCPR share the LVT output PMOS's source-gate voltage of about 0.32 V. Both right-branch cascodes are gain-boosted, so the first stage keeps its gain there (Burvane plan review record, items R11, R22 and R40), but the headroom row stays open with its best figure and four records (failure notes Right branch, attempt 1 to 4, and Right-branch PMOS cascode still in triode at ff_hot with its booster). The output device was chosen by the budget of `make window`, section 4. The row is met at tt (48.3 mV), ss_cold (79.3 mV) and ss_cold_rc_low (31.1 mV). The slow return of XCPR's booster also sets the function row at ff_1v98_100_rc_high (failure note Kick of the NMOS tails on vbn, section 5) and the steps off a rail at the fast hot corners (failure note Steps off a rail after the input has sat on it). With the input on a rail a clamp on each output gate holds gate_n at 0.73 V or gate_p at 1.05 V at tt, against 0.56 V and 1.28 V at mid-scale, with every clamp device saturated or off in normal operation, so the output rests 14.5 mV above vss and 22.6 mV below vdd at tt and a 1 V step off either rail settles in 36.8 ns there. At ss_cold the step off 0 V takes 61.8 ns, where a settled step from 0 V takes 61.1 ns.
 

@@ -144,6 +144,8 @@ The table below gives the figures of one run at each of the six corners of `sign
 
 The row model_agreement (at most 20%) is met at every corner. The model's UGF lies within 6% of the transistors' at each common mode and corner but 0.2 V at ss_cold_rc_low, where it lies 9% below, and its phase margin within 4.4 deg. The row is thinnest at ss_cold_rc_low (19.0%), where the transistors' rising step takes 34.2 ns. The row model_ugf_high (at least 40 MHz) is met at five corners and missed at ff_1v98_100_rc_high, where the model gives 37.3 MHz because the transistors give 39.7 MHz at VDD - 0.2 V in the same run, below the same floor (signoff/pending). The earlier fit, which took only the phase at 60 MHz, stood at 26.8% at ff_1v98_100 and 27.8% at ff_1v98_100_rc_high (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C).
 
+The row model_agreement_ff_1v62_100 of the project's own judges the same bench at ff, 1.62 V, 100 C with typical passives, where it is missed: 26.2%, the model leaving the band at 35.9 ns on the falling step and the transistors at 48.6 ns, after an undershoot of 1.7 mV that creeps back at the rate of the XCPR booster's loop. At the other eleven crossings of the supply ends, the temperature ends and typical, slow and fast devices the bench gives 7.8% to 16.1% (failure note Model bench: the booster's return at fast devices, 1.62 V and 100 C, runs on the working copy of commit 1b07599). The row stands in signoff/pending.
+
 The falling step sets the figure at tt, ff_1v98_100 and ff_1v98_100_rc_high, and the rising step at the other corners. The model does not follow the transistors' overshoot on the rising step at the fast corners, and between 0.45 V and 0.95 V of the rising step it slews 5% to 15% above the transistors. The model's 1 MHz sine at tt gives HD2 -65.4 dBc, THD -64.2 dBc and SFDR 65.4 dB in the tt run above, and section 6 compares it with the transistors.
 
 The tables below give the earlier runs of the model. They show the figures of one run at each corner on the tree of commit 4182b85, with the input stage extracted from its layout (the configuration's input_stage cell names build/gds/input_stage.gds, and each run printed "Schematic of bias, summing_stage, output_stage", the other three blocks). The tt run is `make sine` (`signoff sim signoff/burvane.toml model --corner tt` with BURVANE_TRANSISTOR_SINE=1), and the others are `signoff sim signoff/burvane.toml model --corner CORNER`. Each figure is as the bench printed it in command.log. Settling times are in ns, UGF in MHz and phase margin in degrees, model first and transistors second.
@@ -217,4 +219,4 @@ The earlier fault check of the CI run on commit c058ee8 (`signoff run signoff/bu
 
 ## 8 Limits
 
-The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The Miller capacitance is fitted at 60 MHz and carries there the admittance that the gain boosters add at the gates, which is larger below the crossover. At 1 MHz and 10 MHz the model's loop gain at ff_1v98_100 lies 10% to 13% under the transistors' at 0.9 V and VDD - 0.2 V, and at 1 MHz 16% over it at 0.2 V (run of section 5). The earlier fit lay 6% to 35% over it at 1 MHz. The model's slew rate is set by the steered-pair current and the fitted cc, and the transistors' slewing current lies below the steered-pair run's by an amount that no block run measures (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). The model does not overshoot the rising step as the transistors do at the fast corners (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors. The model carries no clamp of the output gates, only the soft clamp of its gate node at V_swing, so its output current in overload, and its recovery from an input held on a rail, are not those of the transistors (failure note Steps off a rail after the input has sat on it).
+The model's loop follows the transistors' only at the three common modes, where it was compared. Between them it blends the fitted loop parameters, and no run compared the two there. The gates gate_p and gate_n of the class-AB output pair are one node in the model, and the model places all the excess phase in one pole on the first-stage current, so the loop gain is fitted near the crossover and not above it. The Miller capacitance is fitted at 60 MHz and carries there the admittance that the gain boosters add at the gates, which is larger below the crossover. At 1 MHz and 10 MHz the model's loop gain at ff_1v98_100 lies 10% to 13% under the transistors' at 0.9 V and VDD - 0.2 V, and at 1 MHz 16% over it at 0.2 V (run of section 5). The earlier fit lay 6% to 35% over it at 1 MHz. The model's slew rate is set by the steered-pair current and the fitted cc, and the transistors' slewing current lies below the steered-pair run's by an amount that no block run measures (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). The model does not overshoot the rising step as the transistors do at the fast corners (section 5), and its sine lacks the direction-dependent steps of the input stage's steering (section 6), so its HD3 and THD are not backed by the transistors. The model is not a substitute for the loop bench's phase-margin rows, which stay on the transistors. The model has no cascode booster, so it does not carry the transistors' return after a step where a booster's loop is slow, as at ff, 1.62 V, 100 C (section 5). The model carries no clamp of the output gates, only the soft clamp of its gate node at V_swing, so its output current in overload, and its recovery from an input held on a rail, are not those of the transistors (failure note Steps off a rail after the input has sat on it).
