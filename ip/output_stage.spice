@@ -98,18 +98,21 @@ XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=
 * With the input on a rail the output device works in triode and the loop
 * drives its gate as far as the first stage reaches, from where it must
 * return before the output can leave the rail. Each clamp holds its gate
-* 0.17 V to 0.23 V beyond its mid-scale level at tt (gate_n at 0.73 V
-* against 0.56 V, gate_p at 1.05 V against 1.28 V). The reference is a diode
+* 0.17 V to 0.27 V beyond its mid-scale level at tt (gate_n at 0.73 V
+* against 0.56 V, gate_p at 1.01 V against 1.28 V). The reference is a diode
 * copy of the output device at its quiescent density and 10 uA, offset by
-* 10 uA in 12 kohm, a drop that follows the bias current's n Ut ln(K) / R
-* and so grows with temperature. A pair of the other type compares the gate
+* 10 uA in 12 kohm for gate_n and 18 kohm for gate_p, a drop that follows
+* the bias current's n Ut ln(K) / R and so grows with temperature. The
+* larger drop lets XOP hold the output within 25 mV of vdd at ss, 1.98 V,
+* 100 C, where the stage's gm at VDD is read with the output that far from
+* the input. A pair of the other type compares the gate
 * with the reference. In normal operation the pair's gate-side device
 * carries most of the tail, and the 100 kohm resistor takes the 1 uA to
 * 3 uA that the other side carries, so the mirror and the clamp device stay
 * within tens of nanoamperes and no conducting device leaves saturation.
 * Past the reference the tail moves across and the mirror draws up to five
 * times the tail less the resistor's share, about 75 uA at tt, against the
-* 10 uA to 41 uA that the first stage pushes into the gate with the input
+* 8 uA to 35 uA that the first stage pushes into the gate with the input
 * on a rail.
 * The resistor also empties the mirror within nanoseconds of the release.
 * Without the offset the clamps conduct in normal operation, and a clamp set
@@ -125,7 +128,7 @@ XKN7   gate_n    mirror_n  vss       vss       sky130_fd_pr__nfet_01v8       W=1
 XRKN2  mirror_n  vss       vss                 sky130_fd_pr__res_high_po_0p35 L=89                                               $ 100 kohm, takes the first 5 uA
 
 XKP1   diode_p   diode_p   vdd       vdd       sky130_fd_pr__pfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ XOP's quiescent density at 10 uA
-XRKP1  diode_p   ref_p     vss                 sky130_fd_pr__res_high_po_0p35 L=10.7                                             $ 12 kohm, 0.12 V under the copy at tt
+XRKP1  diode_p   ref_p     vss                 sky130_fd_pr__res_high_po_0p35 L=16.1                                             $ 18 kohm, 0.18 V under the copy at tt
 XKP2   ref_p     vbn       vss       vss       sky130_fd_pr__nfet_01v8       W=5     L=1            ad=1.45    as=1.45    pd=10.58   ps=10.58   $ 10 uA, one unit source
 XKP3   vdd       gate_p    tail_kp   vss       sky130_fd_pr__nfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ carries the tail in normal operation
 XKP4   mirror_p  ref_p     tail_kp   vss       sky130_fd_pr__nfet_01v8_lvt   W=10    L=0.5   nf=2   ad=1.45    as=2.9     pd=10.58   ps=21.16   $ matched to XKP3
