@@ -75,26 +75,26 @@ Run by `make results` on commit be8a88c, each cell from `signoff sim signoff/bur
 
 The table was generated on be8a88c and predates the output gate clamps, the vbn diode at 40 uA, the resized NMOS input pairs and the model's crossover fit, which move most of its figures. `make results` was not run again on the final commit. The figures of the current design are those below and the CI run of section 2.2, which judges every row.
 
-The sign-off judges every row at the three locked corners and at three corners of the project's own: ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), ff_1v98_100 (ff, 1.98 V, 100 C, typical) and ff_1v98_100_rc_high (the same with resistors and capacitors high). The input stage's own configuration adds ss_1v98_100 (ss, 1.98 V, 100 C, typical) to its gm spread row. Every locked row is met at every corner but the following, which stand in signoff/pending with their reasons. The figures come from `signoff sim signoff/burvane.toml BENCH` with the input stage extracted, on the working copy of commit 2880c34, which adds the output gate clamps.
+The sign-off judges every row at the three locked corners and at three corners of the project's own: ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low), ff_1v98_100 (ff, 1.98 V, 100 C, typical) and ff_1v98_100_rc_high (the same with resistors and capacitors high). The input stage's own configuration adds ss_1v98_100 (ss, 1.98 V, 100 C, typical) to its gm spread row. Every locked row is met at every corner but the following, which stand in signoff/pending with their reasons. The figures come from `signoff sim signoff/burvane.toml BENCH` with the input stage extracted, on commit 3b9ea7e for headroom and rail and on the working copy of 2880c34, which differs from it only in the gate_p clamp's offset, for function, loop and model.
 
 | row | corner | figure | limit |
 |---|---|---|---|
 | headroom | ff_hot, ff_1v98_100, ff_1v98_100_rc_high | -199.5 mV at ff_hot, -223.3 mV at ff_1v98_100_rc_high | at least 0 mV |
 | function | ff_1v98_100_rc_high | 76.6 ns | at most 60 ns |
 | ugf_cm_high | ff_1v98_100_rc_high | 39.7 MHz | at least 40 MHz |
-| rail_step (project's own) | ss_cold, ff_hot, ff_1v98_100, ff_1v98_100_rc_high | 61.8 ns at ss_cold, 325.4 ns at ff_1v98_100_rc_high | at most 60 ns |
+| rail_step (project's own) | ss_cold, ff_hot, ff_1v98_100, ff_1v98_100_rc_high | 62.4 ns at ss_cold, 325.4 ns at ff_1v98_100_rc_high | at most 60 ns |
 | model_ugf_high (project's own) | ff_1v98_100_rc_high | 37.3 MHz | at least 40 MHz |
-| model_agreement_ff_1v62_100 (project's own) | ff, 1.62 V, 100 C | 26.2% | at most 20% |
+| model_agreement_ff_1v62_100 (project's own) | ff, 1.62 V, 100 C | 26.1% (CI run of section 2.2) | at most 20% |
 
-At ff_hot and both ff_1v98_100 corners the right-branch PMOS cascode XCPR works in triode at 0.2 V, because the top mirror and XCPR share the LVT output PMOS's source-gate voltage of about 0.32 V. Both right-branch cascodes are gain-boosted, so the first stage keeps its gain there (Burvane plan review record, items R11, R22 and R40), but the headroom row stays open with its best figure and four records (failure notes Right branch, attempt 1 to 4, and Right-branch PMOS cascode still in triode at ff_hot with its booster). The output device was chosen by the budget of `make window`, section 4. The row is met at tt (48.3 mV), ss_cold (79.3 mV) and ss_cold_rc_low (31.1 mV). The slow return of XCPR's booster also sets the function row at ff_1v98_100_rc_high (failure note Kick of the NMOS tails on vbn, section 5) and the steps off a rail at the fast hot corners (failure note Steps off a rail after the input has sat on it). With the input on a rail a clamp on each output gate holds gate_n at 0.73 V or gate_p at 1.05 V at tt, against 0.56 V and 1.28 V at mid-scale, with every clamp device saturated or off in normal operation, so the output rests 14.5 mV above vss and 22.6 mV below vdd at tt and a 1 V step off either rail settles in 36.8 ns there. At ss_cold the step off 0 V takes 61.8 ns, where a settled step from 0 V takes 61.1 ns.
+At ff_hot and both ff_1v98_100 corners the right-branch PMOS cascode XCPR works in triode at 0.2 V, because the top mirror and XCPR share the LVT output PMOS's source-gate voltage of about 0.32 V. Both right-branch cascodes are gain-boosted, so the first stage keeps its gain there (Burvane plan review record, items R11, R22 and R40), but the headroom row stays open with its best figure and four records (failure notes Right branch, attempt 1 to 4, and Right-branch PMOS cascode still in triode at ff_hot with its booster). The output device was chosen by the budget of `make window`, section 4. The row is met at tt (48.3 mV), ss_cold (79.3 mV) and ss_cold_rc_low (31.1 mV). The slow return of XCPR's booster also sets the function row at ff_1v98_100_rc_high (failure note Kick of the NMOS tails on vbn, section 5) and the steps off a rail at the fast hot corners (failure note Steps off a rail after the input has sat on it). With the input on a rail a clamp on each output gate holds gate_n at 0.73 V or gate_p at 1.01 V at tt, against 0.56 V and 1.28 V at mid-scale, with every clamp device saturated or off in normal operation, so the output rests 14.5 mV above vss and 19.4 mV below vdd at tt and a 1 V step off either rail settles in 37.4 ns there. At ss_cold the steps off the rails take 61.8 ns and 62.4 ns, where a settled step from 0 V takes 61.1 ns.
 
-The vbn diode runs at 40 uA, so vbn recovers from the kick of the NMOS tails within the step, and vbn now arrives before vbp at wake-up (failure note Kick of the NMOS tails on vbn). The NMOS input pairs are W=46 L=1.3, so the stage's gm spread is 6.3%, 9.9%, 8.4% and 11.4% at tt, ss_cold, ff_hot and ss_1v98_100 (CI run of section 2.2, failure note gm spread at ss with 1.98 V and 100 C). The model's Miller capacitance and lag are fitted together on the open-loop gain at 60 MHz (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). Some margins are thin: model_agreement at ss_cold_rc_low (19.1%), settle_rise at ss_cold (55.7 ns) and function at ss_cold (56.2 ns), all on the working copy of 2880c34. The stretch rows, which gate nothing, are missed at several corners. The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
+The vbn diode runs at 40 uA, so vbn recovers from the kick of the NMOS tails within the step, and vbn now arrives before vbp at wake-up (failure note Kick of the NMOS tails on vbn). The NMOS input pairs are W=46 L=1.3, so the stage's gm spread is 6.3%, 9.8%, 8.4% and 13.8% at tt, ss_cold, ff_hot and ss_1v98_100 (CI run of section 2.2, failure note gm spread at ss with 1.98 V and 100 C). The model's Miller capacitance and lag are fitted together on the open-loop gain at 60 MHz (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C). Some margins are thin: model_agreement at ss_cold_rc_low (18.8%), settle_rise at ss_cold (55.7 ns) and function at ss_cold (56.2 ns), all in the CI run of section 2.2. The stretch rows, which gate nothing, are missed at several corners. The row stress_offset of the project's own (at most 0.3 mV at tt) gives the offset that diffusion stress adds in the drawn pair rows, which the extracted netlist cannot show, because the extraction writes no sa or sb. The power-down rows pd_supply_current (at most 10 uA) and pd_output_current (at most 8 uA) are the project's own. The model rows come from the behavioural model fitted at each corner and compared with the transistors on both binding steps.
 
 The start-up time is the worst of a 10 us ramp, a 1 ms ramp and a copy started at full supply with its core off. The function bench powers the buffer up from a 2 us supply ramp with every node at zero and pd low, then runs the two binding steps and 1 V steps that end 0.15 V from either rail.
 
 ### 2.2 Continuous integration
 
-`bash .ci/run` was run with an empty HOME on a clean clone of commit a8cb63b and exited 0 after 2502 s, above the 30 minutes that CI aims at, because the configuration now judges every row at six corners. pytest gave 495 passed and one listed miss. The buffer ended in SIGNOFF OPEN with 28 of 33 row items met, the five others (headroom, function, ugf_cm_high, rail_step and model_ugf_high) listed in signoff/pending, and one of the two planted faults caught. The other, miller_capacitor_size, is listed as well, because the row it is aimed at, model_ugf_high, already fails at ff_1v98_100_rc_high without it. The input stage's configuration ended in SIGNOFF PASS, with its gm spread met at ss_1v98_100. The run notes that an operating point in the function bench converged only by ngspice's transient fallback, which is the first try at a DC level that the bench then solves again with looser Newton tolerances and checks for bias current and the asked input level.
+`bash .ci/run` was run with an empty HOME on a clean clone of commit 3b9ea7e and exited 0 after 2870 s, above the 30 minutes that CI aims at, because the configuration judges every row at six corners. pytest gave 495 passed and one listed miss. The buffer ended in SIGNOFF OPEN with 28 of 34 row items met, the six others (headroom, function, ugf_cm_high, rail_step, model_ugf_high and model_agreement_ff_1v62_100) listed in signoff/pending, and one of the two planted faults caught. The other, miller_capacitor_size, is listed as well, because the row it is aimed at, model_ugf_high, already fails at ff_1v98_100_rc_high without it. The input stage's configuration ended in SIGNOFF PASS, its gm spread 6.3%, 9.8%, 8.4% and 13.8% at tt, ss_cold, ff_hot and ss_1v98_100. The run notes that an operating point in the settle bench converged only by ngspice's transient fallback, which the bench then solves again with looser Newton tolerances and checks for bias current and the asked input level. The clean-clone run of 56cb8b2 before it exited 2, because the input stage's gm spread at ss_1v98_100 was 15.3% with both gate clamps at a 12 kohm offset (failure note Steps off a rail after the input has sat on it, section 4).
 
 ## 3 Use
 

@@ -25,20 +25,20 @@ Idle, the copy carries less than its 10 uA unit source, so that source, XKN4 or 
 
 ## 4 Second fix: gate clamps
 
-Each gate now has a clamp whose devices are either saturated or off in normal operation (ip/output_stage.spice, Output gate clamps). The reference is a diode copy of the output device at its quiescent density and 10 uA, offset by 10 uA in 12 kohm. A 20 uA pair of the other type compares the gate with the reference, and its far side feeds a 1:5 mirror onto the gate. A 100 kohm resistor across the mirror's diode takes the 1 uA to 3 uA that the far side carries in normal operation, so the clamp device draws at most 62 nA there (ff_hot, output at 0.2 V), and it empties the mirror within nanoseconds of the release. With the input on a rail the clamps carry the 10 uA to 41 uA that the first stage pushes into the gate, and hold gate_n at 0.73 V and gate_p at 1.05 V at tt, against 0.56 V and 1.28 V at mid-scale.
+Each gate now has a clamp whose devices are either saturated or off in normal operation (ip/output_stage.spice, Output gate clamps). The reference is a diode copy of the output device at its quiescent density and 10 uA, offset by 10 uA in 12 kohm for gate_n and 18 kohm for gate_p. A 20 uA pair of the other type compares the gate with the reference, and its far side feeds a 1:5 mirror onto the gate. A 100 kohm resistor across the mirror's diode takes the 1 uA to 3 uA that the far side carries in normal operation, so the clamp device draws at most 62 nA there (ff_hot, output at 0.2 V), and it empties the mirror within nanoseconds of the release. With the input on a rail the clamps carry the 8 uA to 35 uA that the first stage pushes into the gate, and hold gate_n at 0.73 V and gate_p at 1.01 V at tt, against 0.56 V and 1.28 V at mid-scale.
 
-Figures of the second fix, from `signoff sim signoff/burvane.toml rail headroom gm settle loop follower supply wake function offset leak booster` at the six corners of the configuration on the working copy of 2880c34, input stage extracted:
+Figures of the second fix, from `signoff sim signoff/burvane.toml rail headroom` at the six corners of the configuration on commit 3b9ea7e, input stage extracted:
 
 | corner | 0 V to 1 V | VDD to VDD - 1 V | output from the rail, 0 V / VDD | headroom |
 |---|---|---|---|---|
-| tt | 34.9 ns | 36.8 ns | 14.5 mV / 22.6 mV | 48.3 mV |
-| ss_cold | 61.8 ns | 61.4 ns | 10.0 mV / 9.6 mV | 79.3 mV |
-| ff_hot | 203.7 ns | 47.5 ns | 20.3 mV / 29.1 mV | -199.5 mV |
-| ss_cold_rc_low | 34.8 ns | 35.6 ns | 10.5 mV / 9.6 mV | 31.1 mV |
-| ff_1v98_100 | 263.0 ns | 57.9 ns | 19.5 mV / 28.7 mV | -209.7 mV |
-| ff_1v98_100_rc_high | 325.4 ns | 68.8 ns | 19.0 mV / 28.3 mV | -223.3 mV |
+| tt | 34.8 ns | 37.4 ns | 14.5 mV / 19.4 mV | 48.3 mV |
+| ss_cold | 61.8 ns | 62.4 ns | 10.0 mV / 8.3 mV | 79.3 mV |
+| ff_hot | 203.7 ns | 49.4 ns | 20.3 mV / 24.7 mV | -199.5 mV |
+| ss_cold_rc_low | 34.8 ns | 36.6 ns | 10.5 mV / 6.9 mV | 31.1 mV |
+| ff_1v98_100 | 263.0 ns | 59.9 ns | 19.5 mV / 24.2 mV | -209.7 mV |
+| ff_1v98_100_rc_high | 325.4 ns | 71.0 ns | 19.0 mV / 23.9 mV | -223.3 mV |
 
-The other rows of that run keep their figures of fcf62b1 within a few tenths: gm spread at most 9.7% (ss_cold), settle_rise and settle_fall at ss_cold 55.7 ns and 53.9 ns, function 40.5, 56.2, 41.2, 39.3, 53.2 and 76.6 ns, offset sigma 2.46 mV at tt. The clamps' biases add about 60 uA, so the quiescent current at tt is 1.333 mA against 1.278 mA.
+With both offsets at 12 kohm, a run of `signoff sim signoff/burvane.toml rail headroom gm settle loop follower supply wake function offset leak booster` at the six corners on the working copy of 2880c34 kept the other rows at their figures of fcf62b1 within a few tenths: gm spread at most 9.7% (ss_cold), settle_rise and settle_fall at ss_cold 55.7 ns and 53.9 ns, function 40.5, 56.2, 41.2, 39.3, 53.2 and 76.6 ns, offset sigma 2.46 mV at tt. The clamps' biases add about 60 uA, so the quiescent current at tt is 1.333 mA against 1.278 mA. The clean-clone CI run of 56cb8b2 then missed the input stage's row stage_gm_spread at ss, 1.98 V, 100 C: 15.3% against 15%, its least gm read at VDD with the output 30.3 mV below vdd. The gate_p offset at 18 kohm holds the output 25.1 mV from vdd there and gives 13.8%; 24 kohm and 30 kohm gave 12.9% and 12.3%, but took the step off vdd at ss_cold to 64.0 ns and 67.8 ns (scratch runs of stage_gm and rail on working copies of 56cb8b2).
 
 The level of the clamp is a trade, tried on working copies with `signoff sim signoff/burvane.toml rail` (and headroom where named):
 
@@ -48,7 +48,7 @@ The level of the clamp is a trade, tried on working copies with `signoff sim sig
 | copy at the quiescent density, no offset | 43.7 / 59.0 ns | 61.2 / 50.8 ns | both clamps conduct 4 uA to 6 uA in normal operation at tt, and after the step off vdd the output drifts by 2 mV over 100 ns |
 | 6 kohm offset | 34.0 / 36.9 ns | 60.7 / 60.9 ns | the gate_n clamp draws 3.4 uA from gate_n at ff_hot with the output at 0.2 V |
 | 12 kohm offset, mirror resistor 200 kohm | 33.8 / 35.9 ns | 59.9 / 55.6 ns | the gate_n clamp draws 2.3 uA at ff_hot with the output at 0.2 V |
-| 12 kohm offset, gate_p clamp a diode pair sourcing 40 uA straight into the gate | 35.1 / 35.2 ns | 61.8 / 55.1 ns | its diode sources 0.5 uA to 3 uA into gate_p in normal operation |
+| 12 kohm offsets, gate_p clamp a diode pair sourcing 40 uA straight into the gate | 35.1 / 35.2 ns | 61.8 / 55.1 ns | its diode sources 0.5 uA to 3 uA into gate_p in normal operation |
 
 A clamp current of a few microamperes in normal operation is an offset of about 1 mV to 3 mV at the first stage's output, and its slow release leaves a tail in the settling.
 
