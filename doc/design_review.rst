@@ -357,7 +357,7 @@ The request to mark the seven ff_hot rows out of reach was reviewed by rebuildin
      - Miller capacitance and lag fitted on the gain at 60 MHz.
      - Row model_agreement, six corners.
    * - R62
-     - ff, 1.62 V, 100 C: the transistors' falling step creeps back at the slow XCPR booster's rate, and model_agreement is 26.2%.
+     - ff, 1.62 V, 100 C: the transistors' falling step creeps back at the slow XCPR booster's rate; model_agreement 26.1% (CI run of 3b9ea7e).
      - serious
      - Three attempts recorded, none kept.
      - Row model_agreement_ff_1v62_100, open.

@@ -105,8 +105,8 @@ XRBN   comp_n    gate_n    vss                 sky130_fd_pr__res_high_po_0p69 L=
 * the bias current's n Ut ln(K) / R and so grows with temperature. The
 * larger drop lets XOP hold the output within 25 mV of vdd at ss, 1.98 V,
 * 100 C, where the stage's gm at VDD is read with the output that far from
-* the input. A pair of the other type compares the gate
-* with the reference. In normal operation the pair's gate-side device
+* the input. A pair of the other type compares the gate with the
+* reference. In normal operation the pair's gate-side device
 * carries most of the tail, and the 100 kohm resistor takes the 1 uA to
 * 3 uA that the other side carries, so the mirror and the clamp device stay
 * within tens of nanoamperes and no conducting device leaves saturation.

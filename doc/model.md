@@ -144,7 +144,7 @@ The table below gives the figures of one run at each of the six corners of `sign
 
 The row model_agreement (at most 20%) is met at every corner. The model's UGF lies within 6% of the transistors' at each common mode and corner but 0.2 V at ss_cold_rc_low, where it lies 9% below, and its phase margin within 4.4 deg. The row is thinnest at ss_cold_rc_low (19.0%), where the transistors' rising step takes 34.2 ns. The row model_ugf_high (at least 40 MHz) is met at five corners and missed at ff_1v98_100_rc_high, where the model gives 37.3 MHz because the transistors give 39.7 MHz at VDD - 0.2 V in the same run, below the same floor (signoff/pending). The earlier fit, which took only the phase at 60 MHz, stood at 26.8% at ff_1v98_100 and 27.8% at ff_1v98_100_rc_high (failure note Model bench: Miller capacitance of the loop at fast devices and 100 C).
 
-The row model_agreement_ff_1v62_100 of the project's own judges the same bench at ff, 1.62 V, 100 C with typical passives, where it is missed: 26.2%, the model leaving the band at 35.9 ns on the falling step and the transistors at 48.6 ns, after an undershoot of 1.7 mV that creeps back at the rate of the XCPR booster's loop. At the other eleven crossings of the supply ends, the temperature ends and typical, slow and fast devices the bench gives 7.8% to 16.1% (failure note Model bench: the booster's return at fast devices, 1.62 V and 100 C, runs on the working copy of commit 1b07599). The row stands in signoff/pending.
+The row model_agreement_ff_1v62_100 of the project's own judges the same bench at ff, 1.62 V, 100 C with typical passives, where it is missed: 26.2%, the model leaving the band at 35.9 ns on the falling step and the transistors at 48.6 ns, after an undershoot of 1.7 mV that creeps back at the rate of the XCPR booster's loop. At the other eleven crossings of the supply ends, the temperature ends and typical, slow and fast devices the bench gives 7.8% to 16.1% (failure note Model bench: the booster's return at fast devices, 1.62 V and 100 C, runs on the working copy of commit 1b07599, input stage extracted). The row stands in signoff/pending.
 
 The falling step sets the figure at tt, ff_1v98_100 and ff_1v98_100_rc_high, and the rising step at the other corners. The model does not follow the transistors' overshoot on the rising step at the fast corners, and between 0.45 V and 0.95 V of the rising step it slews 5% to 15% above the transistors. The model's 1 MHz sine at tt gives HD2 -65.4 dBc, THD -64.2 dBc and SFDR 65.4 dB in the tt run above, and section 6 compares it with the transistors.
 

@@ -34,7 +34,7 @@ Each attempt ran on a working copy of commit 1b07599 with the input stage extrac
 | attempt | change | result | why it was not kept |
 |---|---|---|---|
 | 1 | the XCPR booster's tail, fold sources, cascodes and mirror doubled, 40 uA in its tail | the booster's loop crosses at 10.3 MHz at ff_hot at 0.2 V (5.3 MHz before) | the row booster_pm falls to 56.0, 58.5 and 55.8 deg at tt, ss_cold and ss_cold_rc_low against 60 deg (`signoff sim signoff/burvane.toml booster`) |
-| 2 | the same at 1.5 times, 30 uA in its tail | booster_pm holds (62.1 deg at tt), but the transistors' falling step slows to 50.2 ns at ff, 1.62 V, 100 C (27.8%) and from 29.7 ns to 42.7 ns at ff_1v98_100 (19.8% against 13.5%) (`signoff sim signoff/burvane.toml model --corner ff_1v98_100`) | it worsens the row it was aimed at; the function row at ff_1v98_100_rc_high fell from 76.6 ns to 63.4 ns in the same tree (`signoff sim signoff/burvane.toml function`), which this issue does not take up |
+| 2 | the same at 1.5 times, 30 uA in its tail | booster_pm holds (62.1 deg at tt), but the transistors' falling step slows to 50.2 ns at ff, 1.62 V, 100 C (27.8%) and from 29.7 ns to 42.7 ns at ff_1v98_100 (19.8% against 13.5%) (`signoff sim signoff/burvane.toml model --corner ff_1v98_100`) | it worsens the row it was aimed at; the function row at ff_1v98_100_rc_high fell from 76.6 ns to 63.4 ns in the same tree (`signoff sim signoff/burvane.toml function`), and that gain was left out with the change |
 | 3 | a booster lag in the model: a node that follows the first-stage current through the slower booster's time constant (from its loop's crossing), and a share of the current's change held back from the gate, from the first stage into AC-held gates with the boosters' loops closed and open | the shares came out at -18%, -37% and -58% with both loops open and at +19%, -52% and -77% with XCPR's alone; the model's steps then took 84.3 ns and 90.0 ns (rising, falling) and 93.4 ns and 57.5 ns at ff, 1.62 V, 100 C (118% and 142%) | the held-gate runs overstate the booster's effect in the closed loop by an order of magnitude; a form with the unboosted conductance on the gate node instead gave 28.8% |
 
 The small-signal runs that attempt 3 drew on hold both gates at AC, and the shares they give carry tails of tens of nanoseconds beyond the transistors', whose creep is about 1.5 mV. No block run of the project measures that return at the same corner without the compared steps.
